@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# build.py : draw every cell of a case file into build/gds
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from gamutcells import cases as case_file
+from gamutcells import magic
+from gamutcells.primitives import guard, mirror
+
+GENERATORS = {"mirror": mirror, "guard": guard}
+
+
+def build(path, out, only=None):
+    """Draw the devices in Magic, then assemble each case; returns {cell: gds path}."""
+    out = Path(out)
+    cases = case_file.load(path)
+    if only:
+        unknown = set(only) - {case.cell for case in cases}
+        if unknown:
+            raise case_file.CaseError(f"no case builds {sorted(unknown)}")
+    by_cell = {case.cell: case for case in cases}
+
+    devices = [device for case in cases if hasattr(GENERATORS[case.kind], "devices")
+               for device in GENERATORS[case.kind].devices(case)]
+    device_gds = magic.draw_devices(devices, out / "devices")
+
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    written = {}
+    for case in cases:
+        if only and case.cell not in only:
+            continue
+        generator = GENERATORS[case.kind]
+        if case.kind == "guard":
+            canvas = generator.build(case, by_cell[case.enclose], device_gds)
+        else:
+            canvas = generator.build(case, device_gds)
+        gds = out / "gds" / f"{case.cell}.gds"
+        canvas.write(gds)
+        written[case.cell] = gds
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw every cell of a case file")
+    parser.add_argument("cases")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--only", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        written = build(args.cases, args.out, args.only)
+    except (case_file.CaseError, ValueError, RuntimeError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    for cell, gds in written.items():
+        print(f"{cell}: {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# cases.py : size cases of the primitives, read and checked
+# ----------------------------------------------------------------------------
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gamutcells import tech
+
+
+class CaseError(ValueError):
+    """A case file or case that cannot be built."""
+
+
+# ------------------------------------------------------------------ mirror
+@dataclass
+class MirrorCase:
+    name: str
+    type: str
+    unit_w: float
+    unit_l: float
+    cascode_w: float
+    cascode_l: float
+    fingers: int = 1
+    input_units: int = 1
+    output_units: list = field(default_factory=lambda: [1, 1])
+    dummies: int = 1
+    wide_swing: bool = False
+    bias_w: float = 0.0
+    bias_l: float = 0.0
+
+    kind = "mirror"
+
+    @property
+    def cell(self):
+        return f"gc_mirror_{self.name}"
+
+    def check(self):
+        if self.type not in ("n", "p"):
+            raise CaseError(f"mirror {self.name}: type must be n or p, not {self.type!r}")
+        if len(self.output_units) != 2:
+            raise CaseError(f"mirror {self.name}: the mirror has two output branches, "
+                            f"so output_units needs two counts, not {self.output_units}")
+        for count in [self.input_units, *self.output_units]:
+            if not isinstance(count, int) or count < 1:
+                raise CaseError(f"mirror {self.name}: unit counts must be whole numbers of at least 1")
+        if not isinstance(self.dummies, int) or self.dummies < 1:
+            raise CaseError(f"mirror {self.name}: at least one dummy is needed at each end")
+        if self.wide_swing and (self.bias_w <= 0 or self.bias_l <= 0):
+            self.bias_w = self.unit_w
+            self.bias_l = 4 * self.unit_l
+        _size(self.name, self.unit_w, self.unit_l, self.fingers)
+        _size(self.name, self.cascode_w, self.cascode_l, self.fingers)
+        if self.wide_swing:
+            _size(self.name, self.bias_w, self.bias_l, self.fingers)
+        return self
+
+
+# ------------------------------------------------------------------ guard
+@dataclass
+class GuardCase:
+    name: str
+    enclose: str
+    ring: str = "p"
+    deep_nwell: bool = False
+    spacing: float = 1.0
+    sensitive: list = field(default_factory=list)
+
+    kind = "guard"
+
+    @property
+    def cell(self):
+        return f"gc_guard_{self.name}"
+
+    @property
+    def ring_cell(self):
+        return f"gc_guard_ring_{self.name}"
+
+    def check(self):
+        if self.ring not in ("p", "n"):
+            raise CaseError(f"guard {self.name}: ring must be p (p+ tap) or n (n+ tap in n-well), not {self.ring!r}")
+        if self.spacing < 0.5:
+            raise CaseError(f"guard {self.name}: spacing {self.spacing} um is below the 0.5 um least")
+        if self.deep_nwell and self.ring != "p":
+            raise CaseError(f"guard {self.name}: a deep n-well enclosure takes a p+ outer ring")
+        return self
+
+
+def _size(name, w, l, fingers):
+    if not isinstance(fingers, int) or fingers < 1:
+        raise CaseError(f"{name}: fingers must be a whole number of at least 1, not {fingers}")
+    if l < tech.MIN_L - 1e-9:
+        raise CaseError(f"{name}: L = {l} um is below the {tech.MIN_L} um minimum")
+    if w / fingers < tech.MIN_W - 1e-9:
+        raise CaseError(f"{name}: finger width {w / fingers:.3f} um is below the {tech.MIN_W} um minimum")
+
+
+KINDS = {"mirror": MirrorCase, "guard": GuardCase}
+
+
+def load(path):
+    """Read a case file; every fault in it is a CaseError naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError(f"case file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CaseError(f"case file {path} cannot be read: {error}") from error
+    kit = data.pop("kit", None)
+    if kit != tech.KIT:
+        raise CaseError(f"case file {path} names kit {kit!r}; only {tech.KIT} is on this machine")
+
+    cases = []
+    for kind, entries in data.items():
+        if kind not in KINDS:
+            raise CaseError(f"case file {path}: unknown primitive {kind!r}")
+        if not isinstance(entries, list):
+            raise CaseError(f"case file {path}: {kind} must be a list of [[{kind}]] tables")
+        for entry in entries:
+            try:
+                case = KINDS[kind](**entry)
+            except TypeError as error:
+                raise CaseError(f"case file {path}: {kind} {entry.get('name', '?')}: {error}") from error
+            cases.append(case.check())
+
+    names = [case.cell for case in cases]
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    if duplicates:
+        raise CaseError(f"case file {path}: cells named twice: {duplicates}")
+    by_cell = {case.cell: case for case in cases}
+    for case in cases:
+        if case.kind == "guard" and case.enclose not in by_cell:
+            raise CaseError(f"guard {case.name} encloses {case.enclose}, which no case builds")
+    return cases
