@@ -188,15 +188,22 @@ class DeviceView:
 
 @dataclass
 class Slot:
-    """One device in a row: its gate net and the net of each stripe, left to right."""
+    """One device in a row: the net of each gate pad and each stripe, left to right.
+
+    gate is one net for every finger, or a list with one net a finger.
+    """
     view: DeviceView
-    gate: str
+    gate: object
     stripes: list
     role: str = ""
 
     def __post_init__(self):
         if len(self.stripes) != len(self.view.stripes):
             raise ValueError(f"{len(self.stripes)} stripe nets given for a device with {len(self.view.stripes)} stripes")
+        if isinstance(self.gate, str):
+            self.gate = [self.gate] * len(self.view.pads)
+        if len(self.gate) != len(self.view.pads):
+            raise ValueError(f"{len(self.gate)} gate nets given for a device with {len(self.view.pads)} fingers")
 
 
 @dataclass
@@ -224,7 +231,7 @@ class Row:
         self.slots = slots
         self.gate_up = gate_up
         wanted_sd = [net for slot in slots for net in slot.stripes]
-        wanted_gate = [slot.gate for slot in slots]
+        wanted_gate = [net for slot in slots for net in slot.gate]
         self.sd_band = Band(_ordered(sd_nets, wanted_sd))
         self.gate_band = Band(_ordered(gate_nets, wanted_gate))
         self.pitch = max(slot.view.core.width() for slot in slots) + DEVICE_GAP
@@ -263,9 +270,9 @@ class Row:
             for net, stripe in zip(slot.stripes, slot.view.stripes):
                 box = transform * stripe
                 crossings.append(self._stub(canvas, box, self.sd_band, net, away=not self.gate_up))
-            for pad in slot.view.pads:
+            for net, pad in zip(slot.gate, slot.view.pads):
                 box = transform * pad
-                crossings.append(self._stub(canvas, box, self.gate_band, slot.gate, away=self.gate_up))
+                crossings.append(self._stub(canvas, box, self.gate_band, net, away=self.gate_up))
         self._tracks(canvas, self.sd_band, crossings)
         self._tracks(canvas, self.gate_band, crossings)
         return self

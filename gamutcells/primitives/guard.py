@@ -16,6 +16,12 @@ def devices(case):
     return []
 
 
+def closed_ring(region):
+    """True when the merged shapes form exactly one polygon with exactly one hole."""
+    polygons = list(region.merged().each())
+    return len(polygons) == 1 and polygons[0].holes() == 1
+
+
 def ring(canvas, kind, hole, width=RING_WIDTH):
     """A closed tap ring around hole (a db.Box), contacts along its whole length.
 

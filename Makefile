@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# Makefile : build every cell, netlist and bench of gamutcells
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CASES   := tests/cases/primitives.toml
+BUILD   := build
+DESIGNS := primitives integrator tempsense
+
+.PHONY: all cells netlists benches views test signoff clean
+
+# ---------------------------------------------------------------- build
+all: cells netlists benches
+
+cells:
+	$(PYTHON) -m gamutcells.build $(CASES) --out $(BUILD)
+
+netlists:
+	$(PYTHON) -m gamutcells.schematic $(CASES) $(BUILD)/netlist
+
+benches:
+	$(PYTHON) -m gamutcells.benches $(BUILD)/benches
+
+# Committed views are the built ones; signoff's rebuilt check holds them equal.
+views: netlists benches
+	mkdir -p netlist
+	cp $(BUILD)/netlist/*.spice netlist/
+	cp $(BUILD)/benches/*.sp benches/
+
+# ---------------------------------------------------------------- check
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

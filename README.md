@@ -1,0 +1,49 @@
+# gamutcells
+
+gamutcells is a Python package of analog layout primitives on SkyWater SKY130 (sky130A), and of the blocks
+built only from them, for the biosensing front ends of our chips. Every cell is drawn by the package from
+its sizes, is clean in the PDK's DRC, matches its xschem schematic in LVS and is simulated after
+extraction at every corner of its specification.
+
+The devices are the thick-oxide nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V, cap_mim_m3_1 and pnp_05v5.
+Magic's sky130 generators draw the devices from Tcl that the package writes, klayout.db places and wires
+them, and ngspice 45 simulates them on `sky130.lib.spice`.
+
+## 1 Cells
+
+Release 1 holds the primitives below. Each size case in `tests/cases/primitives.toml` becomes one cell
+named `gc_<primitive>_<case>`.
+
+| primitive | cell prefix | ports |
+|---|---|---|
+| cascoded current mirror, n and p type | `gc_mirror` | IN, OUT1, OUT2, VB, RAIL, BODY |
+| guard ring and deep n-well enclosure | `gc_guard` | the enclosed cell's ports, RING, and NWRING with deep n-well |
+
+The mirror places its unit devices in two common-centroid rows (bottom devices and cascodes) with dummies
+at both ends and tap strips above and below. With `wide_swing` set, the cell holds a diode-connected bias
+device on VB, so VB is fed with a bias current. Without it, VB is a voltage input. The guard generator
+wraps a cell in a closed tap ring, which is its own cell `gc_guard_ring_<case>`, and optionally in deep
+n-well with an n-well ring.
+
+Release 2 adds the first integrator of the current ADC (`gc_integrator`), and release 3 a delta-VBE
+temperature sensor (`gc_tempsense`). What is not built or not met yet is listed in `signoff/pending`.
+
+## 2 Set-up
+
+The machine needs Magic, netgen, KLayout with its Python module, xschem, ngspice 45, the sky130A PDK
+under `$PDK_ROOT`, and the machine's sign-off command `signoff`. The two commands below set up a fresh
+clone. The first builds every cell, netlist and bench, and the second runs the tests.
+
+    python3 -m pip install -e '.[test]' && make
+    python3 -m pytest -q tests
+
+`make views` copies the built LVS netlists and bench decks over the committed ones after a change.
+
+## 3 Sign-off
+
+`signoff run signoff/NAME.toml` judges each design (`primitives`, `integrator`, `tempsense`) on DRC, LVS,
+extraction, the specification over corners and the planted faults. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+The locked limits in `signoff/*.limits.toml` are copies of the specification's lock and are never edited
+here. CI (`.ci/run`) installs the package, runs `make` and the tests, prints the pending list and runs the
+three sign-offs, and fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`.
