@@ -18,7 +18,7 @@ netlists:
 	$(PYTHON) -m gamutcells.schematic $(CASES) $(BUILD)/netlist
 
 benches:
-	$(PYTHON) -m gamutcells.benches $(BUILD)/benches
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mirror.sch $(BUILD)/benches/mirror.sp
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
 views: netlists benches

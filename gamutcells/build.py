@@ -7,9 +7,9 @@ from pathlib import Path
 
 from gamutcells import cases as case_file
 from gamutcells import magic
-from gamutcells.primitives import guard, mirror
+from gamutcells.primitives import guard, mirror, pair, switch
 
-GENERATORS = {"mirror": mirror, "guard": guard}
+GENERATORS = {"mirror": mirror, "pair": pair, "switch": switch, "guard": guard}
 
 
 def build(path, out, only=None):

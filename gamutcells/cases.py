@@ -56,6 +56,66 @@ class MirrorCase:
         return self
 
 
+# ------------------------------------------------------------------ pair
+@dataclass
+class PairCase:
+    name: str
+    type: str
+    finger_w: float
+    l: float
+    fingers: int = 2
+    dummies: int = 1
+    first: str = "A"
+
+    kind = "pair"
+
+    @property
+    def cell(self):
+        return f"gc_pair_{self.name}"
+
+    def check(self):
+        if self.type not in ("n", "p"):
+            raise CaseError(f"pair {self.name}: type must be n or p, not {self.type!r}")
+        if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
+            raise CaseError(f"pair {self.name}: the ABBA pattern needs an even finger count a side "
+                            f"of at least 2, not {self.fingers}")
+        if self.first not in ("A", "B"):
+            raise CaseError(f"pair {self.name}: first side must be A or B, not {self.first!r}")
+        if not isinstance(self.dummies, int) or self.dummies < 1:
+            raise CaseError(f"pair {self.name}: at least one dummy is needed at each end")
+        _size(self.name, self.finger_w, self.l, 1)
+        return self
+
+
+# ------------------------------------------------------------------ switch
+@dataclass
+class SwitchCase:
+    name: str
+    type: str
+    w: float
+    l: float
+    fingers: int = 1
+    dummy: str = "both"
+
+    kind = "switch"
+
+    @property
+    def cell(self):
+        return f"gc_switch_{self.name}"
+
+    def check(self):
+        if self.type not in ("n", "p", "tg"):
+            raise CaseError(f"switch {self.name}: type must be n, p or tg, not {self.type!r}")
+        if self.dummy not in ("A", "B", "both"):
+            raise CaseError(f"switch {self.name}: dummy side must be A, B or both, not {self.dummy!r}")
+        _size(self.name, self.w, self.l, self.fingers)
+        dummy_fingers = self.fingers // 2 if self.fingers % 2 == 0 else self.fingers
+        if self.w / 2 / dummy_fingers < tech.MIN_W - 1e-9:
+            raise CaseError(f"switch {self.name}: the half-size dummy finger of {self.w / 2 / dummy_fingers:.3f} um "
+                            f"is below the {tech.MIN_W} um minimum")
+        return self
+
+
 # ------------------------------------------------------------------ guard
 @dataclass
 class GuardCase:
@@ -95,7 +155,7 @@ def _size(name, w, l, fingers):
         raise CaseError(f"{name}: finger width {w / fingers:.3f} um is below the {tech.MIN_W} um minimum")
 
 
-KINDS = {"mirror": MirrorCase, "guard": GuardCase}
+KINDS = {"mirror": MirrorCase, "pair": PairCase, "switch": SwitchCase, "guard": GuardCase}
 
 
 def load(path):

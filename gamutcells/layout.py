@@ -16,6 +16,7 @@ DEVICE_GAP   = 600
 RISER_WIDTH  = 400
 RISER_PITCH  = 800
 RISER_GAP    = 800
+RISER_MIN_LENGTH = 800
 TAP_HEIGHT   = 600
 TAP_GAP      = 800
 
@@ -155,6 +156,15 @@ def tap_column(canvas, kind, x, y1, y2):
     canvas.box(tech.MET1, x - 150, y1 + 40, x + 150, y2 - 40)
 
 
+def wells(canvas, kind, width, height, x0=0, y0=0):
+    """High-voltage marker over the whole cell, and for p devices one n-well under it."""
+    margin = tech.NWELL_ENC_PDIFF + 200
+    if kind == "p":
+        canvas.box(tech.NWELL, x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
+        margin += tech.HVI_ENC
+    canvas.box(tech.HVI, x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
+
+
 # ------------------------------------------------------------------ device views
 @dataclass
 class DeviceView:
@@ -175,7 +185,7 @@ class DeviceView:
         for spec in (tech.DIFF, tech.POLY, tech.LI1, tech.MET1):
             core += cell.bbox(canvas.layer(spec))
         implants = {}
-        for spec in (tech.NSDM, tech.PSDM, tech.HVNTM, tech.NPC):
+        for spec in (tech.NSDM, tech.PSDM, tech.HVNTM):
             bbox = cell.bbox(canvas.layer(spec))
             if not bbox.empty():
                 implants[spec] = bbox
@@ -346,7 +356,10 @@ class Router:
             x = x_start + index * RISER_PITCH + RISER_WIDTH / 2
             ys = [track[3] for track in self.tracks if track[0] == net]
             half = TRACK_WIDTH / 2 + 50
-            self.canvas.box(tech.MET3, x - RISER_WIDTH / 2, min(ys) - half, x + RISER_WIDTH / 2, max(ys) + half)
+            low, high = min(ys) - half, max(ys) + half
+            if high - low < RISER_MIN_LENGTH:
+                low, high = (low + high - RISER_MIN_LENGTH) / 2, (low + high + RISER_MIN_LENGTH) / 2
+            self.canvas.box(tech.MET3, x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, high)
             for track in self.tracks:
                 if track[0] == net:
                     track[2] = max(track[2], x + RISER_WIDTH / 2)

@@ -89,7 +89,7 @@ def build(case, device_gds):
     width = right + layout.RISER_GAP
     layout.tap_strip(canvas, tap_kind, 0, width, y)
     layout.tap_strip(canvas, tap_kind, 0, width, y_top)
-    _wells(canvas, case.type, width, y_top + layout.TAP_HEIGHT / 2)
+    layout.wells(canvas, case.type, width, y_top + layout.TAP_HEIGHT / 2)
 
     # ports
     for net in ("OUT1", "OUT2", "VB"):
@@ -102,11 +102,3 @@ def build(case, device_gds):
     canvas.label(tech.MET1, "BODY", width / 2, y_top)
     return canvas
 
-
-def _wells(canvas, kind, width, height):
-    """High-voltage marker over the whole cell, and for p devices one n-well."""
-    margin = tech.NWELL_ENC_PDIFF + 200
-    if kind == "p":
-        canvas.box(tech.NWELL, -margin, -margin, width + margin, height + margin)
-        margin += tech.HVI_ENC
-    canvas.box(tech.HVI, -margin, -margin, width + margin, height + margin)

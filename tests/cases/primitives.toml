@@ -17,11 +17,13 @@ name         = "nb"
 type         = "n"
 unit_w       = 2.0
 unit_l       = 2.0
-cascode_w    = 2.0
-cascode_l    = 1.0
+cascode_w    = 4.0
+cascode_l    = 2.0
 input_units  = 2
 output_units = [2, 2]
 wide_swing   = true
+bias_w       = 1.0
+bias_l       = 8.0
 
 [[mirror]]
 name         = "nl"
@@ -34,6 +36,8 @@ fingers      = 4
 input_units  = 2
 output_units = [4, 4]
 wide_swing   = true
+bias_w       = 2.0
+bias_l       = 8.0
 
 [[mirror]]
 name         = "p1"
@@ -50,11 +54,13 @@ name         = "pb"
 type         = "p"
 unit_w       = 2.0
 unit_l       = 2.0
-cascode_w    = 2.0
-cascode_l    = 1.0
+cascode_w    = 4.0
+cascode_l    = 2.0
 input_units  = 2
 output_units = [2, 2]
 wide_swing   = true
+bias_w       = 1.0
+bias_l       = 8.0
 
 [[mirror]]
 name         = "pl"
@@ -67,6 +73,8 @@ fingers      = 4
 input_units  = 2
 output_units = [4, 4]
 wide_swing   = true
+bias_w       = 2.0
+bias_l       = 8.0
 
 # ---------------------------------------------------------------- guards
 [[guard]]

@@ -1,0 +1,613 @@
+=========================
+gc_integrator design plan
+=========================
+
+1 Design
+========
+
+gc_integrator is the first integrator of a second-order continuous-time
+delta-sigma current ADC, together with its 1-bit charge-pump DAC. It follows
+the slope-scaling front end of "A 125 µW 8 kS/s Sub-pA Area-Efficient Current
+Sensing 45 nm CMOS ADC for Biosensing" (sections Architecture and Circuit
+Implementation). Every size is computed by the sizing code
+(``gamutcells/blocks/integrator/sizing.py``), the block is drawn only from the
+release-1 primitives, and it is laid out whole. None of it is built yet.
+
+The sensor is modelled in the testbench as a current source in parallel with
+20 pF, about 1 pF/µm² over a 20 µm² electrode ("A Nanogap Transducer Array on
+32 nm CMOS for Electrochemical DNA Sequencing", Figure 16.1.6). It is connected
+to IN, which the loop holds at VCM.
+
+The amplifier is a common-source NMOS (M1) with a cascoded PMOS current-source
+load. Its gate G is coupled to IN through CAUX, and C1 is connected from IN to
+OUT during integration. In every reset M1 is connected as a diode and CAUX is
+charged to VCM − V(G). This correlated double sampling removes the offset and
+the low-frequency noise of M1.
+
+The DAC is a charge pump. A PMOS source and an NMOS sink, each of value IDAC,
+are steered by D either into RAMP or into VDUMP, which the testbench ties to
+VCM. C3 is placed from RAMP to VSS with its bottom plate on VSS and turns the
+current into a ramp of ±IDAC/C3. C2 is placed from RAMP to IN and turns the
+ramp back into a current IDAC·C2/(C2 + C3 + Cp), where Cp is every other
+capacitance on RAMP. The scaling α = (C2 + C3 + Cp)/C2 is set to 100 by sizing
+C3 against the extracted Cp. The gate lines of the source and the sink are
+filtered below 10 Hz, so that only the output devices add noise in band.
+
+The ports are listed below. The switch controls are 3.3 V logic from an
+outside driver, which also gives the phase order of section 2.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 3.3 V supply and ground
+   * - IN
+     - input
+     - sensor current input, held at VCM
+   * - OUT
+     - output
+     - integrator output
+   * - VCM
+     - input
+     - common-mode reference, 1.65 V
+   * - IREF
+     - input
+     - reference current, 1 µA sunk into the block
+   * - RSTE, RSTEB
+     - input
+     - early reset phase and its complement
+   * - RST, RSTB
+     - input
+     - reset phase and its complement
+   * - CLR, CLRB
+     - input
+     - power-up clear of C1, IN and the DAC gate filters, and its complement
+       (IN and the gate filters are added to the plan, section 2.3)
+   * - D, DB
+     - input
+     - DAC bit and its complement
+   * - RAMP
+     - output
+     - charge-pump ramp node
+   * - VDUMP
+     - input
+     - dump node of the DAC, tied to VCM
+
+2 Operation
+===========
+
+2.1 Integration and reset
+-------------------------
+
+The clock is 1.024 MHz (period 976.6 ns). Each period holds an integration
+phase and a reset window of 1 % of the period (9.77 ns), in which the driver
+gives two nested phases, RST and RSTE. During integration C1, CAUX and C2 are
+on IN, the loop holds IN at VCM, RAMP ramps at ±IDAC/C3 and OUT moves around
+the level VINT set by CLR.
+
+The phases must follow the order below, and D changes only while RSTE is on.
+This order changes the plan, which fixed only the order in which the phases
+end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - step
+     - event
+     - state reached
+   * - 1
+     - RST on
+     - C1 is open at both plates and keeps its charge. The IN plates of CAUX
+       and C2 are on VCM. IN floats on the sensor capacitance.
+   * - 2
+     - RSTE on, about 1 ns after step 1
+     - RAMP is shorted to VCM and G to OUT.
+   * - 3
+     - D changes
+     - The DAC current is steered while RAMP is held at VCM.
+   * - 4
+     - RSTE off
+     - The charge injected by the RAMP and G–OUT switches lands on plates
+       held at VCM.
+   * - 5
+     - RST off, about 1 ns after step 4
+     - C1, CAUX and C2 return to IN and integration starts.
+
+If RSTE started first, RAMP would fall back toward VCM while C2 was still on
+IN. With a time constant of 2.5 ns on RAMP, 33 % of the period's DAC charge
+returns within 1 ns, which makes the effective α about 149
+(``s1_reset_order.py``, hand calculation). The G–OUT short would also move IN
+through C1 and CAUX by an amount that depends on OUT. An alpha row that counts
+charge only within the integration phase cannot see either loss, and the tone
+row cancels it because D alternates there. The alpha row of section 4
+therefore counts the charge of a whole period.
+
+RSTE is shorter than the window by the two gaps, so RAMP and G settle in less
+time than the IN plates of CAUX and C2. Section 3.2 budgets both.
+
+2.2 DAC gate filters
+--------------------
+
+Each gate line runs from its mirror diode through a filter switch to a MiM
+capacitor and the gate of the output device. The capacitor of the NMOS line is
+placed to VSS and that of the PMOS line to VDD, so that each holds the
+gate-source voltage of the device it drives. The switch and capacitor are
+sized together for a pole below 10 Hz at 85 °C, where the switch conducts
+most.
+
+The filter switches follow the rules below. They change the plan, which held
+each switch off with no way to charge the line.
+
+- While CLR is asserted, each switch is driven fully on (NMOS gate at VDD,
+  PMOS gate at VSS).
+- Outside CLR, the gate and the body of each switch are tied to the mirror
+  side of its line. The NMOS switch is placed in an isolated p-well in deep
+  n-well, and the PMOS switch in a separate n-well.
+- Each switch is a ``gc_switch`` with half-size dummies.
+
+A switch held off with its gate and body at the rail does not hold the line.
+The leakage of its diffusion on the filter node to the body is larger than its
+channel current, so the node comes to rest far from the line. The figures
+below are from ``s2_filter_leakage.py`` at tt, 3.3 V, with a switch of
+W = 0.42 µm and L = 0.5 µm, 1 pF on the filter node, and the line taken from a
+W = 2 µm, L = 8 µm diode at 1 µA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 16 12 20
+
+   * - switch gate and body
+     - temperature
+     - line
+     - rest of filter node
+     - IDAC error
+     - time constant
+   * - at VSS (NMOS line)
+     - 27 °C
+     - 1.086 V
+     - 0.387 V
+     - −100 %
+     - not used
+   * - at VSS (NMOS line)
+     - 85 °C
+     - 1.052 V
+     - 0.260 V
+     - −100 %
+     - not used
+   * - at VDD (PMOS line)
+     - 85 °C
+     - 1.860 V
+     - 3.112 V
+     - −100 %
+     - not used
+   * - on the line (NMOS line)
+     - 85 °C
+     - 1.052 V
+     - 1.052 V
+     - 0.00 %
+     - 3.66 ms
+   * - on the line (NMOS line)
+     - −40 °C
+     - 1.122 V
+     - 1.122 V
+     - 0.01 %
+     - 12.3 s
+   * - on the line (PMOS line)
+     - 85 °C
+     - 1.860 V
+     - 1.860 V
+     - 0.00 %
+     - 82.1 ms
+   * - on the line (PMOS line)
+     - 27 °C
+     - 1.814 V
+     - 1.814 V
+     - 0.00 %
+     - 7.27 s
+
+The off current of the same switch, with VGS = 0 and the line across it, falls
+from 27.1 pA at 85 °C to 9.2 fA at −40 °C for the NMOS, and from 0.75 pA to
+below 0.02 fA for the PMOS (same run). The time constant of the NMOS line
+grows 3,360 times between the same temperatures, so a filter sized for a
+10 Hz pole at 85 °C settles with a time constant near 53 s at −40 °C (hand
+calculation from the same run). No port or phase of the plan could shorten
+this. Note that the NMOS line of this run has its
+pole at 43.5 Hz at 85 °C, so the sizing code must lengthen the switch or
+enlarge the capacitor.
+
+With the switches fully on, both lines bring IDAC within 1 % of its final
+value from all nodes at 0 V in at most 3.30 µs (PMOS line, slow corner). A
+bare switch released at the end of CLR steps IDAC by up to 1.04 % (NMOS line,
+fast corner), and that step decays only with the filter time constant
+(``s2_clear.py``, tt, slow and fast). The half-size dummies are there to
+cancel it.
+
+2.3 Power-up clear
+------------------
+
+While CLR is asserted, the driver holds RST and RSTE on. C1 is set to the
+level VINT, M1 is auto-zeroed, IN is connected to VCM through a switch, and
+the DAC filter switches are fully on. CLR is released while RST and RSTE are
+still on, and the reset then ends in the order of section 2.1. CLR must stay
+asserted for at least 32 clock periods (31.3 µs) once VDD is within its range.
+The connection of IN to VCM and the least CLR time change the plan.
+
+Without that connection IN stays at 0 V through the clear, because it floats
+in reset. Lifting 20 pF to VCM takes 33 pC, while C1 passes 3.3 pC before OUT
+reaches VDD and leaves IN at 0.156 V. OUT then sits at the rail, the cleared
+state of C1 is lost, and IN comes within 1 mV of VCM only after 1,540 periods
+with C2 alone or 589 periods with a 1 µA DAC pushing toward VCM every period
+(``s3_recovery.py``, hand calculation). An input overload leaves IN away from
+VCM in the same way and is cleared by asserting CLR again.
+
+The switch on IN is a ``gc_switch`` transmission gate of W = 0.42 µm and
+L = 0.5 µm with dummies. It brings 20 pF from 0 V to within 0.48 mV of VCM
+(9.7 fC) in 4.97 µs at slow_cold, and when off it adds 0.12 pA of junction
+leakage to IN at 85 °C (``s3_clear_in.py``, slow_cold, and tt at 85 °C). A
+2 µm gate settles in 1.16 µs but leaks 0.41 pA (same run), so the smallest
+gate is used. The least CLR time is about 6 times the slower of the two
+settling times of this section and section 2.2, to leave room for the corners
+not run. VCM must deliver the 33 pC during CLR.
+
+Benches that start from a DC operating point begin with IN and the filter
+nodes already settled and cannot show either fault. The power-up benches
+therefore start a transient from all nodes at 0 V. A bench that solves the DC
+point of a filter node sets gmin to 1e-21 S, because the default 1 pS is
+larger than the conductance of the switch near its rest point at −40 °C
+(0.08 pS, ``s2_filter_leakage.py``).
+
+3 Sizes and budgets
+===================
+
+3.1 Starting sizes
+------------------
+
+The sizing code starts from the values below. Every time constant is taken
+from simulated node capacitances, never from the gate area alone, and each
+value is confirmed by a simulation of the schematic at every corner before
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - item
+     - value
+     - reason
+   * - IDAC
+     - 3 µA, mirrored 1:3 from IREF
+     - full scale IDAC/α = 30 nA (section 3.3, changed from 1 µA)
+   * - M1
+     - L = 1 to 2 µm, narrow, 20 to 25 µA
+     - least auto-zero time constant (CAUX + CG + COUT)/gm in moderate
+       inversion, gm·ro keeps 40 dB with margin
+   * - C1
+     - 1 pF
+     - OUT steps 29 mV per period at full scale (``s1_reset_order.py``,
+       29.0 fC per period at 3 µA)
+   * - CAUX
+     - 0.25 to 0.5 pF
+     - lower end from the noise budget (section 3.3), upper end from the
+       auto-zero time constant
+   * - C2, C3
+     - 2 units of 50 fF, and about 196 units sized against the extracted Cp,
+       in one common-centroid array with dummies
+     - α set by a unit ratio
+   * - RAMP reset switch
+     - about 151 µm at L = 0.5 µm, dummy on the VCM side only
+     - 2 % settling of 10 pF within RSTE at slow_cold (changed from 110 µm,
+       section 3.2)
+   * - DAC filter switches
+     - ``gc_switch``, gate and body on the line outside CLR
+     - section 2.2
+   * - DAC filter capacitors
+     - about 1 pF each
+     - pole below 10 Hz at 85 °C together with the switch
+   * - CLR switch on IN
+     - ``gc_switch`` transmission gate, W = 0.42 µm, L = 0.5 µm
+     - section 2.3
+
+3.2 Budgets
+-----------
+
+The budgets are given below. The two reset rows assume gaps of 1 ns between
+the phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - budget
+     - limit
+     - estimate
+   * - supply current
+     - 40 µA
+     - M1 20 to 25 µA, bias branches 4 µA, DAC 3 µA, 27 to 32 µA (hand sum)
+   * - area
+     - 0.04 mm²
+     - about 0.029 mm² before the wider DAC devices and RAMP switch, which the
+       sizing code adds
+   * - settling of RAMP and G within RSTE
+     - 7.77 ns
+     - τ ≤ 1.99 ns for 2 % at the worst corner (``s1_reset_order.py``)
+   * - settling of the IN plates of CAUX and C2 within RST
+     - 9.77 ns
+     - τ ≤ 2.50 ns for 2 % at the worst corner (``s1_reset_order.py``)
+   * - noise of the DAC path
+     - 17 dB below a direct DAC
+     - 20 dB when only the output devices contribute in band
+   * - sampled and circuit noise at IN
+     - SNDR ≥ 70 dB at −3 dBFS
+     - 71.6 dB at 85 °C (section 3.3)
+
+The RAMP reset switch of 110 µm has 273 Ω at ss, 3.0 V, −40 °C (Design review
+of the architecture, R8), a time constant of 2.73 ns on 10 pF. It leaves 5.8 %
+of the step at the end of RSTE and 2.8 % even over the whole window. Meeting
+1.99 ns needs at most 199 Ω, about 151 µm at the same length
+(``s1_reset_order.py``, hand calculation).
+
+3.3 Noise budget
+----------------
+
+The current noise at IN in the 4 kHz band is budgeted below for CAUX = 0.5 pF
+at 85 °C, with both values of IDAC (``s4_noise_budget.py``, hand
+calculation). The sampled lines are kT/C figures. The DAC line takes the noise
+row at its limit against the shot noise of a direct DAC, and the M1 line is an
+estimate with gm = 150 µS until the sizing code gives its own. These lines
+change the plan, whose budget had no line for the sampled noise of C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 18 18
+
+   * - contribution
+     - spectrum in band
+     - IDAC = 1 µA
+     - IDAC = 3 µA
+   * - CAUX sampled in each reset
+     - first-order shaped
+     - 2.55 pA
+     - 2.55 pA
+   * - C2 sampled as RST starts
+     - white
+     - 2.01 pA
+     - 2.01 pA
+   * - C2 sampled as RST ends
+     - white
+     - 2.01 pA
+     - 2.01 pA
+   * - DAC path at the noise row limit
+     - white
+     - 0.51 pA
+     - 0.88 pA
+   * - M1 and its load
+     - rising with frequency
+     - 0.37 pA
+     - 0.37 pA
+   * - quantisation of the ideal loop
+     - second-order shaped
+     - 0.07 pA
+     - 0.21 pA
+   * - total
+     -
+     - 3.87 pA
+     - 3.94 pA
+   * - SNDR at −3 dBFS, 85 °C
+     -
+     - 62.2 dB
+     - 71.6 dB
+   * - SNDR at −3 dBFS, 27 °C
+     -
+     - 63.0 dB
+     - 72.3 dB
+
+IDAC is 3 µA. The sampled noise is set by kT/C and does not scale with IDAC,
+so only a larger full scale lifts the SNDR. At 1 µA the two C2 samplings
+alone (2.84 pA together at 85 °C) exceed the 1.58 pA that 70 dB at −3 dBFS
+allows, and no value of CAUX reaches the row. At 3 µA the row allows 4.75 pA
+and is met for CAUX ≥ 0.24 pF (same calculation), so the lower end of the
+CAUX range moves from 0.2 pF to 0.25 pF. The cost is 2 µA of supply current,
+a RAMP swing of 290 mV per period (``s1_reset_order.py``), the larger OUT
+steps of section 3.1 and DAC output devices three times as wide at the same
+current density. The noise row compares against a direct DAC of equal full
+scale, so IDAC does not change what it asks of the DAC path. The
+margin at 85 °C is 1.6 dB on kT/C figures, so the sizing report prints this
+budget with the capacitances it chooses and the modulator model carries the
+same noise.
+
+4 Specification
+===============
+
+The rows below are held at every corner on the extracted netlists. The limits
+are those of the specification. The measurement of alpha, settling and sndr
+changes the plan as noted. Until a row is met it stands in the pending list
+under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 13 9 32 16
+
+   * - row
+     - figure
+     - limit
+     - kind
+     - how it is measured
+     - pending row
+   * - gain
+     - openloop.gain_db
+     - ≥ 40 dB
+     - binding
+     - DC gain from G to OUT of ``gc_integrator_amp`` with its load, least
+       over OUT within VINT ± 0.5 V
+     - integrator:spec:gain
+   * - alpha
+     - scaling.alpha
+     - 98 to 102
+     - binding
+     - IDAC measured at VDUMP in the other bit state, times the time RST is
+       off, over the charge moved onto C1 in one whole period with reset
+       included and no sensor current (changed)
+     - integrator:spec:alpha
+   * - noise
+     - noise.reduction_db
+     - ≥ 17 dB
+     - binding
+     - output current noise into IN from the DAC path, 10 Hz to 4 kHz, static
+       case, against the same current-source unit at IDAC/α and the same
+       density with a noiseless gate bias, driving IN directly
+     - integrator:spec:noise
+   * - psrr
+     - psrr.psrr_db
+     - ≥ 30 dB
+     - binding
+     - gain from G to OUT over gain from VDD to OUT, both at 10 kHz
+     - integrator:spec:psrr
+   * - supply
+     - supply.idd_ua
+     - ≤ 40 µA
+     - binding
+     - mean VDD current over whole clock periods in operation
+     - integrator:spec:supply
+   * - area
+     - gc_integrator.area_um2
+     - ≤ 40,000 µm²
+     - binding
+     - from LVS
+     - integrator:spec:area
+   * - settling
+     - settle.residual_pct
+     - ≤ 2 %
+     - binding
+     - RAMP and G at the end of RSTE, the IN plates of C2 and CAUX at the end
+       of RST, each as a share of its step, from the worst starting state with
+       OUT within VINT ± 0.5 V (changed)
+     - integrator:spec:settling
+   * - sndr
+     - modulator.sndr_db
+     - ≥ 70 dB in 4 kHz
+     - stretch
+     - Python second-order 1-bit modulator with the extracted α and gain and
+       the noise of section 3.3, −3 dBFS sine, coherent FFT (changed)
+     - unbuilt:integrator:modulator
+   * - offset
+     - cds.offset_mv
+     - ≤ 1 mV over 40 samples
+     - stretch
+     - V(IN) − VCM after auto-zero, fixed-seed Monte Carlo
+     - unbuilt:integrator:cds_bench
+   * - tone
+     - tone.transfer_pct
+     - 80 to 120 %
+     - stretch
+     - 600 fA, 2 kHz tone with D alternating every period, amplitude at OUT
+       over 512 periods against the charge expected on the extracted C1, tt
+       only
+     - unbuilt:integrator:tone_bench
+
+The static noise case holds RAMP at VCM through a 1 GH inductor in the
+testbench, with D fixed. The PDK gives a fully-on nfet_g5v0d10v5 negative
+thermal noise, so the noise bench prints the contribution of each device and
+fails when any switch contributes a negative or non-finite value.
+
+The benches below are added for the rules of section 2. Each stands in the
+pending list until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - bench
+     - check
+     - pending row
+   * - reset order
+     - the driver gives the order of section 2.1, and the alpha row fails
+       when RSTE is started 1 ns before RST
+     - unbuilt:integrator:reset_order
+   * - power-up DAC filters
+     - transient from all nodes at 0 V, IDAC within 1 % after the least CLR
+       time at every corner, and the rest point of each filter node at 85 °C
+       with gmin at 1e-21 S
+     - unbuilt:integrator:powerup_dac_filters
+   * - power-up clear of IN
+     - transient with IN at 0 V, IN within the band of section 2.3 when CLR
+       is released, and OUT within VINT ± 0.5 V in the first period
+     - unbuilt:integrator:powerup_clear_in
+   * - noise budget
+     - the sizing report prints the lines of section 3.3 for the CAUX and C2
+       it chooses, and its test compares them with a hand calculation
+     - unbuilt:integrator:noise_budget
+
+5 Faults
+========
+
+Each fault below is a patch in ``tests/faults/`` that changes the sizing code,
+so schematic and layout change together and LVS still passes. A simulation of
+the patched schematic shows that the fault fails its row before its entry is
+added to the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 48 24
+
+   * - fault
+     - patch
+     - pending row
+   * - cascode load shortened
+     - cascode of the PMOS load bypassed and its source device cut to
+       L = 0.5 µm, gain near 37 dB, must fail spec:gain
+     - unbuilt:integrator:fault_cascode_short
+   * - C2 array missing units
+     - C2 built from 1 unit instead of 2, must fail spec:alpha
+     - unbuilt:integrator:fault_c2_units
+   * - ring removed from the input node
+     - guard ring around M1 and the switches on IN not drawn, must fail the
+       ring check
+     - unbuilt:integrator:fault_ring_removed
+
+6 Changes to the plan
+=====================
+
+The rules below change the plan that the block was started from. They answer
+the cases of the second design review (Design review record, section 2). The
+changed plan will go through the same review as the plan itself, by reviewers
+who had no part in it, before the block is drawn. That review has not been
+held and stands in the pending list as unbuilt:integrator:plan_review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 62 18 20
+
+   * - change
+     - section
+     - case
+   * - reset phases in the order RST on, RSTE on, RSTE off, RST off, with D
+       changing only while RSTE is on
+     - 2.1
+     - S1
+   * - RAMP and G settle within RSTE, RAMP reset switch about 151 µm
+     - 3.1, 3.2
+     - S1
+   * - alpha taken over a whole period, settling at the end of each node's
+       phase
+     - 4
+     - S1
+   * - DAC filter switches fully on during CLR, gate and body on the line
+       outside CLR, half-size dummies, capacitors to VSS and VDD
+     - 2.2
+     - S2
+   * - CLR connects IN to VCM, least CLR time of 32 periods
+     - 2.3
+     - S2, S3
+   * - IDAC 3 µA, CAUX 0.25 to 0.5 pF, noise budget with CAUX and both C2
+       samplings
+     - 3.1, 3.3
+     - S4
+   * - sndr taken at −3 dBFS
+     - 4
+     - S4

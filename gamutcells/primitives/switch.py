@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# switch.py : analog switch with half-size dummies
+# ----------------------------------------------------------------------------
+from gamutcells import layout, tech
+from gamutcells.magic import Device
+
+# main gate and dummy gate of each device type; the switch is closed while CLK is high
+GATES = {"n": ("CLK", "CLKB"), "p": ("CLKB", "CLK")}
+BODIES = {"n": "BODY", "p": "BODY", "tg": None}
+
+
+def kinds(case):
+    return ["n", "p"] if case.type == "tg" else [case.type]
+
+
+def dummy_device(kind, w, l, fingers):
+    """Half the main width at the same length: half the fingers where they split evenly."""
+    if fingers % 2 == 0:
+        return Device(kind, w / 2, l, fingers // 2)
+    return Device(kind, w / 2, l, fingers)
+
+
+def devices(case):
+    found = []
+    for kind in kinds(case):
+        found.append(Device(kind, case.w, case.l, case.fingers))
+        found.append(dummy_device(kind, case.w, case.l, case.fingers))
+    return found
+
+
+def sides(case):
+    return {"A": ["A"], "B": ["B"], "both": ["A", "B"]}[case.dummy]
+
+
+def row_for(canvas, case, kind, views, gate_up):
+    main = Device(kind, case.w, case.l, case.fingers)
+    dummy = dummy_device(kind, case.w, case.l, case.fingers)
+    on, off = GATES[kind]
+    stripes = ["A" if index % 2 == 0 else "B" for index in range(case.fingers + 1)]
+    slots = []
+    if "A" in sides(case):
+        slots.append(layout.Slot(views[dummy], off, ["A"] * (dummy.nf + 1), "dummy A"))
+    slots.append(layout.Slot(views[main], on, stripes, "switch"))
+    if "B" in sides(case):
+        slots.append(layout.Slot(views[dummy], off, ["B"] * (dummy.nf + 1), "dummy B"))
+    return layout.Row(slots, gate_up=gate_up, sd_nets=["A", "B"], gate_nets=[on, off])
+
+
+def build(case, device_gds):
+    canvas = layout.Canvas(case.cell)
+    views = {device: layout.DeviceView.read(canvas, device_gds[device], device.name) for device in devices(case)}
+    y = layout.TAP_HEIGHT / 2
+    router = layout.Router(canvas)
+
+    if case.type in ("n", "p"):
+        row = row_for(canvas, case, case.type, views, gate_up=True)
+        row.draw(canvas, 0, y + layout.TAP_HEIGHT / 2 + layout.TAP_GAP)
+        y_top = row.top + layout.TAP_GAP + layout.TAP_HEIGHT / 2
+        router.add_band(row.sd_band)
+        router.add_band(row.gate_band)
+        width = router.draw(row.width() + layout.RISER_GAP, extra=["A", "B"]) + layout.RISER_GAP
+        tap = "p" if case.type == "n" else "n"
+        layout.tap_strip(canvas, tap, 0, width, y)
+        layout.tap_strip(canvas, tap, 0, width, y_top)
+        layout.wells(canvas, case.type, width, y_top + layout.TAP_HEIGHT / 2)
+        bodies = [("BODY", y), ("BODY", y_top)]
+    else:
+        # n row over the substrate tap, p row under the well tap, n-well from the gate bands up
+        lower = row_for(canvas, case, "n", views, gate_up=True)
+        upper = row_for(canvas, case, "p", views, gate_up=False)
+        lower.draw(canvas, 0, y + layout.TAP_HEIGHT / 2 + layout.TAP_GAP)
+        upper.draw(canvas, 0, lower.top + WELL_GAP)
+        y_top = upper.top + layout.TAP_GAP + layout.TAP_HEIGHT / 2
+        for row in (lower, upper):
+            router.add_band(row.sd_band)
+            router.add_band(row.gate_band)
+        width = router.draw(max(lower.width(), upper.width()) + layout.RISER_GAP, extra=["A", "B"]) + layout.RISER_GAP
+        layout.tap_strip(canvas, "p", 0, width, y)
+        layout.tap_strip(canvas, "n", 0, width, y_top)
+        well_bottom = lower.top + WELL_GAP / 2
+        margin = tech.NWELL_ENC_PDIFF + 200
+        top = y_top + layout.TAP_HEIGHT / 2 + margin
+        canvas.box(tech.NWELL, -margin, well_bottom, width + margin, top)
+        margin += tech.HVI_ENC
+        canvas.box(tech.HVI, -margin, -margin, width + margin, top + tech.HVI_ENC)
+        bodies = [("VSS", y), ("VDD", y_top)]
+
+    for net in ("CLK", "CLKB"):
+        left, _, track_y = router.track_of(net)[1:]
+        canvas.label(tech.MET2, net, left + 200, track_y)
+    for net in ("A", "B"):
+        canvas.label(tech.MET3, net, router.risers[net], router.track_of(net)[3])
+    for net, tap_y in bodies:
+        canvas.label(tech.MET1, net, width / 2, tap_y)
+    return canvas
+
+
+WELL_GAP = 1400

@@ -1,0 +1,256 @@
+# ----------------------------------------------------------------------------
+# schematic.py : case schematics and their xschem netlists
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from gamutcells import cases as case_files
+
+ROOT = Path(__file__).resolve().parent.parent
+XSCHEM_DIR = ROOT / "xschem"
+
+TEMPLATES = {
+    ("mirror", "n"):     "gc_mirror_n.sch",
+    ("mirror", "p"):     "gc_mirror_p.sch",
+    ("guard", "ring"):   "gc_guard_mirror.sch",
+    ("guard", "dnwell"): "gc_guard_mirror_dnw.sch",
+}
+
+# Only these instance attributes take sizing names, and each must end up a number
+# (cell ends up a cell name).
+SIZED = ("W", "L", "nf", "mult", "spice_ignore", "cell")
+
+NAMES = ("unit_w", "unit_l", "cascode_w", "cascode_l", "fingers", "input_units",
+         "out1_units", "out2_units", "bias_w", "bias_l", "bias_off", "enclose")
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+INSTANCE = re.compile(r"(?ms)^C \{([^}]*)\} (\S+ \S+ \S+ \S+) \{((?:\\.|[^\\}])*)\}")
+ATTRIBUTE = re.compile(r"(?<![\w@])(" + "|".join(SIZED) + r")=([^\s\\}]+)")
+
+
+class SchematicError(RuntimeError):
+    """A case schematic or netlist that cannot be written."""
+
+
+# ------------------------------------------------------------------ values
+def case_values(case):
+    """The number (or cell name) that each sizing name takes in this case."""
+    if case.kind == "mirror":
+        # Without wide swing MB is dropped, so it is given the unit size only
+        # to keep its attributes numeric.
+        bias_w = case.bias_w if case.wide_swing else case.unit_w
+        bias_l = case.bias_l if case.wide_swing else case.unit_l
+        return {
+            "unit_w":      case.unit_w,
+            "unit_l":      case.unit_l,
+            "cascode_w":   case.cascode_w,
+            "cascode_l":   case.cascode_l,
+            "fingers":     case.fingers,
+            "input_units": case.input_units,
+            "out1_units":  case.output_units[0],
+            "out2_units":  case.output_units[1],
+            "bias_w":      bias_w,
+            "bias_l":      bias_l,
+            "bias_off":    0 if case.wide_swing else 1,
+        }
+    if case.kind == "guard":
+        return {"enclose": case.enclose}
+    raise SchematicError(f"no schematic for a {case.kind} case")
+
+
+def template_for(case, by_cell):
+    """The template of a case; by_cell maps cell names to the cases of the same file."""
+    if case.kind == "mirror":
+        return XSCHEM_DIR / TEMPLATES["mirror", case.type]
+
+    enclosed = by_cell.get(case.enclose)
+    if enclosed is None or enclosed.kind != "mirror":
+        raise SchematicError(f"guard {case.name}: only a mirror case can be enclosed, not {case.enclose}")
+    if case.deep_nwell:
+        if enclosed.type != "n":
+            raise SchematicError(f"guard {case.name}: a deep n-well isolates the body of an n mirror, "
+                                 f"and {case.enclose} is type {enclosed.type}")
+        return XSCHEM_DIR / TEMPLATES["guard", "dnwell"]
+    body = {"n": "p", "p": "n"}[enclosed.type]
+    if case.ring != body:
+        raise SchematicError(f"guard {case.name}: the ring is the body of {case.enclose}, "
+                             f"so it needs ring = \"{body}\", not \"{case.ring}\"")
+    return XSCHEM_DIR / TEMPLATES["guard", "ring"]
+
+
+def _text(value):
+    if isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, float):
+        return f"{value:g}"
+    return str(value)
+
+
+# ------------------------------------------------------------------ case copy
+def write_case(template, values, out_sch):
+    """Copy template to out_sch with every sizing name replaced by its value."""
+    template, out_sch = Path(template), Path(out_sch)
+    if not template.is_file():
+        raise SchematicError(f"schematic {template} does not exist")
+    problems = []
+
+    def attribute(instance, match):
+        key, word = match.group(1), match.group(2)
+        if NUMBER.fullmatch(word):
+            return match.group(0)
+        if word in values:
+            if values[word] is None:
+                problems.append(f"{word} ({key} of {instance}) has no value")
+                return match.group(0)
+            return f"{key}={_text(values[word])}"
+        if word in NAMES:
+            problems.append(f"{word} ({key} of {instance}) has no value")
+        elif not (key == "cell" and word.startswith("gc_")):
+            problems.append(f"{key}={word} of {instance} is not a sizing name, so it cannot be resolved")
+        return match.group(0)
+
+    def instance(match):
+        properties = match.group(3)
+        name = re.search(r"(?<![\w@])name=(\S+)", properties)
+        label = name.group(1) if name else match.group(1)
+        properties = ATTRIBUTE.sub(lambda found: attribute(label, found), properties)
+        return f"C {{{match.group(1)}}} {match.group(2)} {{{properties}}}"
+
+    text = INSTANCE.sub(instance, template.read_text())
+    if problems:
+        raise SchematicError(f"{template.name} for {out_sch.stem}: " + "; ".join(problems))
+    out_sch.parent.mkdir(parents=True, exist_ok=True)
+    out_sch.write_text(text)
+    return out_sch
+
+
+# ------------------------------------------------------------------ xschem
+def _xschemrc():
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/xschem/xschemrc")
+    if not rcfile.is_file():
+        raise SchematicError(f"the PDK's xschemrc is not at {rcfile}; set PDK_ROOT")
+    return rcfile
+
+
+def _relative(path):
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return os.path.relpath(path, ROOT)
+
+
+def run_xschem(sch, out_dir, lvs=True):
+    """Netlist sch into out_dir and return the netlist's path and text."""
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        raise SchematicError("xschem is not on PATH")
+    sch, out_dir = Path(sch).resolve(), Path(out_dir).resolve()
+    if not sch.is_file():
+        raise SchematicError(f"schematic {sch} does not exist")
+
+    # Without ~/.xschem some runs exit 1 and write nothing. The undo buffer is
+    # kept in memory because runs started within one second share its folder.
+    Path.home().joinpath(".xschem").mkdir(exist_ok=True)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    spice = out_dir / f"{sch.stem}.spice"
+    spice.unlink(missing_ok=True)
+    settings = f"set lvs_netlist {int(lvs)}; set netlist_dir {{{out_dir}}}; set undo_type memory"
+    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(_xschemrc()), "--tcl", settings, str(sch)]
+
+    # Symbols of the project resolve against the working folder.
+    try:
+        done = subprocess.run(command, cwd=XSCHEM_DIR, capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired as error:
+        raise SchematicError(f"xschem did not finish netlisting {sch.name}") from error
+    log = (done.stdout + done.stderr).strip()
+    absent = re.findall(r"(?m)^\*\s+(\S+) - +(\S+) +IS MISSING", spice.read_text() if spice.is_file() else "")
+    if absent:
+        raise SchematicError(f"xschem on {sch.name} found no symbol {absent[0][1]} (instance {absent[0][0]})")
+    if done.returncode != 0:
+        raise SchematicError(f"xschem exited {done.returncode} on {sch.name}:\n{log[-2000:]}")
+    missing = re.findall(r"(?im)^.*(?:symbol .*not found|cannot open|can not open).*$", log)
+    if missing:
+        raise SchematicError(f"xschem on {sch.name}: " + "; ".join(missing[:3]))
+    if not spice.is_file():
+        raise SchematicError(f"xschem wrote no netlist for {sch.name}:\n{log[-2000:]}")
+
+    # The schematic's absolute path differs between clones.
+    text = re.sub(r"(?m)^\*\* sch_path: .*$", lambda _: f"** sch_path: {_relative(sch)}", spice.read_text())
+    return spice, text
+
+
+def netlist(sch, out_dir):
+    """Write the LVS netlist of a case schematic and return its path."""
+    spice, text = run_xschem(sch, out_dir, lvs=True)
+    cell = Path(sch).stem
+    if not re.search(rf"(?m)^\.subckt {re.escape(cell)}\s", text):
+        raise SchematicError(f"xschem wrote no .subckt {cell} in {spice}")
+    expressions = re.findall(r"(?m)^[xXmM]\S* .*['{].*$", text)
+    if expressions:
+        raise SchematicError(f"{spice} holds expressions, not plain numbers: {expressions[0]}")
+    spice.write_text(text)
+    return spice
+
+
+def bench_deck(sch, deck):
+    """Write a testbench schematic as an ngspice deck headed by the command that wrote it."""
+    deck = Path(deck)
+    with tempfile.TemporaryDirectory() as folder:
+        _, text = run_xschem(sch, folder, lvs=False)
+    command = f"python3 -m gamutcells.schematic --bench {_relative(sch)} {_relative(deck)}"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(f"* generated from {_relative(sch)} by {command}, do not edit\n{text}")
+    return deck
+
+
+# ------------------------------------------------------------------ cases
+def write_netlists(cases, netlist_dir, copy_dir):
+    """Write netlist_dir/<cell>.spice for every mirror and guard case, from copies in copy_dir."""
+    by_cell = {case.cell: case for case in cases}
+    written = []
+    for case in cases:
+        if case.kind not in ("mirror", "guard"):
+            continue
+        copy = write_case(template_for(case, by_cell), case_values(case), Path(copy_dir) / f"{case.cell}.sch")
+        written.append(netlist(copy, netlist_dir))
+    return written
+
+
+def build_netlists(cases, build_dir):
+    """Write build_dir/netlist/<cell>.spice for every mirror and guard case."""
+    return write_netlists(cases, Path(build_dir) / "netlist", Path(build_dir) / "schematic")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gamutcells.schematic",
+                                     description="Write the LVS netlists of the size cases, or a bench deck.")
+    parser.add_argument("casefile", nargs="?", help="case file, for example tests/cases/primitives.toml")
+    parser.add_argument("outdir", nargs="?", help="folder of the netlists, for example build/netlist")
+    parser.add_argument("--bench", nargs=2, metavar=("TESTBENCH", "DECK"),
+                        help="write the ngspice deck of a testbench schematic instead")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench:
+            print(bench_deck(*args.bench))
+        elif args.casefile and args.outdir:
+            outdir = Path(args.outdir)
+            for path in write_netlists(case_files.load(args.casefile), outdir, outdir.parent / "schematic"):
+                print(path)
+        else:
+            parser.error("give CASEFILE and OUTDIR, or --bench TESTBENCH DECK")
+    except (SchematicError, case_files.CaseError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# test_schematic.py : case schematics and their LVS netlists
+# ----------------------------------------------------------------------------
+import re
+
+import pytest
+
+from gamutcells import cases, schematic
+
+CASES = """
+kit = "sky130A"
+
+[[mirror]]
+name         = "tn"
+type         = "n"
+unit_w       = 2.0
+unit_l       = 2.0
+cascode_w    = 4.0
+cascode_l    = 1.0
+fingers      = 2
+input_units  = 2
+output_units = [2, 3]
+
+[[mirror]]
+name         = "tw"
+type         = "n"
+unit_w       = 2.0
+unit_l       = 2.0
+cascode_w    = 4.0
+cascode_l    = 2.0
+input_units  = 2
+output_units = [2, 2]
+wide_swing   = true
+bias_w       = 1.0
+bias_l       = 8.0
+
+[[mirror]]
+name         = "tp"
+type         = "p"
+unit_w       = 0.42
+unit_l       = 0.5
+cascode_w    = 0.42
+cascode_l    = 0.5
+output_units = [1, 1]
+wide_swing   = true
+
+[[guard]]
+name    = "tn"
+enclose = "gc_mirror_tn"
+ring    = "p"
+
+[[guard]]
+name       = "tnd"
+enclose    = "gc_mirror_tn"
+ring       = "p"
+deep_nwell = true
+"""
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+@pytest.fixture(scope="module")
+def case_list(tmp_path_factory):
+    path = tmp_path_factory.mktemp("cases") / "cases.toml"
+    path.write_text(CASES)
+    return cases.load(path)
+
+
+@pytest.fixture(scope="module")
+def netlists(case_list, tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    return {path.stem: path.read_text() for path in schematic.build_netlists(case_list, build)}
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+# ------------------------------------------------------------------ mirror
+def test_known_case_devices_and_sizes(netlists):
+    text = netlists["gc_mirror_tn"]
+    assert re.search(r"(?m)^\.subckt gc_mirror_tn IN OUT1 OUT2 VB RAIL BODY$", text)
+    assert devices(text) == [
+        f"XMCI IN VB XIN BODY {NFET} L=1 W=4 nf=2 m=2",
+        f"XMIN XIN IN RAIL BODY {NFET} L=2 W=2 nf=2 m=2",
+        f"XMC1 OUT1 VB X1 BODY {NFET} L=1 W=4 nf=2 m=2",
+        f"XMO1 X1 IN RAIL BODY {NFET} L=2 W=2 nf=2 m=2",
+        f"XMC2 OUT2 VB X2 BODY {NFET} L=1 W=4 nf=2 m=3",
+        f"XMO2 X2 IN RAIL BODY {NFET} L=2 W=2 nf=2 m=3",
+    ]
+
+
+def test_p_mirror_uses_the_pfet(netlists):
+    lines = devices(netlists["gc_mirror_tp"])
+    assert lines[1] == f"XMIN XIN IN RAIL BODY {PFET} L=0.5 W=0.42 nf=1 m=1"
+    assert all(PFET in line for line in lines)
+
+
+def test_netlists_hold_plain_numbers(netlists):
+    for text in netlists.values():
+        assert not re.search(r"\b(ad|as|pd|ps)=", text)
+        assert "'" not in text and "{" not in text
+
+
+def test_sch_path_is_relative(netlists, tmp_path):
+    for text in netlists.values():
+        assert not re.search(r"(?m)^\*\* sch_path: /", text)
+    copy = schematic.ROOT / "build" / "schematic" / "gc_mirror_tn.sch"
+    assert schematic._relative(copy) == "build/schematic/gc_mirror_tn.sch"
+
+
+# ------------------------------------------------------------------ bias device
+def test_bias_device_only_with_wide_swing(netlists):
+    assert not any(line.startswith("XMB ") for line in devices(netlists["gc_mirror_tn"]))
+    assert f"XMB VB VB RAIL BODY {NFET} L=8 W=1 nf=1 m=1" in devices(netlists["gc_mirror_tw"])
+    assert f"XMB VB VB RAIL BODY {PFET} L=2 W=0.42 nf=1 m=1" in devices(netlists["gc_mirror_tp"])
+
+
+def test_bias_values_follow_wide_swing(case_list):
+    by_name = {case.cell: case for case in case_list}
+    assert schematic.case_values(by_name["gc_mirror_tn"])["bias_off"] == 1
+    assert schematic.case_values(by_name["gc_mirror_tw"])["bias_off"] == 0
+
+
+# ------------------------------------------------------------------ guards
+def test_guard_ties_the_body_to_the_ring(netlists):
+    text = netlists["gc_guard_tn"]
+    assert re.search(r"(?m)^\.subckt gc_guard_tn IN OUT1 OUT2 VB RAIL RING$", text)
+    assert devices(text) == []
+    assert re.search(r"(?m)^x1 IN OUT1 OUT2 VB RAIL RING gc_mirror_tn$", text)
+
+
+def test_deep_nwell_guard_leaves_its_rings_open(netlists):
+    text = netlists["gc_guard_tnd"]
+    assert re.search(r"(?m)^\.subckt gc_guard_tnd IN OUT1 OUT2 VB RAIL BODY NWRING RING$", text)
+    assert re.search(r"(?m)^x1 IN OUT1 OUT2 VB RAIL BODY gc_mirror_tn$", text)
+
+
+def test_ring_of_the_wrong_type_fails(case_list):
+    by_cell = {case.cell: case for case in case_list}
+    guard = cases.GuardCase(name="bad", enclose="gc_mirror_tp", ring="p")
+    with pytest.raises(schematic.SchematicError, match='needs ring = "n"'):
+        schematic.template_for(guard, by_cell)
+
+
+# ------------------------------------------------------------------ tokens
+def test_unresolved_token_fails(case_list, tmp_path):
+    template = tmp_path / "gc_mirror_n.sch"
+    text = (schematic.XSCHEM_DIR / "gc_mirror_n.sch").read_text()
+    template.write_text(text.replace("W=unit_w", "W=unit_width", 1))
+    values = schematic.case_values(case_list[0])
+    with pytest.raises(schematic.SchematicError, match="W=unit_width .* cannot be resolved"):
+        schematic.write_case(template, values, tmp_path / "gc_mirror_tn.sch")
+    assert not (tmp_path / "gc_mirror_tn.sch").exists()
+
+
+def test_missing_value_fails(case_list, tmp_path):
+    values = schematic.case_values(case_list[0])
+    del values["unit_l"]
+    with pytest.raises(schematic.SchematicError, match="unit_l .* has no value"):
+        schematic.write_case(schematic.XSCHEM_DIR / "gc_mirror_n.sch", values, tmp_path / "gc_mirror_tn.sch")
+
+
+def test_copy_holds_no_sizing_name(case_list, tmp_path):
+    copy = schematic.write_case(schematic.XSCHEM_DIR / "gc_mirror_p.sch", schematic.case_values(case_list[2]),
+                                tmp_path / "gc_mirror_tp.sch")
+    text = copy.read_text()
+    for name in schematic.NAMES:
+        assert not re.search(rf"=\s*{name}\b", text), name
