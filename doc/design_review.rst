@@ -96,8 +96,9 @@ that review.
      - Open-loop tone with D alternating over 512 periods. Model tone over at
        least 2^15 periods with noise. DAC drawn as few wide devices, and each
        bench logs its run time.
-     - unbuilt:integrator:tone_bench, unbuilt:integrator:modulator,
-       unbuilt:ci:two_core_budget
+     - unbuilt:integrator:tone_bench, unbuilt:integrator:modulator, and
+       the CI times on 2 cores in the CI budget (which hold no integrator
+       bench yet)
 
 2 Second review
 ===============
