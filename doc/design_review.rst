@@ -186,5 +186,114 @@ line outside CLR.
 3 Review of the changed plan
 ============================
 
-The review of the plan as changed in section 2 is pending under
-unbuilt:integrator:plan_review.
+The plan as changed in section 2 was given to a reviewer who had no part in it,
+with the specification's limits and the first plan, and nothing else of the
+project. Its five findings are listed here. None is fixed yet, because the
+integrator is not built, and each stands in the pending list under the row
+named in the last paragraph of this section.
+
+The specification limits, sections 1.1, 1.2 and 4 of the gamutcells
+architecture and the changed integrator design plan were read. Faults were
+sought with hand calculations and short ngspice 45 runs of single devices or
+small circuits on the SKY130 models, each at one corner. Nothing of the block
+was simulated because it is not built, so every figure comes from a reduced
+circuit with the sizes the plan gives, and any size the plan leaves open is
+stated with its finding.
+
+The findings are listed below, most severe first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 8 34
+
+   * - finding
+     - failing case
+     - severity
+     - suggested fix
+   * - P1
+     - The DAC gate filters do not keep their own noise out of the band. A
+       pseudo-resistor filter leaves half of its kT/C above a 10 Hz pole, and
+       the noise row integrates from 10 Hz. With the sink line of the plan
+       (diode of 2 µm by 8 µm at 1 µA, filter switch of 0.42 µm by 0.5 µm with
+       gate and body on the line, output device of 6 µm by 8 µm) and the
+       capacitor sized for a 10 Hz pole at 85 °C (1.44 pF), the noise row
+       reads 16.8 dB against its 17 dB minimum (``p1_gate_filter_noise.sp``,
+       slow). The same run gives the filter node 22.3 µV rms over all
+       frequencies where kT/C is 58.7 µV. The PDK model therefore gives the
+       off switch about 14 % of its equilibrium noise power, and the bench
+       hides most of the fault. With kT/C noise the row is 8.5 dB.
+     - high
+     - Size each filter for its in-band noise, kT/(π²·R·C²·10 Hz) at 85 °C,
+       against the noise of the output device itself, not for its pole. For
+       this switch (10.4 GΩ at the slow corner) 18 dB needs about 7.9 pF per
+       line (same run), or a switch about 30 times more resistive at 1.4 pF.
+       The noise bench replaces each off filter switch with a resistor of its
+       operating-point conductance, because the model understates its noise.
+   * - P2
+     - The RAMP reset switch cannot restore an upward step. Read as a single
+       NMOS, as its 273 Ω figure implies, the 151 µm switch has its source on
+       VCM, so its gate drive is VDD − VCM = 1.35 V against a threshold
+       raised by the body, and it saturates. At slow_cold with the capacitors
+       high (11.46 pF on RAMP, which makes the ramp swing 0.25 V) it leaves
+       15.6 % of a +0.25 V step at the end of RSTE against the 2 % limit, and
+       0.92 % of a −0.25 V step (``p2_ramp_reset_switch.sp``, slow_cold). The
+       1.99 ns time constant of the plan, taken from the small-signal
+       resistance and 10 pF, does not describe this step.
+     - high
+     - Make the RAMP reset switch a transmission gate on RSTE and RSTEB. A
+       PMOS of 151 µm beside the NMOS leaves 0.42 % and 0.14 % (same run).
+       Size the switch on the large-signal step at slow_cold with the
+       capacitors high (11.5 pF rather than 10 pF).
+   * - P3
+     - The auto-zero of G does not fit in RSTE at the sizes of the plan, and
+       the measure of G in the plan cannot pass. At the slow corner with M1 at
+       20 µA, COUT taken as 30 fF and a G–OUT switch of 4 µm, CAUX = 0.5 pF
+       (the value of the noise budget) gives a time constant of 3.17 ns with
+       M1 at 10 µm by 1 µm (gm 173 µS, close to the 150 µS of the budget) and
+       3.90 ns at 20 µm by 2 µm, against 1.99 ns. The joined G–OUT node then
+       keeps 2.84 % and 4.21 % of its step at the end of RSTE. The largest
+       CAUX that meets 1.99 ns is 0.30 pF, 0.20 pF and 0.43 pF for M1 at
+       10/1, 20/2 and 40/1 µm, against the 0.24 pF that the noise budget
+       needs (``p3_autozero_settling.py``, slow). Measured against the own
+       step of G, as the plan writes, the residual is 10 % to 3,970 % with an
+       ideal load. Closing the switch throws G by COUT/(CAUX + CG + COUT) of
+       the OUT–G difference while G itself moves only by ΔOUT/A, so that share
+       grows with the gain.
+     - high
+     - Take CAUX from 0.25 to 0.3 pF and make M1 wide (10 to 40 µm at
+       L = 1 µm) rather than narrow, with the gm at the slow corner stated in
+       the budget. Measure G against the step of the joined G–OUT node, from
+       OUT before RSTE to the diode level, so that the row reads the settling
+       and not the gain.
+   * - P4
+     - The charge that the RAMP switch leaves on RAMP reaches IN through C2.
+       When RSTE ends, the switch of the plan (151 µm NMOS with its dummy on
+       the VCM side only) leaves RAMP 22.5 mV low. C2 couples this step onto
+       its IN plate, and a minimum plate switch (0.42 µm transmission gate,
+       13.2 kΩ on about 0.1 pF, well inside the 2.50 ns budget) has only the
+       1 ns before RST ends to remove it. The plate enters integration 11.1 mV
+       below VCM and takes 1.1 fC from IN in every period whatever D is. That
+       is an input offset of 1.13 nA, and the alpha row, which measures one
+       bit state, reads it as a 3.8 % scaling error, outside 98 to 102
+       (``p4_c2_plate_offset.sp``, tt). A 1 µm plate switch leaves 1.6 % and
+       a 2 µm switch 0.3 %.
+     - high
+     - Cancel the injection on the RAMP side (a dummy there, or the matched
+       transmission gate of P2). Size the C2 plate switch on this kick within
+       the 1 ns gap (at least 2 µm) or lengthen the gap. Take alpha from the
+       difference of the two bit states and report the charge common to both
+       as an offset.
+   * - P5
+     - VINT is never given, although the gain and settling rows are measured
+       from it. If C1 is set with OUT at the auto-zero level, VINT is the
+       gate-source voltage of M1 (0.83 to 0.96 V), and at VINT − 0.5 V the
+       gain of M1 alone is 35.0 dB at 10/1 µm and 37.5 dB at 40/1 µm, below
+       40 dB before the load lowers it further (``p5_vint_gain.py``, slow).
+       With VINT = VCM the least gain is 46.4 dB and 51.8 dB.
+     - medium
+     - State VINT = VCM, set by shorting C1 during CLR, and give the gain and
+       settling benches that reference.
+
+The findings are open. Their pending rows are unbuilt:integrator:review_p1
+to unbuilt:integrator:review_p5, and each will be closed by the fix named
+above or by another that the integrator's benches show to work.
