@@ -575,9 +575,12 @@ added to the sign-off configuration.
 
 The rules below change the plan that the block was started from. They answer
 the cases of the second design review (Design review record, section 2). The
-changed plan will go through the same review as the plan itself, by reviewers
-who had no part in it, before the block is drawn. That review has not been
-held and stands in the pending list as unbuilt:integrator:plan_review.
+changed plan was then given to a reviewer who had no part in it, with the
+specification's limits and the first plan only. Its five findings (Design
+review record, section 3) are open and stand in the pending list as
+unbuilt:integrator:review_p1 to unbuilt:integrator:review_p5. They will change
+this plan again before the block is drawn: the filter capacitors, the RAMP
+reset switch, CAUX and M1, the C2 plate switch and VINT.
 
 .. list-table::
    :header-rows: 1
