@@ -6,7 +6,7 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches views test signoff clean
+.PHONY: all cells netlists benches views test rings signoff clean
 
 # ---------------------------------------------------------------- build
 all: cells netlists benches
@@ -19,6 +19,9 @@ netlists:
 
 benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mirror.sch $(BUILD)/benches/mirror.sp
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_pair.sch $(BUILD)/benches/pair.sp
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_switch.sch $(BUILD)/benches/switch.sp
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
 views: netlists benches
@@ -29,6 +32,9 @@ views: netlists benches
 # ---------------------------------------------------------------- check
 test:
 	$(PYTHON) -m pytest -q tests
+
+rings: cells
+	$(PYTHON) -m gamutcells.checks.ring --cases $(CASES) --gds-dir $(BUILD)/gds
 
 signoff:
 	for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done

@@ -40,7 +40,9 @@ that review.
      - C3 sized against the extracted Cp (about 196 units). Dummy on the VCM
        side only. C3 bottom plate on VSS. Both sides of α over the same phase.
      - integrator:spec:alpha, unbuilt:integrator:sizing,
-       primitives:spec:mim_ratio, unbuilt:integrator:fault_c2_units
+       unbuilt:integrator:fault_c2_units. The unit ratio of the array is
+       held by the mim_ratio row of the primitives (met, 0.21 % at worst in
+       the primitives sign-off run).
    * - R3 The gain window put M1 in triode
      - Window centred on the reset level of OUT. gm/gds was 34.4 dB at ss,
        85 °C and 37.8 dB at ff, 3.0 V, 85 °C.
@@ -71,7 +73,9 @@ that review.
      - high
      - Tap strips in primitives. Rings recognised by cell name. Every
        substrate region of a net is tested, and an empty selection fails.
-     - unbuilt:primitives:ring_check, unbuilt:primitives:fault_ring_open,
+     - The ring-check tests in ``tests/test_ring.py`` (ring-less primitive,
+       1-dbu gap, a net shape outside the ring, empty net), the ring_open
+       fault of the primitives sign-off, and
        unbuilt:integrator:fault_ring_removed
    * - R7 The shortened-cascode fault cannot fail the gain row
      - Both load devices at L = 0.5 µm still give a load of 8.6 to 10.9 MΩ,

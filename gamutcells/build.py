@@ -7,9 +7,9 @@ from pathlib import Path
 
 from gamutcells import cases as case_file
 from gamutcells import magic
-from gamutcells.primitives import guard, mirror, pair, switch
+from gamutcells.primitives import guard, mim, mirror, pair, switch
 
-GENERATORS = {"mirror": mirror, "pair": pair, "switch": switch, "guard": guard}
+GENERATORS = {"mirror": mirror, "pair": pair, "switch": switch, "mim": mim, "guard": guard}
 
 
 def build(path, out, only=None):

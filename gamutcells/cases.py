@@ -116,6 +116,39 @@ class SwitchCase:
         return self
 
 
+# ------------------------------------------------------------------ MiM array
+@dataclass
+class MimCase:
+    name: str
+    unit_w: float
+    unit_l: float
+    units: list = field(default_factory=lambda: [1, 8])
+    dummy_rings: int = 1
+
+    kind = "mim"
+
+    @property
+    def cell(self):
+        return f"gc_mim_{self.name}"
+
+    def check(self):
+        for side in (self.unit_w, self.unit_l):
+            if not tech.MIM_MIN_SIDE - 1e-9 <= side <= tech.MIM_MAX_SIDE + 1e-9:
+                raise CaseError(f"mim {self.name}: unit side {side} um is outside "
+                                f"{tech.MIM_MIN_SIDE} to {tech.MIM_MAX_SIDE} um")
+        if not isinstance(self.units, list) or len(self.units) != 2:
+            raise CaseError(f"mim {self.name}: the array has two groups, so units needs two counts, not {self.units}")
+        for count in self.units:
+            if not isinstance(count, int) or count < 1:
+                raise CaseError(f"mim {self.name}: unit counts must be whole numbers of at least 1, not {count}")
+        if sum(count % 2 for count in self.units) > 1:
+            raise CaseError(f"mim {self.name}: at most one group may have an odd unit count, "
+                            f"or no common centroid exists ({self.units})")
+        if not isinstance(self.dummy_rings, int) or self.dummy_rings < 1:
+            raise CaseError(f"mim {self.name}: at least one ring of dummy units is needed")
+        return self
+
+
 # ------------------------------------------------------------------ guard
 @dataclass
 class GuardCase:
@@ -155,7 +188,7 @@ def _size(name, w, l, fingers):
         raise CaseError(f"{name}: finger width {w / fingers:.3f} um is below the {tech.MIN_W} um minimum")
 
 
-KINDS = {"mirror": MirrorCase, "pair": PairCase, "switch": SwitchCase, "guard": GuardCase}
+KINDS = {"mirror": MirrorCase, "pair": PairCase, "switch": SwitchCase, "mim": MimCase, "guard": GuardCase}
 
 
 def load(path):

@@ -87,8 +87,13 @@ class Canvas:
         target.copy_tree(other.top)
         return target
 
-    def place(self, cell, x, y, flip=False):
-        transform = db.Trans(db.Trans.M0 if flip else db.Trans.R0, snap(x), snap(y))
+    def place(self, cell, x, y, flip=False, mirror=False):
+        """Place cell at x, y; flip mirrors it top to bottom, mirror left to right."""
+        if flip and mirror:
+            rotation = db.Trans.R180
+        else:
+            rotation = db.Trans.M0 if flip else db.Trans.M90 if mirror else db.Trans.R0
+        transform = db.Trans(rotation, snap(x), snap(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), transform))
         return transform
 

@@ -37,28 +37,64 @@ class Device:
         return f"gc_{self.kind}fet_w{text(self.w)}_l{text(self.l)}_nf{self.nf}"
 
 
-def draw_script(devices):
-    """Tcl that draws each device with the kit's generator and saves it as a .mag cell."""
-    lines = ["# draw each device with the kit's generator and save it"]
-    for device in sorted(set(devices), key=lambda d: d.name):
+    def settings(self):
         # Gate contacts on the top side only, so the other side is free for the
         # source and drain stripes; no guard ring, since the cells draw their own taps.
-        generator = f"sky130::{device.model}"
-        lines += [
-            "",
-            f"set p [{generator}_defaults]",
-            f"dict set p w {device.w / device.nf:.3f}",
-            f"dict set p l {device.l:.3f}",
-            f"dict set p nf {device.nf}",
+        return [
+            f"dict set p w {self.w / self.nf:.3f}",
+            f"dict set p l {self.l:.3f}",
+            f"dict set p nf {self.nf}",
             "dict set p m 1",
             "dict set p guard 0",
             "dict set p topc 1",
             "dict set p botc 0",
-            f"load {device.name} -silent",
-            "box 0 0 0 0",
-            f"{generator}_draw $p",
-            f"save {device.name}",
         ]
+
+
+@dataclass(frozen=True)
+class MimUnit:
+    w: float             # um
+    l: float             # um
+
+    kind = "mim"
+
+    def __post_init__(self):
+        for side in (self.w, self.l):
+            if not tech.MIM_MIN_SIDE - 1e-9 <= side <= tech.MIM_MAX_SIDE + 1e-9:
+                raise ValueError(f"MiM side {side} um is outside {tech.MIM_MIN_SIDE} to {tech.MIM_MAX_SIDE} um")
+
+    @property
+    def model(self):
+        return tech.MODELS["mim"]
+
+    @property
+    def name(self):
+        def text(value):
+            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        return f"gc_mim_w{text(self.w)}_l{text(self.l)}"
+
+    def capacitance_ff(self):
+        return tech.MIM_AREA_FF * self.w * self.l + tech.MIM_PERIMETER_FF * 2 * (self.w + self.l)
+
+    def settings(self):
+        return [
+            f"dict set p w {self.w:.3f}",
+            f"dict set p l {self.l:.3f}",
+            "dict set p nx 1",
+            "dict set p ny 1",
+        ]
+
+
+def draw_script(devices):
+    """Tcl that draws each device with the kit's generator and saves it as a .mag cell."""
+    lines = ["# draw each device with the kit's generator and save it"]
+    for device in sorted(set(devices), key=lambda d: d.name):
+        generator = f"sky130::{device.model}"
+        lines += ["", f"set p [{generator}_defaults]", *device.settings(),
+                  f"load {device.name} -silent",
+                  "box 0 0 0 0",
+                  f"{generator}_draw $p",
+                  f"save {device.name}"]
     lines += ["", "quit -noprompt", ""]
     return "\n".join(lines)
 

@@ -18,16 +18,25 @@ XSCHEM_DIR = ROOT / "xschem"
 TEMPLATES = {
     ("mirror", "n"):     "gc_mirror_n.sch",
     ("mirror", "p"):     "gc_mirror_p.sch",
+    ("pair", "n"):       "gc_pair_n.sch",
+    ("pair", "p"):       "gc_pair_p.sch",
+    ("switch", "n"):     "gc_switch_n.sch",
+    ("switch", "p"):     "gc_switch_p.sch",
+    ("switch", "tg"):    "gc_switch_tg.sch",
+    ("mim", None):       "gc_mim.sch",
     ("guard", "ring"):   "gc_guard_mirror.sch",
     ("guard", "dnwell"): "gc_guard_mirror_dnw.sch",
 }
 
 # Only these instance attributes take sizing names, and each must end up a number
 # (cell ends up a cell name).
-SIZED = ("W", "L", "nf", "mult", "spice_ignore", "cell")
+SIZED = ("W", "L", "nf", "mult", "MF", "spice_ignore", "cell")
 
 NAMES = ("unit_w", "unit_l", "cascode_w", "cascode_l", "fingers", "input_units",
-         "out1_units", "out2_units", "bias_w", "bias_l", "bias_off", "enclose")
+         "out1_units", "out2_units", "bias_w", "bias_l", "bias_off", "enclose",
+         "side_w", "pair_l",
+         "switch_w", "switch_l", "dummy_w", "dummy_fingers", "dummy_a_off", "dummy_b_off",
+         "units1", "units2")
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INSTANCE = re.compile(r"(?ms)^C \{([^}]*)\} (\S+ \S+ \S+ \S+) \{((?:\\.|[^\\}])*)\}")
@@ -59,6 +68,34 @@ def case_values(case):
             "bias_l":      bias_l,
             "bias_off":    0 if case.wide_swing else 1,
         }
+    if case.kind == "pair":
+        # LVS merges the fingers of each side into one device. The end dummies
+        # are shorted to TAIL and dropped by LVS, so they have no value here.
+        return {
+            "side_w":  case.finger_w * case.fingers,
+            "pair_l":  case.l,
+            "fingers": case.fingers,
+        }
+    if case.kind == "switch":
+        even = case.fingers % 2 == 0
+        return {
+            "switch_w":      case.w,
+            "switch_l":      case.l,
+            "fingers":       case.fingers,
+            "dummy_w":       case.w / 2,
+            "dummy_fingers": case.fingers // 2 if even else case.fingers,
+            "dummy_a_off":   0 if case.dummy in ("A", "both") else 1,
+            "dummy_b_off":   0 if case.dummy in ("B", "both") else 1,
+        }
+    if case.kind == "mim":
+        # Each group is one device of all its units. The dummy ring has both
+        # plates on BODY and is dropped by LVS, so it has no value here.
+        return {
+            "unit_w": case.unit_w,
+            "unit_l": case.unit_l,
+            "units1": case.units[0],
+            "units2": case.units[1],
+        }
     if case.kind == "guard":
         return {"enclose": case.enclose}
     raise SchematicError(f"no schematic for a {case.kind} case")
@@ -66,8 +103,15 @@ def case_values(case):
 
 def template_for(case, by_cell):
     """The template of a case; by_cell maps cell names to the cases of the same file."""
-    if case.kind == "mirror":
-        return XSCHEM_DIR / TEMPLATES["mirror", case.type]
+    if case.kind in ("mirror", "pair", "switch"):
+        template = TEMPLATES.get((case.kind, case.type))
+        if template is None:
+            raise SchematicError(f"{case.kind} {case.name}: no schematic for type {case.type!r}")
+        return XSCHEM_DIR / template
+    if case.kind == "mim":
+        return XSCHEM_DIR / TEMPLATES["mim", None]
+    if case.kind != "guard":
+        raise SchematicError(f"{case.kind} {case.name}: no schematic for a {case.kind} case")
 
     enclosed = by_cell.get(case.enclose)
     if enclosed is None or enclosed.kind != "mirror":
@@ -212,19 +256,17 @@ def bench_deck(sch, deck):
 
 # ------------------------------------------------------------------ cases
 def write_netlists(cases, netlist_dir, copy_dir):
-    """Write netlist_dir/<cell>.spice for every mirror and guard case, from copies in copy_dir."""
+    """Write netlist_dir/<cell>.spice for every case, from copies in copy_dir."""
     by_cell = {case.cell: case for case in cases}
     written = []
     for case in cases:
-        if case.kind not in ("mirror", "guard"):
-            continue
         copy = write_case(template_for(case, by_cell), case_values(case), Path(copy_dir) / f"{case.cell}.sch")
         written.append(netlist(copy, netlist_dir))
     return written
 
 
 def build_netlists(cases, build_dir):
-    """Write build_dir/netlist/<cell>.spice for every mirror and guard case."""
+    """Write build_dir/netlist/<cell>.spice for every case."""
     return write_netlists(cases, Path(build_dir) / "netlist", Path(build_dir) / "schematic")
 
 

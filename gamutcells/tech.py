@@ -24,6 +24,8 @@ VIA2    = (69, 44)
 MET3    = (70, 20)
 VIA3    = (70, 44)
 MET4    = (71, 20)
+VIA4    = (71, 44)
+MET5    = (72, 20)
 CAPM    = (89, 44)
 NSDM    = (93, 44)
 PSDM    = (94, 20)
@@ -74,6 +76,11 @@ MODELS = {
 }
 MIN_L = 0.5
 MIN_W = 0.42
+MIM_AREA_FF      = 2.0
+MIM_PERIMETER_FF = 0.19
+MIM_MIN_SIDE     = 2.0
+MIM_MAX_SIDE     = 30.0
+MIM_SPACE_MET3   = 1340
 
 
 def pdk_root():

@@ -91,3 +91,69 @@ def test_cell_named_twice_fails(tmp_path):
     text = 'kit = "sky130A"\n' + MIRROR + MIRROR
     with pytest.raises(cases.CaseError, match="named twice"):
         cases.load(write(tmp_path, text))
+
+
+PAIR = """
+[[pair]]
+name     = "t2"
+type     = "n"
+finger_w = 1.0
+l        = 1.0
+fingers  = 2
+"""
+
+SWITCH = """
+[[switch]]
+name  = "t3"
+type  = "n"
+w     = 2.0
+l     = 0.5
+dummy = "both"
+"""
+
+
+@pytest.mark.parametrize("change, message", [
+    (("fingers  = 2", "fingers  = 3"), "even finger count"),
+    (("finger_w = 1.0", "finger_w = 0.4"), "finger width"),
+    (('type     = "n"', 'type     = "tg"'), "type must be n or p"),
+])
+def test_bad_pair_fails(tmp_path, change, message):
+    with pytest.raises(cases.CaseError, match=message):
+        cases.load(write(tmp_path, 'kit = "sky130A"\n' + PAIR.replace(*change)))
+
+
+@pytest.mark.parametrize("change, message", [
+    (('dummy = "both"', 'dummy = "C"'), "dummy side must be A, B or both"),
+    (("w     = 2.0", "w     = 0.41"), "finger width"),
+    (("w     = 2.0", "w     = 0.8"), "half-size dummy finger"),
+    (('type  = "n"', 'type  = "x"'), "type must be n, p or tg"),
+])
+def test_bad_switch_fails(tmp_path, change, message):
+    with pytest.raises(cases.CaseError, match=message):
+        cases.load(write(tmp_path, 'kit = "sky130A"\n' + SWITCH.replace(*change)))
+
+
+def test_switch_just_wide_enough_for_its_dummy_loads(tmp_path):
+    (case,) = cases.load(write(tmp_path, 'kit = "sky130A"\n' + SWITCH.replace("w     = 2.0", "w     = 0.84")))
+    assert case.w == 0.84
+
+
+MIM = """
+[[mim]]
+name   = "t4"
+unit_w = 4.81
+unit_l = 4.81
+units  = [2, 200]
+"""
+
+
+@pytest.mark.parametrize("change, message", [
+    (("unit_w = 4.81", "unit_w = 1.99"), "outside 2.0 to 30.0 um"),
+    (("unit_l = 4.81", "unit_l = 30.01"), "outside 2.0 to 30.0 um"),
+    (("units  = [2, 200]", "units  = [2, 200, 2]"), "two groups"),
+    (("units  = [2, 200]", "units  = [1, 3]"), "at most one group may have an odd"),
+    (("units  = [2, 200]", "units  = [0, 2]"), "whole numbers of at least 1"),
+])
+def test_bad_mim_fails(tmp_path, change, message):
+    with pytest.raises(cases.CaseError, match=message):
+        cases.load(write(tmp_path, 'kit = "sky130A"\n' + MIM.replace(*change)))

@@ -118,3 +118,151 @@ def test_label_off_metal_fails():
     canvas.box(tech.MET1, 0, 0, 1000, 1000)
     with pytest.raises(ValueError, match="lies on no"):
         canvas.label(tech.MET2, "A", 500, 500)
+
+
+# ------------------------------------------------------------------ pair and switch
+from gamutcells.primitives import pair, switch  # noqa: E402
+
+
+@pytest.mark.parametrize("first, expected", [
+    ("A", ["A", "B", "B", "A", "A", "B", "B", "A"]),
+    ("B", ["B", "A", "A", "B", "B", "A", "A", "B"]),
+])
+def test_finger_order_is_abba(first, expected):
+    assert pair.finger_order(4, first) == expected
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 0])
+def test_finger_order_refuses_odd_counts(fingers):
+    with pytest.raises(ValueError, match="even finger count"):
+        pair.finger_order(fingers)
+
+
+def test_stripes_share_drains_and_the_tail():
+    assert pair.stripe_order(["A", "B", "B", "A"]) == ["OUTP", "TAIL", "OUTN", "TAIL", "OUTP"]
+    assert pair.stripe_order(["B", "A", "A", "B"]) == ["OUTN", "TAIL", "OUTP", "TAIL", "OUTN"]
+
+
+def label_points(layout_, cell, text):
+    points = []
+    for purpose in tech.LABELS.values():
+        for shape in cell.shapes(layout_.layer(*purpose)).each():
+            if shape.text.string == text:
+                points.append((shape.text.x, shape.text.y))
+    return points
+
+
+def drawn_finger_order(layout_, case):
+    """The side of each finger of the drawn pair, read from the via that joins its gate to a track."""
+    top = layout_.cell(case.cell)
+    tracks = {label_points(layout_, top, net)[0][1]: side for side, (net, _) in pair.SIDES.items()}
+    main = next(inst for inst in top.each_inst() if inst.cell.name.endswith(f"_nf{2 * case.fingers}"))
+    pads = sorted((main.trans * shape.box).center().x
+                  for shape in main.cell.shapes(layout_.layer(*tech.MET1)).each()
+                  if shape.box.width() >= shape.box.height())
+    vias = [shape.box.center() for shape in top.shapes(layout_.layer(*tech.VIA1)).each()]
+    order = []
+    for x in pads:
+        sides = [tracks[point.y] for point in vias if point.x == x and point.y in tracks]
+        assert len(sides) == 1, f"finger at x={x} reaches {len(sides)} input tracks"
+        order.append(sides[0])
+    return order
+
+
+def test_drawn_pairs_follow_abba_in_both_orders(built, case_list):
+    firsts = set()
+    for case in case_list:
+        if case.kind != "pair":
+            continue
+        order = drawn_finger_order(read(built[case.cell]), case)
+        assert order == pair.finger_order(case.fingers, case.first)
+        firsts.add(case.first)
+    assert firsts == {"A", "B"}
+
+
+def test_switch_dummies_on_the_sides_asked(built, case_list):
+    for case in case_list:
+        if case.kind != "switch":
+            continue
+        layout_ = read(built[case.cell])
+        names = [inst.cell.name for inst in layout_.cell(case.cell).each_inst()]
+        rows = 2 if case.type == "tg" else 1
+        dummies = {"A": 1, "B": 1, "both": 2}[case.dummy]
+        assert len(names) == rows * (1 + dummies)
+        main = switch.Device(switch.kinds(case)[0], case.w, case.l, case.fingers)
+        half = switch.dummy_device(main.kind, case.w, case.l, case.fingers)
+        assert names.count(half.name) == dummies
+        assert half.w == pytest.approx(case.w / 2)
+
+
+def test_switch_ports(built, case_list):
+    for case in case_list:
+        if case.kind != "switch":
+            continue
+        layout_ = read(built[case.cell])
+        expected = {"A", "B", "CLK", "CLKB"} | ({"VDD", "VSS"} if case.type == "tg" else {"BODY"})
+        assert set(labels(layout_, layout_.cell(case.cell))) == expected
+
+
+def test_pair_ports(built, case_list):
+    for case in case_list:
+        if case.kind == "pair":
+            layout_ = read(built[case.cell])
+            assert set(labels(layout_, layout_.cell(case.cell))) == {"INP", "INN", "OUTP", "OUTN", "TAIL", "BODY"}
+
+
+# ------------------------------------------------------------------ MiM array
+from gamutcells.primitives import mim  # noqa: E402
+
+
+def group_centroid(grid, group):
+    cells = [(row, column) for row, line in enumerate(grid) for column, name in enumerate(line) if name == group]
+    return (sum(row for row, _ in cells) / len(cells), sum(column for _, column in cells) / len(cells)), len(cells)
+
+
+@pytest.mark.parametrize("counts", [[2, 200], [200, 2], [1, 8], [8, 1], [2, 2], [4, 6]])
+def test_mim_groups_share_the_centre(counts):
+    grid = mim.centroid_grid(counts)
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    for group, count in enumerate(counts):
+        where, found = group_centroid(grid, group)
+        assert found == count
+        assert where == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("counts, small", [([2, 200], 0), ([200, 2], 1)])
+def test_mim_small_group_sits_innermost(counts, small):
+    grid = mim.centroid_grid(counts)
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    distance = {}
+    for row, line in enumerate(grid):
+        for column, group in enumerate(line):
+            if group is not None:
+                reach = (row - centre[0]) ** 2 + (column - centre[1]) ** 2
+                distance[group] = min(distance.get(group, reach), reach)
+    assert distance[small] <= distance[1 - small]
+
+
+def test_mim_odd_group_takes_the_centre():
+    grid = mim.centroid_grid([1, 8])
+    assert len(grid) == 3 and len(grid[0]) == 3
+    assert grid[1][1] == 0
+
+
+def test_mim_two_odd_groups_fail():
+    with pytest.raises(ValueError, match="at most one group with an odd"):
+        mim.centroid_grid([1, 3])
+
+
+def test_mim_ring_of_dummies():
+    padded = mim.with_ring(mim.centroid_grid([1, 8]), 1)
+    assert len(padded) == 5 and len(padded[0]) == 5
+    edge = padded[0] + padded[-1] + [line[0] for line in padded] + [line[-1] for line in padded]
+    assert set(edge) == {mim.DUMMY}
+
+
+def test_mim_ports(built, case_list):
+    for case in case_list:
+        if case.kind == "mim":
+            layout_ = read(built[case.cell])
+            assert set(labels(layout_, layout_.cell(case.cell))) == {"TOP1", "BOT1", "TOP2", "BOT2", "BODY"}

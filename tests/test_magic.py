@@ -46,3 +46,35 @@ def test_draw_writes_gds(tmp_path):
     paths = magic.draw_devices([device], tmp_path)
     assert paths[device].stat().st_size > 0
     assert (tmp_path / f"{device.name}.mag").is_file()
+
+
+def test_mim_unit_capacitance_against_ngspice(tmp_path):
+    """The unit's hand capacitance (area and perimeter) against the kit's model in an AC run."""
+    import os
+    import re
+    import subprocess
+
+    unit = magic.MimUnit(4.81, 4.81)
+    library = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice"
+    deck = tmp_path / "unit.sp"
+    deck.write_text(f"""* one MiM unit at 1 MHz
+.lib {library} tt
+xc top 0 sky130_fd_pr__cap_mim_m3_1 W={unit.w} L={unit.l} m=1
+vt top 0 dc 0 ac 1
+.control
+ac lin 1 1meg 1meg
+let c_ff = abs(imag(i(vt))) / (2 * pi * 1e6) * 1e15
+print c_ff
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    found = re.search(r"c_ff = ([-+0-9.e]+)", done.stdout)
+    assert found, done.stdout[-2000:] + done.stderr[-2000:]
+    assert float(found.group(1)) == pytest.approx(unit.capacitance_ff(), rel=0.03)
+
+
+def test_mim_unit_side_limits():
+    with pytest.raises(ValueError, match="outside"):
+        magic.MimUnit(1.99, 4.0)
+    assert magic.MimUnit(2.0, 30.0).capacitance_ff() == pytest.approx(2.0 * 60 + 0.19 * 64)

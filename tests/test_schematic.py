@@ -44,6 +44,61 @@ cascode_l    = 0.5
 output_units = [1, 1]
 wide_swing   = true
 
+[[pair]]
+name     = "tn"
+type     = "n"
+finger_w = 2.0
+l        = 1.0
+fingers  = 4
+
+[[pair]]
+name     = "tp"
+type     = "p"
+finger_w = 0.42
+l        = 0.5
+fingers  = 2
+first    = "B"
+
+[[switch]]
+name    = "tn"
+type    = "n"
+w       = 2.0
+l       = 0.5
+fingers = 2
+
+[[switch]]
+name  = "ta"
+type  = "p"
+w     = 2.0
+l     = 0.5
+dummy = "A"
+
+[[switch]]
+name    = "tb"
+type    = "n"
+w       = 3.0
+l       = 1.0
+fingers = 3
+dummy   = "B"
+
+[[switch]]
+name  = "tg"
+type  = "tg"
+w     = 2.0
+l     = 0.5
+
+[[mim]]
+name   = "t2x200"
+unit_w = 4.81
+unit_l = 4.81
+units  = [2, 200]
+
+[[mim]]
+name   = "t1x8"
+unit_w = 5.0
+unit_l = 3.0
+units  = [1, 8]
+
 [[guard]]
 name    = "tn"
 enclose = "gc_mirror_tn"
@@ -58,6 +113,7 @@ deep_nwell = true
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM  = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @pytest.fixture(scope="module")
@@ -144,6 +200,101 @@ def test_ring_of_the_wrong_type_fails(case_list):
         schematic.template_for(guard, by_cell)
 
 
+# ------------------------------------------------------------------ pairs
+def test_known_pair_devices_and_sizes(netlists):
+    text = netlists["gc_pair_tn"]
+    assert re.search(r"(?m)^\.subckt gc_pair_tn INP INN OUTP OUTN TAIL BODY$", text)
+    assert devices(text) == [
+        f"XMA OUTP INP TAIL BODY {NFET} L=1 W=8 nf=4 m=1",
+        f"XMB OUTN INN TAIL BODY {NFET} L=1 W=8 nf=4 m=1",
+    ]
+
+
+def test_p_pair_leaves_out_the_end_dummies(netlists):
+    assert devices(netlists["gc_pair_tp"]) == [
+        f"XMA OUTP INP TAIL BODY {PFET} L=0.5 W=0.84 nf=2 m=1",
+        f"XMB OUTN INN TAIL BODY {PFET} L=0.5 W=0.84 nf=2 m=1",
+    ]
+
+
+# ------------------------------------------------------------------ switches
+def test_known_switch_devices_and_sizes(netlists):
+    text = netlists["gc_switch_tn"]
+    assert re.search(r"(?m)^\.subckt gc_switch_tn A B CLK CLKB BODY$", text)
+    assert devices(text) == [
+        f"XMDA A CLKB A BODY {NFET} L=0.5 W=1 nf=1 m=1",
+        f"XMS A CLK B BODY {NFET} L=0.5 W=2 nf=2 m=1",
+        f"XMDB B CLKB B BODY {NFET} L=0.5 W=1 nf=1 m=1",
+    ]
+
+
+def test_dummy_only_on_the_side_asked_for(netlists):
+    assert devices(netlists["gc_switch_ta"]) == [
+        f"XMDA A CLK A BODY {PFET} L=0.5 W=1 nf=1 m=1",
+        f"XMS A CLKB B BODY {PFET} L=0.5 W=2 nf=1 m=1",
+    ]
+    # An odd finger count keeps every finger at half width.
+    assert devices(netlists["gc_switch_tb"]) == [
+        f"XMS A CLK B BODY {NFET} L=1 W=3 nf=3 m=1",
+        f"XMDB B CLKB B BODY {NFET} L=1 W=1.5 nf=3 m=1",
+    ]
+
+
+def test_transmission_gate_bodies_and_gates(netlists):
+    text = netlists["gc_switch_tg"]
+    assert re.search(r"(?m)^\.subckt gc_switch_tg A B CLK CLKB VDD VSS$", text)
+    assert devices(text) == [
+        f"XMNDA A CLKB A VSS {NFET} L=0.5 W=1 nf=1 m=1",
+        f"XMN A CLK B VSS {NFET} L=0.5 W=2 nf=1 m=1",
+        f"XMNDB B CLKB B VSS {NFET} L=0.5 W=1 nf=1 m=1",
+        f"XMPDA A CLK A VDD {PFET} L=0.5 W=1 nf=1 m=1",
+        f"XMP A CLKB B VDD {PFET} L=0.5 W=2 nf=1 m=1",
+        f"XMPDB B CLK B VDD {PFET} L=0.5 W=1 nf=1 m=1",
+    ]
+
+
+# ------------------------------------------------------------------ MiM arrays
+def test_known_mim_devices_and_sizes(netlists):
+    text = netlists["gc_mim_t2x200"]
+    assert re.search(r"(?m)^\.subckt gc_mim_t2x200 TOP1 BOT1 TOP2 BOT2 BODY$", text)
+    assert devices(text) == [
+        f"XC1 TOP1 BOT1 {MIM} W=4.81 L=4.81 m=2",
+        f"XC2 TOP2 BOT2 {MIM} W=4.81 L=4.81 m=200",
+    ]
+
+
+def test_mim_body_carries_no_device(netlists):
+    text = netlists["gc_mim_t1x8"]
+    assert devices(text) == [
+        f"XC1 TOP1 BOT1 {MIM} W=5 L=3 m=1",
+        f"XC2 TOP2 BOT2 {MIM} W=5 L=3 m=8",
+    ]
+    assert not any("BODY" in line for line in devices(text))
+
+
+def test_missing_mim_value_fails(case_list, tmp_path):
+    array = next(case for case in case_list if case.cell == "gc_mim_t2x200")
+    values = schematic.case_values(array)
+    del values["units2"]
+    with pytest.raises(schematic.SchematicError, match="units2 .* has no value"):
+        schematic.write_case(schematic.template_for(array, {}), values, tmp_path / "gc_mim_t2x200.sch")
+    assert not (tmp_path / "gc_mim_t2x200.sch").exists()
+
+
+def test_every_case_gets_a_netlist(case_list, netlists):
+    assert sorted(netlists) == sorted(case.cell for case in case_list)
+
+
+def test_case_without_a_template_fails(case_list, tmp_path):
+    class Divider:
+        kind = "resistor"
+        name = "t1"
+        cell = "gc_resistor_t1"
+
+    with pytest.raises(schematic.SchematicError, match="no schematic for a resistor case"):
+        schematic.write_netlists([*case_list, Divider()], tmp_path / "netlist", tmp_path / "schematic")
+
+
 # ------------------------------------------------------------------ tokens
 def test_unresolved_token_fails(case_list, tmp_path):
     template = tmp_path / "gc_mirror_n.sch"
@@ -155,6 +306,23 @@ def test_unresolved_token_fails(case_list, tmp_path):
     assert not (tmp_path / "gc_mirror_tn.sch").exists()
 
 
+def test_unresolved_pair_token_fails(case_list, tmp_path):
+    pair = next(case for case in case_list if case.cell == "gc_pair_tn")
+    template = tmp_path / "gc_pair_n.sch"
+    template.write_text((schematic.XSCHEM_DIR / "gc_pair_n.sch").read_text().replace("W=side_w", "W=side_width", 1))
+    with pytest.raises(schematic.SchematicError, match="W=side_width .* cannot be resolved"):
+        schematic.write_case(template, schematic.case_values(pair), tmp_path / "gc_pair_tn.sch")
+
+
+def test_unresolved_switch_token_fails(case_list, tmp_path):
+    switch = next(case for case in case_list if case.cell == "gc_switch_tn")
+    template = tmp_path / "gc_switch_n.sch"
+    text = (schematic.XSCHEM_DIR / "gc_switch_n.sch").read_text()
+    template.write_text(text.replace("spice_ignore=dummy_a_off", "spice_ignore=dummy_left_off", 1))
+    with pytest.raises(schematic.SchematicError, match="spice_ignore=dummy_left_off .* cannot be resolved"):
+        schematic.write_case(template, schematic.case_values(switch), tmp_path / "gc_switch_tn.sch")
+
+
 def test_missing_value_fails(case_list, tmp_path):
     values = schematic.case_values(case_list[0])
     del values["unit_l"]
@@ -163,8 +331,10 @@ def test_missing_value_fails(case_list, tmp_path):
 
 
 def test_copy_holds_no_sizing_name(case_list, tmp_path):
-    copy = schematic.write_case(schematic.XSCHEM_DIR / "gc_mirror_p.sch", schematic.case_values(case_list[2]),
-                                tmp_path / "gc_mirror_tp.sch")
-    text = copy.read_text()
-    for name in schematic.NAMES:
-        assert not re.search(rf"=\s*{name}\b", text), name
+    by_cell = {case.cell: case for case in case_list}
+    for case in case_list:
+        copy = schematic.write_case(schematic.template_for(case, by_cell), schematic.case_values(case),
+                                    tmp_path / f"{case.cell}.sch")
+        text = copy.read_text()
+        for name in schematic.NAMES:
+            assert not re.search(rf"=\s*{name}\b", text), (case.cell, name)

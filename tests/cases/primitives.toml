@@ -76,6 +76,82 @@ wide_swing   = true
 bias_w       = 2.0
 bias_l       = 8.0
 
+# ---------------------------------------------------------------- pairs
+[[pair]]
+name         = "n1"
+type         = "n"
+finger_w     = 0.42
+l            = 0.5
+fingers      = 2
+
+[[pair]]
+name         = "nb"
+type         = "n"
+finger_w     = 8.0
+l            = 4.0
+fingers      = 4
+
+[[pair]]
+name         = "p4"
+type         = "p"
+finger_w     = 2.0
+l            = 1.0
+fingers      = 4
+first        = "B"
+
+# ---------------------------------------------------------------- switches
+[[switch]]
+name         = "nb"
+type         = "n"
+w            = 2.0
+l            = 0.5
+
+[[switch]]
+name         = "pb"
+type         = "p"
+w            = 2.0
+l            = 0.5
+
+[[switch]]
+name         = "tg"
+type         = "tg"
+w            = 2.0
+l            = 0.5
+
+[[switch]]
+name         = "na"
+type         = "n"
+w            = 2.0
+l            = 0.5
+dummy        = "A"
+
+[[switch]]
+name         = "rst"
+type         = "n"
+w            = 110.0
+l            = 0.5
+fingers      = 22
+dummy        = "B"
+
+# ---------------------------------------------------------------- MiM arrays
+[[mim]]
+name         = "1x1"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [2, 2]
+
+[[mim]]
+name         = "1x8"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [1, 8]
+
+[[mim]]
+name         = "2x200"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [2, 200]
+
 # ---------------------------------------------------------------- guards
 [[guard]]
 name       = "pnb"

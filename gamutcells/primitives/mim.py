@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# mim.py : common-centroid MiM capacitor array with dummy ring
+# ----------------------------------------------------------------------------
+import math
+
+import klayout.db as db
+
+from gamutcells import layout, tech
+from gamutcells.magic import MimUnit
+
+TRACK_WIDTH  = 400
+TRACK_PITCH  = 800
+STUB_WIDTH   = 400
+VIA3_SIZE    = 200
+VIA3_REACH   = 190
+COLUMN_GAP   = 300
+SHIELD_WIDTH = 400
+RISER_WIDTH  = 600
+RISER_PITCH  = 1000
+RISER_GAP    = 1000
+DUMMY        = "BODY"
+
+
+# ------------------------------------------------------------------ placement
+def grid_shape(counts):
+    """Rows and columns of the inner grid: near square, with a centre cell when one group is odd."""
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"a common-centroid array takes at most one group with an odd unit count, not {counts}")
+    total = sum(counts)
+    side = math.isqrt(total)
+    best = None
+    for rows in range(max(1, side - 1), side + 3):
+        for columns in range(rows, rows + 3):
+            if rows * columns < total:
+                continue
+            if odd and not (rows % 2 and columns % 2):
+                continue
+            if best is None or rows * columns < best[0] * best[1]:
+                best = (rows, columns)
+    return best
+
+
+def centroid_grid(counts):
+    """Group index (or None for a filler dummy) of every inner cell, by row and column.
+
+    Cells go out from the centre in point-symmetric pairs. The smallest group
+    takes the innermost pairs, so every group's centroid is the array's centre.
+    """
+    rows, columns = grid_shape(counts)
+    grid = [[None] * columns for _ in range(rows)]
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    cells = sorted(((row, column) for row in range(rows) for column in range(columns)),
+                   key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell))
+    remaining = list(counts)
+    queue = sorted(range(len(counts)), key=lambda index: (counts[index], index))
+    placed = set()
+    for row, column in cells:
+        if (row, column) in placed:
+            continue
+        partner = (rows - 1 - row, columns - 1 - column)
+        if partner == (row, column):
+            group = next((index for index in queue if remaining[index] % 2), None)
+            if group is not None:
+                grid[row][column] = group
+                remaining[group] -= 1
+            placed.add((row, column))
+            continue
+        group = next((index for index in queue if remaining[index] >= 2), None)
+        if group is not None:
+            grid[row][column] = grid[partner[0]][partner[1]] = group
+            remaining[group] -= 2
+        placed.update({(row, column), partner})
+    if any(remaining):
+        raise ValueError(f"{remaining} units of {counts} found no place in a {rows} x {columns} grid")
+    return grid
+
+
+def with_ring(grid, rings):
+    """The grid padded with rings of dummy units."""
+    columns = len(grid[0]) + 2 * rings
+    padded = [[DUMMY] * columns for _ in range(rings)]
+    for row in grid:
+        padded.append([DUMMY] * rings + [DUMMY if group is None else group for group in row] + [DUMMY] * rings)
+    padded += [[DUMMY] * columns for _ in range(rings)]
+    return padded
+
+
+def nets_of(group):
+    if group == DUMMY:
+        return DUMMY, DUMMY
+    return f"TOP{group + 1}", f"BOT{group + 1}"
+
+
+def devices(case):
+    return [MimUnit(case.unit_w, case.unit_l)]
+
+
+# ------------------------------------------------------------------ drawing
+class UnitView:
+    """Where a Magic MiM unit keeps its plates, in its own nm."""
+
+    def __init__(self, canvas, path, name):
+        self.cell = canvas.read_cell(path, name)
+        self.capm = self.cell.bbox(canvas.layer(tech.CAPM))
+        self.met3 = self.cell.bbox(canvas.layer(tech.MET3))
+        met4 = sorted((shape.box for shape in self.cell.shapes(canvas.layer(tech.MET4)).each()), key=lambda box: box.left)
+        if len(met4) != 2 or self.capm.empty():
+            raise ValueError(f"{name}: expected a top plate and a bottom-plate contact on met4 over one capm")
+        self.top_plate, self.bottom_contact = met4
+
+
+def build(case, device_gds):
+    canvas = layout.Canvas(case.cell)
+    unit = devices(case)[0]
+    view = UnitView(canvas, device_gds[unit], unit.name)
+    grid = with_ring(centroid_grid(case.units), case.dummy_rings)
+    rows, columns = len(grid), len(grid[0])
+
+    # columns keep capm.11 between a capacitor and its neighbour's bottom plate
+    pitch_x = layout.snap(max(view.met3.right - view.capm.left, view.capm.right - view.met3.left)
+                          + tech.MIM_SPACE_MET3 + COLUMN_GAP)
+    xs = [column * pitch_x for column in range(columns)]
+
+    # a routing channel above each even row, shared with the odd row above it
+    channels = []
+    ys = [0]
+    for row in range(rows):
+        if row % 2 == 0:
+            nets = _channel_nets(grid[row] + (grid[row + 1] if row + 1 < rows else []))
+            bottom = ys[row] + view.capm.top + tech.MIM_SPACE_MET3
+            channels.append((bottom, nets))
+            if row + 1 < rows:
+                ys.append(bottom + len(nets) * TRACK_PITCH + tech.MIM_SPACE_MET3 - view.capm.bottom)
+        elif row + 1 < rows:
+            ys.append(ys[row] + max(view.met3.top - view.capm.bottom, view.capm.top - view.met3.bottom)
+                      + tech.MIM_SPACE_MET3)
+
+    # each track reaches from its stubs to its riser: top plates and the dummies rise
+    # on the right, bottom plates on the left, so no plate's riser crosses its own other plate
+    spans = {}
+    for row, group_row in enumerate(grid):
+        channel_bottom, nets = channels[row // 2]
+        going_up = row % 2 == 0
+        for column, group in enumerate(group_row):
+            # odd rows are mirrored so their stubs miss the even row's in the shared channel
+            transform = canvas.place(view.cell, xs[column], ys[row], mirror=not going_up)
+            top_net, bottom_net = nets_of(group)
+            for net, plate in ((top_net, view.top_plate), (bottom_net, view.bottom_contact)):
+                y = channel_bottom + _track_offset(nets, net)
+                x = _stub(canvas, transform * plate, y, going_up)
+                low, high = spans.get((net, y), (x, x))
+                spans[net, y] = (min(low, x), max(high, x))
+
+    # a met4 shield on the dummy net in every column gap, so no plate sees the
+    # neighbouring unit's other plate and every unit carries the same wiring capacitance
+    body_ys = [y for (name, y) in spans if name == DUMMY]
+    array_bottom = ys[0] + min(view.met3.bottom, -view.met3.top)
+    array_top = max(ys[-1] + max(view.met3.top, -view.met3.bottom), max(body_ys) + TRACK_WIDTH)
+    for column in range(columns + 1):
+        x = xs[0] + (column - 0.5) * pitch_x
+        canvas.box(tech.MET4, x - SHIELD_WIDTH / 2, array_bottom, x + SHIELD_WIDTH / 2, array_top)
+        for y in body_ys:
+            canvas.box(tech.VIA3, x - VIA3_SIZE / 2, y - VIA3_SIZE / 2, x + VIA3_SIZE / 2, y + VIA3_SIZE / 2)
+    for y in body_ys:
+        low, high = spans[DUMMY, y]
+        spans[DUMMY, y] = (min(low, xs[0] - pitch_x / 2), max(high, xs[-1] + pitch_x / 2))
+
+    groups = range(len(case.units))
+    right_nets = [DUMMY] + [nets_of(group)[0] for group in groups]
+    left_nets = [nets_of(group)[1] for group in groups]
+    right = xs[-1] + pitch_x / 2 + SHIELD_WIDTH / 2 + RISER_GAP
+    left = xs[0] - pitch_x / 2 - SHIELD_WIDTH / 2 - RISER_GAP
+    places = {net: right + index * RISER_PITCH + RISER_WIDTH / 2 for index, net in enumerate(right_nets)}
+    places.update({net: left - index * RISER_PITCH - RISER_WIDTH / 2 for index, net in enumerate(left_nets)})
+    margin = STUB_WIDTH / 2 + VIA3_REACH
+
+    risers = {}
+    for net, x in places.items():
+        ys_net = [y for (name, y) in spans if name == net]
+        low, high = min(ys_net) - TRACK_WIDTH / 2, max(ys_net) + TRACK_WIDTH / 2
+        if high - low < 2 * RISER_WIDTH:
+            low, high = (low + high) / 2 - RISER_WIDTH, (low + high) / 2 + RISER_WIDTH
+        canvas.box(tech.MET4, x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, high)
+        for y in ys_net:
+            canvas.box(tech.VIA3, x - VIA3_SIZE / 2, y - VIA3_SIZE / 2, x + VIA3_SIZE / 2, y + VIA3_SIZE / 2)
+        risers[net] = (x, (low + high) / 2)
+    for (net, y), (low, high) in spans.items():
+        x = places[net]
+        start, end = min(low - margin, x - RISER_WIDTH / 2), max(high + margin, x + RISER_WIDTH / 2)
+        canvas.box(tech.MET3, start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+
+    for net, (x, y) in risers.items():
+        canvas.label(tech.MET4, net, x, y)
+    return canvas
+
+
+def _channel_nets(groups):
+    """Top-plate nets nearest the lower row, the dummy net between, bottom plates beyond."""
+    present = sorted({group for group in groups if group != DUMMY})
+    tops = [nets_of(group)[0] for group in present]
+    bottoms = [nets_of(group)[1] for group in present]
+    return tops + [DUMMY] + bottoms
+
+
+def _track_offset(nets, net):
+    return TRACK_PITCH * nets.index(net) + TRACK_PITCH / 2
+
+
+def _stub(canvas, plate, y, going_up):
+    """A met4 stub from a plate to its channel track, with a via3 on the track."""
+    x = plate.center().x
+    if going_up:
+        canvas.box(tech.MET4, x - STUB_WIDTH / 2, plate.top - 10, x + STUB_WIDTH / 2, y + VIA3_REACH)
+    else:
+        canvas.box(tech.MET4, x - STUB_WIDTH / 2, y - VIA3_REACH, x + STUB_WIDTH / 2, plate.bottom + 10)
+    canvas.box(tech.VIA3, x - VIA3_SIZE / 2, y - VIA3_SIZE / 2, x + VIA3_SIZE / 2, y + VIA3_SIZE / 2)
+    return x
