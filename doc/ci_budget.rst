@@ -21,14 +21,14 @@ HOME and the run held to 2 of the machine's 8 cores by ``taskset -c 0,1``
    * - install (pip, editable package and pytest)
      - 9
      - 480 with make and pytest
-   * - ``make`` (Magic devices, every cell, LVS netlists, bench deck)
-     - 4
+   * - ``make`` (Magic devices, 19 cells, LVS netlists, 4 bench decks)
+     - 7
      -
-   * - pytest (49 tests)
-     - 5
+   * - pytest (122 tests)
+     - 16
      -
-   * - primitives sign-off (8 cells, mirror bench at 3 corners)
-     - 15
+   * - primitives sign-off (19 cells, 4 benches, 1 fault)
+     - 36
      - 720
    * - integrator sign-off (no cell drawn yet)
      - 1
@@ -37,7 +37,7 @@ HOME and the run held to 2 of the machine's 8 cores by ``taskset -c 0,1``
      - 1
      - 300
    * - whole run
-     - 36
+     - 70
      - 3600
 
 2 Notes

@@ -12,9 +12,17 @@ class CaseError(ValueError):
     """A case file or case that cannot be built."""
 
 
+class Case:
+    """What every size case has: a name, a kind and the cell it becomes."""
+
+    @property
+    def cell(self):
+        return f"gc_{self.kind}_{self.name}"
+
+
 # ------------------------------------------------------------------ mirror
 @dataclass
-class MirrorCase:
+class MirrorCase(Case):
     name: str
     type: str
     unit_w: float
@@ -31,9 +39,6 @@ class MirrorCase:
 
     kind = "mirror"
 
-    @property
-    def cell(self):
-        return f"gc_mirror_{self.name}"
 
     def check(self):
         if self.type not in ("n", "p"):
@@ -58,7 +63,7 @@ class MirrorCase:
 
 # ------------------------------------------------------------------ pair
 @dataclass
-class PairCase:
+class PairCase(Case):
     name: str
     type: str
     finger_w: float
@@ -69,9 +74,6 @@ class PairCase:
 
     kind = "pair"
 
-    @property
-    def cell(self):
-        return f"gc_pair_{self.name}"
 
     def check(self):
         if self.type not in ("n", "p"):
@@ -89,7 +91,7 @@ class PairCase:
 
 # ------------------------------------------------------------------ switch
 @dataclass
-class SwitchCase:
+class SwitchCase(Case):
     name: str
     type: str
     w: float
@@ -99,9 +101,6 @@ class SwitchCase:
 
     kind = "switch"
 
-    @property
-    def cell(self):
-        return f"gc_switch_{self.name}"
 
     def check(self):
         if self.type not in ("n", "p", "tg"):
@@ -118,7 +117,7 @@ class SwitchCase:
 
 # ------------------------------------------------------------------ MiM array
 @dataclass
-class MimCase:
+class MimCase(Case):
     name: str
     unit_w: float
     unit_l: float
@@ -127,9 +126,6 @@ class MimCase:
 
     kind = "mim"
 
-    @property
-    def cell(self):
-        return f"gc_mim_{self.name}"
 
     def check(self):
         for side in (self.unit_w, self.unit_l):
@@ -151,7 +147,7 @@ class MimCase:
 
 # ------------------------------------------------------------------ guard
 @dataclass
-class GuardCase:
+class GuardCase(Case):
     name: str
     enclose: str
     ring: str = "p"
@@ -161,9 +157,6 @@ class GuardCase:
 
     kind = "guard"
 
-    @property
-    def cell(self):
-        return f"gc_guard_{self.name}"
 
     @property
     def ring_cell(self):

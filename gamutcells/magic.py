@@ -9,6 +9,11 @@ from pathlib import Path
 from gamutcells import tech
 
 
+def _size(value):
+    """A size in um as a cell-name part: 0.42 gives 0p42."""
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
 @dataclass(frozen=True)
 class Device:
     kind: str            # n or p
@@ -32,9 +37,7 @@ class Device:
 
     @property
     def name(self):
-        def text(value):
-            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-        return f"gc_{self.kind}fet_w{text(self.w)}_l{text(self.l)}_nf{self.nf}"
+        return f"gc_{self.kind}fet_w{_size(self.w)}_l{_size(self.l)}_nf{self.nf}"
 
 
     def settings(self):
@@ -69,9 +72,7 @@ class MimUnit:
 
     @property
     def name(self):
-        def text(value):
-            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-        return f"gc_mim_w{text(self.w)}_l{text(self.l)}"
+        return f"gc_mim_w{_size(self.w)}_l{_size(self.l)}"
 
     def capacitance_ff(self):
         return tech.MIM_AREA_FF * self.w * self.l + tech.MIM_PERIMETER_FF * 2 * (self.w + self.l)

@@ -17,13 +17,14 @@ named `gc_<primitive>_<case>`.
 | primitive | cell prefix | ports |
 |---|---|---|
 | cascoded current mirror, n and p type | `gc_mirror` | IN, OUT1, OUT2, VB, RAIL, BODY |
+| interdigitated differential pair, n and p type | `gc_pair` | INP, INN, OUTP, OUTN, TAIL, BODY |
+| analog switch with half-size dummies, n, p and transmission gate | `gc_switch` | A, B, CLK, CLKB, BODY (VDD and VSS for the gate) |
+| common-centroid MiM array | `gc_mim` | TOP1, BOT1, TOP2, BOT2, BODY |
 | guard ring and deep n-well enclosure | `gc_guard` | the enclosed cell's ports, RING, and NWRING with deep n-well |
 
-The mirror places its unit devices in two common-centroid rows (bottom devices and cascodes) with dummies
-at both ends and tap strips above and below. With `wide_swing` set, the cell holds a diode-connected bias
-device on VB, so VB is fed with a bias current. Without it, VB is a voltage input. The guard generator
-wraps a cell in a closed tap ring, which is its own cell `gc_guard_ring_<case>`, and optionally in deep
-n-well with an n-well ring.
+The cells, their figures and their limits of use are described in `doc/primitives.rst`. The project's own
+guard-ring check, `python3 -m gamutcells.checks.ring`, passes a sensitive net only if every substrate
+region on it lies inside a closed ring drawn by `gc_guard` (`make rings` runs it on every guard case).
 
 Release 2 adds the first integrator of the current ADC (`gc_integrator`), and release 3 a delta-VBE
 temperature sensor (`gc_tempsense`). What is not built or not met yet is listed in `signoff/pending`.
