@@ -57,6 +57,15 @@ let ratio_error_pct = error1
 if error2 > error1
   let ratio_error_pct = error2
 end
-print iin_ua iout1_ua iout2_ua
-print ratio_error_pct
+let in_v  = v(in)
+let vb_v  = v(vb)
+let vdd_v = v(vdd)
+print iin_ua iout1_ua iout2_ua in_v vb_v
+
+* A node outside the rails means the operating point found no working mirror.
+if (in_v > 0) & (in_v < vdd_v) & (vb_v > 0) & (vb_v < vdd_v)
+  print ratio_error_pct
+else
+  echo mirror bench: IN or VB lies outside the rails, so no figure is printed
+end
 .endc"}

@@ -66,6 +66,13 @@ let ia0_ua    = ia_ua[50]
 let ib0_ua    = ib_ua[50]
 let gm_us     = (diff_ua[51] - diff_ua[49]) / 2e-3
 let linear_mv = -diff_ua[50] / gm_us * 1000
-print ia0_ua ib0_ua gm_us linear_mv
-print offset_mv
+let tail_ua   = ia0_ua + ib0_ua
+print ia0_ua ib0_ua gm_us linear_mv tail_ua
+
+* Without the full tail current in the drains the sweep measured no working pair.
+if abs(tail_ua - 10) < 0.1
+  print offset_mv
+else
+  echo pair bench: the drains do not carry the 10 uA tail, so no figure is printed
+end
 .endc"}

@@ -50,5 +50,12 @@ let current_fc = q_hold * 1e15
 let drift_fc   = (va_late - va_after) * 100e-15 * 1e15
 print charge_signed_fc current_fc drift_fc
 let charge_fc = abs(charge_signed_fc)
-print charge_fc
+meas tran vb_before find v(b) at=9n
+
+* A held node that did not follow B while the switch was closed saw no working switch.
+if abs(va_before - vb_before) < 1e-3
+  print charge_fc
+else
+  echo switch bench: A did not follow B before the clock edge, so no figure is printed
+end
 .endc"}

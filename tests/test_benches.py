@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# test_benches.py : bench deck figures on ideal stand-in cells
+# ----------------------------------------------------------------------------
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FAKES   = ROOT / "tests" / "cases" / "benches"
+VDD     = 3.3
+CHOLD   = 100e-15
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+# ngspice 45 falls back to a transient operating point after a singular
+# matrix and reports success, so that warning is treated as a failure too.
+FAULT = re.compile(r"^Error|singular matrix", re.MULTILINE)
+
+
+class BenchError(Exception):
+    def __init__(self, message, log):
+        super().__init__(message)
+        self.log = log
+
+
+# ------------------------------------------------------------------ helpers
+def deck(tmp_path, bench, fake=None, **params):
+    """The bench as signoff runs it, with vdd, parameters and the fake cell after the title."""
+    title, *rest = (BENCHES / f"{bench}.sp").read_text().splitlines(keepends=True)
+    header = [f".param vdd={VDD}\n"]
+    header += [f".param {name}={value}\n" for name, value in params.items()]
+    if fake:
+        header.append((FAKES / f"{fake}.sp").read_text())
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(title + "".join(header) + "".join(rest))
+    return path
+
+
+def figures(log):
+    found = {}
+    for name, value in FIGURE.findall(log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def simulate(path):
+    (path.parent / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                            capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or FAULT.search(log):
+        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode})", log)
+    return log
+
+
+def measure(path, name):
+    log = simulate(path)
+    found = figures(log)
+    if name not in found:
+        raise BenchError(f"{path.name} printed no {name}", log)
+    return found
+
+
+# ------------------------------------------------------------------ mirror
+@pytest.mark.parametrize("gain1, gain2, expected", [
+    (1.0,    1.0,   0.0),
+    (1.008,  1.003, 0.8),
+    (1.003,  0.992, 0.8),
+    (1.0101, 1.0,   1.01),
+    (0.995,  0.998, 0.5),
+])
+def test_mirror_ratio_error(tmp_path, gain1, gain2, expected):
+    found = measure(deck(tmp_path, "mirror", "mirror", gain1=gain1, gain2=gain2), "ratio_error_pct")
+    assert found["iin_ua"] == pytest.approx(1.0, abs=1e-6)
+    assert found["ratio_error_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+# ------------------------------------------------------------------ pair
+@pytest.mark.parametrize("offset_mv", [2.5, -3.7, 0.4])
+def test_pair_offset(tmp_path, offset_mv):
+    path = deck(tmp_path, "pair", "pair", offset=offset_mv * 1e-3, gm=100e-6)
+    found = measure(path, "offset_mv")
+    assert found["offset_mv"] == pytest.approx(offset_mv, abs=1e-4)
+    assert found["linear_mv"] == pytest.approx(offset_mv, abs=1e-4)
+    assert found["gm_us"] == pytest.approx(100, rel=1e-6)
+
+
+# ------------------------------------------------------------------ switch
+@pytest.mark.parametrize("c_clk, c_clkb", [
+    (0.3e-15, 0.0),
+    (0.0,     0.3e-15),
+    (0.3e-15, 0.1e-15),
+    (0.2e-15, 0.2e-15),
+])
+def test_switch_charge(tmp_path, c_clk, c_clkb):
+    found = measure(deck(tmp_path, "switch", "switch", c_clk=c_clk, c_clkb=c_clkb), "charge_fc")
+
+    # CLK falls and CLKB rises by VDD, shared with the hold capacitor
+    step = VDD * (c_clkb - c_clk) / (CHOLD + c_clk + c_clkb)
+    signed_fc = CHOLD * step * 1e15
+    assert found["charge_fc"] == pytest.approx(abs(signed_fc), abs=1e-3)
+    assert found["charge_signed_fc"] == pytest.approx(signed_fc, abs=1e-3)
+    assert found["current_fc"] == pytest.approx(signed_fc, abs=1e-3)
+
+
+# ------------------------------------------------------------------ mim
+@pytest.mark.parametrize("c1, c2, expected", [
+    (100e-15, 10.0e-12,   0.0),
+    (100e-15, 10.051e-12, 0.51),
+    (100e-15, 9.949e-12,  0.51),
+    (20e-12,  100e-15,    99.995),
+])
+def test_mim_ratio_error(tmp_path, c1, c2, expected):
+    found = measure(deck(tmp_path, "mim", "mim", c1=c1, c2=c2), "ratio_error_pct")
+    assert found["c1_ff"] == pytest.approx(c1 * 1e15, rel=1e-6)
+    assert found["c2_ff"] == pytest.approx(c2 * 1e15, rel=1e-6)
+    assert found["ratio_error_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+# ------------------------------------------------------------------ broken cells
+FIGURES = {
+    "mirror": "ratio_error_pct",
+    "pair":   "offset_mv",
+    "switch": "charge_fc",
+    "mim":    "ratio_error_pct",
+}
+
+
+@pytest.mark.parametrize("bench, fake", [
+    ("mirror", None),
+    ("pair",   None),
+    ("switch", None),
+    ("mim",    None),
+    ("mirror", "mirror_garbled"),
+    ("mirror", "mirror_open_input"),
+    ("pair",   "pair_open_tail"),
+    ("switch", "switch_open"),
+])
+def test_broken_cell_gives_no_figure(tmp_path, bench, fake):
+    name = FIGURES[bench]
+    with pytest.raises(BenchError) as caught:
+        measure(deck(tmp_path, bench, fake), name)
+    printed = figures(caught.value.log)
+    assert name not in printed, f"{bench} printed {name} = {printed[name]} for a broken cell"
