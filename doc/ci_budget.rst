@@ -19,25 +19,25 @@ HOME and the run held to 2 of the machine's 8 cores by ``taskset -c 0,1``
      - time (s)
      - budget (s)
    * - install (pip, editable package and pytest)
-     - 9
+     - 7
      - 480 with make and pytest
    * - ``make`` (Magic devices, 19 cells, LVS netlists, 4 bench decks)
-     - 7
+     - 6
      -
-   * - pytest (122 tests)
-     - 16
+   * - pytest (146 tests)
+     - 12
      -
    * - primitives sign-off (19 cells, 4 benches, 1 fault)
-     - 36
+     - 32
      - 720
    * - integrator sign-off (no cell drawn yet)
-     - 1
+     - 0
      - 1800
    * - temperature sensor sign-off (no cell drawn yet)
      - 1
      - 300
    * - whole run
-     - 70
+     - 58
      - 3600
 
 2 Notes

@@ -230,9 +230,12 @@ def run_xschem(sch, out_dir, lvs=True):
     return spice, text
 
 
-def netlist(sch, out_dir):
+def netlist(sch, out_dir, template=None):
     """Write the LVS netlist of a case schematic and return its path."""
     spice, text = run_xschem(sch, out_dir, lvs=True)
+    if template is not None:
+        text = (f"* generated from {_relative(template)} by python3 -m gamutcells.schematic "
+                f"tests/cases/primitives.toml build/netlist (make netlists), do not edit\n{text}")
     cell = Path(sch).stem
     if not re.search(rf"(?m)^\.subckt {re.escape(cell)}\s", text):
         raise SchematicError(f"xschem wrote no .subckt {cell} in {spice}")
@@ -260,8 +263,9 @@ def write_netlists(cases, netlist_dir, copy_dir):
     by_cell = {case.cell: case for case in cases}
     written = []
     for case in cases:
-        copy = write_case(template_for(case, by_cell), case_values(case), Path(copy_dir) / f"{case.cell}.sch")
-        written.append(netlist(copy, netlist_dir))
+        template = template_for(case, by_cell)
+        copy = write_case(template, case_values(case), Path(copy_dir) / f"{case.cell}.sch")
+        written.append(netlist(copy, netlist_dir, template))
     return written
 
 
