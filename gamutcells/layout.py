@@ -48,9 +48,6 @@ class Canvas:
         self.top.shapes(self.layer(spec)).insert(db.Box(x1, y1, x2, y2))
         return db.Box(x1, y1, x2, y2)
 
-    def polygon(self, spec, polygon):
-        self.top.shapes(self.layer(spec)).insert(polygon)
-
     def label(self, spec, text, x, y):
         """A port label on the label purpose of a metal, over a drawn shape of it."""
         point = db.Point(snap(x), snap(y))
@@ -100,9 +97,6 @@ class Canvas:
     def bbox(self):
         return self.top.bbox()
 
-    def region(self, spec):
-        return db.Region(self.top.begin_shapes_rec(self.layer(spec)))
-
     def write(self, path):
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
@@ -110,14 +104,17 @@ class Canvas:
 
 
 # ------------------------------------------------------------------ contacts and vias
-def contact_row(canvas, cut, x1, x2, y, size, pitch):
-    """Cuts of one size centred on y, evenly spread between x1 and x2."""
+def contact_row(canvas, cut, x1, x2, y, size, pitch, vertical=False):
+    """Cuts of one size centred on y, evenly spread between x1 and x2; vertical swaps x and y."""
     count = max(1, int((x2 - x1 - size) // pitch) + 1)
     span = (count - 1) * pitch + size
     start = (x1 + x2 - span) / 2
     for index in range(count):
-        left = start + index * pitch
-        canvas.box(cut, left, y - size / 2, left + size, y + size / 2)
+        low = start + index * pitch
+        if vertical:
+            canvas.box(cut, y - size / 2, low, y + size / 2, low + size)
+        else:
+            canvas.box(cut, low, y - size / 2, low + size, y + size / 2)
 
 
 def via1(canvas, x, y):
@@ -141,24 +138,6 @@ def tap_strip(canvas, kind, x1, x2, y):
     contact_row(canvas, tech.MCON, x1 + 120, x2 - 120, y, tech.MCON_SIZE, tech.MCON_PITCH)
     canvas.box(tech.MET1, x1 + 40, y - 150, x2 - 40, y + 150)
     return db.Box(snap(x1), snap(bottom), snap(x2), snap(top))
-
-
-def tap_column(canvas, kind, x, y1, y2):
-    """A vertical tap, centred on x, for the sides of a ring."""
-    left, right = x - TAP_HEIGHT / 2, x + TAP_HEIGHT / 2
-    canvas.box(tech.TAP, left, y1, right, y2)
-    implant = tech.PSDM if kind == "p" else tech.NSDM
-    canvas.box(implant, left - tech.IMPLANT_ENC, y1 - tech.IMPLANT_ENC, right + tech.IMPLANT_ENC, y2 + tech.IMPLANT_ENC)
-    for cut, size, pitch, margin in ((tech.LICON, tech.LICON_SIZE, tech.LICON_PITCH, tech.TAP_LICON_ENC),
-                                     (tech.MCON, tech.MCON_SIZE, tech.MCON_PITCH, 120)):
-        count = max(1, int((y2 - y1 - 2 * margin - size) // pitch) + 1)
-        span = (count - 1) * pitch + size
-        start = (y1 + y2 - span) / 2
-        for index in range(count):
-            bottom = start + index * pitch
-            canvas.box(cut, x - size / 2, bottom, x + size / 2, bottom + size)
-    canvas.box(tech.LI1, x - 165, y1 + 40, x + 165, y2 - 40)
-    canvas.box(tech.MET1, x - 150, y1 + 40, x + 150, y2 - 40)
 
 
 def wells(canvas, kind, width, height, x0=0, y0=0):
@@ -210,7 +189,6 @@ class Slot:
     view: DeviceView
     gate: object
     stripes: list
-    role: str = ""
 
     def __post_init__(self):
         if len(self.stripes) != len(self.view.stripes):

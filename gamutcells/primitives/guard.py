@@ -8,7 +8,7 @@ from gamutcells.primitives import mirror
 
 RING_WIDTH      = 600
 NWRING_WIDTH    = 2000
-NWRING_OUTSIDE  = 400
+NWRING_OUTSIDE  = tech.NWELL_OVER_DNWELL_OUT
 ENCLOSED = {"mirror": mirror}
 
 
@@ -29,9 +29,7 @@ def ring(canvas, kind, hole, width=RING_WIDTH):
     by the caller. Returns the ring's outer box.
     """
     outer = hole.enlarged(width, width)
-    band = db.Region(outer) - db.Region(hole)
-    for spec in (tech.TAP,):
-        canvas.top.shapes(canvas.layer(spec)).insert(band)
+    canvas.top.shapes(canvas.layer(tech.TAP)).insert(db.Region(outer) - db.Region(hole))
     implant = tech.PSDM if kind == "p" else tech.NSDM
     grown = db.Region(outer.enlarged(tech.IMPLANT_ENC, tech.IMPLANT_ENC)) - db.Region(hole.enlarged(-tech.IMPLANT_ENC, -tech.IMPLANT_ENC))
     canvas.top.shapes(canvas.layer(implant)).insert(grown)
@@ -48,12 +46,7 @@ def ring(canvas, kind, hole, width=RING_WIDTH):
     for x in (outer.left + middle, outer.right - middle):
         for cut, size, pitch in ((tech.LICON, tech.LICON_SIZE, tech.LICON_PITCH), (tech.MCON, tech.MCON_SIZE, tech.MCON_PITCH)):
             low, high = outer.bottom + width + pitch - size, outer.top - width - pitch + size
-            count = max(1, int((high - low - size) // pitch) + 1)
-            span = (count - 1) * pitch + size
-            start = (low + high - span) / 2
-            for index in range(count):
-                bottom = start + index * pitch
-                canvas.box(cut, x - size / 2, bottom, x + size / 2, bottom + size)
+            layout.contact_row(canvas, cut, low, high, x, size, pitch, vertical=True)
     return outer
 
 

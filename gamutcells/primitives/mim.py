@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 import math
 
-import klayout.db as db
-
 from gamutcells import layout, tech
 from gamutcells.magic import MimUnit
 

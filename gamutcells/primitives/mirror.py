@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # mirror.py : cascoded current mirror in common-centroid rows
 # ----------------------------------------------------------------------------
-import klayout.db as db
-
 from gamutcells import layout, tech
 from gamutcells.magic import Device
 
@@ -51,20 +49,20 @@ def build(case, device_gds):
 
     counts = {"IN": case.input_units, "OUT1": case.output_units[0], "OUT2": case.output_units[1]}
     order = centroid_order(counts)
-    dummy_bottom = [layout.Slot(views[bottom], "RAIL", _stripes(case.fingers, "RAIL", "RAIL"), "dummy")]
-    dummy_cascode = [layout.Slot(views[cascode], "RAIL", _stripes(case.fingers, "RAIL", "RAIL"), "dummy")]
+    dummy_bottom = [layout.Slot(views[bottom], "RAIL", _stripes(case.fingers, "RAIL", "RAIL"))]
+    dummy_cascode = [layout.Slot(views[cascode], "RAIL", _stripes(case.fingers, "RAIL", "RAIL"))]
 
     # bottom row: gates on IN, sources on RAIL, drains on each branch's inner node
     lower = dummy_bottom * case.dummies
-    lower += [layout.Slot(views[bottom], "IN", _stripes(case.fingers, "RAIL", INNER[group]), group) for group in order]
+    lower += [layout.Slot(views[bottom], "IN", _stripes(case.fingers, "RAIL", INNER[group])) for group in order]
     lower += dummy_bottom * case.dummies
 
     # cascode row: gates on VB, sources on the inner nodes, drains on IN and the outputs
     upper = dummy_cascode * case.dummies
-    upper += [layout.Slot(views[cascode], "VB", _stripes(case.fingers, INNER[group], group), group) for group in order]
+    upper += [layout.Slot(views[cascode], "VB", _stripes(case.fingers, INNER[group], group)) for group in order]
     upper += dummy_cascode * case.dummies
     if case.wide_swing:
-        upper.append(layout.Slot(views[bias[0]], "VB", _stripes(case.fingers, "RAIL", "VB"), "bias"))
+        upper.append(layout.Slot(views[bias[0]], "VB", _stripes(case.fingers, "RAIL", "VB")))
 
     row_lower = layout.Row(lower, gate_up=True, sd_nets=["RAIL", "XIN", "X1", "X2"], gate_nets=["IN", "RAIL"])
     row_upper = layout.Row(upper, gate_up=False, gate_nets=["VB", "RAIL"],
@@ -93,7 +91,7 @@ def build(case, device_gds):
 
     # ports
     for net in ("OUT1", "OUT2", "VB"):
-        left, right_end, track_y = router.track_of(net)[1:]
+        left, _, track_y = router.track_of(net)[1:]
         canvas.label(tech.MET2, net, left + 200, track_y)
     for net in ("IN", "RAIL"):
         x = router.risers[net]

@@ -39,9 +39,9 @@ def build(case, device_gds):
 
     order = finger_order(case.fingers, case.first)
     gates = [SIDES[side][0] for side in order]
-    slots = [layout.Slot(views[dummy], "TAIL", ["TAIL", "TAIL"], "dummy")] * case.dummies
-    slots += [layout.Slot(views[main], gates, stripe_order(order), "pair")]
-    slots += [layout.Slot(views[dummy], "TAIL", ["TAIL", "TAIL"], "dummy")] * case.dummies
+    slots = [layout.Slot(views[dummy], "TAIL", ["TAIL", "TAIL"])] * case.dummies
+    slots += [layout.Slot(views[main], gates, stripe_order(order))]
+    slots += [layout.Slot(views[dummy], "TAIL", ["TAIL", "TAIL"])] * case.dummies
 
     row = layout.Row(slots, gate_up=True, sd_nets=["TAIL", "OUTP", "OUTN"], gate_nets=["INP", "INN", "TAIL"])
     tap_kind = "p" if case.type == "n" else "n"

@@ -6,7 +6,8 @@ from gamutcells.magic import Device
 
 # main gate and dummy gate of each device type; the switch is closed while CLK is high
 GATES = {"n": ("CLK", "CLKB"), "p": ("CLKB", "CLK")}
-BODIES = {"n": "BODY", "p": "BODY", "tg": None}
+# gap between the n row and the p row, which the n-well edge splits
+WELL_GAP = 1400
 
 
 def kinds(case):
@@ -32,17 +33,17 @@ def sides(case):
     return {"A": ["A"], "B": ["B"], "both": ["A", "B"]}[case.dummy]
 
 
-def row_for(canvas, case, kind, views, gate_up):
+def row_for(case, kind, views, gate_up):
     main = Device(kind, case.w, case.l, case.fingers)
     dummy = dummy_device(kind, case.w, case.l, case.fingers)
     on, off = GATES[kind]
     stripes = ["A" if index % 2 == 0 else "B" for index in range(case.fingers + 1)]
     slots = []
     if "A" in sides(case):
-        slots.append(layout.Slot(views[dummy], off, ["A"] * (dummy.nf + 1), "dummy A"))
-    slots.append(layout.Slot(views[main], on, stripes, "switch"))
+        slots.append(layout.Slot(views[dummy], off, ["A"] * (dummy.nf + 1)))
+    slots.append(layout.Slot(views[main], on, stripes))
     if "B" in sides(case):
-        slots.append(layout.Slot(views[dummy], off, ["B"] * (dummy.nf + 1), "dummy B"))
+        slots.append(layout.Slot(views[dummy], off, ["B"] * (dummy.nf + 1)))
     return layout.Row(slots, gate_up=gate_up, sd_nets=["A", "B"], gate_nets=[on, off])
 
 
@@ -53,7 +54,7 @@ def build(case, device_gds):
     router = layout.Router(canvas)
 
     if case.type in ("n", "p"):
-        row = row_for(canvas, case, case.type, views, gate_up=True)
+        row = row_for(case, case.type, views, gate_up=True)
         row.draw(canvas, 0, y + layout.TAP_HEIGHT / 2 + layout.TAP_GAP)
         y_top = row.top + layout.TAP_GAP + layout.TAP_HEIGHT / 2
         router.add_band(row.sd_band)
@@ -66,8 +67,8 @@ def build(case, device_gds):
         bodies = [("BODY", y), ("BODY", y_top)]
     else:
         # n row over the substrate tap, p row under the well tap, n-well from the gate bands up
-        lower = row_for(canvas, case, "n", views, gate_up=True)
-        upper = row_for(canvas, case, "p", views, gate_up=False)
+        lower = row_for(case, "n", views, gate_up=True)
+        upper = row_for(case, "p", views, gate_up=False)
         lower.draw(canvas, 0, y + layout.TAP_HEIGHT / 2 + layout.TAP_GAP)
         upper.draw(canvas, 0, lower.top + WELL_GAP)
         y_top = upper.top + layout.TAP_GAP + layout.TAP_HEIGHT / 2
@@ -94,5 +95,3 @@ def build(case, device_gds):
         canvas.label(tech.MET1, net, width / 2, tap_y)
     return canvas
 
-
-WELL_GAP = 1400
