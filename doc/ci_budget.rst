@@ -19,25 +19,25 @@ HOME and the run held to 2 of the machine's 8 cores by ``taskset -c 0,1``
      - time (s)
      - budget (s)
    * - install (pip, editable package and pytest)
-     - 7
+     - 10
      - 480 with make and pytest
    * - ``make`` (Magic devices, 19 cells, LVS netlists, 4 bench decks)
-     - 6
+     - 7
      -
-   * - pytest (146 tests)
-     - 12
+   * - pytest (148 tests)
+     - 17
      -
    * - primitives sign-off (19 cells, 4 benches, 1 fault)
-     - 32
+     - 40
      - 720
    * - integrator sign-off (no cell drawn yet)
-     - 0
+     - 1
      - 1800
    * - temperature sensor sign-off (no cell drawn yet)
      - 1
      - 300
    * - whole run
-     - 58
+     - 76
      - 3600
 
 2 Notes
