@@ -7,9 +7,7 @@ from pathlib import Path
 
 from gamutcells import cases as case_file
 from gamutcells import magic
-from gamutcells.primitives import guard, mim, mirror, pair, switch
-
-GENERATORS = {"mirror": mirror, "pair": pair, "switch": switch, "mim": mim, "guard": guard}
+from gamutcells.primitives import KINDS
 
 
 def build(path, out, only=None):
@@ -20,10 +18,7 @@ def build(path, out, only=None):
         unknown = set(only) - {case.cell for case in cases}
         if unknown:
             raise case_file.CaseError(f"no case builds {sorted(unknown)}")
-    by_cell = {case.cell: case for case in cases}
-
-    devices = [device for case in cases if hasattr(GENERATORS[case.kind], "devices")
-               for device in GENERATORS[case.kind].devices(case)]
+    devices = [device for case in cases for device in KINDS[case.kind].devices(case)]
     device_gds = magic.draw_devices(devices, out / "devices")
 
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -31,11 +26,7 @@ def build(path, out, only=None):
     for case in cases:
         if only and case.cell not in only:
             continue
-        generator = GENERATORS[case.kind]
-        if case.kind == "guard":
-            canvas = generator.build(case, by_cell[case.enclose], device_gds)
-        else:
-            canvas = generator.build(case, device_gds)
+        canvas = KINDS[case.kind].build(case, device_gds)
         gds = out / "gds" / f"{case.cell}.gds"
         canvas.write(gds)
         written[case.cell] = gds

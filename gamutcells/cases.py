@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# cases.py : size cases of the primitives, read and checked
+# cases.py : size case files, read and checked
 # ----------------------------------------------------------------------------
+import dataclasses
 import tomllib
-from dataclasses import dataclass, field
+import typing
 from pathlib import Path
 
 from gamutcells import tech
@@ -13,179 +14,92 @@ class CaseError(ValueError):
 
 
 class Case:
-    """What every size case has: a name, a kind and the cell it becomes."""
+    """What every size case has: a name, a kind and the cell it becomes.
+
+    Each primitive module subclasses this as a dataclass whose annotations
+    give the type of every key a case may set.
+    """
+
+    kind = "case"
 
     @property
     def cell(self):
         return f"gc_{self.kind}_{self.name}"
 
-
-# ------------------------------------------------------------------ mirror
-@dataclass
-class MirrorCase(Case):
-    name: str
-    type: str
-    unit_w: float
-    unit_l: float
-    cascode_w: float
-    cascode_l: float
-    fingers: int = 1
-    input_units: int = 1
-    output_units: list = field(default_factory=lambda: [1, 1])
-    dummies: int = 1
-    wide_swing: bool = False
-    bias_w: float = 0.0
-    bias_l: float = 0.0
-
-    kind = "mirror"
-
+    def fail(self, key, message):
+        raise CaseError(f"{self.kind} {self.name}, key {key}: {message}")
 
     def check(self):
-        if self.type not in ("n", "p"):
-            raise CaseError(f"mirror {self.name}: type must be n or p, not {self.type!r}")
-        if len(self.output_units) != 2:
-            raise CaseError(f"mirror {self.name}: the mirror has two output branches, "
-                            f"so output_units needs two counts, not {self.output_units}")
-        for count in [self.input_units, *self.output_units]:
-            if not isinstance(count, int) or count < 1:
-                raise CaseError(f"mirror {self.name}: unit counts must be whole numbers of at least 1")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
-            raise CaseError(f"mirror {self.name}: at least one dummy is needed at each end")
-        if self.wide_swing and (self.bias_w <= 0 or self.bias_l <= 0):
-            self.bias_w = self.unit_w
-            self.bias_l = 4 * self.unit_l
-        _size(self.name, self.unit_w, self.unit_l, self.fingers)
-        _size(self.name, self.cascode_w, self.cascode_l, self.fingers)
-        if self.wide_swing:
-            _size(self.name, self.bias_w, self.bias_l, self.fingers)
         return self
 
-
-# ------------------------------------------------------------------ pair
-@dataclass
-class PairCase(Case):
-    name: str
-    type: str
-    finger_w: float
-    l: float
-    fingers: int = 2
-    dummies: int = 1
-    first: str = "A"
-
-    kind = "pair"
+    def link(self, by_cell):
+        """Check what this case names in other cases of its file."""
 
 
-    def check(self):
-        if self.type not in ("n", "p"):
-            raise CaseError(f"pair {self.name}: type must be n or p, not {self.type!r}")
-        if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
-            raise CaseError(f"pair {self.name}: the ABBA pattern needs an even finger count a side "
-                            f"of at least 2, not {self.fingers}")
-        if self.first not in ("A", "B"):
-            raise CaseError(f"pair {self.name}: first side must be A or B, not {self.first!r}")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
-            raise CaseError(f"pair {self.name}: at least one dummy is needed at each end")
-        _size(self.name, self.finger_w, self.l, 1)
-        return self
+# ------------------------------------------------------------------ key types
+NAMES = {float: ("a number", "numbers"), int: ("a whole number", "whole numbers"),
+         str: ("a string", "strings"), bool: ("true or false", "true or false values")}
 
 
-# ------------------------------------------------------------------ switch
-@dataclass
-class SwitchCase(Case):
-    name: str
-    type: str
-    w: float
-    l: float
-    fingers: int = 1
-    dummy: str = "both"
-
-    kind = "switch"
+def _type_name(kind):
+    if typing.get_origin(kind) is list:
+        (item,) = typing.get_args(kind)
+        return f"a list of {NAMES[item][1]}"
+    return NAMES[kind][0]
 
 
-    def check(self):
-        if self.type not in ("n", "p", "tg"):
-            raise CaseError(f"switch {self.name}: type must be n, p or tg, not {self.type!r}")
-        if self.dummy not in ("A", "B", "both"):
-            raise CaseError(f"switch {self.name}: dummy side must be A, B or both, not {self.dummy!r}")
-        _size(self.name, self.w, self.l, self.fingers)
-        dummy_fingers = self.fingers // 2 if self.fingers % 2 == 0 else self.fingers
-        if self.w / 2 / dummy_fingers < tech.MIN_W - 1e-9:
-            raise CaseError(f"switch {self.name}: the half-size dummy finger of {self.w / 2 / dummy_fingers:.3f} um "
-                            f"is below the {tech.MIN_W} um minimum")
-        return self
+def _fits(value, kind):
+    origin = typing.get_origin(kind)
+    if origin is list:
+        (item,) = typing.get_args(kind)
+        return isinstance(value, list) and all(_fits(element, item) for element in value)
+    if kind is float:
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+    if kind is int:
+        return isinstance(value, int) and not isinstance(value, bool)
+    return isinstance(value, kind)
 
 
-# ------------------------------------------------------------------ MiM array
-@dataclass
-class MimCase(Case):
-    name: str
-    unit_w: float
-    unit_l: float
-    units: list = field(default_factory=lambda: [1, 8])
-    dummy_rings: int = 1
+def make(kind_class, entry):
+    """One case from a case-file table; every fault is a CaseError naming the case and key."""
+    name = entry.get("name")
+    label = f"{kind_class.kind} {name if isinstance(name, str) else '(unnamed)'}"
+    hints = typing.get_type_hints(kind_class)
+    fields = {item.name: item for item in dataclasses.fields(kind_class)}
 
-    kind = "mim"
+    for key in entry:
+        if key not in fields:
+            known = ", ".join(fields)
+            raise CaseError(f"{label}, key {key}: unknown key; a {kind_class.kind} case takes {known}")
+    for key, item in fields.items():
+        required = item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING
+        if required and key not in entry:
+            raise CaseError(f"{label}, key {key}: missing, and it has no default")
+    for key, value in entry.items():
+        if not _fits(value, hints[key]):
+            raise CaseError(f"{label}, key {key}: must be {_type_name(hints[key])}, not {value!r}")
 
-
-    def check(self):
-        for side in (self.unit_w, self.unit_l):
-            if not tech.MIM_MIN_SIDE - 1e-9 <= side <= tech.MIM_MAX_SIDE + 1e-9:
-                raise CaseError(f"mim {self.name}: unit side {side} um is outside "
-                                f"{tech.MIM_MIN_SIDE} to {tech.MIM_MAX_SIDE} um")
-        if not isinstance(self.units, list) or len(self.units) != 2:
-            raise CaseError(f"mim {self.name}: the array has two groups, so units needs two counts, not {self.units}")
-        for count in self.units:
-            if not isinstance(count, int) or count < 1:
-                raise CaseError(f"mim {self.name}: unit counts must be whole numbers of at least 1, not {count}")
-        if sum(count % 2 for count in self.units) > 1:
-            raise CaseError(f"mim {self.name}: at most one group may have an odd unit count, "
-                            f"or no common centroid exists ({self.units})")
-        if not isinstance(self.dummy_rings, int) or self.dummy_rings < 1:
-            raise CaseError(f"mim {self.name}: at least one ring of dummy units is needed")
-        return self
+    values = {key: float(value) if hints[key] is float else value for key, value in entry.items()}
+    return kind_class(**values).check()
 
 
-# ------------------------------------------------------------------ guard
-@dataclass
-class GuardCase(Case):
-    name: str
-    enclose: str
-    ring: str = "p"
-    deep_nwell: bool = False
-    spacing: float = 1.0
-    sensitive: list = field(default_factory=list)
-
-    kind = "guard"
-
-
-    @property
-    def ring_cell(self):
-        return f"gc_guard_ring_{self.name}"
-
-    def check(self):
-        if self.ring not in ("p", "n"):
-            raise CaseError(f"guard {self.name}: ring must be p (p+ tap) or n (n+ tap in n-well), not {self.ring!r}")
-        if self.spacing < 0.5:
-            raise CaseError(f"guard {self.name}: spacing {self.spacing} um is below the 0.5 um least")
-        if self.deep_nwell and self.ring != "p":
-            raise CaseError(f"guard {self.name}: a deep n-well enclosure takes a p+ outer ring")
-        return self
-
-
-def _size(name, w, l, fingers):
-    if not isinstance(fingers, int) or fingers < 1:
-        raise CaseError(f"{name}: fingers must be a whole number of at least 1, not {fingers}")
+def check_size(case, w_key, l_key, fingers_key="fingers"):
+    """The length, fingers and finger width of one device of a case against the kit's minimums."""
+    w, l = getattr(case, w_key), getattr(case, l_key)
+    fingers = getattr(case, fingers_key) if fingers_key else 1
+    if fingers < 1:
+        case.fail(fingers_key, f"must be at least 1, not {fingers}")
     if l < tech.MIN_L - 1e-9:
-        raise CaseError(f"{name}: L = {l} um is below the {tech.MIN_L} um minimum")
+        case.fail(l_key, f"L = {l} um is below the {tech.MIN_L} um minimum")
     if w / fingers < tech.MIN_W - 1e-9:
-        raise CaseError(f"{name}: finger width {w / fingers:.3f} um is below the {tech.MIN_W} um minimum")
+        case.fail(w_key, f"finger width {w / fingers:.3f} um is below the {tech.MIN_W} um minimum")
 
 
-KINDS = {"mirror": MirrorCase, "pair": PairCase, "switch": SwitchCase, "mim": MimCase, "guard": GuardCase}
-
-
+# ------------------------------------------------------------------ files
 def load(path):
-    """Read a case file; every fault in it is a CaseError naming the file."""
+    """Read a case file; every fault in it is a CaseError naming the file, the case and the key."""
+    from gamutcells import primitives
+
     path = Path(path)
     if not path.is_file():
         raise CaseError(f"case file {path} does not exist")
@@ -195,27 +109,29 @@ def load(path):
         raise CaseError(f"case file {path} cannot be read: {error}") from error
     kit = data.pop("kit", None)
     if kit != tech.KIT:
-        raise CaseError(f"case file {path} names kit {kit!r}; only {tech.KIT} is on this machine")
+        raise CaseError(f"case file {path}, key kit: names kit {kit!r}; only {tech.KIT} is on this machine")
 
-    cases = []
+    found = []
     for kind, entries in data.items():
-        if kind not in KINDS:
-            raise CaseError(f"case file {path}: unknown primitive {kind!r}")
-        if not isinstance(entries, list):
+        if kind not in primitives.KINDS:
+            raise CaseError(f"case file {path}: unknown primitive {kind!r}; "
+                            f"the primitives are {', '.join(primitives.KINDS)}")
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
             raise CaseError(f"case file {path}: {kind} must be a list of [[{kind}]] tables")
         for entry in entries:
             try:
-                case = KINDS[kind](**entry)
-            except TypeError as error:
-                raise CaseError(f"case file {path}: {kind} {entry.get('name', '?')}: {error}") from error
-            cases.append(case.check())
+                found.append(make(primitives.KINDS[kind].Case, entry))
+            except CaseError as error:
+                raise CaseError(f"case file {path}, {error}") from error
 
-    names = [case.cell for case in cases]
+    names = [case.cell for case in found]
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
         raise CaseError(f"case file {path}: cells named twice: {duplicates}")
-    by_cell = {case.cell: case for case in cases}
-    for case in cases:
-        if case.kind == "guard" and case.enclose not in by_cell:
-            raise CaseError(f"guard {case.name} encloses {case.enclose}, which no case builds")
-    return cases
+    by_cell = {case.cell: case for case in found}
+    for case in found:
+        try:
+            case.link(by_cell)
+        except CaseError as error:
+            raise CaseError(f"case file {path}, {error}") from error
+    return found

@@ -15,19 +15,6 @@ from gamutcells import cases as case_files
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM_DIR = ROOT / "xschem"
 
-TEMPLATES = {
-    ("mirror", "n"):     "gc_mirror_n.sch",
-    ("mirror", "p"):     "gc_mirror_p.sch",
-    ("pair", "n"):       "gc_pair_n.sch",
-    ("pair", "p"):       "gc_pair_p.sch",
-    ("switch", "n"):     "gc_switch_n.sch",
-    ("switch", "p"):     "gc_switch_p.sch",
-    ("switch", "tg"):    "gc_switch_tg.sch",
-    ("mim", None):       "gc_mim.sch",
-    ("guard", "ring"):   "gc_guard_mirror.sch",
-    ("guard", "dnwell"): "gc_guard_mirror_dnw.sch",
-}
-
 # Only these instance attributes take sizing names, and each must end up a number
 # (cell ends up a cell name).
 SIZED = ("W", "L", "nf", "mult", "MF", "spice_ignore", "cell")
@@ -48,84 +35,17 @@ class SchematicError(RuntimeError):
 
 
 # ------------------------------------------------------------------ values
-def case_values(case):
-    """The number (or cell name) that each sizing name takes in this case."""
-    if case.kind == "mirror":
-        # Without wide swing MB is dropped, so it is given the unit size only
-        # to keep its attributes numeric.
-        bias_w = case.bias_w if case.wide_swing else case.unit_w
-        bias_l = case.bias_l if case.wide_swing else case.unit_l
-        return {
-            "unit_w":      case.unit_w,
-            "unit_l":      case.unit_l,
-            "cascode_w":   case.cascode_w,
-            "cascode_l":   case.cascode_l,
-            "fingers":     case.fingers,
-            "input_units": case.input_units,
-            "out1_units":  case.output_units[0],
-            "out2_units":  case.output_units[1],
-            "bias_w":      bias_w,
-            "bias_l":      bias_l,
-            "bias_off":    0 if case.wide_swing else 1,
-        }
-    if case.kind == "pair":
-        # LVS merges the fingers of each side into one device. The end dummies
-        # are shorted to TAIL and dropped by LVS, so they have no value here.
-        return {
-            "side_w":  case.finger_w * case.fingers,
-            "pair_l":  case.l,
-            "fingers": case.fingers,
-        }
-    if case.kind == "switch":
-        even = case.fingers % 2 == 0
-        return {
-            "switch_w":      case.w,
-            "switch_l":      case.l,
-            "fingers":       case.fingers,
-            "dummy_w":       case.w / 2,
-            "dummy_fingers": case.fingers // 2 if even else case.fingers,
-            "dummy_a_off":   0 if case.dummy in ("A", "both") else 1,
-            "dummy_b_off":   0 if case.dummy in ("B", "both") else 1,
-        }
-    if case.kind == "mim":
-        # Each group is one device of all its units. The dummy ring has both
-        # plates on BODY and is dropped by LVS, so it has no value here.
-        return {
-            "unit_w": case.unit_w,
-            "unit_l": case.unit_l,
-            "units1": case.units[0],
-            "units2": case.units[1],
-        }
-    if case.kind == "guard":
-        return {"enclose": case.enclose}
-    raise SchematicError(f"no schematic for a {case.kind} case")
+def case_template(case, by_cell):
+    """The template path of a case and the value of each of its sizing names."""
+    from gamutcells import primitives
 
-
-def template_for(case, by_cell):
-    """The template of a case; by_cell maps cell names to the cases of the same file."""
-    if case.kind in ("mirror", "pair", "switch"):
-        template = TEMPLATES.get((case.kind, case.type))
-        if template is None:
-            raise SchematicError(f"{case.kind} {case.name}: no schematic for type {case.type!r}")
-        return XSCHEM_DIR / template
-    if case.kind == "mim":
-        return XSCHEM_DIR / TEMPLATES["mim", None]
-    if case.kind != "guard":
+    if case.kind not in primitives.KINDS:
         raise SchematicError(f"{case.kind} {case.name}: no schematic for a {case.kind} case")
-
-    enclosed = by_cell.get(case.enclose)
-    if enclosed is None or enclosed.kind != "mirror":
-        raise SchematicError(f"guard {case.name}: only a mirror case can be enclosed, not {case.enclose}")
-    if case.deep_nwell:
-        if enclosed.type != "n":
-            raise SchematicError(f"guard {case.name}: a deep n-well isolates the body of an n mirror, "
-                                 f"and {case.enclose} is type {enclosed.type}")
-        return XSCHEM_DIR / TEMPLATES["guard", "dnwell"]
-    body = {"n": "p", "p": "n"}[enclosed.type]
-    if case.ring != body:
-        raise SchematicError(f"guard {case.name}: the ring is the body of {case.enclose}, "
-                             f"so it needs ring = \"{body}\", not \"{case.ring}\"")
-    return XSCHEM_DIR / TEMPLATES["guard", "ring"]
+    try:
+        template, values = primitives.KINDS[case.kind].schematic(case, by_cell)
+    except case_files.CaseError as error:
+        raise SchematicError(str(error)) from error
+    return XSCHEM_DIR / template, values
 
 
 def _text(value):
@@ -263,8 +183,8 @@ def write_netlists(cases, netlist_dir, copy_dir):
     by_cell = {case.cell: case for case in cases}
     written = []
     for case in cases:
-        template = template_for(case, by_cell)
-        copy = write_case(template, case_values(case), Path(copy_dir) / f"{case.cell}.sch")
+        template, values = case_template(case, by_cell)
+        copy = write_case(template, values, Path(copy_dir) / f"{case.cell}.sch")
         written.append(netlist(copy, netlist_dir, template))
     return written
 

@@ -58,10 +58,10 @@ def test_good_mirror_loads(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (("unit_w       = 1.0", "unit_w       = 0.41"), "finger width"),
     (("unit_l       = 1.0", "unit_l       = 0.49"), "below the 0.5 um minimum"),
-    (('type         = "n"', 'type         = "q"'), "type must be n or p"),
+    (('type         = "n"', 'type         = "q"'), "key type: must be n or p"),
     (("output_units = [2, 2]", "output_units = [2, 2, 2]"), "two output branches"),
-    (("input_units  = 2", "input_units  = 0"), "whole numbers of at least 1"),
-    (("name         = \"t1\"", "name         = \"t1\"\nwidth = 3"), "unexpected keyword"),
+    (("input_units  = 2", "input_units  = 0"), "key input_units: must be at least 1"),
+    (("name         = \"t1\"", "name         = \"t1\"\nwidth = 3"), "key width: unknown key"),
 ])
 def test_bad_mirror_fails(tmp_path, change, message):
     text = 'kit = "sky130A"\n' + MIRROR.replace(*change)
@@ -77,13 +77,13 @@ def test_width_just_at_minimum_loads(tmp_path):
 
 def test_guard_of_unknown_cell_fails(tmp_path):
     text = 'kit = "sky130A"\n' + MIRROR + '\n[[guard]]\nname = "g"\nenclose = "gc_mirror_absent"\n'
-    with pytest.raises(cases.CaseError, match="which no case builds"):
+    with pytest.raises(cases.CaseError, match="key enclose: gc_mirror_absent, which no case builds"):
         cases.load(write(tmp_path, text))
 
 
 def test_guard_bad_ring_fails(tmp_path):
     text = 'kit = "sky130A"\n' + MIRROR + '\n[[guard]]\nname = "g"\nenclose = "gc_mirror_t1"\nring = "x"\n'
-    with pytest.raises(cases.CaseError, match="ring must be p"):
+    with pytest.raises(cases.CaseError, match="key ring: must be p"):
         cases.load(write(tmp_path, text))
 
 
@@ -115,7 +115,7 @@ dummy = "both"
 @pytest.mark.parametrize("change, message", [
     (("fingers  = 2", "fingers  = 3"), "even finger count"),
     (("finger_w = 1.0", "finger_w = 0.4"), "finger width"),
-    (('type     = "n"', 'type     = "tg"'), "type must be n or p"),
+    (('type     = "n"', 'type     = "tg"'), "key type: must be n or p"),
 ])
 def test_bad_pair_fails(tmp_path, change, message):
     with pytest.raises(cases.CaseError, match=message):
@@ -123,10 +123,10 @@ def test_bad_pair_fails(tmp_path, change, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    (('dummy = "both"', 'dummy = "C"'), "dummy side must be A, B or both"),
+    (('dummy = "both"', 'dummy = "C"'), "key dummy: the dummy side must be A, B or both"),
     (("w     = 2.0", "w     = 0.41"), "finger width"),
     (("w     = 2.0", "w     = 0.8"), "half-size dummy finger"),
-    (('type  = "n"', 'type  = "x"'), "type must be n, p or tg"),
+    (('type  = "n"', 'type  = "x"'), "key type: must be n, p or tg"),
 ])
 def test_bad_switch_fails(tmp_path, change, message):
     with pytest.raises(cases.CaseError, match=message):
@@ -152,8 +152,62 @@ units  = [2, 200]
     (("unit_l = 4.81", "unit_l = 30.01"), "outside 2.0 to 30.0 um"),
     (("units  = [2, 200]", "units  = [2, 200, 2]"), "two groups"),
     (("units  = [2, 200]", "units  = [1, 3]"), "at most one group may have an odd"),
-    (("units  = [2, 200]", "units  = [0, 2]"), "whole numbers of at least 1"),
+    (("units  = [2, 200]", "units  = [0, 2]"), "key units: every count must be at least 1"),
 ])
 def test_bad_mim_fails(tmp_path, change, message):
     with pytest.raises(cases.CaseError, match=message):
         cases.load(write(tmp_path, 'kit = "sky130A"\n' + MIM.replace(*change)))
+
+
+# ------------------------------------------------------------------ faults named by file, case and key
+@pytest.mark.parametrize("change, key, message", [
+    (("unit_w       = 1.0", 'unit_w       = "wide"'), "unit_w", "must be a number, not 'wide'"),
+    (("unit_w       = 1.0", "unit_w       = true"), "unit_w", "must be a number, not True"),
+    (("input_units  = 2", "input_units  = 2.5"), "input_units", "must be a whole number, not 2.5"),
+    (("input_units  = 2", "input_units  = true"), "input_units", "must be a whole number, not True"),
+    (("output_units = [2, 2]", 'output_units = [2, "2"]'), "output_units", "must be a list of whole numbers"),
+    (("output_units = [2, 2]", "output_units = 2"), "output_units", "must be a list of whole numbers"),
+    (('type         = "n"', "type         = 1"), "type", "must be a string, not 1"),
+    (("unit_l       = 1.0\n", ""), "unit_l", "missing, and it has no default"),
+    (("input_units  = 2", "input_units  = 0"), "input_units", "must be at least 1"),
+    (("name         = \"t1\"", "name         = \"t1\"\nspeed = 3"), "speed", "unknown key"),
+])
+def test_case_fault_names_file_case_and_key(tmp_path, change, key, message):
+    path = write(tmp_path, 'kit = "sky130A"\n' + MIRROR.replace(*change))
+    with pytest.raises(cases.CaseError) as caught:
+        cases.load(path)
+    text = str(caught.value)
+    assert str(path) in text
+    assert "mirror t1" in text
+    assert f"key {key}:" in text
+    assert message in text
+
+
+def test_unnamed_case_still_names_its_key(tmp_path):
+    path = write(tmp_path, 'kit = "sky130A"\n' + MIRROR.replace('name         = "t1"\n', ""))
+    with pytest.raises(cases.CaseError, match=r"mirror \(unnamed\), key name: missing"):
+        cases.load(path)
+
+
+def test_unknown_primitive_fails(tmp_path):
+    with pytest.raises(cases.CaseError, match="unknown primitive 'resistor'"):
+        cases.load(write(tmp_path, 'kit = "sky130A"\n[[resistor]]\nname = "r"\n'))
+
+
+def test_table_in_place_of_a_list_fails(tmp_path):
+    with pytest.raises(cases.CaseError, match=r"must be a list of \[\[mirror\]\] tables"):
+        cases.load(write(tmp_path, 'kit = "sky130A"\n[mirror]\nname = "m"\n'))
+
+
+@pytest.mark.parametrize("argv", [["build"], ["schematic"]])
+def test_command_line_fault_exits_nonzero_without_a_traceback(tmp_path, argv):
+    import subprocess
+    import sys
+
+    path = write(tmp_path, 'kit = "sky130A"\n' + MIRROR.replace("unit_w       = 1.0", 'unit_w       = "wide"'))
+    command = [sys.executable, "-m", f"gamutcells.{argv[0]}", str(path)]
+    command += ["--out", str(tmp_path / "out")] if argv[0] == "build" else [str(tmp_path / "netlist")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr
+    assert f"{path}, mirror t1, key unit_w: must be a number" in done.stderr

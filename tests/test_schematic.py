@@ -6,6 +6,7 @@ import re
 import pytest
 
 from gamutcells import cases, schematic
+from gamutcells.primitives import guard as guard_module
 
 CASES = """
 kit = "sky130A"
@@ -133,6 +134,14 @@ def devices(text):
     return [line for line in text.splitlines() if line.startswith("X")]
 
 
+def values_of(case, by_cell=None):
+    return schematic.case_template(case, by_cell or {})[1]
+
+
+def template_of(case, by_cell=None):
+    return schematic.case_template(case, by_cell or {})[0]
+
+
 # ------------------------------------------------------------------ mirror
 def test_known_case_devices_and_sizes(netlists):
     text = netlists["gc_mirror_tn"]
@@ -175,8 +184,8 @@ def test_bias_device_only_with_wide_swing(netlists):
 
 def test_bias_values_follow_wide_swing(case_list):
     by_name = {case.cell: case for case in case_list}
-    assert schematic.case_values(by_name["gc_mirror_tn"])["bias_off"] == 1
-    assert schematic.case_values(by_name["gc_mirror_tw"])["bias_off"] == 0
+    assert values_of(by_name["gc_mirror_tn"])["bias_off"] == 1
+    assert values_of(by_name["gc_mirror_tw"])["bias_off"] == 0
 
 
 # ------------------------------------------------------------------ guards
@@ -195,9 +204,10 @@ def test_deep_nwell_guard_leaves_its_rings_open(netlists):
 
 def test_ring_of_the_wrong_type_fails(case_list):
     by_cell = {case.cell: case for case in case_list}
-    guard = cases.GuardCase(name="bad", enclose="gc_mirror_tp", ring="p")
+    guard = guard_module.Case(name="bad", enclose="gc_mirror_tp", ring="p")
+    guard.link(by_cell)
     with pytest.raises(schematic.SchematicError, match='needs ring = "n"'):
-        schematic.template_for(guard, by_cell)
+        template_of(guard, by_cell)
 
 
 # ------------------------------------------------------------------ pairs
@@ -274,10 +284,10 @@ def test_mim_body_carries_no_device(netlists):
 
 def test_missing_mim_value_fails(case_list, tmp_path):
     array = next(case for case in case_list if case.cell == "gc_mim_t2x200")
-    values = schematic.case_values(array)
+    values = values_of(array)
     del values["units2"]
     with pytest.raises(schematic.SchematicError, match="units2 .* has no value"):
-        schematic.write_case(schematic.template_for(array, {}), values, tmp_path / "gc_mim_t2x200.sch")
+        schematic.write_case(template_of(array, {}), values, tmp_path / "gc_mim_t2x200.sch")
     assert not (tmp_path / "gc_mim_t2x200.sch").exists()
 
 
@@ -300,7 +310,7 @@ def test_unresolved_token_fails(case_list, tmp_path):
     template = tmp_path / "gc_mirror_n.sch"
     text = (schematic.XSCHEM_DIR / "gc_mirror_n.sch").read_text()
     template.write_text(text.replace("W=unit_w", "W=unit_width", 1))
-    values = schematic.case_values(case_list[0])
+    values = values_of(case_list[0])
     with pytest.raises(schematic.SchematicError, match="W=unit_width .* cannot be resolved"):
         schematic.write_case(template, values, tmp_path / "gc_mirror_tn.sch")
     assert not (tmp_path / "gc_mirror_tn.sch").exists()
@@ -311,7 +321,7 @@ def test_unresolved_pair_token_fails(case_list, tmp_path):
     template = tmp_path / "gc_pair_n.sch"
     template.write_text((schematic.XSCHEM_DIR / "gc_pair_n.sch").read_text().replace("W=side_w", "W=side_width", 1))
     with pytest.raises(schematic.SchematicError, match="W=side_width .* cannot be resolved"):
-        schematic.write_case(template, schematic.case_values(pair), tmp_path / "gc_pair_tn.sch")
+        schematic.write_case(template, values_of(pair), tmp_path / "gc_pair_tn.sch")
 
 
 def test_unresolved_switch_token_fails(case_list, tmp_path):
@@ -320,11 +330,11 @@ def test_unresolved_switch_token_fails(case_list, tmp_path):
     text = (schematic.XSCHEM_DIR / "gc_switch_n.sch").read_text()
     template.write_text(text.replace("spice_ignore=dummy_a_off", "spice_ignore=dummy_left_off", 1))
     with pytest.raises(schematic.SchematicError, match="spice_ignore=dummy_left_off .* cannot be resolved"):
-        schematic.write_case(template, schematic.case_values(switch), tmp_path / "gc_switch_tn.sch")
+        schematic.write_case(template, values_of(switch), tmp_path / "gc_switch_tn.sch")
 
 
 def test_missing_value_fails(case_list, tmp_path):
-    values = schematic.case_values(case_list[0])
+    values = values_of(case_list[0])
     del values["unit_l"]
     with pytest.raises(schematic.SchematicError, match="unit_l .* has no value"):
         schematic.write_case(schematic.XSCHEM_DIR / "gc_mirror_n.sch", values, tmp_path / "gc_mirror_tn.sch")
@@ -333,7 +343,7 @@ def test_missing_value_fails(case_list, tmp_path):
 def test_copy_holds_no_sizing_name(case_list, tmp_path):
     by_cell = {case.cell: case for case in case_list}
     for case in case_list:
-        copy = schematic.write_case(schematic.template_for(case, by_cell), schematic.case_values(case),
+        copy = schematic.write_case(template_of(case, by_cell), values_of(case),
                                     tmp_path / f"{case.cell}.sch")
         text = copy.read_text()
         for name in schematic.NAMES:

@@ -1,19 +1,76 @@
 # ----------------------------------------------------------------------------
 # guard.py : guard ring and deep n-well enclosure
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
 import klayout.db as db
 
-from gamutcells import layout, tech
-from gamutcells.primitives import mirror
+from gamutcells import cases, layout, tech
 
 RING_WIDTH      = 600
 NWRING_WIDTH    = 2000
 NWRING_OUTSIDE  = tech.NWELL_OVER_DNWELL_OUT
-ENCLOSED = {"mirror": mirror}
+TEMPLATES = {"ring": "gc_guard_mirror.sch", "dnwell": "gc_guard_mirror_dnw.sch"}
+
+
+# ------------------------------------------------------------------ case
+@dataclass
+class Case(cases.Case):
+    name: str
+    enclose: str
+    ring: str = "p"
+    deep_nwell: bool = False
+    spacing: float = 1.0
+    sensitive: list[str] = field(default_factory=list)
+    enclosed: object = field(default=None, init=False, repr=False, compare=False)
+
+    kind = "guard"
+
+    @property
+    def ring_cell(self):
+        return f"gc_guard_ring_{self.name}"
+
+    def check(self):
+        if self.ring not in ("p", "n"):
+            self.fail("ring", f"must be p (p+ tap) or n (n+ tap in n-well), not {self.ring!r}")
+        if self.spacing < 0.5:
+            self.fail("spacing", f"{self.spacing} um is below the 0.5 um least")
+        if self.deep_nwell and self.ring != "p":
+            self.fail("ring", "a deep n-well enclosure takes a p+ outer ring")
+        return self
+
+    def link(self, by_cell):
+        enclosed = by_cell.get(self.enclose)
+        if enclosed is None:
+            self.fail("enclose", f"{self.enclose}, which no case builds")
+        if enclosed.kind == "guard":
+            self.fail("enclose", f"{self.enclose} is a guard already")
+        self.enclosed = enclosed
+
+
+def schematic(case, by_cell):
+    enclosed = case.enclosed
+    if enclosed.kind != "mirror":
+        case.fail("enclose", f"only a mirror case can be enclosed, not {case.enclose}")
+    if case.deep_nwell:
+        if enclosed.type != "n":
+            case.fail("enclose", f"a deep n-well isolates the body of an n mirror, "
+                      f"and {case.enclose} is type {enclosed.type}")
+        return TEMPLATES["dnwell"], {"enclose": case.enclose}
+    body = {"n": "p", "p": "n"}[enclosed.type]
+    if case.ring != body:
+        case.fail("ring", f"the ring is the body of {case.enclose}, so it needs ring = \"{body}\", "
+                  f"not \"{case.ring}\"")
+    return TEMPLATES["ring"], {"enclose": case.enclose}
 
 
 def devices(case):
-    return []
+    from gamutcells import primitives
+
+    return primitives.KINDS[case.enclosed.kind].devices(case.enclosed)
+
+
+# ------------------------------------------------------------------ rings
 
 
 def closed_ring(region):
@@ -50,10 +107,12 @@ def ring(canvas, kind, hole, width=RING_WIDTH):
     return outer
 
 
-def build(case, enclosed_case, device_gds):
+def build(case, device_gds):
     """Wrap the enclosed case in its ring, and in deep n-well when asked."""
+    from gamutcells import primitives
+
     canvas = layout.Canvas(case.cell)
-    inner = ENCLOSED[enclosed_case.kind].build(enclosed_case, device_gds)
+    inner = primitives.KINDS[case.enclosed.kind].build(case.enclosed, device_gds)
     cell = canvas.adopt(inner)
     canvas.place(cell, 0, 0)
     bbox = inner.bbox()

@@ -2,8 +2,9 @@
 # mim.py : common-centroid MiM capacitor array with dummy ring
 # ----------------------------------------------------------------------------
 import math
+from dataclasses import dataclass, field
 
-from gamutcells import layout, tech
+from gamutcells import cases, layout, tech
 from gamutcells.magic import MimUnit
 
 TRACK_WIDTH  = 400
@@ -17,6 +18,48 @@ RISER_WIDTH  = 600
 RISER_PITCH  = 1000
 RISER_GAP    = 1000
 DUMMY        = "BODY"
+
+
+TEMPLATE = "gc_mim.sch"
+
+
+# ------------------------------------------------------------------ case
+@dataclass
+class Case(cases.Case):
+    name: str
+    unit_w: float
+    unit_l: float
+    units: list[int] = field(default_factory=lambda: [1, 8])
+    dummy_rings: int = 1
+
+    kind = "mim"
+
+    def check(self):
+        for key in ("unit_w", "unit_l"):
+            side = getattr(self, key)
+            if not tech.MIM_MIN_SIDE - 1e-9 <= side <= tech.MIM_MAX_SIDE + 1e-9:
+                self.fail(key, f"unit side {side} um is outside {tech.MIM_MIN_SIDE} to {tech.MIM_MAX_SIDE} um")
+        if len(self.units) != 2:
+            self.fail("units", f"the array has two groups, so two counts are needed, not {self.units}")
+        if any(count < 1 for count in self.units):
+            self.fail("units", f"every count must be at least 1, not {self.units}")
+        if sum(count % 2 for count in self.units) > 1:
+            self.fail("units", f"at most one group may have an odd unit count, "
+                      f"or no common centroid exists ({self.units})")
+        if self.dummy_rings < 1:
+            self.fail("dummy_rings", f"at least one ring of dummy units is needed, not {self.dummy_rings}")
+        return self
+
+
+def schematic(case, by_cell):
+    # Each group is one device of all its units. The dummy ring has both
+    # plates on BODY and is dropped by LVS, so it has no value here.
+    return TEMPLATE, {
+        "unit_w": case.unit_w,
+        "unit_l": case.unit_l,
+        "units1": case.units[0],
+        "units2": case.units[1],
+    }
 
 
 # ------------------------------------------------------------------ placement

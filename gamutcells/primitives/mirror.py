@@ -1,13 +1,76 @@
 # ----------------------------------------------------------------------------
 # mirror.py : cascoded current mirror in common-centroid rows
 # ----------------------------------------------------------------------------
-from gamutcells import layout, tech
+from dataclasses import dataclass, field
+
+from gamutcells import cases, layout, tech
 from gamutcells.magic import Device
 
+TEMPLATES = {"n": "gc_mirror_n.sch", "p": "gc_mirror_p.sch"}
 GROUPS = ("IN", "OUT1", "OUT2")
 INNER = {"IN": "XIN", "OUT1": "X1", "OUT2": "X2"}
 
 
+# ------------------------------------------------------------------ case
+@dataclass
+class Case(cases.Case):
+    name: str
+    type: str
+    unit_w: float
+    unit_l: float
+    cascode_w: float
+    cascode_l: float
+    fingers: int = 1
+    input_units: int = 1
+    output_units: list[int] = field(default_factory=lambda: [1, 1])
+    dummies: int = 1
+    wide_swing: bool = False
+    bias_w: float = 0.0
+    bias_l: float = 0.0
+
+    kind = "mirror"
+
+    def check(self):
+        if self.type not in ("n", "p"):
+            self.fail("type", f"must be n or p, not {self.type!r}")
+        if len(self.output_units) != 2:
+            self.fail("output_units", f"the mirror has two output branches, so two counts are needed, "
+                      f"not {self.output_units}")
+        if self.input_units < 1:
+            self.fail("input_units", f"must be at least 1, not {self.input_units}")
+        if any(count < 1 for count in self.output_units):
+            self.fail("output_units", f"every count must be at least 1, not {self.output_units}")
+        if self.dummies < 1:
+            self.fail("dummies", f"at least one dummy is needed at each end, not {self.dummies}")
+        if self.wide_swing and (self.bias_w <= 0 or self.bias_l <= 0):
+            self.bias_w = self.unit_w
+            self.bias_l = 4 * self.unit_l
+        cases.check_size(self, "unit_w", "unit_l")
+        cases.check_size(self, "cascode_w", "cascode_l")
+        if self.wide_swing:
+            cases.check_size(self, "bias_w", "bias_l")
+        return self
+
+
+def schematic(case, by_cell):
+    """The template of a case and the value of each of its sizing names."""
+    # Without wide swing MB is dropped, so it keeps the unit size only to stay numeric.
+    return TEMPLATES[case.type], {
+        "unit_w":      case.unit_w,
+        "unit_l":      case.unit_l,
+        "cascode_w":   case.cascode_w,
+        "cascode_l":   case.cascode_l,
+        "fingers":     case.fingers,
+        "input_units": case.input_units,
+        "out1_units":  case.output_units[0],
+        "out2_units":  case.output_units[1],
+        "bias_w":      case.bias_w if case.wide_swing else case.unit_w,
+        "bias_l":      case.bias_l if case.wide_swing else case.unit_l,
+        "bias_off":    0 if case.wide_swing else 1,
+    }
+
+
+# ------------------------------------------------------------------ placement
 def centroid_order(counts):
     """A row order whose every group is centred on the row's middle.
 

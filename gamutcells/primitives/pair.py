@@ -1,10 +1,53 @@
 # ----------------------------------------------------------------------------
 # pair.py : interdigitated differential pair with shared source
 # ----------------------------------------------------------------------------
-from gamutcells import layout, tech
+from dataclasses import dataclass
+
+from gamutcells import cases, layout, tech
 from gamutcells.magic import Device
 
 SIDES = {"A": ("INP", "OUTP"), "B": ("INN", "OUTN")}
+TEMPLATES = {"n": "gc_pair_n.sch", "p": "gc_pair_p.sch"}
+
+
+# ------------------------------------------------------------------ case
+@dataclass
+class Case(cases.Case):
+    name: str
+    type: str
+    finger_w: float
+    l: float
+    fingers: int = 2
+    dummies: int = 1
+    first: str = "A"
+
+    kind = "pair"
+
+    def check(self):
+        if self.type not in ("n", "p"):
+            self.fail("type", f"must be n or p, not {self.type!r}")
+        if self.fingers < 2 or self.fingers % 2:
+            self.fail("fingers", f"the ABBA pattern needs an even finger count a side of at least 2, "
+                      f"not {self.fingers}")
+        if self.first not in ("A", "B"):
+            self.fail("first", f"the first side must be A or B, not {self.first!r}")
+        if self.dummies < 1:
+            self.fail("dummies", f"at least one dummy is needed at each end, not {self.dummies}")
+        cases.check_size(self, "finger_w", "l", None)
+        return self
+
+
+def schematic(case, by_cell):
+    # LVS merges the fingers of each side into one device. The end dummies
+    # are shorted to TAIL and dropped by LVS, so they have no value here.
+    return TEMPLATES[case.type], {
+        "side_w":  case.finger_w * case.fingers,
+        "pair_l":  case.l,
+        "fingers": case.fingers,
+    }
+
+
+# ------------------------------------------------------------------ placement
 
 
 def finger_order(fingers, first="A"):

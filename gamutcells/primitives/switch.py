@@ -1,8 +1,12 @@
 # ----------------------------------------------------------------------------
 # switch.py : analog switch with half-size dummies
 # ----------------------------------------------------------------------------
-from gamutcells import layout, tech
+from dataclasses import dataclass
+
+from gamutcells import cases, layout, tech
 from gamutcells.magic import Device
+
+TEMPLATES = {"n": "gc_switch_n.sch", "p": "gc_switch_p.sch", "tg": "gc_switch_tg.sch"}
 
 # main gate and dummy gate of each device type; the switch is closed while CLK is high
 GATES = {"n": ("CLK", "CLKB"), "p": ("CLKB", "CLK")}
@@ -10,6 +14,45 @@ GATES = {"n": ("CLK", "CLKB"), "p": ("CLKB", "CLK")}
 WELL_GAP = 1400
 
 
+# ------------------------------------------------------------------ case
+@dataclass
+class Case(cases.Case):
+    name: str
+    type: str
+    w: float
+    l: float
+    fingers: int = 1
+    dummy: str = "both"
+
+    kind = "switch"
+
+    def check(self):
+        if self.type not in ("n", "p", "tg"):
+            self.fail("type", f"must be n, p or tg, not {self.type!r}")
+        if self.dummy not in ("A", "B", "both"):
+            self.fail("dummy", f"the dummy side must be A, B or both, not {self.dummy!r}")
+        cases.check_size(self, "w", "l")
+        dummy_fingers = self.fingers // 2 if self.fingers % 2 == 0 else self.fingers
+        if self.w / 2 / dummy_fingers < tech.MIN_W - 1e-9:
+            self.fail("w", f"the half-size dummy finger of {self.w / 2 / dummy_fingers:.3f} um "
+                      f"is below the {tech.MIN_W} um minimum")
+        return self
+
+
+def schematic(case, by_cell):
+    even = case.fingers % 2 == 0
+    return TEMPLATES[case.type], {
+        "switch_w":      case.w,
+        "switch_l":      case.l,
+        "fingers":       case.fingers,
+        "dummy_w":       case.w / 2,
+        "dummy_fingers": case.fingers // 2 if even else case.fingers,
+        "dummy_a_off":   0 if case.dummy in ("A", "both") else 1,
+        "dummy_b_off":   0 if case.dummy in ("B", "both") else 1,
+    }
+
+
+# ------------------------------------------------------------------ devices
 def kinds(case):
     return ["n", "p"] if case.type == "tg" else [case.type]
 
