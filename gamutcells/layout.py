@@ -25,6 +25,18 @@ def snap(value):
     return int(round(value / tech.GRID)) * tech.GRID
 
 
+def split_fingers(w, fingers, max_finger_w, step=1):
+    """The least finger count, a multiple of step and at least fingers, whose finger is at most max_finger_w um.
+
+    A finger taller than its row's tap reach fails the latch-up rule, so
+    generators split wide devices rather than refuse them.
+    """
+    count = max(fingers, 1)
+    while w / count > max_finger_w + 1e-9 or count % step:
+        count += 1
+    return count
+
+
 class Canvas:
     """One top cell being drawn, with its subcells and labels."""
 

@@ -266,3 +266,16 @@ def test_mim_ports(built, case_list):
         if case.kind == "mim":
             layout_ = read(built[case.cell])
             assert set(labels(layout_, layout_.cell(case.cell))) == {"TOP1", "BOT1", "TOP2", "BOT2", "BODY"}
+
+
+# ------------------------------------------------------------------ finger splitting
+@pytest.mark.parametrize("w, fingers, limit, step, expected", [
+    (50.0, 1, 5.0, 1, 10),
+    (50.01, 1, 5.0, 1, 11),
+    (51.0, 1, 5.0, 2, 12),
+    (2.0, 1, 5.0, 1, 1),
+    (2.0, 3, 5.0, 1, 3),
+    (5.0, 1, 5.0, 2, 2),
+])
+def test_split_fingers(w, fingers, limit, step, expected):
+    assert layout.split_fingers(w, fingers, limit, step) == expected
