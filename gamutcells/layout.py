@@ -161,6 +161,29 @@ def wells(canvas, kind, width, height, x0=0, y0=0):
     canvas.box(tech.HVI, x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
 
 
+def tap_reach(cell, layout):
+    """The greatest distance in um from any diffusion under cell to its nearest tap, found to 10 nm.
+
+    Taps are grown square, as Magic's latch-up rule grows them. A cell with
+    diffusion and no tap has no reach and raises.
+    """
+    diff = db.Region(cell.begin_shapes_rec(layout.layer(*tech.DIFF))).merged()
+    tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.TAP))).merged()
+    if diff.is_empty():
+        return 0.0
+    if tap.is_empty():
+        raise ValueError(f"{cell.name} has diffusion and no tap")
+    span = diff.bbox() + tap.bbox()
+    low, high = 0, max(span.width(), span.height()) + 10
+    while high - low > 10:
+        middle = (low + high) // 2
+        if (diff - tap.sized(middle, middle, 2)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high * layout.dbu
+
+
 # ------------------------------------------------------------------ device views
 @dataclass
 class DeviceView:

@@ -189,8 +189,8 @@ def test_switch_dummies_on_the_sides_asked(built, case_list):
         rows = 2 if case.type == "tg" else 1
         dummies = {"A": 1, "B": 1, "both": 2}[case.dummy]
         assert len(names) == rows * (1 + dummies)
-        main = switch.Device(switch.kinds(case)[0], case.w, case.l, case.fingers)
-        half = switch.dummy_device(main.kind, case.w, case.l, case.fingers)
+        main = switch.Device(switch.kinds(case)[0], case.w, case.l, switch.fingers_of(case))
+        half = switch.dummy_device(main.kind, case.w, case.l, switch.fingers_of(case))
         assert names.count(half.name) == dummies
         assert half.w == pytest.approx(case.w / 2)
 

@@ -12,6 +12,9 @@ TEMPLATES = {"n": "gc_switch_n.sch", "p": "gc_switch_p.sch", "tg": "gc_switch_tg
 GATES = {"n": ("CLK", "CLKB"), "p": ("CLKB", "CLK")}
 # gap between the n row and the p row, which the n-well edge splits
 WELL_GAP = 1400
+# A transmission-gate row has its tap on one side only, and its diffusion
+# reaches about W + 2.6 um from it, so fingers stay under 10 um (12.6 um of 15).
+MAX_FINGER_W = 10.0
 
 
 # ------------------------------------------------------------------ case
@@ -32,21 +35,38 @@ class Case(cases.Case):
         if self.dummy not in ("A", "B", "both"):
             self.fail("dummy", f"the dummy side must be A, B or both, not {self.dummy!r}")
         cases.check_size(self, "w", "l")
-        dummy_fingers = self.fingers // 2 if self.fingers % 2 == 0 else self.fingers
+        fingers = fingers_of(self)
+        dummy_fingers = fingers // 2 if fingers % 2 == 0 else fingers
         if self.w / 2 / dummy_fingers < tech.MIN_W - 1e-9:
             self.fail("w", f"the half-size dummy finger of {self.w / 2 / dummy_fingers:.3f} um "
                       f"is below the {tech.MIN_W} um minimum")
         return self
 
 
+def fingers_of(case):
+    """The finger count drawn: as asked, or split evenly so no finger passes MAX_FINGER_W."""
+    if case.w / case.fingers <= MAX_FINGER_W + 1e-9:
+        return case.fingers
+    return layout.split_fingers(case.w, case.fingers, MAX_FINGER_W, step=2)
+
+
+def describe(case):
+    fingers = fingers_of(case)
+    if fingers == case.fingers:
+        return f"{fingers} finger{'s' if fingers > 1 else ''} of {case.w / fingers:g} um as asked"
+    return (f"{case.fingers} finger{'s' if case.fingers > 1 else ''} asked, drawn as {fingers} of "
+            f"{case.w / fingers:g} um to keep every diffusion within the latch-up reach of its tap")
+
+
 def schematic(case, by_cell):
-    even = case.fingers % 2 == 0
+    fingers = fingers_of(case)
+    even = fingers % 2 == 0
     return TEMPLATES[case.type], {
         "switch_w":      case.w,
         "switch_l":      case.l,
-        "fingers":       case.fingers,
+        "fingers":       fingers,
         "dummy_w":       case.w / 2,
-        "dummy_fingers": case.fingers // 2 if even else case.fingers,
+        "dummy_fingers": fingers // 2 if even else fingers,
         "dummy_a_off":   0 if case.dummy in ("A", "both") else 1,
         "dummy_b_off":   0 if case.dummy in ("B", "both") else 1,
     }
@@ -67,8 +87,8 @@ def dummy_device(kind, w, l, fingers):
 def devices(case):
     found = []
     for kind in kinds(case):
-        found.append(Device(kind, case.w, case.l, case.fingers))
-        found.append(dummy_device(kind, case.w, case.l, case.fingers))
+        found.append(Device(kind, case.w, case.l, fingers_of(case)))
+        found.append(dummy_device(kind, case.w, case.l, fingers_of(case)))
     return found
 
 
@@ -77,10 +97,10 @@ def sides(case):
 
 
 def row_for(case, kind, views, gate_up):
-    main = Device(kind, case.w, case.l, case.fingers)
-    dummy = dummy_device(kind, case.w, case.l, case.fingers)
+    main = Device(kind, case.w, case.l, fingers_of(case))
+    dummy = dummy_device(kind, case.w, case.l, main.nf)
     on, off = GATES[kind]
-    stripes = ["A" if index % 2 == 0 else "B" for index in range(case.fingers + 1)]
+    stripes = ["A" if index % 2 == 0 else "B" for index in range(main.nf + 1)]
     slots = []
     if "A" in sides(case):
         slots.append(layout.Slot(views[dummy], off, ["A"] * (dummy.nf + 1)))

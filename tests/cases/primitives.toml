@@ -133,6 +133,19 @@ l            = 0.5
 fingers      = 22
 dummy        = "B"
 
+[[switch]]
+name         = "tgw"
+type         = "tg"
+w            = 50.0
+l            = 0.5
+
+[[switch]]
+name         = "pw"
+type         = "p"
+w            = 31.0
+l            = 1.0
+dummy        = "A"
+
 # ---------------------------------------------------------------- MiM arrays
 [[mim]]
 name         = "1x1"
