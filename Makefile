@@ -18,10 +18,10 @@ netlists:
 	$(PYTHON) -m gamutcells.schematic $(CASES) $(BUILD)/netlist
 
 benches:
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mirror.sch $(BUILD)/benches/mirror.sp
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_pair.sch $(BUILD)/benches/pair.sp
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_switch.sch $(BUILD)/benches/switch.sp
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mirror.sch $(BUILD)/benches/mirror.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_pair.sch $(BUILD)/benches/pair.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_switch.sch $(BUILD)/benches/switch.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp --cases $(CASES)
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
 views: netlists benches

@@ -166,14 +166,42 @@ def netlist(sch, out_dir, template=None):
     return spice
 
 
-def bench_deck(sch, deck):
-    """Write a testbench schematic as an ngspice deck headed by the command that wrote it."""
+def bench_parameters(text, case_file):
+    """The .csparam lines that give a deck the ratios of each case cell it instantiates."""
+    from gamutcells import primitives
+
+    by_cell = {case.cell: case for case in case_files.load(case_file)}
+    used = sorted(set(re.findall(r"(?mi)^x\S*\s.*\s(gc_\w+)\s*$", text)))
+    if not used:
+        raise SchematicError("the bench instantiates no gc_ cell, so no case gives its ratios")
+    lines = []
+    for cell in used:
+        case = by_cell.get(cell)
+        if case is None:
+            raise SchematicError(f"the bench instantiates {cell}, which no case of {case_file} builds")
+        params = getattr(primitives.KINDS[case.kind], "bench_params", lambda _: {})(case)
+        if params:
+            lines.append(f"* ratios of {cell} from {_relative(case_file)}")
+            lines += [f".csparam {name} = {_text(value)}" for name, value in params.items()]
+    return lines
+
+
+def bench_deck(sch, deck, case_file):
+    """Write a testbench schematic as an ngspice deck headed by the command that wrote it.
+
+    The ratios that the bench checks against are written from the case file
+    as .csparam vectors, which the deck's control block reads by name.
+    """
     deck = Path(deck)
     with tempfile.TemporaryDirectory() as folder:
         _, text = run_xschem(sch, folder, lvs=False)
-    command = f"python3 -m gamutcells.schematic --bench {_relative(sch)} {_relative(deck)}"
+    lines = text.splitlines()
+    where = next((index + 1 for index, line in enumerate(lines) if line.startswith("** sch_path:")), 0)
+    lines[where:where] = bench_parameters(text, case_file)
+    command = (f"python3 -m gamutcells.schematic --bench {_relative(sch)} {_relative(deck)} "
+               f"--cases {_relative(case_file)}")
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(f"* generated from {_relative(sch)} by {command}, do not edit\n{text}")
+    deck.write_text(f"* generated from {_relative(sch)} by {command}, do not edit\n" + "\n".join(lines) + "\n")
     return deck
 
 
@@ -201,11 +229,14 @@ def main(argv=None):
     parser.add_argument("outdir", nargs="?", help="folder of the netlists, for example build/netlist")
     parser.add_argument("--bench", nargs=2, metavar=("TESTBENCH", "DECK"),
                         help="write the ngspice deck of a testbench schematic instead")
+    parser.add_argument("--cases", help="with --bench, the case file that gives the bench cell's ratios")
     args = parser.parse_args(argv)
 
     try:
         if args.bench:
-            print(bench_deck(*args.bench))
+            if not args.cases:
+                parser.error("--bench needs --cases, the case file of the bench's cell")
+            print(bench_deck(*args.bench, args.cases))
         elif args.casefile and args.outdir:
             outdir = Path(args.outdir)
             for path in write_netlists(case_files.load(args.casefile), outdir, outdir.parent / "schematic"):

@@ -148,3 +148,72 @@ def test_broken_cell_gives_no_figure(tmp_path, bench, fake):
         measure(deck(tmp_path, bench, fake), name)
     printed = figures(caught.value.log)
     assert name not in printed, f"{bench} printed {name} = {printed[name]} for a broken cell"
+
+
+# ------------------------------------------------------------------ ratios from the case file
+CASES = ROOT / "tests" / "cases" / "primitives.toml"
+
+
+def rewritten_case_file(tmp_path, old, new):
+    text = CASES.read_text()
+    assert old in text
+    path = tmp_path / "cases.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def bench_from(tmp_path, bench, case_file, fake, **params):
+    from gamutcells import schematic
+
+    written = schematic.bench_deck(ROOT / "xschem" / f"tb_{bench}.sch", tmp_path / "written" / f"{bench}.sp", case_file)
+    title, *rest = written.read_text().splitlines(keepends=True)
+    header = [f".param vdd={VDD}\n", *(f".param {name}={value}\n" for name, value in params.items())]
+    header.append((FAKES / f"{fake}.sp").read_text())
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(title + "".join(header) + "".join(rest))
+    return path
+
+
+def test_changed_mirror_ratio_changes_the_expected_current(tmp_path):
+    # gc_mirror_nb is the second mirror of the file; its outputs [2, 2] become [2, 4]
+    text = CASES.read_text()
+    start = text.index('name         = "nb"')
+    end = text.index("[[mirror]]", start)
+    block = text[start:end]
+    path = tmp_path / "cases.toml"
+    path.write_text(text[:start] + block.replace("output_units = [2, 2]", "output_units = [2, 4]") + text[end:])
+
+    deck_text = bench_from(tmp_path, "mirror", path, "mirror", gain1=1.0, gain2=2.0)
+    assert ".csparam ratio2 = 2" in deck_text.read_text()
+    assert measure(deck_text, "ratio_error_pct")["ratio_error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+    unchanged = bench_from(tmp_path, "mirror", path, "mirror", gain1=1.0, gain2=1.0)
+    assert measure(unchanged, "ratio_error_pct")["ratio_error_pct"] == pytest.approx(50.0, abs=1e-4)
+
+
+def test_changed_mim_ratio_changes_the_expected_capacitance(tmp_path):
+    path = rewritten_case_file(tmp_path, "units        = [2, 200]", "units        = [2, 100]")
+    found = measure(bench_from(tmp_path, "mim", path, "mim", c1=100e-15, c2=5e-12), "ratio_error_pct")
+    assert found["ratio_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    found = measure(bench_from(tmp_path, "mim", path, "mim", c1=100e-15, c2=10e-12), "ratio_error_pct")
+    assert found["ratio_error_pct"] == pytest.approx(100.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("bench", ["mirror", "mim"])
+def test_deck_without_its_ratios_gives_no_figure(tmp_path, bench):
+    path = deck(tmp_path, bench, bench, gain1=1.0, gain2=1.0, c1=100e-15, c2=10e-12)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(".csparam")))
+    with pytest.raises(BenchError) as caught:
+        measure(path, FIGURES[bench])
+    assert FIGURES[bench] not in figures(caught.value.log)
+
+
+def test_bench_of_a_cell_no_case_builds_fails(tmp_path):
+    from gamutcells import schematic
+
+    path = tmp_path / "cases.toml"
+    path.write_text('kit = "sky130A"\n[[mirror]]\nname = "nx"\ntype = "n"\nunit_w = 2.0\nunit_l = 2.0\n'
+                    'cascode_w = 2.0\ncascode_l = 2.0\n')
+    with pytest.raises(schematic.SchematicError, match="gc_mirror_nb, which no case"):
+        schematic.bench_deck(ROOT / "xschem" / "tb_mirror.sch", tmp_path / "mirror.sp", path)

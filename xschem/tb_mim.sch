@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {gc_mim_2x200: units [2, 200], so C2 / C1 is drawn as 100} -440 -320 0 0 0.4 0.4 {}
+T {ratio, the drawn C2 / C1, is written into the deck from the case of the cell under test} -440 -320 0 0 0.4 0.4 {}
 T {each group is driven alone at 1 MHz, 1 V on its bottom plate, with every other port at AC ground} -440 -290 0 0 0.4 0.4 {}
 T {C = |I| / (2 pi f) from the source that holds the top plate at AC ground} -440 -260 0 0 0.4 0.4 {}
 T {plates sit at VDD/2 as at VCM in the integrator, BODY at 0 V} -440 -230 0 0 0.4 0.4 {}
@@ -54,7 +54,7 @@ ac lin 1 1meg 1meg
 let c1_ff = \{$group1\}.c1_ff
 let c2_ff = abs(i(vtop2)) / (2 * pi * 1e6) * 1e15
 
-let ratio_error_pct = abs((c2_ff / c1_ff) / (200 / 2) - 1) * 100
+let ratio_error_pct = abs((c2_ff / c1_ff) / ratio - 1) * 100
 print c1_ff c2_ff
 print ratio_error_pct
 .endc"}

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {gc_mirror_nb: input_units 2, output_units [2, 2], so both ratios are 1} -440 -320 0 0 0.4 0.4 {}
+T {ratio1 and ratio2 are written into the deck from the case of the cell under test} -440 -320 0 0 0.4 0.4 {}
 T {outputs held at VDD/2, VB fed by 1 uA into the wide-swing device MB} -440 -290 0 0 0.4 0.4 {}
 N -440 40 -440 70 {lab=VDD}
 N -200 -80 -200 -40 {lab=IN}
@@ -49,8 +49,6 @@ op
 let iin_ua   = i(vin) * 1e6
 let iout1_ua = -i(vout1) * 1e6
 let iout2_ua = -i(vout2) * 1e6
-let ratio1   = 2 / 2
-let ratio2   = 2 / 2
 let error1   = abs(iout1_ua / (iin_ua * ratio1) - 1) * 100
 let error2   = abs(iout2_ua / (iin_ua * ratio2) - 1) * 100
 let ratio_error_pct = error1

@@ -257,3 +257,8 @@ def _stub(canvas, plate, y, going_up):
         canvas.box(tech.MET4, x - STUB_WIDTH / 2, y - VIA3_REACH, x + STUB_WIDTH / 2, plate.bottom + 10)
     canvas.box(tech.VIA3, x - VIA3_SIZE / 2, y - VIA3_SIZE / 2, x + VIA3_SIZE / 2, y + VIA3_SIZE / 2)
     return x
+
+
+def bench_params(case):
+    """The drawn C2 / C1, which the array bench checks against."""
+    return {"ratio": case.units[1] / case.units[0]}

@@ -163,3 +163,8 @@ def build(case, device_gds):
     canvas.label(tech.MET1, "BODY", width / 2, y_top)
     return canvas
 
+
+
+def bench_params(case):
+    """Each output branch's drawn ratio to the input, which the mirror bench checks against."""
+    return {f"ratio{index + 1}": count / case.input_units for index, count in enumerate(case.output_units)}
