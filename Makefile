@@ -6,7 +6,7 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches views test rings signoff clean
+.PHONY: all cells netlists benches views test rings characterise signoff clean
 
 # ---------------------------------------------------------------- build
 all: cells netlists benches
@@ -35,6 +35,10 @@ test:
 
 rings: cells
 	$(PYTHON) -m gamutcells.checks.ring --cases $(CASES) --gds-dir $(BUILD)/gds
+
+# Outside CI: the systematic ratio of every mirror and MiM case at tt, extracted.
+characterise: cells netlists
+	$(PYTHON) -m gamutcells.characterise $(CASES)
 
 signoff:
 	for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
