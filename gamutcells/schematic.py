@@ -19,8 +19,9 @@ XSCHEM_DIR = ROOT / "xschem"
 # (cell ends up a cell name).
 SIZED = ("W", "L", "nf", "mult", "MF", "spice_ignore", "cell")
 
-NAMES = ("unit_w", "unit_l", "cascode_w", "cascode_l", "fingers", "input_units",
-         "out1_units", "out2_units", "bias_w", "bias_l", "bias_off", "enclose",
+NAMES = ("unit_w", "unit_l", "cascode_w", "cascode_l", "fingers", "unit_fingers", "cascode_fingers",
+         "bias_fingers", "input_units", "out1_units", "out2_units", "out3_units", "out4_units",
+         "bias_w", "bias_l", "bias_off", "enclose",
          "side_w", "pair_l",
          "switch_w", "switch_l", "dummy_w", "dummy_fingers", "dummy_a_off", "dummy_b_off",
          "units1", "units2")
@@ -28,6 +29,12 @@ NAMES = ("unit_w", "unit_l", "cascode_w", "cascode_l", "fingers", "input_units",
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INSTANCE = re.compile(r"(?ms)^C \{([^}]*)\} (\S+ \S+ \S+ \S+) \{((?:\\.|[^\\}])*)\}")
 ATTRIBUTE = re.compile(r"(?<![\w@])(" + "|".join(SIZED) + r")=([^\s\\}]+)")
+
+# An instance or wire tagged branch=N belongs to output branch N, and the copy
+# keeps it only when the value named BRANCHES is at least N.
+BRANCHES = "branches"
+OBJECT = re.compile(r"(?ms)^(?:C \{[^}]*\} \S+ \S+ \S+ \S+|N \S+ \S+ \S+ \S+) \{((?:\\.|[^\\}])*)\}\n?")
+BRANCH = re.compile(r"(?<![\w@])branch=(\S*)")
 
 
 class SchematicError(RuntimeError):
@@ -58,7 +65,7 @@ def _text(value):
 
 # ------------------------------------------------------------------ case copy
 def write_case(template, values, out_sch):
-    """Copy template to out_sch with every sizing name replaced by its value."""
+    """Copy template to out_sch without unused branches, and with every sizing name replaced by its value."""
     template, out_sch = Path(template), Path(out_sch)
     if not template.is_file():
         raise SchematicError(f"schematic {template} does not exist")
@@ -86,12 +93,32 @@ def write_case(template, values, out_sch):
         properties = ATTRIBUTE.sub(lambda found: attribute(label, found), properties)
         return f"C {{{match.group(1)}}} {match.group(2)} {{{properties}}}"
 
-    text = INSTANCE.sub(instance, template.read_text())
+    text = INSTANCE.sub(instance, _drop_branches(template.read_text(), values, problems))
     if problems:
         raise SchematicError(f"{template.name} for {out_sch.stem}: " + "; ".join(problems))
     out_sch.parent.mkdir(parents=True, exist_ok=True)
     out_sch.write_text(text)
     return out_sch
+
+
+def _drop_branches(text, values, problems):
+    """The schematic text without the instances and wires of branches the case does not use."""
+    used = values.get(BRANCHES)
+
+    def keep(match):
+        tag = BRANCH.search(match.group(1))
+        if tag is None:
+            return match.group(0)
+        if not tag.group(1).isdigit():
+            problems.append(f"branch={tag.group(1)} is not a branch number")
+            return match.group(0)
+        if isinstance(used, bool) or not isinstance(used, int) or used < 1:
+            problems.append(f"the schematic has branches, so {BRANCHES} must be a whole number of at least 1, "
+                            f"not {used!r}")
+            return match.group(0)
+        return match.group(0) if int(tag.group(1)) <= used else ""
+
+    return OBJECT.sub(keep, text)
 
 
 # ------------------------------------------------------------------ xschem

@@ -76,6 +76,88 @@ wide_swing   = true
 bias_w       = 2.0
 bias_l       = 8.0
 
+[[mirror]]
+name         = "n11"
+type         = "n"
+unit_w       = 2.0
+unit_l       = 1.0
+cascode_w    = 2.0
+cascode_l    = 0.5
+input_units  = 1
+output_units = [1]
+
+[[mirror]]
+name         = "n13"
+type         = "n"
+unit_w       = 1.0
+unit_l       = 2.0
+cascode_w    = 1.0
+cascode_l    = 1.0
+input_units  = 1
+output_units = [3, 1]
+
+[[mirror]]
+name         = "p13"
+type         = "p"
+unit_w       = 0.42
+unit_l       = 1.0
+cascode_w    = 0.42
+cascode_l    = 0.5
+input_units  = 1
+output_units = [3, 1]
+
+[[mirror]]
+name         = "n41"
+type         = "n"
+unit_w       = 2.0
+unit_l       = 1.0
+cascode_w    = 2.0
+cascode_l    = 0.5
+input_units  = 4
+output_units = [1]
+
+[[mirror]]
+name         = "p4"
+type         = "p"
+unit_w       = 2.0
+unit_l       = 1.0
+cascode_w    = 4.0
+cascode_l    = 0.5
+input_units  = 2
+output_units = [1, 2, 3, 4]
+wide_swing   = true
+
+[[mirror]]
+name         = "n4"
+type         = "n"
+unit_w       = 0.42
+unit_l       = 0.5
+cascode_w    = 0.42
+cascode_l    = 0.5
+input_units  = 1
+output_units = [1, 2, 2, 1]
+
+[[mirror]]
+name         = "nw"
+type         = "n"
+unit_w       = 40.0
+unit_l       = 1.0
+cascode_w    = 40.0
+cascode_l    = 0.5
+input_units  = 2
+output_units = [2, 2]
+wide_swing   = true
+
+[[mirror]]
+name         = "pw"
+type         = "p"
+unit_w       = 48.0
+unit_l       = 1.0
+cascode_w    = 48.0
+cascode_l    = 0.5
+input_units  = 1
+output_units = [1]
+
 # ---------------------------------------------------------------- pairs
 [[pair]]
 name         = "n1"
