@@ -59,7 +59,9 @@ def test_good_mirror_loads(tmp_path):
     (("unit_w       = 1.0", "unit_w       = 0.41"), "finger width"),
     (("unit_l       = 1.0", "unit_l       = 0.49"), "below the 0.5 um minimum"),
     (('type         = "n"', 'type         = "q"'), "key type: must be n or p"),
-    (("output_units = [2, 2]", "output_units = [2, 2, 2]"), "two output branches"),
+    (("output_units = [2, 2]", "output_units = [2, 2, 2, 2, 2]"), "1 to 4 output branches"),
+    (("output_units = [2, 2]", "output_units = []"), "1 to 4 output branches"),
+    (("output_units = [2, 2]", "output_units = [2, 0, 2]"), "key output_units: every count must be at least 1"),
     (("input_units  = 2", "input_units  = 0"), "key input_units: must be at least 1"),
     (("name         = \"t1\"", "name         = \"t1\"\nwidth = 3"), "key width: unknown key"),
 ])
@@ -67,6 +69,25 @@ def test_bad_mirror_fails(tmp_path, change, message):
     text = 'kit = "sky130A"\n' + MIRROR.replace(*change)
     with pytest.raises(cases.CaseError, match=message):
         cases.load(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("units, outputs", [
+    ("1", "[1]"), ("1", "[3, 1]"), ("1", "[1, 3]"), ("4", "[1]"), ("3", "[1, 2, 3, 4]"),
+])
+def test_mirror_takes_any_count_and_one_to_four_branches(tmp_path, units, outputs):
+    text = MIRROR.replace("input_units  = 2", f"input_units  = {units}")
+    text = text.replace("output_units = [2, 2]", f"output_units = {outputs}")
+    (case,) = cases.load(write(tmp_path, 'kit = "sky130A"\n' + text))
+    assert case.input_units == int(units)
+    assert case.branches == len(case.output_units)
+
+
+@pytest.mark.parametrize("outputs", ["[]", "[1, 1, 1, 1, 1]"])
+def test_zero_or_five_branches_name_file_case_and_key(tmp_path, outputs):
+    path = write(tmp_path, 'kit = "sky130A"\n' + MIRROR.replace("output_units = [2, 2]", f"output_units = {outputs}"))
+    with pytest.raises(cases.CaseError) as caught:
+        cases.load(path)
+    assert f"{path}, mirror t1, key output_units: the mirror takes 1 to 4 output branches" in str(caught.value)
 
 
 def test_width_just_at_minimum_loads(tmp_path):

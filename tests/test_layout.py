@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout.py : mirror order, drawn ports and guard rings
+# test_layout.py : mirror order, drawn ports, tap reach and guard rings
 # ----------------------------------------------------------------------------
 import klayout.db as db
 import pytest
@@ -7,7 +7,9 @@ import pytest
 from gamutcells import layout, tech
 from gamutcells.primitives import guard, mirror
 
-PORTS = {"mirror": {"IN", "OUT1", "OUT2", "VB", "RAIL", "BODY"}}
+
+def mirror_ports(case):
+    return {"IN", "VB", "RAIL", "BODY"} | {f"OUT{index}" for index in range(1, len(case.output_units) + 1)}
 
 
 def centre_of(order, group):
@@ -35,6 +37,90 @@ def test_centroid_order_refuses_two_odd_groups():
         mirror.centroid_order({"IN": 1, "OUT1": 1, "OUT2": 2})
 
 
+@pytest.mark.parametrize("counts", [
+    {"IN": 1, "OUT1": 3, "OUT2": 1},
+    {"OUT1": 3, "IN": 1, "OUT2": 1},
+    {"IN": 3, "OUT1": 1},
+    {"OUT1": 1, "IN": 3},
+    {"IN": 1, "OUT1": 2, "OUT2": 2, "OUT3": 1, "OUT4": 5},
+    {"IN": 5, "OUT1": 1, "OUT2": 3, "OUT3": 1},
+])
+def test_nearest_order_keeps_every_group_within_a_pitch(counts):
+    order = mirror.nearest_order(counts)
+    middle = (len(order) - 1) / 2
+    assert len(order) == sum(counts.values())
+    for group, count in counts.items():
+        assert order.count(group) == count
+        assert abs(centre_of(order, group) - middle) <= 1
+
+    # the fewer units a group has, the nearer the middle its odd unit sits
+    nearest = {group: min(abs(index - middle) for index, name in enumerate(order) if name == group)
+               for group in counts}
+    for small in counts:
+        for large in counts:
+            if counts[small] < counts[large] and counts[small] % 2 and counts[large] % 2:
+                assert nearest[small] <= nearest[large], (small, large, order)
+
+
+def test_nearest_order_of_one_odd_group_is_the_exact_order():
+    counts = {"IN": 2, "OUT1": 3, "OUT2": 4}
+    assert mirror.nearest_order(counts) == mirror.centroid_order(counts)
+
+
+def mirror_case(**keys):
+    values = dict(name="t", type="n", unit_w=2.0, unit_l=1.0, cascode_w=2.0, cascode_l=0.5,
+                  input_units=1, output_units=[1])
+    values.update(keys)
+    return mirror.Case(**values).check()
+
+
+@pytest.mark.parametrize("keys, mode", [
+    (dict(input_units=2, output_units=[2, 3]), "exact"),
+    (dict(input_units=4, output_units=[1]), "exact"),
+    (dict(input_units=1, output_units=[1]), "split"),
+    (dict(input_units=1, output_units=[3, 1], unit_w=0.84, cascode_w=0.84), "split"),
+    (dict(input_units=1, output_units=[3, 1], unit_w=0.83, cascode_w=0.84), "near"),
+    (dict(input_units=1, output_units=[3, 1], unit_w=0.84, cascode_w=0.83), "near"),
+    (dict(input_units=1, output_units=[1], unit_w=1.68, fingers=2), "split"),
+    (dict(input_units=1, output_units=[1], unit_w=1.67, fingers=2), "near"),
+])
+def test_placement_mode(keys, mode):
+    case = mirror_case(**keys)
+    assert mirror.placement(case) == mode
+    counts = mirror.row_counts(case)
+    assert sum(count % 2 for count in counts.values()) <= (1 if mode != "near" else len(counts))
+    described = mirror.describe(case)
+    assert described.endswith(".") and "\n" not in described
+    assert ("exact" in described) == (mode != "near")
+    assert ("split into two" in described) == (mode == "split")
+
+
+def test_split_halves_both_devices_and_doubles_the_counts():
+    case = mirror_case(unit_w=3.0, cascode_w=5.0, input_units=1, output_units=[3, 1])
+    unit, cascode = mirror.devices(case)
+    assert (unit.w, cascode.w) == (1.5, 2.5)
+    assert mirror.row_counts(case) == {"IN": 2, "OUT1": 6, "OUT2": 2}
+    values = mirror.schematic(case, {})[1]
+    assert (values["unit_w"], values["cascode_w"], values["input_units"], values["out1_units"]) == (1.5, 2.5, 2, 6)
+
+
+def test_wide_unit_is_split_below_its_rows_finger_limit():
+    case = mirror_case(unit_w=40.0, cascode_w=40.0, input_units=2, output_units=[2, 2, 2, 2], wide_swing=True)
+    unit, cascode, bias = mirror.devices(case)
+    lower, upper = mirror.finger_limit(mirror.lower_nets(case)), mirror.finger_limit(mirror.upper_nets(case))
+    assert upper < lower
+    for device, limit in ((unit, lower), (cascode, upper), (bias, upper)):
+        assert device.w / device.nf <= limit
+        assert device.w / (device.nf - 1) > limit
+    values = mirror.schematic(case, {})[1]
+    assert (values["unit_fingers"], values["cascode_fingers"], values["bias_fingers"]) == (unit.nf, cascode.nf, bias.nf)
+
+
+def test_narrow_unit_keeps_its_fingers():
+    case = mirror_case(unit_w=4.0, cascode_w=4.0, fingers=2, input_units=2, output_units=[2])
+    assert [device.nf for device in mirror.devices(case)] == [2, 2]
+
+
 def read(path):
     layout_ = db.Layout()
     layout_.read(str(path))
@@ -54,7 +140,14 @@ def test_every_mirror_port_is_labelled_on_metal(built, case_list):
         if case.kind != "mirror":
             continue
         layout_ = read(built[case.cell])
-        assert set(labels(layout_, layout_.cell(case.cell))) == PORTS["mirror"]
+        assert set(labels(layout_, layout_.cell(case.cell))) == mirror_ports(case)
+
+
+def test_mirror_cases_cover_every_branch_count_and_placement(case_list):
+    mirrors = [case for case in case_list if case.kind == "mirror"]
+    assert {len(case.output_units) for case in mirrors} >= {1, 2, 4}
+    assert {mirror.placement(case) for case in mirrors} == {"exact", "split", "near"}
+    assert any(case.unit_w >= 40 and case.fingers == 1 for case in mirrors)
 
 
 def test_guard_ports(built, case_list):
@@ -75,9 +168,161 @@ def test_mirror_unit_count(built, case_list):
             continue
         layout_ = read(built[case.cell])
         top = layout_.cell(case.cell)
-        units = case.input_units + sum(case.output_units)
+        units = sum(mirror.row_counts(case).values())
         expected = 2 * units + 4 * case.dummies + (1 if case.wide_swing else 0)
         assert sum(1 for _ in top.each_inst()) == expected
+
+
+# ------------------------------------------------------------------ drawn mirror rows
+def drawn_rows(path, case):
+    """Group of every drawn unit slot, read from the nets its stripes reach.
+
+    A cascode slot belongs to the labelled net (IN or an output) its drains
+    reach; a bottom slot to the group whose cascode sources share its drain net.
+    Returns {"lower": [(x, group)], "upper": [(x, group)]}, left to right.
+    """
+    layout_ = read(path)
+    top = layout_.cell(case.cell)
+    slots = []
+    for inst in top.each_inst():
+        stripes = [shape.box for shape in inst.cell.shapes(layout_.layer(*tech.MET1)).each()
+                   if shape.is_box() and shape.box.height() > shape.box.width()]
+        points = [(inst.trans * box).center() for box in stripes]
+        slots.append(("upper" if inst.trans.is_mirror() else "lower", inst.bbox().center().x, points))
+    top.flatten(True)
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout_, top, []))
+    metals = {}
+    for name, spec in (("met1", tech.MET1), ("via1", tech.VIA1), ("met2", tech.MET2),
+                       ("via2", tech.VIA2), ("met3", tech.MET3)):
+        metals[name] = l2n.make_layer(layout_.layer(*spec), name)
+    for lower, via, upper in (("met1", "via1", "met2"), ("met2", "via2", "met3")):
+        l2n.connect(metals[lower])
+        l2n.connect(metals[lower], metals[via])
+        l2n.connect(metals[via], metals[upper])
+    l2n.connect(metals["met3"])
+    for spec in (tech.MET2, tech.MET3):
+        text = l2n.make_text_layer(layout_.layer(*tech.LABELS[spec]), f"label{spec[0]}")
+        l2n.connect(metals["met2" if spec == tech.MET2 else "met3"], text)
+    l2n.extract_netlist()
+
+    def nets(points):
+        found = set()
+        for point in points:
+            net = l2n.probe_net(metals["met1"], point)
+            assert net is not None, f"no met1 net at {point} of {case.cell}"
+            found.add(net.expanded_name())
+        return found
+
+    ports = mirror_ports(case) - {"VB", "RAIL", "BODY"}
+    rows = {"lower": [], "upper": []}
+    inner = {}
+    for row, x, points in slots:
+        if row == "upper":
+            reached = nets(points)
+            named = reached & ports
+            if not named:
+                continue
+            assert len(named) == 1, f"{case.cell}: a cascode at x={x} reaches {named}"
+            (group,) = named
+            for net in reached - named:
+                inner[net] = group
+            rows["upper"].append((x, group))
+    for row, x, points in slots:
+        if row == "lower":
+            reached = nets(points) - {"RAIL"}
+            if reached:
+                assert len(reached) == 1, f"{case.cell}: a unit at x={x} reaches {reached}"
+                rows["lower"].append((x, inner[reached.pop()]))
+    return {row: sorted(found) for row, found in rows.items()}
+
+
+def test_drawn_mirror_rows_follow_the_placement(built, case_list):
+    for case in case_list:
+        if case.kind != "mirror":
+            continue
+        rows = drawn_rows(built[case.cell], case)
+        exact = "exact" in mirror.describe(case)
+        for row, found in rows.items():
+            order = [group for _, group in found]
+            assert order == mirror.row_order(case), (case.cell, row)
+            xs = [x for x, _ in found]
+            pitch = min(right - left for left, right in zip(xs, xs[1:])) if len(xs) > 1 else 0
+            centre = (xs[0] + xs[-1]) / 2
+            for group in mirror.groups(case):
+                places = [x for x, name in found if name == group]
+                off = abs(sum(places) / len(places) - centre)
+                assert off <= pitch + 1, (case.cell, row, group, off, pitch)
+                if exact:
+                    assert off <= tech.GRID, (case.cell, row, group, off)
+
+
+# ------------------------------------------------------------------ latch-up reach
+def tap_reach(diffusion, taps):
+    """The farthest any point of one diffusion polygon lies from the nearest tap, in nm."""
+    if taps.is_empty():
+        raise ValueError("no tap shapes to measure from")
+    shape = db.Region(diffusion)
+    low, high = 0, max(shape.bbox().width(), shape.bbox().height()) + taps.bbox().width() + taps.bbox().height()
+    if not (shape - taps.sized(high)).is_empty():
+        raise ValueError("diffusion lies beyond every tap")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (shape - taps.sized(middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def diffusion_and_taps(path, cell):
+    layout_ = read(path)
+    top = layout_.cell(cell)
+    diffusion = db.Region(top.begin_shapes_rec(layout_.layer(*tech.DIFF))).merged()
+    taps = db.Region(top.begin_shapes_rec(layout_.layer(*tech.TAP))).merged()
+    return diffusion, taps
+
+
+@pytest.mark.parametrize("gap, inside", [(14995, True), (15000, True), (15005, False)])
+def test_tap_reach_just_either_side_of_the_limit(gap, inside):
+    taps = db.Region(db.Box(0, 0, 50000, 600))
+    diffusion = db.Box(10000, 600 + gap - 4000, 12000, 600 + gap)
+    reach = tap_reach(db.Polygon(diffusion), taps)
+    assert reach == gap
+    assert (reach <= tech.LATCHUP_UM * 1000) == inside
+
+
+def test_tap_reach_takes_the_nearer_of_two_taps():
+    below, above = db.Box(0, 0, 50000, 600), db.Box(0, 40000, 50000, 40600)
+    for taps in (db.Region(below) + db.Region(above), db.Region(above) + db.Region(below)):
+        assert tap_reach(db.Polygon(db.Box(0, 10000, 1000, 12000)), taps) == 11400
+
+
+def test_tap_reach_without_taps_fails():
+    with pytest.raises(ValueError, match="no tap shapes"):
+        tap_reach(db.Polygon(db.Box(0, 0, 1000, 1000)), db.Region())
+
+
+def test_every_mirror_diffusion_lies_within_the_latch_up_reach(built, case_list):
+    limit = tech.LATCHUP_UM * 1000
+    for case in case_list:
+        if case.kind != "mirror":
+            continue
+        diffusion, taps = diffusion_and_taps(built[case.cell], case.cell)
+        assert not diffusion.is_empty() and not taps.is_empty(), case.cell
+        for polygon in diffusion.each():
+            reach = tap_reach(polygon, taps)
+            assert reach <= limit, (case.cell, polygon.bbox(), reach)
+
+
+def test_wide_single_finger_unit_is_drawn_in_reach(built, case_list):
+    wide = [case for case in case_list if case.kind == "mirror" and case.unit_w >= 40 and case.fingers == 1]
+    assert wide
+    for case in wide:
+        unit, cascode, *_ = mirror.devices(case)
+        assert unit.nf > 1 and cascode.nf > 1
+        diffusion, taps = diffusion_and_taps(built[case.cell], case.cell)
+        assert max(tap_reach(polygon, taps) for polygon in diffusion.each()) <= tech.LATCHUP_UM * 1000
 
 
 def ring_region(layout_, name):

@@ -45,6 +45,36 @@ cascode_l    = 0.5
 output_units = [1, 1]
 wide_swing   = true
 
+[[mirror]]
+name         = "t1"
+type         = "n"
+unit_w       = 2.0
+unit_l       = 1.0
+cascode_w    = 3.0
+cascode_l    = 0.5
+input_units  = 1
+output_units = [1]
+
+[[mirror]]
+name         = "t4"
+type         = "p"
+unit_w       = 1.0
+unit_l       = 0.5
+cascode_w    = 1.0
+cascode_l    = 1.0
+input_units  = 2
+output_units = [2, 4, 6, 8]
+
+[[mirror]]
+name         = "tx"
+type         = "n"
+unit_w       = 60.0
+unit_l       = 1.0
+cascode_w    = 30.0
+cascode_l    = 0.5
+input_units  = 2
+output_units = [2, 2]
+
 [[pair]]
 name     = "tn"
 type     = "n"
@@ -173,6 +203,92 @@ def test_sch_path_is_relative(netlists, tmp_path):
         assert not re.search(r"(?m)^\*\* sch_path: /", text)
     copy = schematic.ROOT / "build" / "schematic" / "gc_mirror_tn.sch"
     assert schematic._relative(copy) == "build/schematic/gc_mirror_tn.sch"
+
+
+# ------------------------------------------------------------------ branches
+def test_one_branch_split_into_half_width_units(netlists):
+    text = netlists["gc_mirror_t1"]
+    assert re.search(r"(?m)^\.subckt gc_mirror_t1 IN OUT1 VB RAIL BODY$", text)
+    assert devices(text) == [
+        f"XMCI IN VB XIN BODY {NFET} L=0.5 W=1.5 nf=1 m=2",
+        f"XMIN XIN IN RAIL BODY {NFET} L=1 W=1 nf=1 m=2",
+        f"XMC1 OUT1 VB X1 BODY {NFET} L=0.5 W=1.5 nf=1 m=2",
+        f"XMO1 X1 IN RAIL BODY {NFET} L=1 W=1 nf=1 m=2",
+    ]
+    assert "OUT2" not in text and "X2" not in text
+
+
+def test_four_branches(netlists):
+    text = netlists["gc_mirror_t4"]
+    assert re.search(r"(?m)^\.subckt gc_mirror_t4 IN OUT1 OUT2 OUT3 OUT4 VB RAIL BODY$", text)
+    assert devices(text) == [
+        f"XMCI IN VB XIN BODY {PFET} L=1 W=1 nf=1 m=2",
+        f"XMIN XIN IN RAIL BODY {PFET} L=0.5 W=1 nf=1 m=2",
+        f"XMC1 OUT1 VB X1 BODY {PFET} L=1 W=1 nf=1 m=2",
+        f"XMO1 X1 IN RAIL BODY {PFET} L=0.5 W=1 nf=1 m=2",
+        f"XMC2 OUT2 VB X2 BODY {PFET} L=1 W=1 nf=1 m=4",
+        f"XMO2 X2 IN RAIL BODY {PFET} L=0.5 W=1 nf=1 m=4",
+        f"XMC3 OUT3 VB X3 BODY {PFET} L=1 W=1 nf=1 m=6",
+        f"XMO3 X3 IN RAIL BODY {PFET} L=0.5 W=1 nf=1 m=6",
+        f"XMC4 OUT4 VB X4 BODY {PFET} L=1 W=1 nf=1 m=8",
+        f"XMO4 X4 IN RAIL BODY {PFET} L=0.5 W=1 nf=1 m=8",
+    ]
+
+
+def test_wide_units_carry_their_split_finger_counts(netlists, case_list):
+    from gamutcells.primitives import mirror
+
+    case = next(case for case in case_list if case.cell == "gc_mirror_tx")
+    unit, cascode = mirror.devices(case)
+    assert unit.nf > 1 and cascode.nf > 1
+    lines = devices(netlists["gc_mirror_tx"])
+    assert f"XMIN XIN IN RAIL BODY {NFET} L=1 W=60 nf={unit.nf} m=2" in lines
+    assert f"XMCI IN VB XIN BODY {NFET} L=0.5 W=30 nf={cascode.nf} m=2" in lines
+
+
+@pytest.mark.parametrize("branches", [1, 2, 3, 4])
+def test_copy_keeps_only_the_branches_in_use(case_list, tmp_path, branches):
+    case = next(case for case in case_list if case.cell == "gc_mirror_t4")
+    values = values_of(case)
+    values["branches"] = branches
+    text = schematic.write_case(template_of(case), values, tmp_path / "copy.sch").read_text()
+    kept = {int(number) for number in re.findall(r"branch=(\d+)", text)}
+    assert kept == set(range(1, branches + 1))
+    assert ("lab=OUT4" in text) == (branches == 4)
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "branches must be a whole number of at least 1, not None"),
+    (0, "not 0"),
+    ("2", "not '2'"),
+])
+def test_bad_branch_count_fails(case_list, tmp_path, value, message):
+    case = next(case for case in case_list if case.cell == "gc_mirror_t4")
+    values = values_of(case)
+    if value is None:
+        del values["branches"]
+    else:
+        values["branches"] = value
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.write_case(template_of(case), values, tmp_path / "copy.sch")
+    assert not (tmp_path / "copy.sch").exists()
+
+
+def test_garbled_branch_tag_fails(case_list, tmp_path):
+    case = next(case for case in case_list if case.cell == "gc_mirror_t4")
+    template = tmp_path / "gc_mirror_p.sch"
+    template.write_text(template_of(case).read_text().replace("branch=3}", "branch=three}", 1))
+    with pytest.raises(schematic.SchematicError, match="branch=three is not a branch number"):
+        schematic.write_case(template, values_of(case), tmp_path / "copy.sch")
+
+
+def test_template_without_branches_needs_no_count(case_list, tmp_path):
+    pair = next(case for case in case_list if case.cell == "gc_pair_tn")
+    values = values_of(pair)
+    assert "branches" not in values
+    original = template_of(pair).read_text()
+    copy = schematic.write_case(template_of(pair), values, tmp_path / "gc_pair_tn.sch").read_text()
+    assert copy.count("\nC {") == original.count("\nC {")
 
 
 # ------------------------------------------------------------------ bias device
