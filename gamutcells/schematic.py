@@ -104,19 +104,26 @@ def write_case(template, values, out_sch):
 def _drop_branches(text, values, problems):
     """The schematic text without the instances and wires of branches the case does not use."""
     used = values.get(BRANCHES)
+    tags = []
+    for found in OBJECT.finditer(text):
+        tag = BRANCH.search(found.group(1))
+        if tag:
+            tags.append(tag.group(1))
+    if not tags:
+        return text
+    garbled = sorted({tag for tag in tags if not tag.isdigit()})
+    if garbled:
+        problems.append(f"branch={garbled[0]} is not a branch number")
+        return text
+    drawn = max(int(tag) for tag in tags)
+    if isinstance(used, bool) or not isinstance(used, int) or not 1 <= used <= drawn:
+        problems.append(f"the schematic draws {drawn} branches, so {BRANCHES} must be a whole number "
+                        f"from 1 to {drawn}, not {used!r}")
+        return text
 
     def keep(match):
         tag = BRANCH.search(match.group(1))
-        if tag is None:
-            return match.group(0)
-        if not tag.group(1).isdigit():
-            problems.append(f"branch={tag.group(1)} is not a branch number")
-            return match.group(0)
-        if isinstance(used, bool) or not isinstance(used, int) or used < 1:
-            problems.append(f"the schematic has branches, so {BRANCHES} must be a whole number of at least 1, "
-                            f"not {used!r}")
-            return match.group(0)
-        return match.group(0) if int(tag.group(1)) <= used else ""
+        return match.group(0) if tag is None or int(tag.group(1)) <= used else ""
 
     return OBJECT.sub(keep, text)
 

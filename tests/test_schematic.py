@@ -258,8 +258,9 @@ def test_copy_keeps_only_the_branches_in_use(case_list, tmp_path, branches):
 
 
 @pytest.mark.parametrize("value, message", [
-    (None, "branches must be a whole number of at least 1, not None"),
+    (None, "draws 4 branches, so branches must be a whole number from 1 to 4, not None"),
     (0, "not 0"),
+    (5, "not 5"),
     ("2", "not '2'"),
 ])
 def test_bad_branch_count_fails(case_list, tmp_path, value, message):
