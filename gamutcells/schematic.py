@@ -182,11 +182,56 @@ def write_netlists(cases, netlist_dir, copy_dir):
     """Write netlist_dir/<cell>.spice for every case, from copies in copy_dir."""
     by_cell = {case.cell: case for case in cases}
     written = []
+    wrappers = [case for case in cases if _wraps(case)]
     for case in cases:
+        if case in wrappers:
+            continue
         template, values = case_template(case, by_cell)
         copy = write_case(template, values, Path(copy_dir) / f"{case.cell}.sch")
         written.append(netlist(copy, netlist_dir, template))
+    for case in wrappers:
+        written.append(write_wrapper(case, netlist_dir, copy_dir))
     return written
+
+
+# ------------------------------------------------------------------ wrappers
+def _wraps(case):
+    from gamutcells import primitives
+
+    return hasattr(primitives.KINDS.get(case.kind), "wrapper")
+
+
+def subckt_pins(spice, cell):
+    """(name, direction) of every pin of cell's .subckt line, directions from its PININFO."""
+    spice = Path(spice)
+    if not spice.is_file():
+        raise SchematicError(f"no netlist {spice} of {cell}")
+    text = spice.read_text()
+    line = re.search(rf"(?m)^\.subckt {re.escape(cell)}((?:[ \t]+\S+)*)[ \t]*$", text)
+    if line is None:
+        raise SchematicError(f"{spice} holds no .subckt {cell} line")
+    names = [name for name in line.group(1).split() if "=" not in name]
+    info = re.search(r"(?m)^\*\.PININFO (.*)$", text)
+    kinds = dict(item.rsplit(":", 1) for item in info.group(1).split()) if info else {}
+    unknown = [f"{name}:{kind}" for name, kind in kinds.items() if kind not in ("I", "O", "B")]
+    if unknown:
+        raise SchematicError(f"{spice}: PININFO {unknown[0]} is no direction I, O or B")
+    if not names:
+        raise SchematicError(f"{spice}: .subckt {cell} has no pins")
+    return [(name, kinds.get(name, "B")) for name in names]
+
+
+def write_wrapper(case, netlist_dir, copy_dir):
+    """Netlist a case that wraps another cell, from the pins of that cell's netlist."""
+    from gamutcells import primitives
+
+    module = primitives.KINDS[case.kind]
+    pins = subckt_pins(Path(netlist_dir) / f"{case.enclose}.spice", case.enclose)
+    try:
+        sch = module.wrapper(case, pins, copy_dir)
+    except case_files.CaseError as error:
+        raise SchematicError(str(error)) from error
+    return netlist(sch, netlist_dir, module.__file__)
 
 
 def build_netlists(cases, build_dir):

@@ -60,6 +60,10 @@ JOINS = [
 ]
 
 KINDS = {"sd": "source/drain diffusion", "gate": "channel", "tap": "tap"}
+NAMES = dict(KINDS, plate="capacitor plate")
+
+# capacitor layer, and the layer of the bottom plate under it
+PLATES = {"capm": "met3", "capm2": "met4"}
 
 
 class RingError(RuntimeError):
@@ -106,11 +110,14 @@ def _read(gds, cell):
         if top is None:
             raise RingError(f"GDS {path} holds no cell {cell}")
 
-    # Without the diffusion layer no substrate region can be found, and a pass would mean nothing.
-    index = layout.find_layer(*tech.DIFF)
-    if index is None or top.bbox(index).empty():
+    # Without diffusion or a capacitor no substrate region can be found, and a pass would mean nothing.
+    def drawn(spec):
+        index = layout.find_layer(*spec)
+        return index is not None and not top.bbox(index).empty()
+
+    if not any(drawn(DRAWN[name]) for name in ("diff", *PLATES)):
         raise RingError(f"layer diff {_spec(tech.DIFF)} cannot be read under {top.name}: "
-                        f"it holds no shape, so no substrate region can be found")
+                        f"it holds no shape, and neither does a capacitor layer, so no substrate region can be found")
     return layout, top
 
 
@@ -179,12 +186,13 @@ def _labels(layout, top, net):
 
 
 # ------------------------------------------------------------------ rings
-def _rings(layout, top):
-    """Every placed guard ring with its holes in top coordinates, and the open ones."""
+def _rings(layout, top, required=()):
+    """Every placed guard ring with its holes in top coordinates, and the open or missing ones."""
     names = [cell.cell_index() for cell in layout.each_cell() if fnmatch.fnmatch(cell.name, RING_CELLS)]
     tap = layout.find_layer(*tech.TAP)
     enclosures, open_rings = [], []
     if not names:
+        open_rings += [f"{name} is not placed under {top.name}" for name in required]
         return enclosures, open_rings
 
     placements = []
@@ -214,17 +222,22 @@ def _rings(layout, top):
             open_rings.append(f"{where} holds no tap on {_spec(tech.TAP)}")
         elif not holes:
             open_rings.append(f"{where} is open, its tap encloses no hole")
+
+    placed = {cell.name for cell, _ in placements}
+    open_rings += [f"{name} is not placed under {top.name}" for name in required if name not in placed]
     return enclosures, open_rings
 
 
 def _enclosing(polygon, enclosures):
+    """Every enclosure whose hole holds the polygon whole."""
     box = polygon.bbox()
+    found = []
     for enclosure in enclosures:
         if not enclosure.hole.bbox().contains(box.p1) or not enclosure.hole.bbox().contains(box.p2):
             continue
         if (db.Region(polygon) - enclosure.hole).is_empty():
-            return enclosure
-    return None
+            found.append(enclosure)
+    return found
 
 
 # ------------------------------------------------------------------ check
@@ -248,22 +261,26 @@ def _check_net(layout, top, l2n, layers, net_name, enclosures, open_rings):
             raise RingError(f"label {net_name} resolved to a net inside {net.circuit().name}, not {top.name}")
         nets[net.cluster_id] = net
 
+    # A capacitor plate couples to the substrate under it as a junction does.
     regions = []
     for net in nets.values():
         for kind in KINDS:
             shapes = l2n.shapes_of_net(net, layers[kind], True)
             regions += [(kind, polygon) for polygon in shapes.merged().each()]
+        for capacitor, bottom in PLATES.items():
+            drawn = db.Region(top.begin_shapes_rec(layout.layer(*DRAWN[capacitor])))
+            shapes = l2n.shapes_of_net(net, layers[capacitor], True) + (l2n.shapes_of_net(net, layers[bottom], True) & drawn)
+            regions += [("plate", polygon) for polygon in shapes.merged().each()]
     if not regions:
-        return Result(net_name, False, "the net reaches no diffusion, gate or tap, "
+        return Result(net_name, False, "the net reaches no diffusion, gate, tap or capacitor plate, "
                       "so it has no substrate region to check")
 
     outside, used = [], []
     for kind, polygon in regions:
-        enclosure = _enclosing(polygon, enclosures)
-        if enclosure is None:
-            outside.append(f"{KINDS[kind]} at {_where(polygon.bbox(), dbu)}")
-        elif enclosure.ring not in used:
-            used.append(enclosure.ring)
+        found = _enclosing(polygon, enclosures)
+        if not found:
+            outside.append(f"{NAMES[kind]} at {_where(polygon.bbox(), dbu)}")
+        used += [enclosure.ring for enclosure in found if enclosure.ring not in used]
     if outside:
         message = (f"{len(outside)} of {_count(len(regions))} outside every closed guard ring, "
                    f"the first being {outside[0]}")
@@ -272,11 +289,20 @@ def _check_net(layout, top, l2n, layers, net_name, enclosures, open_rings):
         elif not enclosures:
             message += f"; no {RING_CELLS} cell is placed under {top.name}"
         return Result(net_name, False, message, len(regions), used)
-    return Result(net_name, True, f"{_count(len(regions))} inside {', '.join(used)}", len(regions), used)
+
+    # Every ring must be closed, even where another closed ring still encloses the net.
+    inside = f"{_count(len(regions))} inside {', '.join(used)}"
+    if open_rings:
+        return Result(net_name, False, f"{inside}, but a guard ring is not closed: {'; '.join(open_rings)}",
+                      len(regions), used)
+    return Result(net_name, True, inside, len(regions), used)
 
 
-def check(gds, nets, cell=None):
-    """One Result a net; a GDS the check cannot run on raises RingError."""
+def check(gds, nets, cell=None, rings=()):
+    """One Result a net; a GDS the check cannot run on raises RingError.
+
+    rings names ring cells that must be placed, each of them closed.
+    """
     if isinstance(nets, str):
         nets = [nets]
     if not nets:
@@ -284,7 +310,7 @@ def check(gds, nets, cell=None):
     layout, top = _read(gds, cell)
     try:
         l2n, layers = _trace(layout, top)
-        enclosures, open_rings = _rings(layout, top)
+        enclosures, open_rings = _rings(layout, top, rings)
         return [_check_net(layout, top, l2n, layers, net, enclosures, open_rings) for net in nets]
     except RingError:
         raise
@@ -303,7 +329,7 @@ def check_cases(case_file, gds_dir):
     for case in guards:
         if not case.sensitive:
             raise RingError(f"guard {case.name} names no sensitive net")
-        for result in check(Path(gds_dir) / f"{case.cell}.gds", case.sensitive, case.cell):
+        for result in check(Path(gds_dir) / f"{case.cell}.gds", case.sensitive, case.cell, case.ring_cells):
             result.net = f"{case.cell}/{result.net}"
             results.append(result)
     return results

@@ -62,6 +62,11 @@ def schematic(case, by_cell):
     }
 
 
+def taps(case):
+    """No tap: BODY is the dummy plates, which sit on met3 and met4 only."""
+    return {"substrate": None, "well": None}
+
+
 # ------------------------------------------------------------------ placement
 def grid_shape(counts):
     """Rows and columns of the inner grid: near square, with a centre cell when one group is odd."""

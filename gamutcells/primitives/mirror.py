@@ -70,6 +70,13 @@ def schematic(case, by_cell):
     }
 
 
+def taps(case):
+    """The port on the substrate tap and the port on the n-well tap."""
+    if case.type == "n":
+        return {"substrate": "BODY", "well": None}
+    return {"substrate": None, "well": "BODY"}
+
+
 # ------------------------------------------------------------------ placement
 def centroid_order(counts):
     """A row order whose every group is centred on the row's middle.

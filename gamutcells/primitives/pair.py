@@ -47,6 +47,13 @@ def schematic(case, by_cell):
     }
 
 
+def taps(case):
+    """The port on the substrate tap and the port on the n-well tap."""
+    if case.type == "n":
+        return {"substrate": "BODY", "well": None}
+    return {"substrate": None, "well": "BODY"}
+
+
 # ------------------------------------------------------------------ placement
 
 

@@ -52,6 +52,15 @@ def schematic(case, by_cell):
     }
 
 
+def taps(case):
+    """The port on the substrate tap and the port on the n-well tap."""
+    if case.type == "tg":
+        return {"substrate": "VSS", "well": "VDD"}
+    if case.type == "n":
+        return {"substrate": "BODY", "well": None}
+    return {"substrate": None, "well": "BODY"}
+
+
 # ------------------------------------------------------------------ devices
 def kinds(case):
     return ["n", "p"] if case.type == "tg" else [case.type]

@@ -165,3 +165,61 @@ enclose    = "gc_mirror_nb"
 ring       = "p"
 deep_nwell = true
 sensitive  = ["IN"]
+
+[[guard]]
+name       = "p_pair_nb"
+enclose    = "gc_pair_nb"
+ring       = "p"
+sensitive  = ["INP", "INN"]
+
+[[guard]]
+name       = "p_pair_p4"
+enclose    = "gc_pair_p4"
+ring       = "p"
+sensitive  = ["INP", "INN"]
+
+[[guard]]
+name       = "n_pair_p4"
+enclose    = "gc_pair_p4"
+ring       = "n"
+spacing    = 2.0
+sensitive  = ["INP", "INN"]
+
+[[guard]]
+name       = "d_pair_nb"
+enclose    = "gc_pair_nb"
+ring       = "p"
+deep_nwell = true
+sensitive  = ["INP", "INN"]
+
+[[guard]]
+name       = "p_switch_nb"
+enclose    = "gc_switch_nb"
+ring       = "p"
+sensitive  = ["A", "B"]
+
+[[guard]]
+name       = "n_switch_nb"
+enclose    = "gc_switch_nb"
+ring       = "n"
+sensitive  = ["A", "B"]
+
+[[guard]]
+name       = "p_switch_tg"
+enclose    = "gc_switch_tg"
+ring       = "p"
+sensitive  = ["A", "B"]
+
+[[guard]]
+name       = "d_switch_tg"
+enclose    = "gc_switch_tg"
+ring       = "p"
+deep_nwell = true
+spacing    = 1.5
+sensitive  = ["A", "B"]
+
+[[guard]]
+name       = "p_mim_1x8"
+enclose    = "gc_mim_1x8"
+ring       = "p"
+sensitive  = ["TOP1", "BOT1"]
