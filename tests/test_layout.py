@@ -4,8 +4,9 @@
 import klayout.db as db
 import pytest
 
-from gamutcells import layout, tech
-from gamutcells.primitives import guard, mirror
+from gamutcells import build as builder
+from gamutcells import cases, layout, tech
+from gamutcells.primitives import guard, mim, mirror
 
 PORTS = {"mirror": {"IN", "OUT1", "OUT2", "VB", "RAIL", "BODY"}}
 
@@ -57,16 +58,100 @@ def test_every_mirror_port_is_labelled_on_metal(built, case_list):
         assert set(labels(layout_, layout_.cell(case.cell))) == PORTS["mirror"]
 
 
-def test_guard_ports(built, case_list):
+# Ports of the non-mirror guards in full; a mirror's outputs vary, so its guards are checked by rule.
+GUARD_PORTS = {
+    "gc_guard_p_pair_nb":   {"INP", "INN", "OUTP", "OUTN", "TAIL", "RING"},
+    "gc_guard_p_pair_p4":   {"INP", "INN", "OUTP", "OUTN", "TAIL", "BODY", "RING"},
+    "gc_guard_n_pair_p4":   {"INP", "INN", "OUTP", "OUTN", "TAIL", "BODY", "RING"},
+    "gc_guard_d_pair_nb":   {"INP", "INN", "OUTP", "OUTN", "TAIL", "BODY", "NWRING", "RING"},
+    "gc_guard_p_switch_nb": {"A", "B", "CLK", "CLKB", "RING"},
+    "gc_guard_n_switch_nb": {"A", "B", "CLK", "CLKB", "BODY", "RING"},
+    "gc_guard_p_switch_tg": {"A", "B", "CLK", "CLKB", "VDD", "RING"},
+    "gc_guard_d_switch_tg": {"A", "B", "CLK", "CLKB", "VSS", "NWRING", "RING"},
+    "gc_guard_p_mim_1x8":   {"TOP1", "BOT1", "TOP2", "BOT2", "BODY", "RING"},
+}
+
+
+def top_labels(built, cell):
+    layout_ = read(built[cell])
+    return set(labels(layout_, layout_.cell(cell)))
+
+
+def test_guard_ports_of_each_enclosed_kind(built, case_list):
+    guards = {case.cell: case for case in case_list if case.kind == "guard"}
+    assert set(GUARD_PORTS) <= set(guards)
+    for cell, expected in GUARD_PORTS.items():
+        assert top_labels(built, cell) == expected, cell
+
+
+def test_mirror_guard_ports(built, case_list):
     for case in case_list:
-        if case.kind != "guard":
+        if case.kind != "guard" or case.enclosed.kind != "mirror":
             continue
-        layout_ = read(built[case.cell])
-        names = set(labels(layout_, layout_.cell(case.cell)))
-        expected = {"IN", "OUT1", "OUT2", "VB", "RAIL", "RING"}
+        enclosed = top_labels(built, case.enclose)
         if case.deep_nwell:
-            expected |= {"BODY", "NWRING"}
-        assert names == expected
+            expected = enclosed | {"NWRING", "RING"}
+        elif case.ring == "p":
+            expected = enclosed - {"BODY"} | {"RING"}
+        else:
+            expected = enclosed | {"RING"}
+        assert top_labels(built, case.cell) == expected, case.cell
+
+
+def test_guard_labels_are_the_schematic_ports(built, case_list):
+    for case in case_list:
+        if case.kind == "guard":
+            pins = sorted(top_labels(built, case.enclose))
+            assert top_labels(built, case.cell) == set(guard.ports(case, pins)), case.cell
+
+
+def test_guard_ring_kinds_are_all_built(case_list):
+    guards = [case for case in case_list if case.kind == "guard"]
+    kinds = {(case.enclosed.kind, case.ring, case.deep_nwell) for case in guards}
+    assert {("pair", "p", False), ("pair", "n", False), ("pair", "p", True), ("switch", "p", False),
+            ("switch", "n", False), ("switch", "p", True), ("mim", "p", False), ("mirror", "p", True)} <= kinds
+
+
+def test_enclosed_tap_that_is_no_port_fails(case_list):
+    case = next(case for case in case_list if case.cell == "gc_guard_p_switch_tg")
+    with pytest.raises(cases.CaseError, match="p_switch_tg, key enclose: the substrate tap VSS"):
+        guard.nets(case, ["A", "B", "CLK", "CLKB", "VDD"])
+
+
+def test_enclosed_port_named_like_a_ring_fails(case_list):
+    case = next(case for case in case_list if case.cell == "gc_guard_p_mim_1x8")
+    with pytest.raises(cases.CaseError, match="has a port RING"):
+        guard.nets(case, ["TOP1", "BOT1", "BODY", "RING"])
+
+
+def test_kind_without_taps_cannot_be_enclosed(case_list, monkeypatch):
+    case = next(case for case in case_list if case.cell == "gc_guard_p_mim_1x8")
+    monkeypatch.delattr(mim, "taps")
+    with pytest.raises(cases.CaseError, match="names no tap ports"):
+        guard.nets(case, ["TOP1", "BOT1", "TOP2", "BOT2", "BODY"])
+
+
+# nwell.8 asks 2 um between high-voltage n-wells; the tg's n-well ends 0.6 um inside its cell.
+@pytest.mark.parametrize("spacing, passed", [(1.39, False), (1.4, True)])
+def test_enclosed_well_near_the_deep_nwell_ring(tmp_path, spacing, passed):
+    path = tmp_path / "cases.toml"
+    path.write_text(f"""kit = "sky130A"
+[[switch]]
+name = "tg"
+type = "tg"
+w    = 2.0
+l    = 0.5
+[[guard]]
+name       = "d"
+enclose    = "gc_switch_tg"
+deep_nwell = true
+spacing    = {spacing}
+""")
+    if passed:
+        assert "gc_guard_d" in builder.build(path, tmp_path / "build")
+    else:
+        with pytest.raises(cases.CaseError, match="guard d, key spacing: 1.39 um leaves 1.99 um .*nwell.8"):
+            builder.build(path, tmp_path / "build")
 
 
 def test_mirror_unit_count(built, case_list):
@@ -91,7 +176,10 @@ def test_guard_ring_is_one_closed_polygon(built, case_list):
         if case.kind != "guard":
             continue
         layout_ = read(built[case.cell])
-        assert guard.closed_ring(ring_region(layout_, case.ring_cell))
+        assert case.ring_cells[-1] == case.ring_cell
+        assert len(case.ring_cells) == (2 if case.deep_nwell else 1)
+        for name in case.ring_cells:
+            assert guard.closed_ring(ring_region(layout_, name)), name
 
 
 def test_ring_with_gap_is_open(built, case_list):

@@ -1,12 +1,19 @@
 # ----------------------------------------------------------------------------
 # test_ring.py : guard-ring closure check
 # ----------------------------------------------------------------------------
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from gamutcells import tech
 from gamutcells.checks import ring
 from gamutcells.primitives import guard
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------ synthetic layouts in nm
 RING_WIDTH = 600
@@ -187,6 +194,62 @@ def test_net_over_two_rings_one_open_fails(tmp_path):
     assert "gc_guard_ring_u" in result.message and "(10.000, 0.000" in result.message
 
 
+# Decision: every ring of a guard must be closed, even where a closed ring inside or around it
+# still encloses the net, because a deep n-well guard needs both of its rings.
+@pytest.mark.parametrize("outer_gap, inner_gap, passed", [(0, 0, True), (1, 0, False), (0, 1, False)])
+def test_every_nested_ring_must_be_closed(tmp_path, outer_gap, inner_gap, passed):
+    sketch = ringed(gap=inner_gap, name="gc_guard_ring_t_nwell")
+    outer = sketch.layout.create_cell("gc_guard_ring_t")
+    hole = HOLE.enlarged(2 * RING_WIDTH, 2 * RING_WIDTH)
+    band = db.Region(hole.enlarged(RING_WIDTH, RING_WIDTH)) - db.Region(hole)
+    if outer_gap:
+        band -= db.Region(db.Box(hole.right, 0, hole.right + RING_WIDTH, outer_gap))
+    outer.shapes(sketch.layout.layer(*tech.TAP)).insert(band)
+    sketch.place(outer)
+    result = only(ring.check(sketch.write(tmp_path / "nested.gds"), ["IN"]))
+    assert result.passed is passed
+    closed = [name for name, gap in (("gc_guard_ring_t_nwell", inner_gap), ("gc_guard_ring_t", outer_gap)) if not gap]
+    assert result.rings == closed
+    if not passed:
+        assert "1 substrate region inside" in result.message and "is open" in result.message
+
+
+def test_ring_that_must_be_placed_but_is_not_fails(tmp_path):
+    gds = ringed().write(tmp_path / "closed.gds")
+    assert only(ring.check(gds, ["IN"], rings=["gc_guard_ring_t"])).passed
+    result = only(ring.check(gds, ["IN"], rings=["gc_guard_ring_t", "gc_guard_ring_t_nwell"]))
+    assert not result.passed
+    assert "gc_guard_ring_t_nwell is not placed under top" in result.message
+
+
+# ------------------------------------------------------------------ capacitor plates
+def plate(sketch, dx, name):
+    """A MiM top plate on capm with its via3 and met4, and a bottom plate on met3 around it."""
+    sketch.box(tech.MET3, db.Box(-200, -200, 1200, 1200).moved(dx, 0))
+    sketch.box(tech.CAPM, db.Box(0, 0, 1000, 1000).moved(dx, 0))
+    sketch.box(tech.VIA3, db.Box(400, 400, 600, 600).moved(dx, 0))
+    sketch.box(tech.MET4, db.Box(300, 300, 700, 700).moved(dx, 0))
+    sketch.label(tech.MET4, f"TOP{name}", 500 + dx, 500)
+    sketch.label(tech.MET3, f"BOT{name}", -100 + dx, -100)
+
+
+@pytest.mark.parametrize("dx, passed", [(0, True), (6000, False)])
+def test_capacitor_plates_count_as_substrate_regions(tmp_path, dx, passed):
+    sketch = ringed()
+    plate(sketch, dx, "1")
+    results = ring.check(sketch.write(tmp_path / "plate.gds"), ["TOP1", "BOT1"])
+    assert [result.passed for result in results] == [passed, passed]
+    if not passed:
+        assert "capacitor plate at (6.000, 0.000; 7.000, 1.000)" in results[0].message
+
+
+def test_capacitor_alone_can_be_checked(tmp_path):
+    sketch = Sketch()
+    plate(sketch, 0, "1")
+    sketch.place(sketch.ring_cell())
+    assert only(ring.check(sketch.write(tmp_path / "mim.gds"), ["BOT1"])).passed
+
+
 # ------------------------------------------------------------------ nets that cannot be checked
 def test_empty_net_fails(tmp_path):
     sketch = ringed()
@@ -194,7 +257,7 @@ def test_empty_net_fails(tmp_path):
     sketch.label(tech.MET1, "E", 500, 2150)
     result = only(ring.check(sketch.write(tmp_path / "empty.gds"), ["E"]))
     assert not result.passed
-    assert "no substrate region" in result.message
+    assert "no substrate region" in result.message and "capacitor plate" in result.message
 
 
 def test_unknown_net_fails(tmp_path):
@@ -289,3 +352,54 @@ def test_real_ring_cut_by_one_dbu_fails(built, tmp_path):
     assert not result.passed
     assert "gc_guard_ring_pnb" in result.message and "is open" in result.message
     assert only(ring.check(built["gc_guard_pnb"], ["IN"])).passed
+
+
+def cut_ring(gds, ring_cell, out):
+    """A copy of gds whose ring_cell has a gap of one dbu through its left side."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    tap = layout.cell(ring_cell).shapes(layout.layer(*tech.TAP))
+    band = db.Region(tap)
+    box = band.bbox()
+    tap.clear()
+    tap.insert(band - db.Region(db.Box(box.left, box.center().y, box.left + guard.RING_WIDTH, box.center().y + 1)))
+    layout.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("opened", ["gc_guard_ring_d_pair_nb", "gc_guard_ring_d_pair_nb_nwell", None])
+def test_deep_nwell_guard_fails_on_either_open_ring(built, case_list, tmp_path, opened):
+    case = next(case for case in case_list if case.cell == "gc_guard_d_pair_nb")
+    gds = built[case.cell]
+    if opened:
+        gds = cut_ring(gds, opened, tmp_path / "cut.gds")
+    results = ring.check(gds, case.sensitive, case.cell, case.ring_cells)
+    assert [result.passed for result in results] == [opened is None] * 2
+    if opened:
+        assert f"{opened} at (0.000, 0.000) um is open" in results[0].message
+
+
+def test_every_guard_case_passes_with_its_rings(built):
+    gds_dir = Path(next(iter(built.values()))).parent
+    results = ring.check_cases(ROOT / "tests" / "cases" / "primitives.toml", gds_dir)
+    assert results and all(result.passed for result in results), [result.line() for result in results]
+
+
+def test_outer_ring_opened_by_the_fault_patch_fails(tmp_path):
+    shutil.copytree(ROOT / "gamutcells", tmp_path / "gamutcells")
+    shutil.copytree(ROOT / "tests" / "cases", tmp_path / "tests" / "cases")
+    patch = ROOT / "tests" / "faults" / "ring_outer_open.patch"
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    cells = ["gc_guard_d_pair_nb", "gc_guard_p_pair_nb"]
+    subprocess.run([sys.executable, "-m", "gamutcells.build", "tests/cases/primitives.toml", "--out", "build",
+                    "--only", *cells], cwd=tmp_path, check=True, capture_output=True)
+
+    def run(cell, net):
+        return subprocess.run([sys.executable, "-m", "gamutcells.checks.ring", f"build/gds/{cell}.gds", net],
+                              cwd=tmp_path, capture_output=True, text=True)
+
+    opened = run("gc_guard_d_pair_nb", "INP")
+    assert opened.returncode == 1
+    assert "FAIL INP" in opened.stdout and "gc_guard_ring_d_pair_nb at" in opened.stdout
+    assert "inside gc_guard_ring_d_pair_nb_nwell" in opened.stdout
+    assert run("gc_guard_p_pair_nb", "INP").returncode == 0

@@ -20,15 +20,17 @@ PIN_PITCH       = 40
 # Each primitive module's taps(case) names the port on its p-substrate tap and
 # the port on its n-well tap. What the guard makes of them:
 #
-#   ring                     substrate port          n-well port         other ports
-#   p+ ring (RING)           joined to RING          passes through      pass through
-#   n+ ring in n-well        passes through          passes through      pass through
-#   deep n-well, p+ ring     isolated p-well, kept   joined to NWRING    pass through
-#   RING, n-well ring NWRING
+#   guard                          substrate port        n-well port          other ports
+#   p+ ring RING                   joined to RING        passes through       pass through
+#   n+ ring RING in its n-well     passes through        passes through       pass through
+#   deep n-well, n-well ring       isolated p-well,      joined to NWRING     pass through
+#   NWRING, p+ ring RING           passes through
 #
 # A joined port is no port of the guard: the enclosed cell's pin is tied to the
 # ring's net in the schematic and its label is left out of the layout. Every
 # other port of the enclosed cell is a port of the guard under its own name.
+# An n-well drawn inside the deep n-well merges with it in Magic's extraction,
+# so a pfet there has NWRING for its body.
 
 
 # ------------------------------------------------------------------ case
