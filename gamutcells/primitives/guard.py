@@ -2,6 +2,7 @@
 # guard.py : guard ring and deep n-well enclosure
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -10,7 +11,26 @@ from gamutcells import cases, layout, tech
 RING_WIDTH      = 600
 NWRING_WIDTH    = 2000
 NWRING_OUTSIDE  = tech.NWELL_OVER_DNWELL_OUT
-TEMPLATES = {"ring": "gc_guard_mirror.sch", "dnwell": "gc_guard_mirror_dnw.sch"}
+HV_NWELL_SPACE  = 2000
+RINGS           = {False: ["RING"], True: ["NWRING", "RING"]}
+PIN_SYMBOLS     = {"I": "ipin.sym", "O": "opin.sym", "B": "iopin.sym"}
+PIN_PITCH       = 40
+
+# ------------------------------------------------------------------ ring nets
+# Each primitive module's taps(case) names the port on its p-substrate tap and
+# the port on its n-well tap. What the guard makes of them:
+#
+#   guard                          substrate port        n-well port          other ports
+#   p+ ring RING                   joined to RING        passes through       pass through
+#   n+ ring RING in its n-well     passes through        passes through       pass through
+#   deep n-well, n-well ring       isolated p-well,      joined to NWRING     pass through
+#   NWRING, p+ ring RING           passes through
+#
+# A joined port is no port of the guard: the enclosed cell's pin is tied to the
+# ring's net in the schematic and its label is left out of the layout. Every
+# other port of the enclosed cell is a port of the guard under its own name.
+# An n-well drawn inside the deep n-well merges with it in Magic's extraction,
+# so a pfet there has NWRING for its body.
 
 
 # ------------------------------------------------------------------ case
@@ -30,6 +50,11 @@ class Case(cases.Case):
     def ring_cell(self):
         return f"gc_guard_ring_{self.name}"
 
+    @property
+    def ring_cells(self):
+        """Every ring cell the guard places, outermost last."""
+        return ([f"{self.ring_cell}_nwell"] if self.deep_nwell else []) + [self.ring_cell]
+
     def check(self):
         if self.ring not in ("p", "n"):
             self.fail("ring", f"must be p (p+ tap) or n (n+ tap in n-well), not {self.ring!r}")
@@ -48,26 +73,137 @@ class Case(cases.Case):
         self.enclosed = enclosed
 
 
-def schematic(case, by_cell):
-    enclosed = case.enclosed
-    if enclosed.kind != "mirror":
-        case.fail("enclose", f"only a mirror case can be enclosed, not {case.enclose}")
+def taps(case):
+    """The enclosed cell's tap ports; a kind without taps() cannot be enclosed."""
+    from gamutcells import primitives
+
+    module = primitives.KINDS[case.enclosed.kind]
+    if not hasattr(module, "taps"):
+        case.fail("enclose", f"a {case.enclosed.kind} cell names no tap ports, so {case.enclose} cannot be enclosed")
+    return module.taps(case.enclosed)
+
+
+def nets(case, ports):
+    """The guard's net of each port of the enclosed cell."""
+    found = taps(case)
+    for role, port in found.items():
+        if port is not None and port not in ports:
+            case.fail("enclose", f"the {role} tap {port} of {case.enclose} is none of its ports {list(ports)}")
+
+    joined = {}
     if case.deep_nwell:
-        if enclosed.type != "n":
-            case.fail("enclose", f"a deep n-well isolates the body of an n mirror, "
-                      f"and {case.enclose} is type {enclosed.type}")
-        return TEMPLATES["dnwell"], {"enclose": case.enclose}
-    body = {"n": "p", "p": "n"}[enclosed.type]
-    if case.ring != body:
-        case.fail("ring", f"the ring is the body of {case.enclose}, so it needs ring = \"{body}\", "
-                  f"not \"{case.ring}\"")
-    return TEMPLATES["ring"], {"enclose": case.enclose}
+        if found["well"] is not None:
+            joined[found["well"]] = "NWRING"
+    elif case.ring == "p" and found["substrate"] is not None:
+        joined[found["substrate"]] = "RING"
+
+    result = {port: joined.get(port, port) for port in ports}
+    for port in ports:
+        if port in RINGS[case.deep_nwell] and port not in joined:
+            case.fail("enclose", f"{case.enclose} has a port {port}, the name of a ring of the guard")
+    return result
+
+
+def ports(case, pins):
+    """The guard's ports: the enclosed cell's that are not joined to a ring, then the rings."""
+    mapped = nets(case, pins)
+    return [pin for pin in pins if mapped[pin] == pin] + RINGS[case.deep_nwell]
+
+
+def schematic(case, by_cell):
+    case.fail("enclose", "a guard has no template to copy; gamutcells.schematic.write_wrapper "
+              "writes its schematic from the netlist of the enclosed cell")
 
 
 def devices(case):
     from gamutcells import primitives
 
     return primitives.KINDS[case.enclosed.kind].devices(case.enclosed)
+
+
+# ------------------------------------------------------------------ wrapper schematic
+def _header(name, description, source):
+    rule = "* " + "-" * 76
+    return [f"v {{xschem version=3.4.7 file_version=1.2\n{rule}\n* {name} : {description}\n{rule}\n"
+            f"* generated by gamutcells/primitives/guard.py from {source}, do not edit\n}}", "G {}"]
+
+
+def _pin_places(pins):
+    """Inputs on the left, every other pin on the right."""
+    left = [name for name, kind in pins if kind == "I"]
+    right = [name for name, kind in pins if kind != "I"]
+    where = {name: (-90, PIN_PITCH * index) for index, name in enumerate(left)}
+    where.update({name: (90, PIN_PITCH * index) for index, name in enumerate(right)})
+    return where
+
+
+def _symbol(case, pins, path):
+    """The enclosed cell as a symbol, its pins in the order of its .subckt line."""
+    where = _pin_places(pins)
+    bottom = max(y for _, y in where.values()) + PIN_PITCH - 10
+    lines = _header(path.name, f"{case.enclose} inside {case.cell}", f"the netlist of {case.enclose}")
+    lines += [f'K {{type=subcircuit\nformat="@name @pinlist @cell"\ntemplate="name=x1 cell={case.enclose}"\n'
+              "spice_primitive=true\n}", "V {}", "S {}", "E {}",
+              "L 4 -70 -30 70 -30 {}", f"L 4 70 -30 70 {bottom} {{}}",
+              f"L 4 70 {bottom} -70 {bottom} {{}}", f"L 4 -70 {bottom} -70 -30 {{}}"]
+    direction = {"I": "in", "O": "out", "B": "inout"}
+    for name, kind in pins:
+        x, y = where[name]
+        edge = -70 if x < 0 else 70
+        lines.append(f"L 4 {x} {y} {edge} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction[kind]}}}")
+        lines.append(f"T {{{name}}} {edge + (5 if x < 0 else -5)} {y - 7.5} 0 {0 if x < 0 else 1} 0.2 0.2 {{}}")
+    lines += ["T {@name} -70 -50 0 0 0.25 0.25 {}", f"T {{@cell}} -70 {bottom + 5} 0 0 0.2 0.2 {{layer=13}}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def wrapper(case, pins, folder):
+    """Write the guard's schematic and the enclosed cell's symbol into folder; returns the schematic.
+
+    pins lists (name, direction) of the enclosed cell in the order of its
+    .subckt line, with direction I, O or B as in its PININFO.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [name for name, _ in pins]
+    mapped = nets(case, names)
+    order = ports(case, names)
+    symbol = _symbol(case, pins, folder / f"{case.cell}_enclosed.sym")
+
+    # a wire from every pin of the enclosed cell, ending on a pin of the guard or on a label
+    kinds = dict(pins)
+    where = _pin_places(pins)
+    wires, placed, labels = [], {}, []
+    for name in names:
+        x, y = where[name]
+        end = x - 70 if x < 0 else x + 70
+        net = mapped[name]
+        wires.append(f"N {min(x, end)} {y} {max(x, end)} {y} {{lab={net}}}")
+        if net in placed:
+            labels.append(f"C {{lab_pin.sym}} {end} {y} 0 {0 if x < 0 else 1} {{name=l{len(labels) + 1} lab={net}}}")
+        else:
+            placed[net] = (PIN_SYMBOLS[kinds[name] if net == name else "B"], end, y)
+
+    # rings that no enclosed pin joins get a pin of their own below
+    y = max(y for _, y in where.values()) + 2 * PIN_PITCH
+    for net in RINGS[case.deep_nwell]:
+        if net not in placed:
+            wires.append(f"N -200 {y} -160 {y} {{lab={net}}}")
+            placed[net] = ("iopin.sym", -160, y)
+            y += PIN_PITCH
+
+    # xschem lists the ports of a schematic in the order of its pin instances
+    lines = _header(f"{case.cell}.sch", f"{case.enclose} inside its guard rings", f"the netlist of {case.enclose}")
+    lines += ["K {}", "V {}", "S {}", "E {}"] + wires
+    lines.append(f"C {{{symbol.resolve()}}} 0 0 0 0 {{name=x1\ncell={case.enclose}}}")
+    for index, net in enumerate(order):
+        symbol_name, x, y = placed[net]
+        lines.append(f"C {{{symbol_name}}} {x} {y} 0 0 {{name=p{index + 1} lab={net}}}")
+    lines += labels
+    sch = folder / f"{case.cell}.sch"
+    sch.write_text("\n".join(lines) + "\n")
+    return sch
 
 
 # ------------------------------------------------------------------ rings
@@ -107,6 +243,29 @@ def ring(canvas, kind, hole, width=RING_WIDTH):
     return outer
 
 
+def _check_well_gap(case, canvas, inner):
+    """Refuse an enclosed n-well nearer a ring's n-well than the high-voltage n-well spacing.
+
+    A narrower gap fails nwell.8, and a touching one would join the enclosed
+    well to the ring's net.
+    """
+    enclosed = db.Region(inner.top.begin_shapes_rec(inner.layer(tech.NWELL)))
+    rings = db.Region()
+    for name in case.ring_cells:
+        rings += db.Region(canvas.layout.cell(name).begin_shapes_rec(canvas.layer(tech.NWELL)))
+    if enclosed.is_empty() or rings.is_empty():
+        return
+    if enclosed.interacting(rings).is_empty():
+        pairs = list(enclosed.separation_check(rings, HV_NWELL_SPACE).each())
+        if not pairs:
+            return
+        gap = f"{min(pair.distance() for pair in pairs) / 1000:.2f} um"
+    else:
+        gap = "no gap"
+    case.fail("spacing", f"{case.spacing:g} um leaves {gap} between the n-well of {case.enclose} and the "
+              f"ring's n-well, under the {HV_NWELL_SPACE / 1000:g} um high-voltage n-well spacing (nwell.8)")
+
+
 def build(case, device_gds):
     """Wrap the enclosed case in its ring, and in deep n-well when asked."""
     from gamutcells import primitives
@@ -136,16 +295,17 @@ def build(case, device_gds):
         well = db.Region(outer.enlarged(tech.NWELL_ENC_PDIFF, tech.NWELL_ENC_PDIFF)) - db.Region(edge.enlarged(-tech.NWELL_ENC_PDIFF, -tech.NWELL_ENC_PDIFF))
         outer_ring.top.shapes(outer_ring.layer(tech.NWELL)).insert(well)
     canvas.place(outer_ring.top, 0, 0)
+    _check_well_gap(case, canvas, inner)
 
     margin = tech.HVI_ENC + tech.NWELL_ENC_PDIFF
     hvi = outer.enlarged(margin, margin)
     canvas.box(tech.HVI, hvi.left, hvi.bottom, hvi.right, hvi.top)
 
-    # ports: the enclosed cell's, the rings', and the body only where it is isolated
+    # ports: the enclosed cell's that keep their name, then the rings'
+    mapped = nets(case, list(inner.ports))
     for text, (spec, x, y) in inner.ports.items():
-        if text == "BODY" and not case.deep_nwell:
-            continue
-        canvas.label(spec, text, x, y)
+        if mapped[text] == text:
+            canvas.label(spec, text, x, y)
     canvas.label(tech.MET1, "RING", outer.left + RING_WIDTH // 2, outer.center().y)
     if case.deep_nwell:
         canvas.label(tech.MET1, "NWRING", tap_hole.left - RING_WIDTH // 2, tap_hole.center().y)

@@ -87,6 +87,13 @@ def finger_limit(nets):
     return (tech.LATCHUP_UM * 1000 - layout.TAP_GAP - band.height() - REACH_MARGIN) / 1000
 
 
+def taps(case):
+    """The port on the substrate tap and the port on the n-well tap."""
+    if case.type == "n":
+        return {"substrate": "BODY", "well": None}
+    return {"substrate": None, "well": "BODY"}
+
+
 # ------------------------------------------------------------------ placement
 def unit_counts(case):
     return dict(zip(groups(case), [case.input_units, *case.output_units]))
