@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 T {TAIL is the shared source, BODY the n-well tap} -560 260 0 0 0.3 0.3 {}
-T {MA and MB each stand for the fingers of one side, in ABBA order} -560 290 0 0 0.3 0.3 {}
+T {MA and MB each stand for all the drawn fingers of one side, nf of them} -560 290 0 0 0.3 0.3 {}
 T {the end dummies are shorted to TAIL, so LVS drops them and they are not drawn here} -560 320 0 0 0.3 0.3 {}
 N 20 -30 20 -70 {lab=TAIL}
 N 20 30 20 70 {lab=OUTP}

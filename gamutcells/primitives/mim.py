@@ -43,9 +43,6 @@ class Case(cases.Case):
             self.fail("units", f"the array has two groups, so two counts are needed, not {self.units}")
         if any(count < 1 for count in self.units):
             self.fail("units", f"every count must be at least 1, not {self.units}")
-        if sum(count % 2 for count in self.units) > 1:
-            self.fail("units", f"at most one group may have an odd unit count, "
-                      f"or no common centroid exists ({self.units})")
         if self.dummy_rings < 1:
             self.fail("dummy_rings", f"at least one ring of dummy units is needed, not {self.dummy_rings}")
         return self
@@ -63,17 +60,49 @@ def schematic(case, by_cell):
 
 
 # ------------------------------------------------------------------ placement
-def grid_shape(counts):
-    """Rows and columns of the inner grid: near square, with a centre cell when one group is odd."""
+# A group with an odd count that does not take the centre cell takes three
+# cells whose offsets from the centre, in rows and columns, sum to zero.
+TRIPLE = ((1, 0), (-1, 1), (0, -1))
+
+
+def odd_plan(counts):
+    """Cells placed ahead of the point-symmetric pairs when both groups are odd.
+
+    Returns {(row offset, column offset): group or None}; None keeps the cell a dummy.
+    """
     odd = [index for index, count in enumerate(counts) if count % 2]
-    if len(odd) > 1:
-        raise ValueError(f"a common-centroid array takes at most one group with an odd unit count, not {counts}")
-    total = sum(counts)
+    if len(odd) < 2:
+        return {}
+    if len(odd) > 2:
+        raise ValueError(f"the array has two groups, not {len(counts)}")
+    small, large = sorted(odd, key=lambda index: (counts[index], index))
+    mirrored = tuple((-row, -column) for row, column in TRIPLE)
+    if counts[small] >= 3:
+        plan = {(0, 0): None}
+        plan.update({offset: small for offset in TRIPLE})
+        plan.update({offset: large for offset in mirrored})
+    elif counts[large] >= 3:
+        plan = {(0, 0): small}
+        plan.update({offset: large for offset in TRIPLE})
+        plan.update({offset: None for offset in mirrored})
+    else:
+        # two single units: no common centroid exists, so the second sits beside the centre
+        plan = {(0, 0): small, (0, 1): large, (0, -1): None}
+    return plan
+
+
+def grid_shape(counts):
+    """Rows and columns of the inner grid: near square, with a centre cell when a group is odd."""
+    odd = sum(count % 2 for count in counts)
+    plan = odd_plan(counts)
+    total = sum(counts) + sum(1 for group in plan.values() if group is None)
+    least_rows = 1 + 2 * max((abs(row) for row, _ in plan), default=0)
+    least_columns = 1 + 2 * max((abs(column) for _, column in plan), default=0)
     side = math.isqrt(total)
     best = None
     for rows in range(max(1, side - 1), side + 3):
         for columns in range(rows, rows + 3):
-            if rows * columns < total:
+            if rows * columns < total or rows < least_rows or columns < least_columns:
                 continue
             if odd and not (rows % 2 and columns % 2):
                 continue
@@ -90,12 +119,20 @@ def centroid_grid(counts):
     """
     rows, columns = grid_shape(counts)
     grid = [[None] * columns for _ in range(rows)]
+    middle = ((rows - 1) // 2, (columns - 1) // 2)
     centre = ((rows - 1) / 2, (columns - 1) / 2)
+    remaining = list(counts)
+    placed = set()
+    for (row, column), group in odd_plan(counts).items():
+        cell = (middle[0] + row, middle[1] + column)
+        grid[cell[0]][cell[1]] = group
+        placed.add(cell)
+        if group is not None:
+            remaining[group] -= 1
+
     cells = sorted(((row, column) for row in range(rows) for column in range(columns)),
                    key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell))
-    remaining = list(counts)
     queue = sorted(range(len(counts)), key=lambda index: (counts[index], index))
-    placed = set()
     for row, column in cells:
         if (row, column) in placed:
             continue
@@ -115,6 +152,46 @@ def centroid_grid(counts):
     if any(remaining):
         raise ValueError(f"{remaining} units of {counts} found no place in a {rows} x {columns} grid")
     return grid
+
+
+def centroid_offsets(grid, groups):
+    """Each group's centroid less the grid's centre, in (rows, columns) of cells."""
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    offsets = {}
+    for group in groups:
+        cells = [(row, column) for row, line in enumerate(grid) for column, name in enumerate(line) if name == group]
+        offsets[group] = (sum(row for row, _ in cells) / len(cells) - centre[0],
+                          sum(column for _, column in cells) / len(cells) - centre[1])
+    return offsets
+
+
+def describe(case):
+    """One sentence on how the groups of a case are placed about the array centre."""
+    counts = case.units
+    grid = centroid_grid(counts)
+    offsets = centroid_offsets(grid, range(len(counts)))
+    plan = odd_plan(counts)
+    centre = grid[(len(grid) - 1) // 2][(len(grid[0]) - 1) // 2] if len(grid) % 2 and len(grid[0]) % 2 else None
+    off = [group for group, (row, column) in offsets.items() if abs(row) > 1e-9 or abs(column) > 1e-9]
+    if off:
+        (group,) = off
+        row, column = offsets[group]
+        return (f"Group {centre + 1} takes the centre cell and group {group + 1} the cell beside it, "
+                f"because two single units have no common centroid, so the centroid of group {group + 1} "
+                f"lies {math.hypot(row, column):g} unit pitch off the array centre.")
+    if plan and centre is None:
+        where = ("Each group takes three cells about an empty centre cell, their offsets summing to zero "
+                 "and one set the mirror image of the other, and fills point-symmetric pairs beyond")
+    elif plan:
+        triple = next(group for group in plan.values() if group is not None and group != centre)
+        where = (f"Group {centre + 1} takes the centre cell and group {triple + 1} three cells around it "
+                 f"whose offsets sum to zero, the mirror cells holding dummies, and both fill "
+                 f"point-symmetric pairs beyond")
+    elif centre is not None:
+        where = f"Group {centre + 1} takes the centre cell and both groups fill point-symmetric pairs around it"
+    else:
+        where = "Both groups fill point-symmetric pairs about the array centre"
+    return f"{where}, so both centroids are exactly at the centre of the cell grid."
 
 
 def with_ring(grid, rings):

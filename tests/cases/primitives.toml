@@ -99,6 +99,49 @@ l            = 1.0
 fingers      = 4
 first        = "B"
 
+[[pair]]
+name         = "n1a"
+type         = "n"
+finger_w     = 0.42
+l            = 0.5
+fingers      = 1
+
+[[pair]]
+name         = "n1s"
+type         = "n"
+finger_w     = 2.0
+l            = 0.5
+fingers      = 1
+
+[[pair]]
+name         = "n3"
+type         = "n"
+finger_w     = 2.0
+l            = 1.0
+fingers      = 3
+
+[[pair]]
+name         = "p3"
+type         = "p"
+finger_w     = 0.6
+l            = 0.5
+fingers      = 3
+first        = "B"
+
+[[pair]]
+name         = "nw"
+type         = "n"
+finger_w     = 50.0
+l            = 1.0
+fingers      = 1
+
+[[pair]]
+name         = "pw"
+type         = "p"
+finger_w     = 30.0
+l            = 0.5
+fingers      = 2
+
 # ---------------------------------------------------------------- switches
 [[switch]]
 name         = "nb"
@@ -151,6 +194,30 @@ name         = "2x200"
 unit_w       = 4.81
 unit_l       = 4.81
 units        = [2, 200]
+
+[[mim]]
+name         = "s1x1"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [1, 1]
+
+[[mim]]
+name         = "3x11"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [3, 11]
+
+[[mim]]
+name         = "11x3"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [11, 3]
+
+[[mim]]
+name         = "1x11"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [1, 11]
 
 # ---------------------------------------------------------------- guards
 [[guard]]
