@@ -113,13 +113,22 @@ dummy = "both"
 
 
 @pytest.mark.parametrize("change, message", [
-    (("fingers  = 2", "fingers  = 3"), "even finger count"),
+    (("fingers  = 2", "fingers  = 0"), "key fingers: at least one finger a side"),
+    (("finger_w = 1.0", "finger_w = 1.002"), "off the 0.005 um grid"),
+    (("finger_w = 1.0", "finger_w = 20.005"), "no split of the 20.005 um finger"),
     (("finger_w = 1.0", "finger_w = 0.4"), "finger width"),
     (('type     = "n"', 'type     = "tg"'), "key type: must be n or p"),
 ])
 def test_bad_pair_fails(tmp_path, change, message):
     with pytest.raises(cases.CaseError, match=message):
         cases.load(write(tmp_path, 'kit = "sky130A"\n' + PAIR.replace(*change)))
+
+
+@pytest.mark.parametrize("fingers, finger_w", [(1, "0.42"), (1, "2.0"), (3, "0.6"), (3, "1.0"), (1, "50.0")])
+def test_any_pair_finger_count_loads(tmp_path, fingers, finger_w):
+    text = PAIR.replace("fingers  = 2", f"fingers  = {fingers}").replace("finger_w = 1.0", f"finger_w = {finger_w}")
+    (case,) = cases.load(write(tmp_path, 'kit = "sky130A"\n' + text))
+    assert case.fingers == fingers
 
 
 @pytest.mark.parametrize("change, message", [
@@ -151,12 +160,19 @@ units  = [2, 200]
     (("unit_w = 4.81", "unit_w = 1.99"), "outside 2.0 to 30.0 um"),
     (("unit_l = 4.81", "unit_l = 30.01"), "outside 2.0 to 30.0 um"),
     (("units  = [2, 200]", "units  = [2, 200, 2]"), "two groups"),
-    (("units  = [2, 200]", "units  = [1, 3]"), "at most one group may have an odd"),
     (("units  = [2, 200]", "units  = [0, 2]"), "key units: every count must be at least 1"),
+    (("units  = [2, 200]", "units  = [3, 0]"), "key units: every count must be at least 1"),
+    (("units  = [2, 200]", "units  = [1]"), "two groups"),
 ])
 def test_bad_mim_fails(tmp_path, change, message):
     with pytest.raises(cases.CaseError, match=message):
         cases.load(write(tmp_path, 'kit = "sky130A"\n' + MIM.replace(*change)))
+
+
+@pytest.mark.parametrize("units", [[1, 1], [1, 3], [3, 11], [11, 3], [1, 2]])
+def test_any_two_mim_counts_load(tmp_path, units):
+    (case,) = cases.load(write(tmp_path, 'kit = "sky130A"\n' + MIM.replace("[2, 200]", str(units))))
+    assert case.units == units
 
 
 # ------------------------------------------------------------------ faults named by file, case and key

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_layout.py : mirror order, drawn ports and guard rings
 # ----------------------------------------------------------------------------
+import re
+
 import klayout.db as db
 import pytest
 
-from gamutcells import layout, tech
+from gamutcells import cases, layout, tech
 from gamutcells.primitives import guard, mirror
 
 PORTS = {"mirror": {"IN", "OUT1", "OUT2", "VB", "RAIL", "BODY"}}
@@ -132,10 +134,63 @@ def test_finger_order_is_abba(first, expected):
     assert pair.finger_order(4, first) == expected
 
 
-@pytest.mark.parametrize("fingers", [1, 3, 0])
-def test_finger_order_refuses_odd_counts(fingers):
-    with pytest.raises(ValueError, match="even finger count"):
+@pytest.mark.parametrize("fingers, first, expected", [
+    (1, "A", ["A", "B"]),
+    (1, "B", ["B", "A"]),
+    (3, "A", ["A", "B", "B", "A", "A", "B"]),
+    (5, "B", ["B", "A", "A", "B", "B", "A", "A", "B", "B", "A"]),
+])
+def test_odd_finger_order_adds_one_ab_half(fingers, first, expected):
+    order = pair.finger_order(fingers, first)
+    assert order == expected
+    # the sides pair up, so every inner drain stripe is shared by one side
+    stripes = pair.stripe_order(order)
+    assert stripes[1::2] == ["TAIL"] * fingers
+    a, b = (centre_of(order, side) for side in ("A", "B"))
+    assert abs(a - b) == pytest.approx(1 / fingers)
+
+
+@pytest.mark.parametrize("fingers", [0, -1])
+def test_finger_order_refuses_no_fingers(fingers):
+    with pytest.raises(ValueError, match="at least one finger"):
         pair.finger_order(fingers)
+
+
+@pytest.mark.parametrize("finger_w, fingers, drawn, width", [
+    (0.42, 1, 1, 0.42),
+    (0.835, 1, 1, 0.835),
+    (0.84, 1, 2, 0.42),
+    (2.0, 1, 2, 1.0),
+    (2.0, 3, 6, 1.0),
+    (0.6, 3, 3, 0.6),
+    (8.0, 4, 4, 8.0),
+    (20.0, 2, 2, 20.0),
+    (20.01, 2, 4, 10.005),
+    (30.0, 2, 4, 15.0),
+    (30.0, 1, 2, 15.0),
+    (50.0, 1, 4, 12.5),
+    (47.0, 1, 4, 11.75),
+    (45.0, 2, 6, 15.0),
+])
+def test_drawn_fingers(finger_w, fingers, drawn, width):
+    case = pair.Case("t", "n", finger_w, 0.5, fingers).check()
+    assert pair.drawn_fingers(case) == (drawn, pytest.approx(width))
+    assert width <= pair.MAX_FINGER_W
+    assert drawn * width == pytest.approx(fingers * finger_w)
+
+
+def test_finger_with_no_split_on_the_grid_fails():
+    # 20.005 um is a prime count of 5 nm steps, so no split keeps the sub-fingers on the grid
+    with pytest.raises(cases.CaseError, match="no split of the 20.005 um finger"):
+        pair.Case("t", "n", 20.005, 0.5, 2).check()
+
+
+def test_pair_describe_names_the_placement():
+    single = pair.Case("t", "n", 0.42, 0.5, 1).check()
+    assert "one finger pitch apart" in pair.describe(single)
+    assert "(A B B A A B)" in pair.describe(pair.Case("t", "n", 0.6, 0.5, 3).check())
+    split = pair.describe(pair.Case("t", "n", 2.0, 0.5, 1).check())
+    assert "2 fingers of 1 um" in split and "ABBA" in split
 
 
 def test_stripes_share_drains_and_the_tail():
@@ -156,7 +211,7 @@ def drawn_finger_order(layout_, case):
     """The side of each finger of the drawn pair, read from the via that joins its gate to a track."""
     top = layout_.cell(case.cell)
     tracks = {label_points(layout_, top, net)[0][1]: side for side, (net, _) in pair.SIDES.items()}
-    main = next(inst for inst in top.each_inst() if inst.cell.name.endswith(f"_nf{2 * case.fingers}"))
+    main = next(inst for inst in top.each_inst() if inst.cell.name == pair.devices(case)[0].name)
     pads = sorted((main.trans * shape.box).center().x
                   for shape in main.cell.shapes(layout_.layer(*tech.MET1)).each()
                   if shape.box.width() >= shape.box.height())
@@ -171,13 +226,28 @@ def drawn_finger_order(layout_, case):
 
 def test_drawn_pairs_follow_abba_in_both_orders(built, case_list):
     firsts = set()
+    counts = set()
     for case in case_list:
         if case.kind != "pair":
             continue
         order = drawn_finger_order(read(built[case.cell]), case)
-        assert order == pair.finger_order(case.fingers, case.first)
+        assert order == pair.finger_order(pair.drawn_fingers(case)[0], case.first)
         firsts.add(case.first)
+        counts.add(case.fingers)
     assert firsts == {"A", "B"}
+    assert {1, 2, 3} <= counts
+
+
+@pytest.mark.parametrize("cell, expected", [
+    ("gc_pair_n1a", ["A", "B"]),
+    ("gc_pair_p3", ["B", "A", "A", "B", "B", "A"]),
+    ("gc_pair_n1s", ["A", "B", "B", "A"]),
+    ("gc_pair_n3", ["A", "B", "B", "A"] * 3),
+    ("gc_pair_n1", ["A", "B", "B", "A"]),
+])
+def test_drawn_finger_order_of_odd_and_even_counts(built, case_list, cell, expected):
+    case = next(case for case in case_list if case.cell == cell)
+    assert drawn_finger_order(read(built[cell]), case) == expected
 
 
 def test_switch_dummies_on_the_sides_asked(built, case_list):
@@ -211,6 +281,74 @@ def test_pair_ports(built, case_list):
             assert set(labels(layout_, layout_.cell(case.cell))) == {"INP", "INN", "OUTP", "OUTN", "TAIL", "BODY"}
 
 
+# ------------------------------------------------------------------ latch-up reach
+def tap_reach(diffusion, contacts, step=10):
+    """The greatest distance in nm from any diffusion point to the nearest tap contact's centre.
+
+    Distance is taken as Magic's latch-up rule grows it, square about the
+    contact, and found to within step nm for each diffusion polygon.
+    """
+    if contacts.is_empty():
+        raise ValueError("no tap contact to measure from")
+    centres = db.Region([db.Box(polygon.bbox().center(), polygon.bbox().center()).enlarged(1, 1)
+                         for polygon in contacts.each()])
+    worst = 0
+    for polygon in diffusion.each_merged():
+        shape = db.Region(polygon)
+        low, high = 0, step
+        while not (shape - centres.sized(high)).is_empty():
+            low, high = high, 2 * high
+        while high - low > step:
+            middle = (low + high) // 2
+            if (shape - centres.sized(middle)).is_empty():
+                high = middle
+            else:
+                low = middle
+        worst = max(worst, high)
+    return worst
+
+
+def diffusion_and_contacts(layout_, cell):
+    top = layout_.cell(cell)
+    diffusion = db.Region(top.begin_shapes_rec(layout_.layer(*tech.DIFF)))
+    taps = db.Region(top.begin_shapes_rec(layout_.layer(*tech.TAP)))
+    cuts = db.Region(top.begin_shapes_rec(layout_.layer(*tech.LICON)))
+    return diffusion, cuts.inside(taps)
+
+
+def test_every_pair_diffusion_is_within_reach_of_a_tap(built, case_list):
+    widest = 0
+    for case in case_list:
+        if case.kind != "pair":
+            continue
+        layout_ = read(built[case.cell])
+        diffusion, contacts = diffusion_and_contacts(layout_, case.cell)
+        assert not diffusion.is_empty()
+        assert tap_reach(diffusion, contacts) <= tech.LATCHUP_UM * 1000, case.cell
+        widest = max(widest, case.finger_w)
+    assert widest >= 30
+
+
+def test_tap_reach_just_past_the_limit():
+    contact = db.Region(db.Box(0, 0, 170, 170))
+    inside = db.Region(db.Box(1000, 15085 - 420, 2000, 15085))
+    beyond = inside.moved(0, 20)
+    assert tap_reach(inside, contact) <= 15000
+    assert tap_reach(beyond, contact) > 15000
+
+
+def test_tap_reach_takes_the_nearer_of_two_taps_in_both_orders():
+    low, high = db.Box(0, 0, 170, 170), db.Box(0, 40000, 170, 40170)
+    near_low = db.Region(db.Box(0, 5000, 100, 6000))
+    for contacts in (db.Region([low, high]), db.Region([high, low])):
+        assert 5900 <= tap_reach(near_low, contacts) <= 5925
+
+
+def test_tap_reach_without_taps_fails():
+    with pytest.raises(ValueError, match="no tap contact"):
+        tap_reach(db.Region(db.Box(0, 0, 100, 100)), db.Region())
+
+
 # ------------------------------------------------------------------ MiM array
 from gamutcells.primitives import mim  # noqa: E402
 
@@ -220,7 +358,8 @@ def group_centroid(grid, group):
     return (sum(row for row, _ in cells) / len(cells), sum(column for _, column in cells) / len(cells)), len(cells)
 
 
-@pytest.mark.parametrize("counts", [[2, 200], [200, 2], [1, 8], [8, 1], [2, 2], [4, 6]])
+@pytest.mark.parametrize("counts", [[2, 200], [200, 2], [1, 8], [8, 1], [2, 2], [4, 6],
+                                    [3, 11], [11, 3], [1, 11], [11, 1], [1, 3], [3, 3], [5, 7], [101, 99]])
 def test_mim_groups_share_the_centre(counts):
     grid = mim.centroid_grid(counts)
     centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
@@ -249,9 +388,36 @@ def test_mim_odd_group_takes_the_centre():
     assert grid[1][1] == 0
 
 
-def test_mim_two_odd_groups_fail():
-    with pytest.raises(ValueError, match="at most one group with an odd"):
-        mim.centroid_grid([1, 3])
+@pytest.mark.parametrize("counts, centre, triple", [([3, 11], None, 0), ([11, 3], None, 1), ([1, 11], 0, 1)])
+def test_mim_two_odd_groups_take_a_triple(counts, centre, triple):
+    grid = mim.centroid_grid(counts)
+    middle = ((len(grid) - 1) // 2, (len(grid[0]) - 1) // 2)
+    assert grid[middle[0]][middle[1]] == centre
+    for row, column in mim.TRIPLE:
+        assert grid[middle[0] + row][middle[1] + column] == triple
+    assert sum(row for row, _ in mim.TRIPLE) == sum(column for _, column in mim.TRIPLE) == 0
+
+
+@pytest.mark.parametrize("beside", [1, -1])
+def test_mim_two_single_units_sit_side_by_side(beside):
+    grid = mim.centroid_grid([1, 1], beside)
+    assert grid == [[None, 0, 1][::beside]]
+    offsets = mim.centroid_offsets(grid, [0, 1])
+    assert offsets == {0: (0, 0), 1: (0, beside)}
+    assert "1 unit pitch off" in mim.describe(mim.Case("t", 4.81, 4.81, [1, 1]))
+
+
+@pytest.mark.parametrize("counts", [[0, 2], [2, 0], [0, 0]])
+def test_mim_empty_group_fails(counts):
+    with pytest.raises(ValueError, match="at least one unit"):
+        mim.centroid_grid(counts)
+
+
+@pytest.mark.parametrize("counts", [[2, 200], [1, 8], [3, 11], [11, 3], [1, 11]])
+def test_mim_describe_claims_exact_centroids(counts):
+    text = mim.describe(mim.Case("t", 4.81, 4.81, counts))
+    assert text.endswith("so both centroids are exactly at the centre of the cell grid.")
+    assert text.count(".") == 1
 
 
 def test_mim_ring_of_dummies():
@@ -266,6 +432,80 @@ def test_mim_ports(built, case_list):
         if case.kind == "mim":
             layout_ = read(built[case.cell])
             assert set(labels(layout_, layout_.cell(case.cell))) == {"TOP1", "BOT1", "TOP2", "BOT2", "BODY"}
+
+
+def mim_units(layout_, cell):
+    """Each placed unit as (x, y, capacitor centre, top-plate net, bottom-plate net).
+
+    A plate's net is read from the stub over it, the via at the stub's end,
+    the track through that via and the labelled riser the track reaches.
+    """
+    top = layout_.cell(cell)
+
+    def boxes(spec):
+        return [shape.box for shape in top.shapes(layout_.layer(*spec)).each() if shape.is_box()]
+
+    met3, met4 = boxes(tech.MET3), boxes(tech.MET4)
+    vias = [box.center() for box in boxes(tech.VIA3)]
+    risers = {}
+    for shape in top.shapes(layout_.layer(*tech.LABELS[tech.MET4])).each():
+        (riser,) = [box for box in met4 if box.contains(shape.text.position())]
+        risers[shape.text.string] = riser
+
+    def net_of(plate):
+        (stub,) = [box for box in met4 if box.overlaps(plate)]
+        (via,) = [point for point in vias if stub.contains(point)]
+        (track,) = [box for box in met3 if box.contains(via)]
+        (net,) = {net for net, riser in risers.items() for point in vias
+                  if track.contains(point) and riser.contains(point)}
+        return net
+
+    units = []
+    for inst in top.each_inst():
+        plates = sorted((shape.box for shape in inst.cell.shapes(layout_.layer(*tech.MET4)).each()),
+                        key=lambda box: box.left)
+        assert len(plates) == 2, f"{inst.cell.name} is not a MiM unit"
+        capacitor = (inst.trans * inst.cell.bbox(layout_.layer(*tech.CAPM))).center()
+        top_net, bottom_net = (net_of(inst.trans * plate) for plate in plates)
+        units.append((inst.trans.disp.x, inst.trans.disp.y, capacitor, top_net, bottom_net))
+    return units
+
+
+def test_drawn_mim_groups_are_centred(built, case_list):
+    orders = set()
+    for case in case_list:
+        if case.kind != "mim":
+            continue
+        units = mim_units(read(built[case.cell]), case.cell)
+        xs = sorted({x for x, *_ in units})
+        ys = sorted({y for _, y, *_ in units})
+        centres = [point for *_, point, _, _ in units]
+        middle = ((min(p.x for p in centres) + max(p.x for p in centres)) / 2,
+                  (min(p.y for p in centres) + max(p.y for p in centres)) / 2)
+        pitch_x = xs[1] - xs[0]
+        pitch_y = min(high - low for low, high in zip(ys, ys[1:]))
+        text = mim.describe(case)
+        off = {int(number) - 1 for number in re.findall(r"the centroid of group (\d) lies", text)}
+        assert ("exactly" in text) == (not off)
+        for group, count in enumerate(case.units):
+            mine = [(x, y, point) for x, y, point, top_net, bottom_net in units if top_net == f"TOP{group + 1}"]
+            assert all(bottom_net == f"BOT{group + 1}" for _, _, _, top_net, bottom_net in units
+                       if top_net == f"TOP{group + 1}")
+            assert len(mine) == count, case.cell
+            row = sum(ys.index(y) for _, y, _ in mine) / count - (len(ys) - 1) / 2
+            column = sum(xs.index(x) for x, _, _ in mine) / count - (len(xs) - 1) / 2
+            if group not in off:
+                assert (row, column) == (0, 0), (case.cell, group)
+            else:
+                assert 0 < max(abs(row), abs(column)) <= 1, (case.cell, group)
+            assert abs(sum(point.x for *_, point in mine) / count - middle[0]) <= pitch_x, (case.cell, group)
+            assert abs(sum(point.y for *_, point in mine) / count - middle[1]) <= pitch_y, (case.cell, group)
+        dummies = [unit for unit in units if unit[3] == mim.DUMMY]
+        assert all(unit[4] == mim.DUMMY for unit in dummies)
+        assert len(units) == len(dummies) + sum(case.units)
+        if case.units[0] != case.units[1] and all(count % 2 for count in case.units):
+            orders.add(tuple(case.units))
+    assert {(3, 11), (11, 3)} <= orders
 
 
 # ------------------------------------------------------------------ finger splitting

@@ -7,6 +7,7 @@ import pytest
 
 from gamutcells import cases, schematic
 from gamutcells.primitives import guard as guard_module
+from gamutcells.primitives import pair as pair_module
 
 CASES = """
 kit = "sky130A"
@@ -60,6 +61,34 @@ l        = 0.5
 fingers  = 2
 first    = "B"
 
+[[pair]]
+name     = "t1"
+type     = "n"
+finger_w = 0.42
+l        = 0.5
+fingers  = 1
+
+[[pair]]
+name     = "t1s"
+type     = "p"
+finger_w = 2.0
+l        = 0.5
+fingers  = 1
+
+[[pair]]
+name     = "t3"
+type     = "n"
+finger_w = 0.6
+l        = 1.0
+fingers  = 3
+
+[[pair]]
+name     = "tw"
+type     = "n"
+finger_w = 50.0
+l        = 1.0
+fingers  = 1
+
 [[switch]]
 name    = "tn"
 type    = "n"
@@ -99,6 +128,18 @@ name   = "t1x8"
 unit_w = 5.0
 unit_l = 3.0
 units  = [1, 8]
+
+[[mim]]
+name   = "t3x11"
+unit_w = 4.81
+unit_l = 4.81
+units  = [3, 11]
+
+[[mim]]
+name   = "t1x1"
+unit_w = 4.81
+unit_l = 4.81
+units  = [1, 1]
 
 [[guard]]
 name    = "tn"
@@ -227,6 +268,20 @@ def test_p_pair_leaves_out_the_end_dummies(netlists):
     ]
 
 
+@pytest.mark.parametrize("cell, kind, w, nf", [
+    ("gc_pair_t1", NFET, "0.42", 1),
+    ("gc_pair_t1s", PFET, "2", 2),
+    ("gc_pair_t3", NFET, "1.8", 3),
+    ("gc_pair_tw", NFET, "50", 4),
+])
+def test_pair_netlist_counts_the_drawn_fingers(netlists, case_list, cell, kind, w, nf):
+    case = next(case for case in case_list if case.cell == cell)
+    lines = devices(netlists[cell])
+    assert [line.split()[6:9] for line in lines] == [[f"L={case.l:g}", f"W={w}", f"nf={nf}"]] * 2
+    assert all(kind in line for line in lines)
+    assert pair_module.drawn_fingers(case)[0] == nf
+
+
 # ------------------------------------------------------------------ switches
 def test_known_switch_devices_and_sizes(netlists):
     text = netlists["gc_switch_tn"]
@@ -280,6 +335,14 @@ def test_mim_body_carries_no_device(netlists):
         f"XC2 TOP2 BOT2 {MIM} W=5 L=3 m=8",
     ]
     assert not any("BODY" in line for line in devices(text))
+
+
+@pytest.mark.parametrize("cell, units", [("gc_mim_t3x11", (3, 11)), ("gc_mim_t1x1", (1, 1))])
+def test_odd_mim_groups_netlist(netlists, cell, units):
+    assert devices(netlists[cell]) == [
+        f"XC1 TOP1 BOT1 {MIM} W=4.81 L=4.81 m={units[0]}",
+        f"XC2 TOP2 BOT2 {MIM} W=4.81 L=4.81 m={units[1]}",
+    ]
 
 
 def test_missing_mim_value_fails(case_list, tmp_path):

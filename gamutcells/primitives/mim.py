@@ -65,11 +65,17 @@ def schematic(case, by_cell):
 TRIPLE = ((1, 0), (-1, 1), (0, -1))
 
 
-def odd_plan(counts):
+def odd_plan(counts, beside=1):
     """Cells placed ahead of the point-symmetric pairs when both groups are odd.
 
-    Returns {(row offset, column offset): group or None}; None keeps the cell a dummy.
+    Returns {(row offset, column offset): group or None}; None keeps the cell a
+    dummy. Two single units have no common centroid, so the second takes the
+    cell beside the centre, to the right for beside = 1 and to the left for -1.
     """
+    if any(count < 1 for count in counts):
+        raise ValueError(f"every group needs at least one unit, not {counts}")
+    if beside not in (1, -1):
+        raise ValueError(f"the single unit goes beside the centre at column offset 1 or -1, not {beside}")
     odd = [index for index, count in enumerate(counts) if count % 2]
     if len(odd) < 2:
         return {}
@@ -86,15 +92,14 @@ def odd_plan(counts):
         plan.update({offset: large for offset in TRIPLE})
         plan.update({offset: None for offset in mirrored})
     else:
-        # two single units: no common centroid exists, so the second sits beside the centre
-        plan = {(0, 0): small, (0, 1): large, (0, -1): None}
+        plan = {(0, 0): small, (0, beside): large, (0, -beside): None}
     return plan
 
 
 def grid_shape(counts):
     """Rows and columns of the inner grid: near square, with a centre cell when a group is odd."""
-    odd = sum(count % 2 for count in counts)
     plan = odd_plan(counts)
+    odd = sum(count % 2 for count in counts)
     total = sum(counts) + sum(1 for group in plan.values() if group is None)
     least_rows = 1 + 2 * max((abs(row) for row, _ in plan), default=0)
     least_columns = 1 + 2 * max((abs(column) for _, column in plan), default=0)
@@ -111,7 +116,7 @@ def grid_shape(counts):
     return best
 
 
-def centroid_grid(counts):
+def centroid_grid(counts, beside=1):
     """Group index (or None for a filler dummy) of every inner cell, by row and column.
 
     Cells go out from the centre in point-symmetric pairs. The smallest group
@@ -123,7 +128,7 @@ def centroid_grid(counts):
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     remaining = list(counts)
     placed = set()
-    for (row, column), group in odd_plan(counts).items():
+    for (row, column), group in odd_plan(counts, beside).items():
         cell = (middle[0] + row, middle[1] + column)
         grid[cell[0]][cell[1]] = group
         placed.add(cell)
@@ -176,7 +181,7 @@ def describe(case):
     if off:
         (group,) = off
         row, column = offsets[group]
-        return (f"Group {centre + 1} takes the centre cell and group {group + 1} the cell beside it, "
+        return (f"Group {centre + 1} takes the centre cell and group {group + 1} the cell beside it in the same row, "
                 f"because two single units have no common centroid, so the centroid of group {group + 1} "
                 f"lies {math.hypot(row, column):g} unit pitch off the array centre.")
     if plan and centre is None:
@@ -232,7 +237,7 @@ def build(case, device_gds):
     canvas = layout.Canvas(case.cell)
     unit = devices(case)[0]
     view = UnitView(canvas, device_gds[unit], unit.name)
-    grid = with_ring(centroid_grid(case.units), case.dummy_rings)
+    grid = with_ring(centroid_grid(case.units, _beside(case, view)), case.dummy_rings)
     rows, columns = len(grid), len(grid[0])
 
     # columns keep capm.11 between a capacitor and its neighbour's bottom plate
@@ -311,6 +316,18 @@ def build(case, device_gds):
     for net, (x, y) in risers.items():
         canvas.label(tech.MET4, net, x, y)
     return canvas
+
+
+def _beside(case, view):
+    """The side of the centre cell, 1 or -1, on which a lone second unit lies nearer the array centre.
+
+    Odd rows are mirrored, so the capacitor sits off its column's centre line by
+    the same amount, alternately left and right.
+    """
+    rows = grid_shape(case.units)[0]
+    mirrored = (case.dummy_rings + (rows - 1) // 2) % 2 == 1
+    offset = view.capm.center().x * (-1 if mirrored else 1)
+    return -1 if offset > 0 else 1
 
 
 def _channel_nets(groups):
