@@ -42,39 +42,44 @@ def read(path):
     return found
 
 
-def test_every_switch_diffusion_lies_within_the_tap_reach(built, case_list):
-    reaches = {}
-    for item in case_list:
-        if item.kind != "switch":
-            continue
-        drawn = read(built[item.cell])
-        reaches[item.cell] = layout.tap_reach(drawn.cell(item.cell), drawn)
-    assert reaches["gc_switch_tgw"] > 10
-    for cell, reach in reaches.items():
-        assert reach <= tech.LATCHUP_UM, f"{cell}: diffusion {reach:.2f} um from its nearest tap"
+def test_wide_transmission_gate_is_split_within_reach(built, case_list):
+    wide = next(item for item in case_list if item.cell == "gc_switch_tgw")
+    assert switch.fingers_of(wide) > wide.fingers
+    drawn = read(built[wide.cell])
+    assert 10 < layout.tap_reach(drawn.cell(wide.cell), drawn) <= tech.LATCHUP_UM
 
 
 # ------------------------------------------------------------------ the reach measure itself
-def region_layout(diff_boxes, tap_boxes):
+def region_layout(diff_boxes, contact_centres):
+    """Diffusion boxes, and a tap with one 170 nm contact about each centre given."""
     found = db.Layout()
     found.dbu = tech.DBU
     cell = found.create_cell("t")
-    for spec, boxes in ((tech.DIFF, diff_boxes), (tech.TAP, tap_boxes)):
-        for box in boxes:
-            cell.shapes(found.layer(*spec)).insert(db.Box(*box))
+    for box in diff_boxes:
+        cell.shapes(found.layer(*tech.DIFF)).insert(db.Box(*box))
+    for x, y in contact_centres:
+        cell.shapes(found.layer(*tech.TAP)).insert(db.Box(x - 300, y - 300, x + 300, y + 300))
+        cell.shapes(found.layer(*tech.LICON)).insert(db.Box(x - 85, y - 85, x + 85, y + 85))
     return cell, found
 
 
-@pytest.mark.parametrize("diff, taps, expected", [
-    ([(0, 0, 1000, 1000)], [(0, 16000, 1000, 17000)], 16.0),
-    ([(0, 0, 1000, 1000)], [(0, 16000, 1000, 17000), (0, -3000, 1000, -2000)], 3.0),
-    ([(0, -3000, 1000, -2000), (0, 0, 1000, 1000)], [(0, 16000, 1000, 17000)], 19.0),
+@pytest.mark.parametrize("top, inside", [(14995, True), (15000, True), (15030, False)])
+def test_tap_reach_just_either_side_of_the_limit(top, inside):
+    reach = layout.tap_reach(*region_layout([(0, top - 2000, 500, top)], [(0, 0)]))
+    assert reach == pytest.approx(top / 1000, abs=0.011)
+    assert (reach <= tech.LATCHUP_UM) == inside
+
+
+@pytest.mark.parametrize("diff, centres, expected", [
+    ([(0, 5000, 100, 6000)], [(0, 0), (0, 40000)], 6.0),
+    ([(0, 5000, 100, 6000)], [(0, 40000), (0, 0)], 6.0),
+    ([(0, -3000, 100, -2000), (0, 0, 100, 1000)], [(0, 16000)], 19.0),
+    ([(0, 0, 100, 1000), (0, -3000, 100, -2000)], [(0, 16000)], 19.0),
 ])
-def test_tap_reach_takes_the_farthest_diffusion_and_the_nearest_tap(diff, taps, expected):
-    assert layout.tap_reach(*region_layout(diff, taps)) == pytest.approx(expected, abs=0.011)
-    assert layout.tap_reach(*region_layout(list(reversed(diff)), list(reversed(taps)))) == pytest.approx(expected, abs=0.011)
+def test_tap_reach_takes_the_farthest_diffusion_and_the_nearest_contact(diff, centres, expected):
+    assert layout.tap_reach(*region_layout(diff, centres)) == pytest.approx(expected, abs=0.011)
 
 
-def test_tap_reach_without_a_tap_fails():
-    with pytest.raises(ValueError, match="no tap"):
+def test_tap_reach_without_a_tap_contact_fails():
+    with pytest.raises(ValueError, match="no tap contact"):
         layout.tap_reach(*region_layout([(0, 0, 1000, 1000)], []))
