@@ -184,9 +184,11 @@ def run_xschem(sch, out_dir, lvs=True):
     return spice, text
 
 
-def netlist(sch, out_dir, template=None):
+def netlist(sch, out_dir, template=None, description=None):
     """Write the LVS netlist of a case schematic and return its path."""
     spice, text = run_xschem(sch, out_dir, lvs=True)
+    if description:
+        text = f"* drawn: {description}\n{text}"
     if template is not None:
         text = (f"* generated from {_relative(template)} by python3 -m gamutcells.schematic "
                 f"tests/cases/primitives.toml build/netlist (make netlists), do not edit\n{text}")
@@ -250,10 +252,18 @@ def write_netlists(cases, netlist_dir, copy_dir):
             continue
         template, values = case_template(case, by_cell)
         copy = write_case(template, values, Path(copy_dir) / f"{case.cell}.sch")
-        written.append(netlist(copy, netlist_dir, template))
+        written.append(netlist(copy, netlist_dir, template, description_of(case)))
     for case in wrappers:
         written.append(write_wrapper(case, netlist_dir, copy_dir))
     return written
+
+
+def description_of(case):
+    """The primitive's own sentence on how the case is drawn, if it has one."""
+    from gamutcells import primitives
+
+    describe = getattr(primitives.KINDS.get(case.kind), "describe", None)
+    return describe(case) if describe else None
 
 
 # ------------------------------------------------------------------ wrappers
@@ -293,7 +303,7 @@ def write_wrapper(case, netlist_dir, copy_dir):
         sch = module.wrapper(case, pins, copy_dir)
     except case_files.CaseError as error:
         raise SchematicError(str(error)) from error
-    return netlist(sch, netlist_dir, module.__file__)
+    return netlist(sch, netlist_dir, module.__file__, description_of(case))
 
 
 def build_netlists(cases, build_dir):

@@ -248,3 +248,11 @@ def test_command_line_fault_exits_nonzero_without_a_traceback(tmp_path, argv):
     assert done.returncode != 0
     assert "Traceback" not in done.stderr
     assert f"{path}, mirror t1, key unit_w: must be a number" in done.stderr
+
+
+def test_every_case_is_signed_off(case_list):
+    import tomllib
+    from pathlib import Path
+
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "primitives.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(case.cell for case in case_list)

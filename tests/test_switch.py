@@ -32,7 +32,7 @@ def test_split_dummy_keeps_the_main_finger_width():
 
 
 def test_description_says_when_a_device_was_split():
-    assert "drawn as 6 of" in switch.describe(case(50.0))
+    assert "drawn as 6 fingers of" in switch.describe(case(50.0))
     assert "as asked" in switch.describe(case(2.0))
 
 

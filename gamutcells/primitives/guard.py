@@ -121,6 +121,15 @@ def devices(case):
     return primitives.KINDS[case.enclosed.kind].devices(case.enclosed)
 
 
+def describe(case):
+    """One sentence on the rings around the enclosed cell."""
+    if case.deep_nwell:
+        return (f"{case.enclose} sits in an isolated p-well in deep n-well with an n-well ring (NWRING), "
+                f"inside a p+ ring (RING) {case.spacing:g} um from it.")
+    kind = "p+ substrate" if case.ring == "p" else "n+ n-well"
+    return f"{case.enclose} is enclosed by a {kind} ring (RING) {case.spacing:g} um from it."
+
+
 # ------------------------------------------------------------------ wrapper schematic
 def _header(name, description, source):
     rule = "* " + "-" * 76

@@ -51,11 +51,13 @@ def fingers_of(case):
 
 
 def describe(case):
+    """One sentence on how the main device of a case is fingered."""
     fingers = fingers_of(case)
     if fingers == case.fingers:
-        return f"{fingers} finger{'s' if fingers > 1 else ''} of {case.w / fingers:g} um as asked"
-    return (f"{case.fingers} finger{'s' if case.fingers > 1 else ''} asked, drawn as {fingers} of "
-            f"{case.w / fingers:g} um to keep every diffusion within the latch-up reach of its tap")
+        return f"The main device is drawn as asked, {fingers} finger{'s' if fingers > 1 else ''} of {case.w / fingers:g} um."
+    return (f"The main device is drawn as {fingers} fingers of {case.w / fingers:g} um where "
+            f"{case.fingers} {'were' if case.fingers > 1 else 'was'} asked, to keep every diffusion "
+            f"within the latch-up reach of its tap.")
 
 
 def schematic(case, by_cell):
