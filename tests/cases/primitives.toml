@@ -385,3 +385,10 @@ name       = "p_mim_1x8"
 enclose    = "gc_mim_1x8"
 ring       = "p"
 sensitive  = ["TOP1", "BOT1"]
+
+[[guard]]
+name       = "n_mirror_p4"
+enclose    = "gc_mirror_p4"
+ring       = "n"
+spacing    = 2.0
+sensitive  = ["IN"]

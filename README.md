@@ -16,11 +16,11 @@ named `gc_<primitive>_<case>`.
 
 | primitive | cell prefix | ports |
 |---|---|---|
-| cascoded current mirror, n and p type | `gc_mirror` | IN, OUT1, OUT2, VB, RAIL, BODY |
+| cascoded current mirror, n and p type, 1 to 4 output branches | `gc_mirror` | IN, OUT1 to OUT4, VB, RAIL, BODY |
 | interdigitated differential pair, n and p type | `gc_pair` | INP, INN, OUTP, OUTN, TAIL, BODY |
 | analog switch with half-size dummies, n, p and transmission gate | `gc_switch` | A, B, CLK, CLKB, BODY (VDD and VSS for the gate) |
 | common-centroid MiM array | `gc_mim` | TOP1, BOT1, TOP2, BOT2, BODY |
-| guard ring and deep n-well enclosure | `gc_guard` | the enclosed cell's ports, RING, and NWRING with deep n-well |
+| guard ring and deep n-well enclosure of any primitive | `gc_guard` | the enclosed cell's ports, RING, and NWRING with deep n-well |
 
 The cells, their figures and their limits of use are described in `doc/primitives.rst`. The project's own
 guard-ring check, `python3 -m gamutcells.checks.ring`, passes a sensitive net only if every substrate
@@ -39,6 +39,8 @@ clone. The first builds every cell, netlist and bench, and the second runs the t
     python3 -m pytest -q tests
 
 `make views` copies the built LVS netlists and bench decks over the committed ones after a change.
+`make characterise` (outside CI) extracts every mirror and MiM case and prints its systematic ratio
+error at tt.
 
 ## 3 Sign-off
 
