@@ -188,8 +188,8 @@ the outer p+ ring of each deep n-well guard. The check must fail with either.
 
 The rows below are measured on the extracted cells at the corners tt (tt,
 3.3 V, 27 °C), slow (ss, 3.0 V, 85 °C, high R and C) and fast (ff, 3.6 V,
-−40 °C, low R and C). The figures were made by the primitives sign-off in the
-CI run of ``.ci/run`` on a fresh clone, whose verdict was SIGNOFF PASS.
+−40 °C, low R and C). The figures were made by the primitives sign-off run on
+commit 43ce5d1, whose verdict was SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +236,8 @@ are not part of the sign-off.
 ============
 
 The cases below are built by ``make`` and listed in the primitives sign-off.
-Areas are from the primitives sign-off run on commit a33d865, whose verdict was
-SIGNOFF PASS with all 48 cells clean in DRC, LVS and extraction.
+Areas are from the primitives sign-off run on commit 43ce5d1, whose verdict was
+SIGNOFF PASS with all 49 cells clean in DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +390,9 @@ SIGNOFF PASS with all 48 cells clean in DRC, LVS and extraction.
    * - gc_guard_p_mim_1x8
      - p+ ring around gc_mim_1x8, 1 µm
      - 2,417
+   * - gc_guard_n_mirror_p4
+     - n+ ring around gc_mirror_p4, 2 µm
+     - 4,959
 
 6 Systematic ratios
 ===================
