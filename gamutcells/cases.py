@@ -96,10 +96,8 @@ def check_size(case, w_key, l_key, fingers_key="fingers"):
 
 
 # ------------------------------------------------------------------ files
-def load(path):
-    """Read a case file; every fault in it is a CaseError naming the file, the case and the key."""
-    from gamutcells import primitives
-
+def read(path):
+    """The tables of a case file after its kit is checked; a file that cannot be read is a CaseError."""
     path = Path(path)
     if not path.is_file():
         raise CaseError(f"case file {path} does not exist")
@@ -110,7 +108,14 @@ def load(path):
     kit = data.pop("kit", None)
     if kit != tech.KIT:
         raise CaseError(f"case file {path}, key kit: names kit {kit!r}; only {tech.KIT} is on this machine")
+    return data
 
+
+def load(path):
+    """Read a case file; every fault in it is a CaseError naming the file, the case and the key."""
+    from gamutcells import primitives
+
+    data = read(path)
     found = []
     for kind, entries in data.items():
         if kind not in primitives.KINDS:

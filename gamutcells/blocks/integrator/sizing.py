@@ -1,0 +1,443 @@
+# ----------------------------------------------------------------------------
+# sizing.py : every size of gc_integrator, from its design values and the kit
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field
+
+from gamutcells import tech
+from gamutcells.blocks.integrator.devices import DeviceTableError
+
+K = 1.380649e-23
+Q = 1.602177e-19
+GAMMA = 2 / 3
+
+# ------------------------------------------------------------------ choices
+# Currents are whole multiples of IREF, so every mirror is a unit ratio.
+M1_UNITS      = 20
+LOAD_BIAS     = 2          # units of IREF into the PMOS bias mirror
+CASCODE_BIAS  = 1          # units of IREF into each wide-swing bias device
+M1_L          = 1.0
+M1_GM_ID      = (8, 10, 12, 14, 16, 18)
+MIRROR_L      = 4.0
+MIRROR_GM_ID  = 8
+CASCODE_L     = 1.0
+CASCODE_GM_ID = 12
+BIAS_L_FACTOR = 6
+DAC_L         = 8.0
+DAC_GM_ID     = 6
+FILTER_W      = 0.84
+FILTER_L      = 8.0
+SWITCH_L      = 0.5
+PLATE_W       = 2.0        # least plate switch that clears the RAMP kick in the gap
+SMALL_W       = 0.84       # least switch whose half-size dummies are legal
+STEER_W       = 2.0
+
+# ------------------------------------------------------------------ margins
+GAIN_MARGIN_DB   = 6
+TAU_MARGIN       = 1.3
+BODY_DERATING    = 2.0     # the table has no body bias, and the RAMP switch sits at VCM
+FILTER_SHARE     = 0.25    # filter noise power against the output device's own, in band
+CAUX_NOISE_SNDR  = 72.0    # dB at -3 dBFS and 85 C that CAUX is sized for
+CAUX_LEAST_PF    = 0.25
+MIM_HIGH         = 2.23 / 2.0   # area capacitance at cap high over nominal
+RAMP_PARASITIC   = 0.2e-12
+OUT_PARASITIC    = 30e-15
+MIRROR_ALLOWANCE = 0.03    # mirror ratio error allowed in the supply sum
+BAND_LOW         = 10.0
+
+
+class SizingError(RuntimeError):
+    """A design value that takes a row of the specification past its limit."""
+
+    def __init__(self, row, message):
+        super().__init__(f"{row}: {message}")
+        self.row = row
+
+
+# ------------------------------------------------------------------ records
+@dataclass
+class Part:
+    """One primitive cell of the block, as the case that draws it."""
+    name: str
+    kind: str
+    keys: dict
+    reason: str = ""
+    count: int = 1
+
+    def case(self):
+        from gamutcells import cases, primitives
+
+        return cases.make(primitives.KINDS[self.kind].Case, {"name": self.name, **self.keys})
+
+
+@dataclass
+class Capacitor:
+    name: str
+    farads: float
+    reason: str = ""
+
+
+@dataclass
+class Budget:
+    name: str
+    row: str
+    value: float
+    unit: str
+    limit: str
+    corner: str
+    passed: bool
+    how: str = ""
+
+
+@dataclass
+class Sizing:
+    design: object
+    parts: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    budgets: list = field(default_factory=list)
+    noise: dict = field(default_factory=dict)
+    notes: dict = field(default_factory=dict)
+
+    def add(self, part):
+        self.parts[part.name] = part
+        return part
+
+    def cap(self, name, farads, reason):
+        self.capacitors[name] = Capacitor(name, farads, reason)
+        return farads
+
+    def budget(self, *args, **kwargs):
+        self.budgets.append(Budget(*args, **kwargs))
+
+
+# ------------------------------------------------------------------ helpers
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+def worst(values, sense):
+    """(corner, value) of the greatest value for sense max, the least for sense min."""
+    if not values:
+        raise ValueError("no value to judge")
+    pick = max if sense == "max" else min
+    corner = pick(values, key=lambda name: values[name])
+    return corner, values[corner]
+
+
+def fingers_for(w, max_finger=10.0):
+    return max(1, math.ceil(w / max_finger - 1e-9))
+
+
+def snap_um(w):
+    return round(w / 0.005) * 0.005
+
+
+def large_signal_r(table, kind, corner, w, drive, vds=0.3):
+    """Resistance of a switch of width w as it moves vds, taken from the saturation table at that vds."""
+    point = table.at(kind, corner, SWITCH_L, vds, vgs=drive)
+    return vds / (point.id_per_um * w)
+
+
+def mim_side(unit_ff):
+    """Side in um of a square MiM unit of unit_ff, on the 10 nm grid."""
+    a, b = tech.MIM_AREA_FF, 4 * tech.MIM_PERIMETER_FF
+    return round((-b + math.sqrt(b * b + 4 * a * unit_ff)) / (2 * a), 2)
+
+
+def tau_needed(window, share):
+    return window / math.log(1 / share)
+
+
+# ------------------------------------------------------------------ noise
+def shaped(charge_rms, design):
+    """First-order shaped charge q[k] = C (v[k] - v[k-1]) as rms current in band."""
+    period, band = design.period, design.band_hz
+    integral = 2 * band - math.sin(2 * math.pi * band * period) / (math.pi * period)
+    return charge_rms * math.sqrt(2 * integral / period)
+
+
+def white(charge_rms, design):
+    """White charge per period as rms current in band."""
+    return charge_rms * math.sqrt(2 * design.band_hz / design.period)
+
+
+def quantisation(design):
+    """In-band quantisation current of an ideal second-order 1-bit loop."""
+    sqnr = 6.02 + 1.76 - 12.9 + 50 * math.log10(design.osr)
+    return design.full_scale / math.sqrt(2) / 10 ** (sqnr / 20)
+
+
+def sndr_db(design, total, dbfs=-3.0):
+    return 20 * math.log10(design.full_scale / math.sqrt(2) * 10 ** (dbfs / 20) / total)
+
+
+def filter_noise(resistance, capacitance, celsius, low=BAND_LOW):
+    """In-band voltage noise power of a pseudo-resistor RC filter whose pole lies far below low."""
+    return K * kelvin(celsius) / (math.pi ** 2 * resistance * capacitance ** 2 * low)
+
+
+def device_noise(gm, celsius, design):
+    """In-band thermal gate noise power of a device of transconductance gm."""
+    return 4 * K * kelvin(celsius) * GAMMA / gm * (design.band_hz - BAND_LOW)
+
+
+def noise_lines(design, caux, gm1, gm_load, divider, dac, celsius):
+    kt = K * kelvin(celsius)
+    sensor = design.sensor_pf * 1e-12
+    lines = {}
+    lines["CAUX sampled in each reset, shaped"] = shaped(sensor * math.sqrt(kt / caux), design)
+    lines["C2 sampled as RST starts, white"] = white(math.sqrt(kt * design.c2), design)
+    lines["C2 sampled as RST ends, white"] = white(math.sqrt(kt * design.c2), design)
+    lines["DAC path with its filter, white"] = dac
+    density = 4 * kt * GAMMA * (1 + gm_load / gm1) / gm1 / divider ** 2
+    lines["M1 and its load on the sensor, rising"] = (2 * math.pi * sensor * math.sqrt(density)
+                                                      * math.sqrt(design.band_hz ** 3 / 3))
+    lines["quantisation of the ideal loop"] = quantisation(design)
+    total = math.sqrt(sum(value ** 2 for value in lines.values()))
+    return lines, total
+
+
+# ------------------------------------------------------------------ sizing
+def size(design, table, rows):
+    """Every size of the block, and the budget of each binding row at its worst corner."""
+    from gamutcells.blocks.integrator.design import row
+
+    sizing = Sizing(design)
+    corners = list(table.corners)
+    hot = max(corners, key=lambda name: CORNER_TEMPS.get(name, 27))
+    iref = design.iref_ua * 1e-6
+
+    # ---------------------------------------------------------------- currents
+    ratio = design.idac_ua / design.iref_ua
+    if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
+        raise SizingError("alpha", f"IDAC {design.idac_ua} uA is no whole multiple of IREF {design.iref_ua} uA")
+    dac_units = round(ratio)
+    currents = {
+        "IREF into the NMOS bias diode": iref,
+        "PMOS DAC diode": dac_units * iref,
+        "PMOS bias mirror input": LOAD_BIAS * iref,
+        "PMOS cascode bias": CASCODE_BIAS * iref,
+        "NMOS DAC diode": dac_units * iref,
+        "M1 and its load": M1_UNITS * iref,
+        "NMOS cascode bias": CASCODE_BIAS * iref,
+        "DAC source": dac_units * iref,
+    }
+    sizing.currents = currents
+    supply = sum(currents.values()) * (1 + MIRROR_ALLOWANCE)
+    supply_row = row(rows, "supply")
+    if supply * 1e6 > supply_row.high:
+        raise SizingError("supply", f"{supply * 1e6:.1f} uA of branch currents with a "
+                          f"{MIRROR_ALLOWANCE:.0%} mirror allowance exceeds {supply_row.high} uA")
+    sizing.budget("supply current", "supply", supply * 1e6, "uA", f"at most {supply_row.high:g}", "every",
+                  True, f"sum of the branch currents, all whole multiples of IREF, "
+                  f"with {MIRROR_ALLOWANCE:.0%} for mirror ratio error")
+
+    # ---------------------------------------------------------------- bias mirrors
+    for kind, name, inputs, outputs, what in (
+            ("n", "nbias", 1, [dac_units, LOAD_BIAS, CASCODE_BIAS],
+             "IREF diode; sinks the PMOS DAC diode, the PMOS bias mirror input and the PMOS cascode bias"),
+            ("p", "pbias", LOAD_BIAS, [dac_units, M1_UNITS, CASCODE_BIAS],
+             "feeds the NMOS DAC diode, the M1 load (its cascoded output) and the NMOS cascode bias")):
+        unit = snap_um(table.at(kind, "tt", MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).width(iref))
+        cascode = snap_um(table.at(kind, "tt", CASCODE_L, 0.6, gm_id=CASCODE_GM_ID).width(iref))
+        sizing.add(Part(name, "mirror", {
+            "type": kind, "unit_w": unit, "unit_l": MIRROR_L, "cascode_w": cascode, "cascode_l": CASCODE_L,
+            "input_units": inputs, "output_units": outputs, "wide_swing": True,
+            "bias_w": unit, "bias_l": MIRROR_L * BIAS_L_FACTOR},
+            f"{what}; units of {design.iref_ua:g} uA at gm/ID {MIRROR_GM_ID}, L = {MIRROR_L:g} um, cascodes at "
+            f"gm/ID {CASCODE_GM_ID}, bias device {BIAS_L_FACTOR} times longer than the unit"))
+
+    # ---------------------------------------------------------------- DAC
+    dac_parts = {}
+    for kind, name in (("n", "sink"), ("p", "source")):
+        point = table.at(kind, "tt", DAC_L, 0.6, gm_id=DAC_GM_ID)
+        width = snap_um(point.width(design.idac))
+        dac_parts[kind] = sizing.add(Part(
+            f"dac_{name}", "pair", {"type": kind, "finger_w": width, "l": DAC_L, "fingers": 1},
+            f"side A the {name} output, side B its diode; gm/ID {DAC_GM_ID} at L = {DAC_L:g} um, "
+            f"strong inversion for low noise and matching"))
+
+    # ---------------------------------------------------------------- M1
+    sizing.cap("C1", design.c1_pf * 1e-12, "OUT step per period at full scale within the swing")
+    caux = CAUX_LEAST_PF * 1e-12
+    rste_tau = tau_needed(design.rste, row(rows, "settling").high / 100)
+    rst_tau = tau_needed(design.window, row(rows, "settling").high / 100)
+    gain_row = row(rows, "gain")
+    m1_current = M1_UNITS * iref
+    load = table.at("p", "tt", CASCODE_L, 0.3, gm_id=CASCODE_GM_ID)
+
+    best = None
+    for gm_id in M1_GM_ID:
+        try:
+            nominal = table.at("n", "tt", M1_L, 1.2, gm_id=gm_id)
+        except DeviceTableError:
+            continue
+        width = snap_um(nominal.width(m1_current))
+        density = m1_current / width
+        gains, taus = {}, {}
+        for corner in corners:
+            point = table.at("n", corner, M1_L, 1.2, id_per_um=density)
+            cascode = table.at("p", corner, CASCODE_L, 0.3, id_per_um=load.id_per_um)
+            unit = table.at("p", corner, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID)
+            g_load = cascode.gds_id * unit.gds_id / cascode.gm_id * m1_current
+            gm = point.gm(m1_current)
+            gains[corner] = 20 * math.log10(gm / (point.gds(m1_current) + g_load))
+            node = (caux + point.cgs_per_um * width + point.cdb_per_um * width + OUT_PARASITIC)
+            taus[corner] = node / gm
+        gain_corner, least_gain = worst(gains, "min")
+        tau_corner, slowest = worst(taus, "max")
+        if least_gain < gain_row.low + GAIN_MARGIN_DB or slowest > rste_tau / TAU_MARGIN:
+            continue
+        if best is None or slowest < best[3]:
+            best = (gm_id, width, gain_corner, slowest, tau_corner, least_gain)
+    if best is None:
+        raise SizingError("gain", f"no gm/ID of {M1_GM_ID} at L = {M1_L} um keeps {gain_row.low + GAIN_MARGIN_DB:g} dB "
+                          f"and an auto-zero time constant under {rste_tau / TAU_MARGIN * 1e9:.2f} ns")
+    gm_id, m1_w, gain_corner, tau_g, tau_corner, least_gain = best
+    sizing.add(Part("m1", "pair", {"type": "n", "finger_w": m1_w, "l": M1_L, "fingers": 1},
+                    f"M1 is side A, side B held off as its matched dummy; gm/ID {gm_id} at L = {M1_L:g} um "
+                    f"gives the least auto-zero time constant that keeps {gain_row.low + GAIN_MARGIN_DB:g} dB"))
+    sizing.notes["m1_w"] = m1_w
+    sizing.notes["m1_gm_id"] = gm_id
+    sizing.budget("least gain over VINT +- swing", "gain", least_gain, "dB", f"at least {gain_row.low:g}",
+                  gain_corner, least_gain >= gain_row.low,
+                  "gm/(gds + load) of M1 at |VDS| 1.2 V with the cascoded load at 0.3 V a device")
+
+    # ---------------------------------------------------------------- noise and CAUX
+    slow = table.at("n", hot, M1_L, 1.2, id_per_um=m1_current / m1_w)
+    gm1 = slow.gm(m1_current)
+    gm_load = table.at("p", hot, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).gm(m1_current)
+    celsius = CORNER_TEMPS[hot]
+
+    filters = {}
+    dac_noise = 0.0
+    for kind, part in dac_parts.items():
+        point = table.at(kind, hot, DAC_L, 0.6, id_per_um=design.idac / part.keys["finger_w"])
+        gm_out = point.gm(design.idac)
+        off = table.at(kind, hot, FILTER_L, 0.3, vgs=0.0)
+        resistance = K * kelvin(celsius) / Q / (off.id_per_um * FILTER_W)
+        own = device_noise(gm_out, celsius, design)
+        capacitance = math.sqrt(K * kelvin(celsius)
+                                / (math.pi ** 2 * resistance * BAND_LOW * FILTER_SHARE * own))
+        capacitance = math.ceil(capacitance / 0.25e-12) * 0.25e-12
+        filters[kind] = (resistance, capacitance, own)
+        share = filter_noise(resistance, capacitance, celsius) / own
+        current = gm_out * math.sqrt(own * (1 + share) * 1) / design.alpha
+        dac_noise = max(dac_noise, current)
+        name = "sink" if kind == "n" else "source"
+        sizing.add(Part(f"filter_{name}", "switch", {"type": kind, "w": FILTER_W, "l": FILTER_L},
+                        f"held off with gate and body on the line outside CLR; {resistance / 1e9:.0f} GOhm "
+                        f"at {hot}"))
+        sizing.cap(f"{name} filter", capacitance,
+                   f"in-band filter noise {share:.0%} of the output device's own at {hot}, "
+                   f"pole {1 / (2 * math.pi * resistance * capacitance):.2f} Hz")
+    sizing.notes["filters"] = filters
+    noise_row = row(rows, "noise")
+    reductions = {kind: 10 * math.log10(design.alpha / (1 + filter_noise(r, c, celsius) / own))
+                  for kind, (r, c, own) in filters.items()}
+    least_kind, least = worst(reductions, "min")
+    sizing.budget("DAC path noise below a direct DAC", "noise", least, "dB", f"at least {noise_row.low:g}",
+                  f"{hot}, {'sink' if least_kind == 'n' else 'source'}", least >= noise_row.low,
+                  "alpha over one plus the filter's in-band noise against the output device's thermal noise")
+
+    sndr_row = row(rows, "sndr")
+    for _ in range(200):
+        divider = caux / (caux + slow.cgs_per_um * m1_w)
+        lines, total = noise_lines(design, caux, gm1, gm_load, divider, dac_noise, celsius)
+        if sndr_db(design, total) >= CAUX_NOISE_SNDR:
+            break
+        caux += 0.01e-12
+    else:
+        raise SizingError("sndr", "no CAUX up to 2 pF brings the noise budget to "
+                          f"{CAUX_NOISE_SNDR} dB at -3 dBFS")
+    sizing.cap("CAUX", caux, f"least value whose sampled noise keeps {CAUX_NOISE_SNDR:g} dB at -3 dBFS "
+               f"at {hot}, and at least {CAUX_LEAST_PF:g} pF")
+    sizing.noise = {"lines": lines, "total": total, "sndr_db": sndr_db(design, total), "corner": hot,
+                    "row": sndr_row}
+
+    # ---------------------------------------------------------------- switches
+    cold = "slow_cold" if "slow_cold" in corners else worst(
+        {name: CORNER_TEMPS.get(name, 27) for name in corners}, "min")[0]
+    ramp = (design.c3_pf * 1e-12 + design.c2 + RAMP_PARASITIC) * MIM_HIGH
+    width = 10.0
+    while True:
+        r_n = large_signal_r(table, "n", cold, width, design.vdd_min - design.vcm)
+        r_p = large_signal_r(table, "p", cold, width, design.vcm)
+        tau_ramp = BODY_DERATING * (r_n * r_p / (r_n + r_p)) * ramp
+        if tau_ramp <= rste_tau / TAU_MARGIN:
+            break
+        width += 5.0
+        if width > 500:
+            raise SizingError("settling", "no RAMP switch up to 500 um settles RAMP within RSTE")
+    sizing.add(Part("ramp_reset", "switch", {"type": "tg", "w": width, "l": SWITCH_L, "dummy": "A"},
+                    f"transmission gate on RSTE, dummies on the RAMP side (A); large-signal step on "
+                    f"{ramp * 1e12:.2f} pF at {cold} with capacitors high, derated {BODY_DERATING:g} times for "
+                    f"the body bias (review P2, P4)"))
+    sizing.budget("RAMP time constant against RSTE", "settling", tau_ramp * 1e9, "ns",
+                  f"at most {rste_tau * 1e9:.2f}", cold, tau_ramp <= rste_tau,
+                  "large-signal resistance of the transmission gate on RAMP with the capacitors high")
+
+    g_switch = STEER_W
+    r_g = large_signal_r(table, "n", cold, g_switch, design.vdd_min - 1.0)
+    sizing.add(Part("g_out", "switch", {"type": "n", "w": g_switch, "l": SWITCH_L},
+                    f"shorts G to OUT on RSTE; {r_g:.0f} Ohm at {cold} against 1/gm of M1 of "
+                    f"{1 / gm1:.0f} Ohm (review P3)"))
+    sizing.budget("G auto-zero time constant against RSTE", "settling", tau_g * 1e9, "ns",
+                  f"at most {rste_tau * 1e9:.2f}", tau_corner, tau_g <= rste_tau,
+                  "(CAUX + Cgs + Cdb of M1 + OUT wiring) / gm of M1")
+
+    plate = PLATE_W
+    r_plate = 1 / (1 / large_signal_r(table, "n", cold, plate, design.vdd_min - design.vcm)
+                   + 1 / large_signal_r(table, "p", cold, plate, design.vcm))
+    for name, farads in (("C2", design.c2 * MIM_HIGH), ("CAUX", caux * MIM_HIGH)):
+        tau = BODY_DERATING * r_plate * (farads + OUT_PARASITIC)
+        sizing.add(Part(f"{name.lower()}_plate", "switch", {"type": "tg", "w": plate, "l": SWITCH_L},
+                        f"joins the IN plate of {name} to VCM on RST; clears the RAMP kick within the "
+                        f"1 ns gap (review P4)"))
+        sizing.budget(f"IN plate of {name} against RST", "settling", tau * 1e9, "ns",
+                      f"at most {rst_tau * 1e9:.2f}", cold, tau <= rst_tau,
+                      "transmission gate to VCM on the plate and its wiring, capacitors high")
+    sizing.add(Part("c1_switch", "switch", {"type": "tg", "w": plate, "l": SWITCH_L},
+                    "opens C1 at its IN and OUT plates on RST", count=2))
+    sizing.add(Part("clr_switch", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
+                    "on CLR: joins IN to VCM (review S3), clears C1 so that VINT = VCM (review P5), and "
+                    "drives each filter switch fully on (review S2)", count=4))
+    sizing.add(Part("steer_source", "switch", {"type": "p", "w": STEER_W, "l": SWITCH_L},
+                    "steers the DAC source into RAMP on D and into VDUMP on DB", count=2))
+    sizing.add(Part("steer_sink", "switch", {"type": "n", "w": STEER_W, "l": SWITCH_L},
+                    "steers the DAC sink from RAMP on DB and from VDUMP on D", count=2))
+
+    # ---------------------------------------------------------------- MiM arrays
+    unit_ff = design.unit_ff
+    side = mim_side(unit_ff)
+    c3_units = round(design.c3_pf * 1e3 / unit_ff) - design.c2_units
+    sizing.cap("C2", design.c2, f"{design.c2_units} units of {unit_ff:g} fF")
+    sizing.cap("C3", c3_units * unit_ff * 1e-15,
+               f"{c3_units} units before extraction; the count is set against the extracted Cp")
+    sizing.notes["c3_units"] = c3_units
+    sizing.notes["unit_side"] = side
+
+    def units(farads):
+        return max(1, math.ceil(farads / (unit_ff * 1e-15) - 1e-9))
+
+    sizing.add(Part("c23", "mim", {"unit_w": side, "unit_l": side, "units": [design.c2_units, c3_units]},
+                    f"C2 (RAMP to IN) and C3 (RAMP to VSS) in one common-centroid array, units of "
+                    f"{unit_ff:g} fF, {side:g} um square"))
+    sizing.add(Part("c1aux", "mim", {"unit_w": side, "unit_l": side,
+                                    "units": [units(caux), units(design.c1_pf * 1e-12)]},
+                    "CAUX and C1 in one array"))
+    sizing.add(Part("filters", "mim", {"unit_w": side, "unit_l": side,
+                                      "units": [units(filters["n"][1]), units(filters["p"][1])]},
+                    "the sink and source filter capacitors in one array"))
+
+    # ---------------------------------------------------------------- OUT step
+    step = design.full_scale * design.integration / (design.c1_pf * 1e-12)
+    sizing.budget("OUT step per period at full scale", "gain", step * 1e3, "mV",
+                  f"inside VINT +- {design.swing * 1e3:.0f}", "every", step < design.swing,
+                  "full-scale charge IDAC/alpha over the integration phase on C1")
+    sizing.notes["out_step"] = step
+    return sizing
+
+
+CORNER_TEMPS = {"tt": 27, "slow": 85, "fast": -40, "slow_cold": -40, "fast_hot": 85, "sf": 27, "fs": 27}
