@@ -6,7 +6,7 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches views test rings characterise signoff clean
+.PHONY: all cells netlists benches views test rings characterise devices signoff clean
 
 # ---------------------------------------------------------------- build
 all: cells netlists benches
@@ -39,6 +39,10 @@ rings: cells
 # Outside CI: the systematic ratio of every mirror and MiM case at tt, extracted.
 characterise: cells netlists
 	$(PYTHON) -m gamutcells.characterise $(CASES)
+
+# Outside CI: the gm/ID table of the thick-oxide devices, committed beside the integrator.
+devices:
+	$(PYTHON) -m gamutcells.blocks.integrator.devices --out gamutcells/blocks/integrator/device_table.csv
 
 signoff:
 	for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
