@@ -18,6 +18,9 @@ DEFAULT_TABLE = Path(__file__).with_name("device_table.csv")
 DEFAULT_BUILD = Path("build") / "devices" / "table"
 
 # ------------------------------------------------------------------ sweep
+# Corners are named by the library section. Note that the kit's sf section gives
+# these devices a faster nfet and a slower pfet than tt, against the library's
+# own header, and fs the reverse.
 CORNERS = (
     # name        process  temp_c
     ("tt",        "tt",     27),
@@ -329,16 +332,15 @@ def between(sweep, name, target, asked):
     low, high = min(values[0], values[-1]), max(values[0], values[-1])
     if not low <= target <= high:
         raise DeviceTableError(f"{asked}: outside the swept {low:.5g} to {high:.5g}")
-    for index in range(len(values) - 1):
-        first, second = values[index], values[index + 1]
-        if min(first, second) <= target <= max(first, second):
-            fraction = (target - first) / (second - first)
-            lower, upper = sweep[index], sweep[index + 1]
-            blend = {field: getattr(lower, field) + fraction * (getattr(upper, field) - getattr(lower, field))
-                     for field in BLENDED}
-            blend[name] = target
-            return dataclasses.replace(lower, **blend)
-    raise DeviceTableError(f"{asked}: no bracket in a sweep that is not monotonic")
+    index = next(index for index in range(len(values) - 1)
+                 if min(values[index], values[index + 1]) <= target <= max(values[index], values[index + 1]))
+    first, second = values[index], values[index + 1]
+    fraction = (target - first) / (second - first)
+    lower, upper = sweep[index], sweep[index + 1]
+    blend = {field: getattr(lower, field) + fraction * (getattr(upper, field) - getattr(lower, field))
+             for field in BLENDED}
+    blend[name] = target
+    return dataclasses.replace(lower, **blend)
 
 
 class Table:
