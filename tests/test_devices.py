@@ -12,6 +12,8 @@ from gamutcells import tech
 from gamutcells.blocks.integrator import devices
 from gamutcells.blocks.integrator.devices import DeviceTableError, Point, Table
 
+POINTS = len(devices.vgs_grid())
+
 EPSILON0 = 8.8542e-12
 EPSROX   = 3.9
 TOXE     = {"n": 11.6e-9, "p": 11.75e-9}
@@ -112,8 +114,8 @@ def test_committed_table_shape(table):
     assert table.corners == ["tt", "slow", "fast", "slow_cold", "fast_hot", "sf", "fs"]
     assert table.lengths == [0.5, 1.0, 2.0, 4.0, 8.0]
     assert table.vds_values == [0.3, 0.6, 1.2]
-    assert len(table.sweep("n", "tt", 1, 0.3)) == 93
-    assert sum(1 for line in lines if line[:2] in ("n,", "p,")) == 2 * 7 * 5 * 3 * 93
+    assert len(table.sweep("n", "tt", 1, 0.3)) == POINTS
+    assert sum(1 for line in lines if line[:2] in ("n,", "p,")) == 2 * 7 * 5 * 3 * POINTS
 
 
 # ------------------------------------------------------------------ corners
@@ -150,10 +152,10 @@ def test_at_outside_the_grid_fails(table, arguments, message):
 def test_targets_at_the_edges(table, kind):
     sweep = table.sweep(kind, "tt", 2, 0.6)
     assert table.at(kind, "tt", 2, 0.6, vgs=2.5) == sweep[-1]
-    assert table.at(kind, "tt", 2, 0.6, vgs=0.2) == sweep[0]
+    assert table.at(kind, "tt", 2, 0.6, vgs=devices.VGS_START) == sweep[0]
     top = sweep[-1].id_per_um
     assert table.at(kind, "tt", 2, 0.6, id_per_um=top).vgs == pytest.approx(2.5)
-    for asked in ({"vgs": 2.5 + 1e-6}, {"vgs": 0.2 - 1e-6}, {"id_per_um": top * 1.0001},
+    for asked in ({"vgs": 2.5 + 1e-6}, {"vgs": devices.VGS_START - 1e-6}, {"id_per_um": top * 1.0001},
                   {"id_per_um": sweep[0].id_per_um * 0.9999}, {"gm_id": sweep[-1].gm_id * 0.9999}):
         with pytest.raises(DeviceTableError, match="outside the swept"):
             table.at(kind, "tt", 2, 0.6, **asked)
@@ -249,7 +251,7 @@ def untitled(lines):
     (non_finite, r"cgg_f_per_um = nan is not finite"),
     (negative_cap, r"cdb_f_per_um not positive"),
     (drop_corner, "lacks the corners fs"),
-    (drop_row, "lacks points of the 93"),
+    (drop_row, f"lacks points of the {POINTS}"),
     (drop_length, r"lengths \[0.5, 1.0, 2.0, 4.0\]"),
     (wrong_temperature, "slow at the wrong process or temperature"),
     (untitled, "does not begin with"),
@@ -340,7 +342,7 @@ def sweep_file(tmp_path, drop=None, poison=None):
 
 def test_sweep_file_reads(tmp_path):
     points = devices.read_sweep(sweep_file(tmp_path), "n", 0)
-    assert len(points) == 93 and points[0]["capbs"] == 1e-6
+    assert len(points) == POINTS and points[0]["capbs"] == 1e-6
 
 
 def test_sweep_missing_a_vector_fails(tmp_path):
@@ -384,7 +386,7 @@ def test_faulty_log_fails(log, message):
 
 
 def test_clean_log_passes():
-    devices.check_log("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 93\n" * 3, devices.CORNERS[0])
+    devices.check_log(f"Doing analysis at TEMP = 27.000000\nNo. of Data Rows : {POINTS}\n" * 3, devices.CORNERS[0])
 
 
 def test_ngspice_error_fails(tmp_path):

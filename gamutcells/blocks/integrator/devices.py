@@ -34,9 +34,9 @@ CORNERS = (
 KINDS      = ("n", "p")
 LENGTHS    = (0.5, 1.0, 2.0, 4.0, 8.0)
 VDS_VALUES = (0.3, 0.6, 1.2)
-VGS_START  = 0.2
+VGS_START  = 0.0
 VGS_STOP   = 2.5
-VGS_STEP   = 0.025
+VGS_STEP   = 0.05
 WIDTH      = 10.0
 FINGERS    = 1
 
