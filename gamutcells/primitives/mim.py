@@ -43,8 +43,8 @@ class Case(cases.Case):
             self.fail("units", f"the array has two groups, so two counts are needed, not {self.units}")
         if any(count < 1 for count in self.units):
             self.fail("units", f"every count must be at least 1, not {self.units}")
-        if self.dummy_rings < 1:
-            self.fail("dummy_rings", f"at least one ring of dummy units is needed, not {self.dummy_rings}")
+        if self.dummy_rings < 0:
+            self.fail("dummy_rings", f"must be 0 or more, not {self.dummy_rings}")
         return self
 
 
@@ -279,6 +279,11 @@ def build(case, device_gds):
                 x = _stub(canvas, transform * plate, y, going_up)
                 low, high = spans.get((net, y), (x, x))
                 spans[net, y] = (min(low, x), max(high, x))
+
+    # every channel keeps its dummy track, which the shields join even where no dummy unit is placed
+    for channel_bottom, nets in channels:
+        y = channel_bottom + _track_offset(nets, DUMMY)
+        spans.setdefault((DUMMY, y), (xs[0], xs[0]))
 
     # a met4 shield on the dummy net in every column gap, so no plate sees the
     # neighbouring unit's other plate and every unit carries the same wiring capacitance

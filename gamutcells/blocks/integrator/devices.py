@@ -32,7 +32,7 @@ CORNERS = (
     ("fs",        "fs",     27),
 )
 KINDS      = ("n", "p")
-LENGTHS    = (0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS    = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 VDS_VALUES = (0.3, 0.6, 1.2)
 VGS_START  = 0.0
 VGS_STOP   = 2.5

@@ -15,18 +15,18 @@ GAMMA = 2 / 3
 # Currents are whole multiples of IREF, so every mirror is a unit ratio.
 M1_UNITS      = 20
 LOAD_BIAS     = 2          # units of IREF into the PMOS bias mirror
-CASCODE_BIAS  = 1          # units of IREF into each wide-swing bias device
+CASCODE_BIAS  = 2          # units of IREF into each wide-swing bias device, even so no mirror row splits
 M1_L          = 1.0
 M1_GM_ID      = (8, 10, 12, 14, 16, 18)
-MIRROR_L      = 4.0
+MIRROR_L      = 2.0
 MIRROR_GM_ID  = 8
 CASCODE_L     = 1.0
 CASCODE_GM_ID = 12
-BIAS_L_FACTOR = 6
+BIAS_RATIO    = 6          # unit W/L over the wide-swing bias device's W/L
 DAC_L         = 8.0
-DAC_GM_ID     = 6
+DAC_GM_ID     = 5
 FILTER_W      = 0.84
-FILTER_L      = 8.0
+FILTER_L      = 16.0
 SWITCH_L      = 0.5
 PLATE_W       = 2.0        # least plate switch that clears the RAMP kick in the gap
 SMALL_W       = 0.84       # least switch whose half-size dummies are legal
@@ -34,16 +34,18 @@ STEER_W       = 2.0
 
 # ------------------------------------------------------------------ margins
 GAIN_MARGIN_DB   = 6
-TAU_MARGIN       = 1.3
+TAU_MARGIN       = 1.2
 BODY_DERATING    = 2.0     # the table has no body bias, and the RAMP switch sits at VCM
-FILTER_SHARE     = 0.25    # filter noise power against the output device's own, in band
-CAUX_NOISE_SNDR  = 72.0    # dB at -3 dBFS and 85 C that CAUX is sized for
+FILTER_SHARE     = 0.4     # filter noise power against the output device's own, in band
+CAUX_NOISE_SNDR  = 70.5    # dB at -3 dBFS at the worst corner that CAUX is sized for
 CAUX_LEAST_PF    = 0.25
 MIM_HIGH         = 2.23 / 2.0   # area capacitance at cap high over nominal
 RAMP_PARASITIC   = 0.2e-12
 OUT_PARASITIC    = 30e-15
 MIRROR_ALLOWANCE = 0.03    # mirror ratio error allowed in the supply sum
 BAND_LOW         = 10.0
+C1_UNITS         = 4       # C1 in units that CAUX shares, in one array without dummies
+FILTER_UNIT      = 1.0e-12 # large units for the filter capacitors, which need no matching
 
 
 class SizingError(RuntimeError):
@@ -205,7 +207,9 @@ def size(design, table, rows):
 
     sizing = Sizing(design)
     corners = list(table.corners)
-    hot = max(corners, key=lambda name: CORNER_TEMPS.get(name, 27))
+    missing = [name for name in corners if name not in CORNER_TEMPS]
+    if missing:
+        raise SizingError("corners", f"the device table has corners {missing} of no known temperature")
     iref = design.iref_ua * 1e-6
 
     # ---------------------------------------------------------------- currents
@@ -241,12 +245,15 @@ def size(design, table, rows):
              "feeds the NMOS DAC diode, the M1 load (its cascoded output) and the NMOS cascode bias")):
         unit = snap_um(table.at(kind, "tt", MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).width(iref))
         cascode = snap_um(table.at(kind, "tt", CASCODE_L, 0.6, gm_id=CASCODE_GM_ID).width(iref))
+        # the narrowest bias device keeps its length, and so the row pitch, least
+        bias_w = tech.MIN_W
+        bias_l = MIRROR_L * BIAS_RATIO * bias_w / max(tech.MIN_W, unit)
         sizing.add(Part(name, "mirror", {
-            "type": kind, "unit_w": unit, "unit_l": MIRROR_L, "cascode_w": cascode, "cascode_l": CASCODE_L,
-            "input_units": inputs, "output_units": outputs, "wide_swing": True,
-            "bias_w": unit, "bias_l": MIRROR_L * BIAS_L_FACTOR},
+            "type": kind, "unit_w": max(tech.MIN_W, unit), "unit_l": MIRROR_L, "cascode_w": max(tech.MIN_W, cascode),
+            "cascode_l": CASCODE_L, "input_units": inputs, "output_units": outputs, "wide_swing": True,
+            "bias_w": bias_w, "bias_l": round(bias_l, 2)},
             f"{what}; units of {design.iref_ua:g} uA at gm/ID {MIRROR_GM_ID}, L = {MIRROR_L:g} um, cascodes at "
-            f"gm/ID {CASCODE_GM_ID}, bias device {BIAS_L_FACTOR} times longer than the unit"))
+            f"gm/ID {CASCODE_GM_ID}, bias device W/L {BIAS_RATIO} times below the unit's"))
 
     # ---------------------------------------------------------------- DAC
     dac_parts = {}
@@ -260,40 +267,107 @@ def size(design, table, rows):
 
     # ---------------------------------------------------------------- M1
     sizing.cap("C1", design.c1_pf * 1e-12, "OUT step per period at full scale within the swing")
-    caux = CAUX_LEAST_PF * 1e-12
     rste_tau = tau_needed(design.rste, row(rows, "settling").high / 100)
     rst_tau = tau_needed(design.window, row(rows, "settling").high / 100)
     gain_row = row(rows, "gain")
     m1_current = M1_UNITS * iref
     load = table.at("p", "tt", CASCODE_L, 0.3, gm_id=CASCODE_GM_ID)
 
-    best = None
-    for gm_id in M1_GM_ID:
-        try:
-            nominal = table.at("n", "tt", M1_L, 1.2, gm_id=gm_id)
-        except DeviceTableError:
-            continue
-        width = snap_um(nominal.width(m1_current))
-        density = m1_current / width
-        gains, taus = {}, {}
+    def choose_m1(caux):
+        """The M1 of least auto-zero time constant at its worst corner that keeps the gain margin."""
+        best = None
+        for gm_id in M1_GM_ID:
+            try:
+                nominal = table.at("n", "tt", M1_L, 1.2, gm_id=gm_id)
+            except DeviceTableError:
+                continue
+            width = snap_um(nominal.width(m1_current))
+            density = m1_current / width
+            gains, taus = {}, {}
+            for corner in corners:
+                point = table.at("n", corner, M1_L, 1.2, id_per_um=density)
+                cascode = table.at("p", corner, CASCODE_L, 0.3, id_per_um=load.id_per_um)
+                unit = table.at("p", corner, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID)
+                g_load = cascode.gds_id * unit.gds_id / cascode.gm_id * m1_current
+                gm = point.gm(m1_current)
+                gains[corner] = 20 * math.log10(gm / (point.gds(m1_current) + g_load))
+                node = caux + point.cgs_per_um * width + point.cdb_per_um * width + OUT_PARASITIC
+                taus[corner] = node / gm
+            gain_corner, least_gain = worst(gains, "min")
+            tau_corner, slowest = worst(taus, "max")
+            if least_gain < gain_row.low + GAIN_MARGIN_DB or slowest > rste_tau / TAU_MARGIN:
+                continue
+            if best is None or slowest < best[3]:
+                best = (gm_id, width, gain_corner, slowest, tau_corner, least_gain)
+        if best is None:
+            raise SizingError("settling", f"no gm/ID of {M1_GM_ID} at L = {M1_L} um keeps "
+                              f"{gain_row.low + GAIN_MARGIN_DB:g} dB and an auto-zero time constant under "
+                              f"{rste_tau / TAU_MARGIN * 1e9:.2f} ns with CAUX {caux * 1e12:.2f} pF")
+        return best
+
+    # ---------------------------------------------------------------- DAC filters
+    filters = {}
+    dac_noise = 0.0
+    for kind, part in dac_parts.items():
+        name = "sink" if kind == "n" else "source"
+        # the filter is sized where its switch conducts most, the output device where it is quietest
+        resistances = {corner: K * kelvin(CORNER_TEMPS[corner]) / Q
+                       / (table.at(kind, corner, FILTER_L, 0.3, vgs=0.0).id_per_um * FILTER_W)
+                       for corner in corners}
+        leaky, resistance = worst(resistances, "min")
+        point = table.at(kind, leaky, DAC_L, 0.6, id_per_um=design.idac / part.keys["finger_w"])
+        gm_out = point.gm(design.idac)
+        own = device_noise(gm_out, CORNER_TEMPS[leaky], design)
+        capacitance = math.sqrt(K * kelvin(CORNER_TEMPS[leaky])
+                                / (math.pi ** 2 * resistance * BAND_LOW * FILTER_SHARE * own))
+        capacitance = math.ceil(capacitance / FILTER_UNIT - 1e-9) * FILTER_UNIT
+        share = filter_noise(resistance, capacitance, CORNER_TEMPS[leaky]) / own
+        filters[kind] = (resistance, capacitance, own, leaky)
+        dac_noise = max(dac_noise, gm_out * math.sqrt(own * (1 + share)) / design.alpha)
+        sizing.add(Part(f"filter_{name}", "switch", {"type": kind, "w": FILTER_W, "l": FILTER_L},
+                        f"held off with gate and body on the line outside CLR; {resistance / 1e9:.0f} GOhm "
+                        f"at {leaky}, where it conducts most"))
+        sizing.cap(f"{name} filter", capacitance,
+                   f"in-band filter noise {share:.0%} of the output device's own at {leaky}, "
+                   f"pole {1 / (2 * math.pi * resistance * capacitance):.2f} Hz")
+    sizing.notes["filters"] = filters
+    noise_row = row(rows, "noise")
+    reductions = {kind: 10 * math.log10(design.alpha / (1 + filter_noise(r, c, CORNER_TEMPS[where]) / own))
+                  for kind, (r, c, own, where) in filters.items()}
+    least_kind, least = worst(reductions, "min")
+    sizing.budget("DAC path noise below a direct DAC", "noise", least, "dB", f"at least {noise_row.low:g}",
+                  f"{filters[least_kind][3]}, {'sink' if least_kind == 'n' else 'source'}", least >= noise_row.low,
+                  "alpha over one plus the filter's in-band noise against the output device's thermal noise")
+
+
+    # ---------------------------------------------------------------- CAUX against M1
+    def budget_at(caux, m1_w):
+        """Noise lines at the corner of least SNDR."""
+        found = {}
         for corner in corners:
-            point = table.at("n", corner, M1_L, 1.2, id_per_um=density)
-            cascode = table.at("p", corner, CASCODE_L, 0.3, id_per_um=load.id_per_um)
-            unit = table.at("p", corner, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID)
-            g_load = cascode.gds_id * unit.gds_id / cascode.gm_id * m1_current
-            gm = point.gm(m1_current)
-            gains[corner] = 20 * math.log10(gm / (point.gds(m1_current) + g_load))
-            node = (caux + point.cgs_per_um * width + point.cdb_per_um * width + OUT_PARASITIC)
-            taus[corner] = node / gm
-        gain_corner, least_gain = worst(gains, "min")
-        tau_corner, slowest = worst(taus, "max")
-        if least_gain < gain_row.low + GAIN_MARGIN_DB or slowest > rste_tau / TAU_MARGIN:
-            continue
-        if best is None or slowest < best[3]:
-            best = (gm_id, width, gain_corner, slowest, tau_corner, least_gain)
-    if best is None:
-        raise SizingError("gain", f"no gm/ID of {M1_GM_ID} at L = {M1_L} um keeps {gain_row.low + GAIN_MARGIN_DB:g} dB "
-                          f"and an auto-zero time constant under {rste_tau / TAU_MARGIN * 1e9:.2f} ns")
+            point = table.at("n", corner, M1_L, 1.2, id_per_um=m1_current / m1_w)
+            gm1 = point.gm(m1_current)
+            gm_load = table.at("p", corner, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).gm(m1_current)
+            divider = caux / (caux + point.cgs_per_um * m1_w)
+            lines, total = noise_lines(design, caux, gm1, gm_load, divider, dac_noise, CORNER_TEMPS[corner])
+            found[corner] = (sndr_db(design, total), lines, total)
+        corner = worst({name: value[0] for name, value in found.items()}, "min")[0]
+        return corner, found[corner]
+
+    sndr_row = row(rows, "sndr")
+    caux = CAUX_LEAST_PF * 1e-12
+    for _ in range(400):
+        best = choose_m1(caux)
+        corner, (sndr, lines, total) = budget_at(caux, best[1])
+        if sndr >= CAUX_NOISE_SNDR:
+            break
+        caux += 0.01e-12
+    else:
+        raise SizingError("sndr", f"no CAUX up to 4 pF brings the noise budget to {CAUX_NOISE_SNDR} dB at -3 dBFS")
+    sizing.cap("CAUX", caux, f"least value, in steps of 10 fF from {CAUX_LEAST_PF:g} pF, whose sampled noise keeps "
+               f"{CAUX_NOISE_SNDR:g} dB at -3 dBFS at {corner}, the corner of least SNDR")
+    sizing.noise = {"lines": lines, "total": total, "sndr_db": sndr, "corner": corner, "row": sndr_row}
+
     gm_id, m1_w, gain_corner, tau_g, tau_corner, least_gain = best
     sizing.add(Part("m1", "pair", {"type": "n", "finger_w": m1_w, "l": M1_L, "fingers": 1},
                     f"M1 is side A, side B held off as its matched dummy; gm/ID {gm_id} at L = {M1_L:g} um "
@@ -303,58 +377,7 @@ def size(design, table, rows):
     sizing.budget("least gain over VINT +- swing", "gain", least_gain, "dB", f"at least {gain_row.low:g}",
                   gain_corner, least_gain >= gain_row.low,
                   "gm/(gds + load) of M1 at |VDS| 1.2 V with the cascoded load at 0.3 V a device")
-
-    # ---------------------------------------------------------------- noise and CAUX
-    slow = table.at("n", hot, M1_L, 1.2, id_per_um=m1_current / m1_w)
-    gm1 = slow.gm(m1_current)
-    gm_load = table.at("p", hot, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).gm(m1_current)
-    celsius = CORNER_TEMPS[hot]
-
-    filters = {}
-    dac_noise = 0.0
-    for kind, part in dac_parts.items():
-        point = table.at(kind, hot, DAC_L, 0.6, id_per_um=design.idac / part.keys["finger_w"])
-        gm_out = point.gm(design.idac)
-        off = table.at(kind, hot, FILTER_L, 0.3, vgs=0.0)
-        resistance = K * kelvin(celsius) / Q / (off.id_per_um * FILTER_W)
-        own = device_noise(gm_out, celsius, design)
-        capacitance = math.sqrt(K * kelvin(celsius)
-                                / (math.pi ** 2 * resistance * BAND_LOW * FILTER_SHARE * own))
-        capacitance = math.ceil(capacitance / 0.25e-12) * 0.25e-12
-        filters[kind] = (resistance, capacitance, own)
-        share = filter_noise(resistance, capacitance, celsius) / own
-        current = gm_out * math.sqrt(own * (1 + share) * 1) / design.alpha
-        dac_noise = max(dac_noise, current)
-        name = "sink" if kind == "n" else "source"
-        sizing.add(Part(f"filter_{name}", "switch", {"type": kind, "w": FILTER_W, "l": FILTER_L},
-                        f"held off with gate and body on the line outside CLR; {resistance / 1e9:.0f} GOhm "
-                        f"at {hot}"))
-        sizing.cap(f"{name} filter", capacitance,
-                   f"in-band filter noise {share:.0%} of the output device's own at {hot}, "
-                   f"pole {1 / (2 * math.pi * resistance * capacitance):.2f} Hz")
-    sizing.notes["filters"] = filters
-    noise_row = row(rows, "noise")
-    reductions = {kind: 10 * math.log10(design.alpha / (1 + filter_noise(r, c, celsius) / own))
-                  for kind, (r, c, own) in filters.items()}
-    least_kind, least = worst(reductions, "min")
-    sizing.budget("DAC path noise below a direct DAC", "noise", least, "dB", f"at least {noise_row.low:g}",
-                  f"{hot}, {'sink' if least_kind == 'n' else 'source'}", least >= noise_row.low,
-                  "alpha over one plus the filter's in-band noise against the output device's thermal noise")
-
-    sndr_row = row(rows, "sndr")
-    for _ in range(200):
-        divider = caux / (caux + slow.cgs_per_um * m1_w)
-        lines, total = noise_lines(design, caux, gm1, gm_load, divider, dac_noise, celsius)
-        if sndr_db(design, total) >= CAUX_NOISE_SNDR:
-            break
-        caux += 0.01e-12
-    else:
-        raise SizingError("sndr", "no CAUX up to 2 pF brings the noise budget to "
-                          f"{CAUX_NOISE_SNDR} dB at -3 dBFS")
-    sizing.cap("CAUX", caux, f"least value whose sampled noise keeps {CAUX_NOISE_SNDR:g} dB at -3 dBFS "
-               f"at {hot}, and at least {CAUX_LEAST_PF:g} pF")
-    sizing.noise = {"lines": lines, "total": total, "sndr_db": sndr_db(design, total), "corner": hot,
-                    "row": sndr_row}
+    gm1 = table.at("n", tau_corner, M1_L, 1.2, id_per_um=m1_current / m1_w).gm(m1_current)
 
     # ---------------------------------------------------------------- switches
     cold = "slow_cold" if "slow_cold" in corners else worst(
@@ -387,14 +410,20 @@ def size(design, table, rows):
                   f"at most {rste_tau * 1e9:.2f}", tau_corner, tau_g <= rste_tau,
                   "(CAUX + Cgs + Cdb of M1 + OUT wiring) / gm of M1")
 
+    def plate_tau(width, farads):
+        r_plate = 1 / (1 / large_signal_r(table, "n", cold, width, design.vdd_min - design.vcm)
+                       + 1 / large_signal_r(table, "p", cold, width, design.vcm))
+        return BODY_DERATING * r_plate * (farads + OUT_PARASITIC)
+
     plate = PLATE_W
-    r_plate = 1 / (1 / large_signal_r(table, "n", cold, plate, design.vdd_min - design.vcm)
-                   + 1 / large_signal_r(table, "p", cold, plate, design.vcm))
     for name, farads in (("C2", design.c2 * MIM_HIGH), ("CAUX", caux * MIM_HIGH)):
-        tau = BODY_DERATING * r_plate * (farads + OUT_PARASITIC)
-        sizing.add(Part(f"{name.lower()}_plate", "switch", {"type": "tg", "w": plate, "l": SWITCH_L},
-                        f"joins the IN plate of {name} to VCM on RST; clears the RAMP kick within the "
-                        f"1 ns gap (review P4)"))
+        width = PLATE_W
+        while plate_tau(width, farads) > rst_tau / TAU_MARGIN:
+            width += 1.0
+        tau = plate_tau(width, farads)
+        sizing.add(Part(f"{name.lower()}_plate", "switch", {"type": "tg", "w": width, "l": SWITCH_L},
+                        f"joins the IN plate of {name} to VCM on RST; at least {PLATE_W:g} um to clear the "
+                        f"RAMP kick within the 1 ns gap (review P4)"))
         sizing.budget(f"IN plate of {name} against RST", "settling", tau * 1e9, "ns",
                       f"at most {rst_tau * 1e9:.2f}", cold, tau <= rst_tau,
                       "transmission gate to VCM on the plate and its wiring, capacitors high")
@@ -424,12 +453,18 @@ def size(design, table, rows):
     sizing.add(Part("c23", "mim", {"unit_w": side, "unit_l": side, "units": [design.c2_units, c3_units]},
                     f"C2 (RAMP to IN) and C3 (RAMP to VSS) in one common-centroid array, units of "
                     f"{unit_ff:g} fF, {side:g} um square"))
-    sizing.add(Part("c1aux", "mim", {"unit_w": side, "unit_l": side,
-                                    "units": [units(caux), units(design.c1_pf * 1e-12)]},
-                    "CAUX and C1 in one array"))
-    sizing.add(Part("filters", "mim", {"unit_w": side, "unit_l": side,
-                                      "units": [units(filters["n"][1]), units(filters["p"][1])]},
-                    "the sink and source filter capacitors in one array"))
+    c1_unit = design.c1_pf * 1e3 / C1_UNITS
+    c1_side = mim_side(c1_unit)
+    sizing.add(Part("c1aux", "mim", {"unit_w": c1_side, "unit_l": c1_side, "dummy_rings": 0,
+                                    "units": [C1_UNITS, math.ceil(caux * 1e15 / c1_unit - 1e-9)]},
+                    f"C1 and CAUX in units of {c1_unit:g} fF, {c1_side:g} um square, with no dummy ring since "
+                    f"neither sets a ratio; CAUX is rounded up to whole units"))
+    filter_side = mim_side(FILTER_UNIT * 1e15)
+    sizing.add(Part("filters", "mim", {"unit_w": filter_side, "unit_l": filter_side, "dummy_rings": 0,
+                                      "units": [round(filters["n"][1] / FILTER_UNIT),
+                                                round(filters["p"][1] / FILTER_UNIT)]},
+                    f"the sink and source filter capacitors in units of {FILTER_UNIT * 1e12:g} pF, "
+                    f"{filter_side:g} um square, with no dummy ring"))
 
     # ---------------------------------------------------------------- OUT step
     step = design.full_scale * design.integration / (design.c1_pf * 1e-12)
