@@ -198,6 +198,12 @@ def worst_abs(values):
     return name, values[name]
 
 
+def judge(values, limit):
+    """(name, value, passed) of the value of greatest magnitude against a limit on its magnitude."""
+    name, value = worst_abs(values)
+    return name, value, abs(value) <= limit
+
+
 def budget(result, name):
     found = [entry for entry in result.budgets if entry.name == name]
     if len(found) != 1:
@@ -263,16 +269,14 @@ def run_p2_ramp_switch(result, design, folder):
     for corner, numbers in found.items():
         values.update({f"{corner}_{key}": value for key, value in numbers.items()})
     picks = {f"{corner}_{side}": found[corner][f"residual_{side}_pct"] for corner in corners for side in ("up", "down")}
-    worst_name, worst_value = worst_abs(picks)
-    values["worst"] = worst_name
+    values["worst"], _, passed = judge(picks, SETTLING)
     values["seconds"] = time.monotonic() - started
 
     text = "; ".join(f"{found[c]['residual_up_pct']:.3g} % of +{step:.2f} V, "
                      f"{found[c]['residual_down_pct']:.3g} % of -{step:.2f} V at {c}" for c in corners)
     fit = max(found["slow_cold"]["tau_up_ns"], found["slow_cold"]["tau_down_ns"])
     text += f"; tau {fit:.2f} ns fitted at slow_cold against {predicted.value:.2f} ns predicted"
-    return Run("p2_ramp_switch", "P2", ", ".join(corners), text, f"at most {SETTLING:g} %",
-               abs(worst_value) <= SETTLING, values)
+    return Run("p2_ramp_switch", "P2", ", ".join(corners), text, f"at most {SETTLING:g} %", passed, values)
 
 
 # ------------------------------------------------------------------ P3: auto-zero of G
@@ -399,8 +403,7 @@ def run_p3_autozero(result, design, folder):
         values.update({f"{corner}_{key}": value for key, value in numbers.items()})
     picks = {f"{corner}_{node}_{side}": found[corner][f"{node}_{side}_pct"]
              for corner in corners for node in ("g", "out") for side in ("up", "down")}
-    worst_name, worst_value = worst_abs(picks)
-    values["worst"] = worst_name
+    values["worst"], _, passed = judge(picks, SETTLING)
     values["seconds"] = time.monotonic() - started
 
     parts = []
@@ -412,8 +415,7 @@ def run_p3_autozero(result, design, folder):
                      f"{numbers['step_down_v']:+.2f} V at {corner}")
     fit = max(max(found[c]["tau_up_ns"], found[c]["tau_down_ns"]) for c in corners)
     text = "; ".join(parts) + f"; tau {fit:.2f} ns fitted against {predicted.value:.2f} ns predicted"
-    return Run("p3_autozero", "P3", ", ".join(corners), text, f"at most {SETTLING:g} %",
-               abs(worst_value) <= SETTLING, values)
+    return Run("p3_autozero", "P3", ", ".join(corners), text, f"at most {SETTLING:g} %", passed, values)
 
 
 # ------------------------------------------------------------------ P4: C2 plate offset
@@ -474,14 +476,13 @@ def run_p4_plate_offset(result, design, folder):
               "plate_switch_w_um": result.parts["c2_plate"].keys["w"], "limit_na": limit}
     for corner, numbers in found.items():
         values.update({f"{corner}_{key}": value for key, value in numbers.items()})
-    worst_name, worst_value = worst_abs({corner: found[corner]["offset_na"] for corner in corners})
-    values["worst"] = worst_name
+    values["worst"], _, passed = judge({corner: found[corner]["offset_na"] for corner in corners}, limit)
     values["seconds"] = time.monotonic() - started
     text = "; ".join(f"{found[c]['charge_fc']:.3g} fC a period, {found[c]['offset_na']:.3g} nA, "
                      f"{found[c]['alpha_error_pct']:.3g} % of full scale at {c}" for c in corners)
     return Run("p4_plate_offset", "P4", ", ".join(corners), text,
                f"|offset| at most {limit:.2f} nA ({OFFSET_PCT:g} % of {design.full_scale * 1e9:g} nA)",
-               abs(worst_value) <= limit, values)
+               passed, values)
 
 
 RUNS = [run_p2_ramp_switch, run_p3_autozero, run_p4_plate_offset]

@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# test_runs_transient.py : reset transients of findings P2 to P4
+# ----------------------------------------------------------------------------
+import math
+
+import pytest
+
+from gamutcells.blocks.integrator import design as design_file
+from gamutcells.blocks.integrator import runs_transient as runs
+from gamutcells.blocks.integrator import sizing
+
+# Stand-in switches close at 1.5 V, the midpoint of the edges at 3.0 V.
+CORNER = "slow"
+VCM = 1.65
+
+
+@pytest.fixture(scope="module")
+def design():
+    return design_file.load()
+
+
+def settle_time(design):
+    return design.rste - runs.EDGE / 2
+
+
+# ------------------------------------------------------------------ P2 stand-in
+def test_ramp_residual_of_an_rc_step_matches_exp(tmp_path, design):
+    resistance, capacitance, step = 100.0, 10e-12, 0.29
+    values = runs.ramp_settling(tmp_path, CORNER, capacitance, step, VCM, design.rste,
+                                runs.ideal_switch(resistance), None)
+    tau = resistance * capacitance
+    expected = 100 * math.exp(-settle_time(design) / tau)
+    assert values["residual_up_pct"] == pytest.approx(expected, rel=0.05)
+    assert values["residual_down_pct"] == pytest.approx(expected, rel=0.05)
+    assert values["tau_up_ns"] == pytest.approx(tau * 1e9, rel=0.05)
+
+
+# ------------------------------------------------------------------ P3 stand-in
+def test_joined_node_residual_of_a_linear_amplifier_matches_hand(tmp_path, design):
+    gm, current, caux, cout = 300e-6, 240e-6, 0.5e-12, 0.1e-12
+    amplifier = runs.linear_amplifier(gm, current)
+    bias = runs.autozero_bias(tmp_path, CORNER, amplifier, current, design.vint, design.swing)
+    assert bias["diode"] == pytest.approx(current / gm, rel=1e-3)
+    assert bias["g_up"] == pytest.approx(current / gm, rel=1e-3)
+
+    values = runs.autozero_settling(tmp_path, CORNER, amplifier, runs.ideal_switch(1.0), None, caux, cout,
+                                    bias, design.vint, design.swing, VCM, design.rste)
+    tau = (caux + cout) / gm
+    expected = 100 * cout / (caux + cout) * math.exp(-settle_time(design) / tau)
+    assert values["g_up_pct"] == pytest.approx(expected, rel=0.05)
+    assert values["g_down_pct"] == pytest.approx(expected, rel=0.05)
+    assert values["step_up_v"] == pytest.approx(design.vint + design.swing - current / gm, rel=1e-3)
+    assert values["tau_up_ns"] == pytest.approx(tau * 1e9, rel=0.05)
+
+
+# ------------------------------------------------------------------ P4 stand-in
+def injecting_switch(charge, at):
+    """An ideal RAMP switch that pulls charge from its A side in 20 ps after at."""
+    def lines(label, part, a, b, clk, clkb):
+        peak = 2 * charge / 20e-12
+        return [*runs.ideal_switch(1.0)(label, part, a, b, clk, clkb),
+                f"i{label}inj {a} 0 pwl(0 0 {at * 1e9:.4f}n 0 {(at + 10e-12) * 1e9:.4f}n {peak:g} "
+                f"{(at + 20e-12) * 1e9:.4f}n 0)"]
+    return lines
+
+
+def test_charge_from_in_matches_the_plate_left_off_vcm(tmp_path, design):
+    c3, c2, extra, wiring, plate_r = 9.9e-12, 0.1e-12, 0.2e-12, 30e-15, 3e3
+    release = runs.LEAD + design.phase_gap_ns * 1e-9 + design.rste + runs.EDGE / 2
+    values = runs.plate_period(tmp_path, CORNER, injecting_switch(100e-15, release), None,
+                               runs.ideal_switch(plate_r), None, c3, c2, extra, wiring, VCM, design)
+
+    # the plate node sees its wiring and C2 in series with RAMP, which floats on C3 and Cp
+    plate_c = wiring + c2 * (c3 + extra) / (c2 + c3 + extra)
+    assert values["ramp_kick_mv"] == pytest.approx(-100e-15 / (c3 + extra + c2) * 1e3, rel=0.05)
+    elapsed = design.window - design.phase_gap_ns * 1e-9 - design.rste - 1.5 * runs.EDGE
+    assert values["plate_end_mv"] == pytest.approx(values["plate_kick_mv"]
+                                                   * math.exp(-elapsed / (plate_r * plate_c)), rel=0.05)
+    # the plate keeps settling for the half edge up to the switch's 1.5 V threshold
+    opened = values["plate_end_mv"] * 1e-3 * math.exp(-runs.EDGE / 2 / (plate_r * plate_c))
+    charge = -opened * plate_c
+    assert values["charge_fc"] == pytest.approx(charge * 1e15, rel=0.05)
+    assert charge > 0
+    assert values["offset_na"] == pytest.approx(charge / design.period * 1e9, rel=0.05)
+    assert values["alpha_error_pct"] == pytest.approx(100 * charge / design.period / design.full_scale, rel=0.05)
+
+
+# ------------------------------------------------------------------ printed figures
+LOG = "Measurements for Transient Analysis\nend_up              =  1.653502e+00\nend_down = 1.646e+00\n"
+
+
+def test_printed_figures_are_read():
+    assert runs.figures(LOG, ["end_up", "end_down"], "deck") == {"end_up": 1.653502, "end_down": 1.646}
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("end_down = 1.646e+00\n", ""), "printed no end_down"),
+    (LOG.replace("1.646e+00", "1.6.46e+00"), "is not a number"),
+    (LOG.replace("1.646e+00", "nan"), "not finite"),
+    (LOG + " .measure tran vbad find v(nonode) at=1n failed!\n", "fault"),
+    (LOG + "Error: no such vector as v(nonode).\n", "fault"),
+    (LOG + "doAnalyses: TRAN:  Timestep too small; time = 2e-19\n", "fault"),
+])
+def test_missing_or_garbled_figure_fails(log, message):
+    with pytest.raises(runs.RunError, match=message):
+        runs.figures(log, ["end_up", "end_down"], "deck")
+
+
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    with pytest.raises(runs.RunError):
+        runs.simulate(tmp_path, "broken", "* broken deck\nr1 a 0\n.tran 1n 2n\n.end\n", ["x"])
+
+
+# ------------------------------------------------------------------ worst picks and limits
+@pytest.mark.parametrize("values", [{"a": 1.5, "b": -2.5}, {"b": -2.5, "a": 1.5}])
+def test_worst_is_the_greatest_magnitude_in_either_order(values):
+    assert runs.worst_abs(values) == ("b", -2.5)
+
+
+@pytest.mark.parametrize("values, name", [({"a": 0.3, "b": 0.1}, "a"), ({"a": 0.1, "b": 0.3}, "b")])
+def test_worst_of_unequal_values_in_both_orders(values, name):
+    assert runs.worst_abs(values)[0] == name
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(runs.RunError):
+        runs.worst_abs({})
+
+
+@pytest.mark.parametrize("value, passed", [(2.0, True), (2.001, False), (-2.001, False), (-1.999, True)])
+def test_settling_limit_just_inside_and_past(value, passed):
+    assert runs.judge({"other": 0.5, "this": value}, runs.SETTLING) == ("this", value, passed)
+
+
+def test_fitted_time_constant_of_an_exponential():
+    times = [index * 0.5e-9 for index in range(12)]
+    series = [0.29 * math.exp(-t / 1.7e-9) for t in times]
+    assert runs.fitted_tau(times, series, 0.0, 0.29, 0.0) == pytest.approx(1.7e-9, rel=1e-6)
+
+
+def test_a_node_that_does_not_decay_fails():
+    times = [index * 0.5e-9 for index in range(12)]
+    with pytest.raises(runs.RunError):
+        runs.fitted_tau(times, [0.01 * (1 + t / 1e-9) for t in times], 0.0, 0.29, 0.0)
+    with pytest.raises(runs.RunError):
+        runs.fitted_tau(times, [0.0] * len(times), 0.0, 0.29, 0.0)
+
+
+# ------------------------------------------------------------------ real runs at their corners
+def sized():
+    """The sizes that sizing.size() gave for the runs, as a record."""
+    result = sizing.Sizing(None)
+    result.add(sizing.Part("ramp_reset", "switch", {"type": "tg", "w": 120.0, "l": 0.5, "dummy": "A"}))
+    result.add(sizing.Part("c2_plate", "switch", {"type": "tg", "w": 2.0, "l": 0.5}))
+    result.cap("C3", 9.9e-12, "")
+    result.cap("C2", 0.1e-12, "")
+    result.budget("RAMP time constant against RSTE", "settling", 1.517, "ns", "at most 1.99", "slow_cold", True)
+    return result
+
+
+def test_ramp_switch_run_at_slow_cold_and_fast(tmp_path, design):
+    run = runs.run_p2_ramp_switch(sized(), design, tmp_path)
+    assert run.finding == "P2" and run.passed
+    assert 0 < run.values["slow_cold_residual_up_pct"] < runs.SETTLING
+    assert run.values["slow_cold_residual_up_pct"] > run.values["slow_cold_residual_down_pct"] > 0
+    assert run.values["seconds"] < 20
+
+
+def test_plate_offset_run_at_tt_and_slow(tmp_path, design):
+    run = runs.run_p4_plate_offset(sized(), design, tmp_path)
+    assert run.finding == "P4" and run.passed
+    assert abs(run.values["tt_offset_na"]) < run.values["limit_na"]
+    assert run.values["seconds"] < 20
