@@ -35,7 +35,7 @@ STEER_W       = 2.0
 # ------------------------------------------------------------------ margins
 GAIN_MARGIN_DB   = 6
 TAU_MARGIN       = 1.2
-BODY_DERATING    = 2.0     # the table has no body bias, and the RAMP switch sits at VCM
+BODY_DERATING    = 2.3     # the table has no body bias; 2.3 matches the RAMP transient at slow_cold
 FILTER_SHARE     = 0.4     # filter noise power against the output device's own, in band
 CAUX_NOISE_SNDR  = 70.5    # dB at -3 dBFS at the worst corner that CAUX is sized for
 CAUX_LEAST_PF    = 0.25
@@ -382,7 +382,8 @@ def size(design, table, rows):
     # ---------------------------------------------------------------- switches
     cold = "slow_cold" if "slow_cold" in corners else worst(
         {name: CORNER_TEMPS.get(name, 27) for name in corners}, "min")[0]
-    ramp = (design.c3_pf * 1e-12 + design.c2 + RAMP_PARASITIC) * MIM_HIGH
+    c3 = (round(design.c3_pf * 1e3 / design.unit_ff) - design.c2_units) * design.unit_ff * 1e-15
+    ramp = (c3 + design.c2) * MIM_HIGH + RAMP_PARASITIC
     width = 10.0
     while True:
         r_n = large_signal_r(table, "n", cold, width, design.vdd_min - design.vcm)
