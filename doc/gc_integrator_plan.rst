@@ -10,8 +10,11 @@ delta-sigma current ADC, together with its 1-bit charge-pump DAC. It follows
 the slope-scaling front end of "A 125 µW 8 kS/s Sub-pA Area-Efficient Current
 Sensing 45 nm CMOS ADC for Biosensing" (sections Architecture and Circuit
 Implementation). Every size is computed by the sizing code
-(``gamutcells/blocks/integrator/sizing.py``), the block is drawn only from the
-release-1 primitives, and it is laid out whole. None of it is built yet.
+(``gamutcells/blocks/integrator/sizing.py``) from the design values in
+``tests/cases/integrator.toml`` and the kit's device table, and is printed
+with its budgets in the sizing report (gc_integrator sizing, written by
+``make sizing``). The block is drawn only from the release-1 primitives, and
+it is laid out whole. No cell of the block is drawn yet.
 
 The sensor is modelled in the testbench as a current source in parallel with
 20 pF, about 1 pF/µm² over a 20 µm² electrode ("A Nanogap Transducer Array on
@@ -284,34 +287,42 @@ layout.
      - 3 µA, mirrored 1:3 from IREF
      - full scale IDAC/α = 30 nA (section 3.3, changed from 1 µA)
    * - M1
-     - L = 1 to 2 µm, narrow, 20 to 25 µA
-     - least auto-zero time constant (CAUX + CG + COUT)/gm in moderate
-       inversion, gm·ro keeps 40 dB with margin
+     - L = 1 µm, wide (about 41 µm at gm/ID 16), 20 µA
+     - least auto-zero time constant (CAUX + CG + COUT)/gm at its worst
+       corner that keeps 46 dB (review P3, section 7)
    * - C1
      - 1 pF
      - OUT steps 29 mV per period at full scale (``s1_reset_order.py``,
        29.0 fC per period at 3 µA)
    * - CAUX
-     - 0.25 to 0.5 pF
-     - lower end from the noise budget (section 3.3), upper end from the
-       auto-zero time constant
+     - about 0.28 pF
+     - least value whose sampled noise keeps the noise budget at 70.5 dB
+       at −3 dBFS at its worst corner, iterated with M1 (section 7)
    * - C2, C3
      - 2 units of 50 fF, and about 196 units sized against the extracted Cp,
        in one common-centroid array with dummies
      - α set by a unit ratio
    * - RAMP reset switch
-     - about 151 µm at L = 0.5 µm, dummy on the VCM side only
-     - 2 % settling of 10 pF within RSTE at slow_cold (changed from 110 µm,
-       section 3.2)
+     - transmission gate of about 130 µm a device at L = 0.5 µm, half-size
+       dummies on the RAMP side
+     - the large-signal step at slow_cold with the capacitors high settles
+       within RSTE, and the gate's n and p charge and its dummies cancel the
+       kick on RAMP (reviews P2 and P4, section 7)
    * - DAC filter switches
      - ``gc_switch``, gate and body on the line outside CLR
      - section 2.2
+   * - DAC filter switches
+     - 0.84 µm by 16 µm
+     - the longest length the device table holds, for the highest off
+       resistance at the leakiest corner (fast_hot)
    * - DAC filter capacitors
-     - about 1 pF each
-     - pole below 10 Hz at 85 °C together with the switch
+     - 2 pF (sink) and 1 pF (source)
+     - in-band kT/C noise of the filter below 40 % of the output device's
+       own at the leakiest corner (review P1, section 7)
    * - CLR switch on IN
-     - ``gc_switch`` transmission gate, W = 0.42 µm, L = 0.5 µm
-     - section 2.3
+     - ``gc_switch`` transmission gate, W = 0.84 µm, L = 0.5 µm
+     - section 2.3; 0.84 µm is the least width whose half-size dummies are
+       legal
 
 3.2 Budgets
 -----------
@@ -614,3 +625,62 @@ reset switch, CAUX and M1, the C2 plate switch and VINT.
    * - sndr taken at −3 dBFS
      - 4
      - S4
+
+7 Sizing
+========
+
+The sizing code takes every size from the design values and the kit's device
+table (``make devices``: gm/ID, current density, gds and the gate and junction
+capacitances of nfet_g5v0d10v5 and pfet_g5v0d10v5 at seven corners, six
+lengths and three drain voltages). Each budget is taken at the worst corner of
+the table, and each review finding is confirmed by a schematic run of a
+reduced circuit at its worst corner. The sizes, budgets and runs are given in
+the sizing report, and its figures name their runs. The rules below change
+this plan.
+
+7.1 Bias network
+----------------
+
+IREF (1 µA) enters the diode of a cascoded NMOS ``gc_mirror`` (nbias) with
+outputs of 3, 2 and 2 units. They sink the diode of the DAC source, the input
+of a cascoded PMOS ``gc_mirror`` (pbias) and the wide-swing bias of pbias.
+pbias has outputs of 3, 20 and 2 units of 1 µA. They feed the diode of the DAC
+sink, M1 (its cascoded output is the load of M1) and the wide-swing bias of
+nbias. Every branch current is a whole multiple of IREF, and every unit count
+keeps at most one group odd, so neither mirror row is split. The supply sum is
+36 µA, 37.1 µA with 3 % for mirror error, against 40 µA.
+
+7.2 DAC
+-------
+
+The source and the sink are each a ``gc_pair`` whose side B is the diode of
+its line and side A the output device, interdigitated ABBA, so the output
+matches its own diode. Both sides carry IDAC (3 µA) at gm/ID 5 and
+L = 8 µm. The filter switch of each line is a ``gc_switch`` of 0.84 µm by
+16 µm, held off outside CLR with its gate and body on the line. The filter
+capacitor is sized for its in-band kT/C noise, kT/(π²·R·C²·10 Hz), at the
+corner where the switch conducts most, which is fast_hot (ff, 85 °C) for both
+lines, and not slow. The D and DB steering switches are ``gc_switch`` devices
+of 2 µm, PMOS for the source and NMOS for the sink.
+
+7.3 Amplifier and CAUX
+----------------------
+
+M1 is side A of a ``gc_pair`` at L = 1 µm. Side B is held off beside it as its
+matched dummy. The sizing code takes the gm/ID of M1 that gives the least
+auto-zero time constant at the worst corner while the gain stays 6 dB above
+the row, and the least CAUX whose sampled noise keeps 70.5 dB at −3 dBFS at the
+worst corner, and iterates the two because each changes the other. VINT is
+VCM, set by clearing C1 during CLR (review P5).
+
+7.4 Switches and capacitor arrays
+---------------------------------
+
+The G–OUT short is an NMOS ``gc_switch`` of 2 µm. The IN plates of C2 and CAUX
+are joined to VCM by transmission gates of at least 2 µm (review P4), widened
+where their time constant within RST needs it. C1 is opened at both plates by
+transmission gates of 2 µm. The four CLR switches are transmission gates of
+0.84 µm. C2 and C3 stand in one common-centroid ``gc_mim`` array of 50 fF
+units with a ring of dummies. C1, CAUX and the filter capacitors set no ratio,
+so they are drawn in arrays of larger units (250 fF and 1 pF) with no dummy
+ring, which ``gc_mim`` now accepts.

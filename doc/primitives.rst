@@ -127,8 +127,9 @@ the centre cell. A second odd group of at least three units takes three cells
 whose offsets from the centre sum to zero, for example (1, 0), (−1, 1) and
 (0, −1), so both centroids stay exact on the cell grid. Two single units have
 no common centroid, so the second stands beside the centre, one column pitch
-off. Cells left over in the inner grid are
-also dummies. Both plates of every unit are led to met3 channels shared by two
+off. With ``dummy_rings = 0`` the ring is left out, for capacitors that set no
+ratio (gc_mim_f0), and the BODY shields and tracks stay. Cells left over in the
+inner grid are also dummies. Both plates of every unit are led to met3 channels shared by two
 rows of units. Top plates rise on the right and bottom plates on the left, so
 no riser crosses the other plate of its own group. A met4 shield on BODY runs
 in every column gap, so each unit sees the same wiring capacitance between its

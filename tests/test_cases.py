@@ -256,3 +256,11 @@ def test_every_case_is_signed_off(case_list):
 
     config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "primitives.toml").read_text())
     assert sorted(config["library"]["cells"]) == sorted(case.cell for case in case_list)
+
+
+def test_mim_without_a_dummy_ring_loads_and_a_negative_count_fails(tmp_path):
+    text = 'kit = "sky130A"\n' + MIM + "dummy_rings = 0\n"
+    (case,) = cases.load(write(tmp_path, text))
+    assert case.dummy_rings == 0
+    with pytest.raises(cases.CaseError, match="key dummy_rings: must be 0 or more"):
+        cases.load(write(tmp_path, text.replace("dummy_rings = 0", "dummy_rings = -1")))

@@ -314,6 +314,13 @@ unit_w       = 4.81
 unit_l       = 4.81
 units        = [1, 11]
 
+[[mim]]
+name         = "f0"
+unit_w       = 15.0
+unit_l       = 15.0
+units        = [6, 2]
+dummy_rings  = 0
+
 # ---------------------------------------------------------------- guards
 [[guard]]
 name       = "pnb"

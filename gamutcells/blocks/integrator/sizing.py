@@ -132,7 +132,7 @@ def fingers_for(w, max_finger=10.0):
 
 
 def snap_um(w):
-    return round(w / 0.005) * 0.005
+    return round(round(w / 0.005) * 0.005, 3)
 
 
 def large_signal_r(table, kind, corner, w, drive, vds=0.3):
@@ -329,7 +329,7 @@ def size(design, table, rows):
                         f"at {leaky}, where it conducts most"))
         sizing.cap(f"{name} filter", capacitance,
                    f"in-band filter noise {share:.0%} of the output device's own at {leaky}, "
-                   f"pole {1 / (2 * math.pi * resistance * capacitance):.2f} Hz")
+                   f"pole {1 / (2 * math.pi * resistance * capacitance):.3g} Hz")
     sizing.notes["filters"] = filters
     noise_row = row(rows, "noise")
     reductions = {kind: 10 * math.log10(design.alpha / (1 + filter_noise(r, c, CORNER_TEMPS[where]) / own))
