@@ -23,6 +23,7 @@ ABSTOL      = 1e-18        # A; the filter node and IN carry femtoamperes
 BAND        = (10.0, 4000.0)
 NOISE_STEPS = 50           # points a decade
 RAMP_CHOKE  = 1e9          # H, holds RAMP at VCM in DC only
+FILTER_CHOKE = 1e15        # H, 6e16 Ohm at 10 Hz
 SERVO_GAIN  = 1e5
 M1_CURRENT_UNITS = sizing_rules.M1_UNITS
 MC_SAMPLES  = 40
@@ -198,8 +199,12 @@ LINES = {"n": ("sink", "dac_sink", "filter_sink", "sink filter"),
          "p": ("source", "dac_source", "filter_source", "source filter")}
 
 
-def noise_deck(result, design, corner, conductance=None):
-    """Both DAC lines and their references; conductance given replaces each off switch by a resistor."""
+def noise_deck(result, design, corner, conductance=None, choke=False):
+    """Both DAC lines and their references; conductance given replaces each off switch by a resistor.
+
+    The output drain is held at VCM through its sense source, as the reference is, or with choke set
+    goes to a RAMP node of C3 and C2 held at VCM only in DC through RAMP_CHOKE.
+    """
     scale = mim_scale(corner)
     lines = header("DAC gate filter noise", corner)
     lines += [f".option gmin={GMIN:g} abstol={ABSTOL:g}",
@@ -222,11 +227,18 @@ def noise_deck(result, design, corner, conductance=None):
             lines.append(fet(f"{t}filter", f"{t}filt", f"{t}line", f"{t}line", f"{t}line", kind, sw["w"], sw["l"]))
         else:
             lines.append(f"r{t}filter {t}filt {t}line {1 / conductance[kind]:.6g}")
-        lines += [f"c{t}filter {t}filt {rail} {farads:.6g}",
+        # The choke fixes the filter node at the line in DC, the rest point of an off switch, because
+        # Newton cannot settle a node of a few fS at 1e-21 S gmin; in band it is far above the switch.
+        lines += [f"l{t}hold {t}filt {t}line {FILTER_CHOKE:g}",
+                  f"c{t}filter {t}filt {rail} {farads:.6g}",
                   fet(f"{t}out", f"{t}drain", f"{t}filt", rail, rail, kind, w, l),
-                  f"v{t}sense {t}drain {t}ramp dc 0", f"h{t}sense {t}isense 0 v{t}sense 1",
-                  f"l{t}ramp {t}ramp vcm {RAMP_CHOKE:g}",
-                  f"c{t}c3 {t}ramp 0 {c3:.6g}", f"c{t}c2 {t}ramp {t}in {c2:.6g}", f"v{t}in {t}in vcm dc 0",
+                  f"v{t}sense {t}drain {t}ramp dc 0", f"h{t}sense {t}isense 0 v{t}sense 1"]
+        if choke:
+            lines += [f"l{t}ramp {t}ramp vcm {RAMP_CHOKE:g}", f"c{t}c3 {t}ramp 0 {c3:.6g}",
+                      f"c{t}c2 {t}ramp {t}in {c2:.6g}", f"v{t}in {t}in vcm dc 0"]
+        else:
+            lines.append(f"v{t}ramp {t}ramp vcm dc 0")
+        lines += [
                   f"* {name} reference with a noiseless gate bias",
                   f"v{t}bias {t}bias {rail} dc 0",
                   fet(f"{t}ref", f"{t}rdrain", f"{t}bias", rail, rail, kind, w, l),
@@ -287,6 +299,12 @@ def run_p1_filter_noise(result, design, folder):
     models = each(model_run, corners)
     conductances = {}
     for corner, found in models:
+        for kind in LINES:
+            t = f"{kind}d"
+            line, node = need(found, f"{t}vline", f"{t}vfilt")
+            if abs(node - line) > 1e-3:
+                raise RunError(f"{corner.name}: the {LINES[kind][0]} filter node rests at {node:.4f} V, "
+                               f"the line at {line:.4f} V")
         conductances[corner.name] = {}
         for kind in LINES:
             t = f"{kind}d"
@@ -296,14 +314,16 @@ def run_p1_filter_noise(result, design, folder):
                 raise RunError(f"{corner.name}: the off {LINES[kind][0]} switch conducts {g:g} S")
             conductances[corner.name][kind] = g
 
-    def resistor_run(corner):
-        deck = noise_deck(result, design, corner, conductances[corner.name])
-        return corner, simulate(deck, folder / f"{corner.name}_resistor")
+    def resistor_run(job):
+        corner, choke = job
+        deck = noise_deck(result, design, corner, conductances[corner.name], choke)
+        return simulate(deck, folder / f"{corner.name}_resistor{'_choke' if choke else ''}")
 
-    resistors = each(resistor_run, corners)
+    resistors = each(resistor_run, [(corner, choke) for corner in corners for choke in (False, True)])
     values, judged = {}, {}
-    for (corner, model), (_, resistor) in zip(models, resistors):
-        for variant, found in (("model", model), ("resistor", resistor)):
+    for index, (corner, model) in enumerate(models):
+        resistor, choked = resistors[2 * index], resistors[2 * index + 1]
+        for variant, found in (("model", model), ("resistor", resistor), ("resistor, RAMP on its choke", choked)):
             for kind, figure in noise_figures(found, design.alpha).items():
                 key = f"{corner.name} {LINES[kind][0]} {variant}"
                 values[key] = {**figure, "switch_s": conductances[corner.name][kind]}

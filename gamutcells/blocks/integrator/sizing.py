@@ -37,6 +37,9 @@ GAIN_MARGIN_DB   = 6
 TAU_MARGIN       = 1.3
 BODY_DERATING    = 2.0     # the table has no body bias, and the RAMP switch sits at VCM
 FILTER_SHARE     = 0.25    # filter noise power against the output device's own, in band
+# The table's off resistance omits the drain junction, which at 85 C conducts about ten times
+# more than the channel, so the source line's capacitor is held up to this floor.
+FILTER_LEAST     = 1.5e-12
 CAUX_NOISE_SNDR  = 72.0    # dB at -3 dBFS and 85 C that CAUX is sized for
 CAUX_LEAST_PF    = 0.25
 MIM_HIGH         = 2.23 / 2.0   # area capacitance at cap high over nominal
@@ -320,7 +323,7 @@ def size(design, table, rows):
         own = device_noise(gm_out, celsius, design)
         capacitance = math.sqrt(K * kelvin(celsius)
                                 / (math.pi ** 2 * resistance * BAND_LOW * FILTER_SHARE * own))
-        capacitance = math.ceil(capacitance / 0.25e-12) * 0.25e-12
+        capacitance = max(math.ceil(capacitance / 0.25e-12) * 0.25e-12, FILTER_LEAST)
         filters[kind] = (resistance, capacitance, own)
         share = filter_noise(resistance, capacitance, celsius) / own
         current = gm_out * math.sqrt(own * (1 + share) * 1) / design.alpha
