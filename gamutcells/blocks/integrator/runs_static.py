@@ -364,19 +364,23 @@ def gain_deck(result, design, corner):
                   M1_CURRENT_UNITS),
               fet("m1", "out", "g", "0", "0", "n", m1["finger_w"], m1["l"]),
               "* servo holds OUT at the target in DC, the capacitor drives G in AC",
-              f"vtarget target 0 dc {design.vint:g}",
-              f"eservo servo 0 out target {SERVO_GAIN:g}",
-              "lservo servo g 1e12", "cdrive g drive 1e3", "vdrive drive 0 dc 0 ac 1",
-              ".control"]
+              *servo_lines(design, {name: f"@{mos('m1', 'n')}[{name}]" for name in ("id", "gm", "gds")})]
+    return "\n".join(lines)
+
+
+def servo_lines(design, probes):
+    """Servo OUT to each point, then the small-signal dOUT/dG at 1 Hz; probes name id, gm and gds."""
+    lines = [f"vtarget target 0 dc {design.vint:g}",
+             f"eservo servo 0 out target {SERVO_GAIN:g}",
+             "lservo servo g 1e12", "cdrive g drive 1e3", "vdrive drive 0 dc 0 ac 1",
+             ".control"]
     for index, target in enumerate(gain_points(design)):
         lines += [f"alter vtarget dc = {target:.6g}", "op",
                   f"let out{index} = v(out)", f"let g{index} = v(g)",
-                  f"let id{index} = @{mos('m1', 'n')}[id]", f"let gm{index} = @{mos('m1', 'n')}[gm]",
-                  f"let gds{index} = @{mos('m1', 'n')}[gds]",
+                  *(f"let {name}{index} = {probe}" for name, probe in probes.items()),
                   f"print out{index} g{index} id{index} gm{index} gds{index}",
                   "ac lin 1 1 1", f"let gain{index} = db(v(out) / v(g))", f"print gain{index}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines + [".endc", ".end", ""]
 
 
 def gain_figures(found, design):
