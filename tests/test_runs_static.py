@@ -173,6 +173,8 @@ def test_missing_sample_fails(design):
         runs.offset_figures({"sink0": 3e-6, "source0": 3e-6, "sink1": 3e-6}, design, 2)
 
 
-def test_corner_without_a_mim_scale_fails():
+def test_mim_scale_follows_the_corner_and_an_unknown_one_fails():
+    assert runs.mim_scale(runs.CORNERS["fast"]) == pytest.approx(1.78 / 2.0)
+    assert runs.mim_scale(runs.CORNERS["slow"]) == pytest.approx(2.23 / 2.0)
     with pytest.raises(runs.RunError, match="no MiM scale"):
-        runs.mim_scale(runs.CORNERS["fast"])
+        runs.mim_scale(runs.Corner("odd", "tt", 3.3, 27, "unknown"))

@@ -67,6 +67,8 @@ def mim_scale(corner):
         return 1.0
     if corner.capacitors == "high":
         return sizing_rules.MIM_HIGH
+    if corner.capacitors == "low":
+        return sizing_rules.MIM_LOW
     raise RunError(f"no MiM scale for capacitors {corner.capacitors} at corner {corner.name}")
 
 
@@ -291,7 +293,8 @@ def noise_figures(found, alpha, kinds=LINES):
 
 def run_p1_filter_noise(result, design, folder):
     folder = Path(folder) / "p1_filter_noise"
-    corners = [CORNERS["slow"], CORNERS["tt"]]
+    # fast_hot is where the filter switches conduct most
+    corners = [CORNERS["slow"], CORNERS["fast_hot"], CORNERS["tt"]]
 
     def model_run(corner):
         return corner, simulate(noise_deck(result, design, corner), folder / f"{corner.name}_model")
@@ -428,6 +431,12 @@ def gm_agrees(ngspice_gm, sizing_gm, share=GM_AGREEMENT):
 
 
 # ------------------------------------------------------------------ leakage on IN
+# The switches on IN stand in a deep n-well guard whose isolated p-well and n-well
+# ring are tied to VCM, so no junction on IN has a bias across it.
+IN_WELLS = ("vcm", "vcm")
+LEAKAGE_OFFSET = 1e-3
+
+
 def leakage_switches(result):
     """(name, part, state, dummy on the IN side) of every switch with a diffusion on IN."""
     return [("c2_plate", result.parts["c2_plate"].keys, "off"),
@@ -436,28 +445,31 @@ def leakage_switches(result):
             ("c1_in", result.parts["c1_switch"].keys, "on")]
 
 
-def tg_lines(name, keys, side, other, state):
+def tg_lines(name, keys, side, other, state, bodies=("0", "vdd")):
     """A transmission gate with its half-size dummies on side, the main gate on or off."""
     w, l = keys["w"], keys["l"]
     on = state == "on"
     clk, clkb = ("vdd", "0") if on else ("0", "vdd")
-    lines = [fet(f"{name}n", side, clk, other, "0", "n", w, l),
-             fet(f"{name}p", side, clkb, other, "vdd", "p", w, l)]
+    well_n, well_p = bodies
+    lines = [fet(f"{name}n", side, clk, other, well_n, "n", w, l),
+             fet(f"{name}p", side, clkb, other, well_p, "p", w, l)]
     if keys.get("dummy", "both") in ("both", "A"):
-        lines += [fet(f"{name}dn", side, clkb, side, "0", "n", w / 2, l),
-                  fet(f"{name}dp", side, clk, side, "vdd", "p", w / 2, l)]
+        lines += [fet(f"{name}dn", side, clkb, side, well_n, "n", w / 2, l),
+                  fet(f"{name}dp", side, clk, side, well_p, "p", w / 2, l)]
     return lines
 
 
-def leakage_deck(result, design, corner):
+def leakage_deck(result, design, corner, bodies=IN_WELLS, offset=0.0):
+    """Every switch diffusion on IN, with its wells as drawn: at VCM inside a deep n-well guard."""
     lines = header("leakage into IN", corner)
     lines += [f".option gmin={GMIN:g} abstol={ABSTOL:g}",
-              f"vdd vdd 0 {corner.vdd:g}", f"vcm vcm 0 {design.vcm:g}", "vin in vcm dc 0"]
+              f"vdd vdd 0 {corner.vdd:g}", f"vcm vcm 0 {design.vcm:g}", f"vin in vcm dc {offset:g}"]
     names = []
     for name, keys, state in leakage_switches(result):
         side = f"{name}_in"
         other = side if state == "on" else "vcm"
-        lines += [f"* {name}, {state}", f"v{name} {side} in dc 0", *tg_lines(name, keys, side, other, state)]
+        lines += [f"* {name}, {state}", f"v{name} {side} in dc 0",
+                  *tg_lines(name, keys, side, other, state, bodies)]
         names.append(name)
     lines += [".control", "op"]
     lines += [f"let {name} = i(v{name})" for name in names]
@@ -465,12 +477,13 @@ def leakage_deck(result, design, corner):
     return "\n".join(lines)
 
 
-def run_leakage(result, design, folder):
+def run_leakage(result, design, folder, bodies=IN_WELLS, offset=LEAKAGE_OFFSET):
+    """Leakage with IN held off VCM by the offset row's limit, which biases the junctions on IN."""
     folder = Path(folder) / "leakage"
     corners = [CORNERS["slow"], CORNERS["fast_hot"]]
 
     def job(corner):
-        return corner, simulate(leakage_deck(result, design, corner), folder / corner.name)
+        return corner, simulate(leakage_deck(result, design, corner, bodies, offset), folder / corner.name)
 
     values, nets = {}, {}
     names = [name for name, _, _ in leakage_switches(result)]
@@ -482,8 +495,9 @@ def run_leakage(result, design, folder):
     corner = max(nets, key=lambda name: abs(nets[name]))
     figure = nets[corner]
     text = ", ".join(f"{name} {net:+.1f} fA" for name, net in nets.items())
-    return Run("leakage", "", corner, f"{figure:+.1f} fA net into IN at 85 C ({text}) against the "
-               f"{design.tone_fa:g} fA tone", "below the tone", abs(figure) < design.tone_fa, values)
+    return Run("leakage", "", corner, f"{figure:+.1f} fA net into IN at 85 C with IN {offset * 1e3:g} mV from VCM "
+               f"({text}) against the {design.tone_fa:g} fA tone", "below the tone", abs(figure) < design.tone_fa,
+               values)
 
 
 # ------------------------------------------------------------------ DAC offset

@@ -40,12 +40,17 @@ FILTER_SHARE     = 0.4     # filter noise power against the output device's own,
 CAUX_NOISE_SNDR  = 70.5    # dB at -3 dBFS at the worst corner that CAUX is sized for
 CAUX_LEAST_PF    = 0.25
 MIM_HIGH         = 2.23 / 2.0   # area capacitance at cap high over nominal
+MIM_LOW          = 1.78 / 2.0   # and at cap low
 RAMP_PARASITIC   = 0.2e-12
 OUT_PARASITIC    = 30e-15
 MIRROR_ALLOWANCE = 0.03    # mirror ratio error allowed in the supply sum
 BAND_LOW         = 10.0
 C1_UNITS         = 4       # C1 in units that CAUX shares, in one array without dummies
 FILTER_UNIT      = 1.0e-12 # large units for the filter capacitors, which need no matching
+
+
+# Junctions on IN leak pA at 85 C against a 600 fA tone unless their wells follow IN.
+IN_GUARD = "in the deep n-well guard of IN, whose isolated p-well and n-well ring are tied to VCM"
 
 
 class SizingError(RuntimeError):
@@ -424,15 +429,15 @@ def size(design, table, rows):
         tau = plate_tau(width, farads)
         sizing.add(Part(f"{name.lower()}_plate", "switch", {"type": "tg", "w": width, "l": SWITCH_L},
                         f"joins the IN plate of {name} to VCM on RST; at least {PLATE_W:g} um to clear the "
-                        f"RAMP kick within the 1 ns gap (review P4)"))
+                        f"RAMP kick within the 1 ns gap (review P4); {IN_GUARD}"))
         sizing.budget(f"IN plate of {name} against RST", "settling", tau * 1e9, "ns",
                       f"at most {rst_tau * 1e9:.2f}", cold, tau <= rst_tau,
                       "transmission gate to VCM on the plate and its wiring, capacitors high")
     sizing.add(Part("c1_switch", "switch", {"type": "tg", "w": plate, "l": SWITCH_L},
-                    "opens C1 at its IN and OUT plates on RST", count=2))
+                    f"opens C1 at its IN and OUT plates on RST; {IN_GUARD}", count=2))
     sizing.add(Part("clr_switch", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
                     "on CLR: joins IN to VCM (review S3), clears C1 so that VINT = VCM (review P5), and "
-                    "drives each filter switch fully on (review S2)", count=4))
+                    f"drives each filter switch fully on (review S2); the one on IN {IN_GUARD}", count=4))
     sizing.add(Part("steer_source", "switch", {"type": "p", "w": STEER_W, "l": SWITCH_L},
                     "steers the DAC source into RAMP on D and into VDUMP on DB", count=2))
     sizing.add(Part("steer_sink", "switch", {"type": "n", "w": STEER_W, "l": SWITCH_L},
