@@ -4,19 +4,24 @@
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from gamutcells import cases, layout, tech
 from gamutcells.magic import MimUnit
 
-TRACK_WIDTH  = 400
-TRACK_PITCH  = 800
+TRACK_WIDTH  = 340
+TRACK_PITCH  = 700
 STUB_WIDTH   = 400
 VIA3_SIZE    = 200
 VIA3_REACH   = 190
-COLUMN_GAP   = 300
+COLUMN_GAP   = 0
 SHIELD_WIDTH = 400
 RISER_WIDTH  = 600
-RISER_PITCH  = 1000
-RISER_GAP    = 1000
+RISER_PITCH  = 900
+RISER_GAP    = 500
+MET4_SPACE   = 400
+CAPM_SPACE   = 840
+CAPM_VIA3    = 140
 DUMMY        = "BODY"
 
 
@@ -101,33 +106,42 @@ def odd_plan(counts, beside=1):
     return plan
 
 
-def grid_shape(counts):
-    """Rows and columns of the inner grid: near square, with a centre cell when a group is odd."""
+def grid_shape(counts, paired=False):
+    """Rows and columns of the inner grid, with a centre cell when a group is odd.
+
+    A grid of units is near square in cells. A grid of unit pairs is chosen for
+    the least area inside one ring, a pair being about 1.6 rows wide and a ring
+    column 0.6 of a pair.
+    """
     plan = odd_plan(counts)
     odd = sum(count % 2 for count in counts)
     total = sum(counts) + sum(1 for group in plan.values() if group is None)
     least_rows = 1 + 2 * max((abs(row) for row, _ in plan), default=0)
     least_columns = 1 + 2 * max((abs(column) for _, column in plan), default=0)
     side = math.isqrt(total)
+    if not paired:
+        shapes = [(rows, columns) for rows in range(max(1, side - 1), side + 3) for columns in range(rows, rows + 3)]
+    else:
+        shapes = [(rows, columns) for rows in range(1, total + 2) for columns in range(1, total + 2)]
     best = None
-    for rows in range(max(1, side - 1), side + 3):
-        for columns in range(rows, rows + 3):
-            if rows * columns < total or rows < least_rows or columns < least_columns:
-                continue
-            if odd and not (rows % 2 and columns % 2):
-                continue
-            if best is None or rows * columns < best[0] * best[1]:
-                best = (rows, columns)
-    return best
+    for rows, columns in shapes:
+        if rows * columns < total or rows < least_rows or columns < least_columns:
+            continue
+        if odd and not (rows % 2 and columns % 2):
+            continue
+        key = (rows * columns,) if not paired else ((rows + 2) * (5 * columns + 6), rows)
+        if best is None or key < best[0]:
+            best = (key, (rows, columns))
+    return best[1]
 
 
-def centroid_grid(counts, beside=1):
+def centroid_grid(counts, beside=1, paired=False):
     """Group index (or None for a filler dummy) of every inner cell, by row and column.
 
     Cells go out from the centre in point-symmetric pairs. The smallest group
     takes the innermost pairs, so every group's centroid is the array's centre.
     """
-    rows, columns = grid_shape(counts)
+    rows, columns = grid_shape(counts, paired)
     grid = [[None] * columns for _ in range(rows)]
     middle = ((rows - 1) // 2, (columns - 1) // 2)
     centre = ((rows - 1) / 2, (columns - 1) / 2)
@@ -164,6 +178,23 @@ def centroid_grid(counts, beside=1):
     return grid
 
 
+def paired(counts):
+    """Whether units go in side-by-side pairs of one group sharing a bottom plate.
+
+    Both counts must be even. Two groups of one pair each are left as units,
+    because two single pairs have no common centroid where four units have.
+    """
+    return all(count % 2 == 0 for count in counts) and sum(counts) > 4
+
+
+def unit_grid(counts, beside=1):
+    """Group index (or None) of every inner unit, each pair spread over two columns."""
+    if not paired(counts):
+        return centroid_grid(counts, beside)
+    grid = centroid_grid([count // 2 for count in counts], paired=True)
+    return [[group for group in row for _ in range(2)] for row in grid]
+
+
 def centroid_offsets(grid, groups):
     """Each group's centroid less the grid's centre, in (rows, columns) of cells."""
     centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
@@ -178,7 +209,9 @@ def centroid_offsets(grid, groups):
 def describe(case):
     """One sentence on how the groups of a case are placed about the array centre."""
     counts = case.units
-    grid = centroid_grid(counts)
+    if paired(counts):
+        counts = [count // 2 for count in counts]
+    grid = centroid_grid(counts, paired=paired(case.units))
     offsets = centroid_offsets(grid, range(len(counts)))
     plan = odd_plan(counts)
     centre = grid[(len(grid) - 1) // 2][(len(grid[0]) - 1) // 2] if len(grid) % 2 and len(grid[0]) % 2 else None
@@ -236,30 +269,48 @@ class UnitView:
         if len(met4) != 2 or self.capm.empty():
             raise ValueError(f"{name}: expected a top plate and a bottom-plate contact on met4 over one capm")
         self.top_plate, self.bottom_contact = met4
+        vias = [shape.box for shape in self.cell.shapes(canvas.layer(tech.VIA3)).each()]
+        self.contact_vias = db.Box()
+        for box in vias:
+            if not box.overlaps(self.capm):
+                self.contact_vias += box
 
 
 def build(case, device_gds):
     canvas = layout.Canvas(case.cell)
     unit = devices(case)[0]
     view = UnitView(canvas, device_gds[unit], unit.name)
-    grid = with_ring(centroid_grid(case.units, _beside(case, view)), case.dummy_rings)
+    pairs = paired(case.units)
+    grid = with_ring(unit_grid(case.units), case.dummy_rings)
     rows, columns = len(grid), len(grid[0])
 
-    # columns keep capm.11 between a capacitor and its neighbour's bottom plate
+    # columns keep capm.11 between a capacitor and its neighbour's bottom plate,
+    # and the two units of a pair face their bottom contacts across one plate
     pitch_x = layout.snap(max(view.met3.right - view.capm.left, view.capm.right - view.met3.left)
                           + tech.MIM_SPACE_MET3 + COLUMN_GAP)
-    xs = [column * pitch_x for column in range(columns)]
+    pitch_pair = layout.snap(max(view.bottom_contact.right + view.top_plate.right + MET4_SPACE,
+                                 view.contact_vias.right + view.capm.right + CAPM_VIA3,
+                                 2 * view.capm.right + CAPM_SPACE))
+    mirrored = [pairs and (column - case.dummy_rings) % 2 == 1 for column in range(columns)]
+    shared = [pairs and not mirrored[column] for column in range(columns - 1)]
+    xs = [0]
+    for column in range(columns - 1):
+        xs.append(xs[-1] + (pitch_pair if shared[column] else pitch_x))
+    shields = ([xs[0] - pitch_x / 2]
+               + [(xs[column] + xs[column + 1]) / 2 for column in range(columns - 1) if not shared[column]]
+               + [xs[-1] + pitch_x / 2])
 
-    # a routing channel above each even row, shared with the odd row above it
+    # a routing channel above each even row, shared with the row above it
     channels = []
     ys = [0]
     for row in range(rows):
         if row % 2 == 0:
-            nets = _channel_nets(grid[row] + (grid[row + 1] if row + 1 < rows else []))
+            upper = grid[row + 1] if row + 1 < rows else None
+            tracks, index = _channel(grid[row], upper)
             bottom = ys[row] + view.capm.top + tech.MIM_SPACE_MET3
-            channels.append((bottom, nets))
-            if row + 1 < rows:
-                ys.append(bottom + len(nets) * TRACK_PITCH + tech.MIM_SPACE_MET3 - view.capm.bottom)
+            channels.append((bottom, tracks, index))
+            if upper is not None:
+                ys.append(bottom + len(tracks) * TRACK_PITCH + tech.MIM_SPACE_MET3 - view.capm.bottom)
         elif row + 1 < rows:
             ys.append(ys[row] + max(view.met3.top - view.capm.bottom, view.capm.top - view.met3.bottom)
                       + tech.MIM_SPACE_MET3)
@@ -267,38 +318,48 @@ def build(case, device_gds):
     # each track reaches from its stubs to its riser: top plates and the dummies rise
     # on the right, bottom plates on the left, so no plate's riser crosses its own other plate
     spans = {}
+    quarter = layout.snap(view.top_plate.width() / 4)
+    bridge = db.Box(view.top_plate.right - 10, -STUB_WIDTH // 2, view.bottom_contact.left + 10, STUB_WIDTH // 2)
     for row, group_row in enumerate(grid):
-        channel_bottom, nets = channels[row // 2]
+        channel_bottom, _, index = channels[row // 2]
         going_up = row % 2 == 0
         for column, group in enumerate(group_row):
-            # odd rows are mirrored so their stubs miss the even row's in the shared channel
-            transform = canvas.place(view.cell, xs[column], ys[row], mirror=not going_up)
+            transform = canvas.place(view.cell, xs[column], ys[row], mirror=mirrored[column])
             top_net, bottom_net = nets_of(group)
-            for net, plate in ((top_net, view.top_plate), (bottom_net, view.bottom_contact)):
-                y = channel_bottom + _track_offset(nets, net)
-                x = _stub(canvas, transform * plate, y, going_up)
+
+            # the two rows of a channel take their top-plate stubs a quarter plate apart,
+            # so only bottom-contact stubs can meet, and the track order keeps those apart
+            shift = -quarter if going_up else quarter
+            plates = [(top_net, view.top_plate, view.top_plate.center().x + shift)]
+            if group == DUMMY:
+                canvas.box(tech.MET4, *_corners(transform * bridge))
+            else:
+                plates.append((bottom_net, view.bottom_contact, view.bottom_contact.center().x))
+            for net, plate, x in plates:
+                y = channel_bottom + index[net, not going_up] * TRACK_PITCH + TRACK_PITCH / 2
+                x = _stub(canvas, transform * plate, (transform * db.Point(x, 0)).x, y, going_up)
                 low, high = spans.get((net, y), (x, x))
                 spans[net, y] = (min(low, x), max(high, x))
 
-    # a met4 shield on the dummy net in every column gap, so no plate sees the
-    # neighbouring unit's other plate and every unit carries the same wiring capacitance
-    body_ys = [y for (name, y) in spans if name == DUMMY]
-    array_bottom = ys[0] + min(view.met3.bottom, -view.met3.top)
-    array_top = max(ys[-1] + max(view.met3.top, -view.met3.bottom), max(body_ys) + TRACK_WIDTH)
-    for column in range(columns + 1):
-        x = xs[0] + (column - 0.5) * pitch_x
+    # a met4 shield on the dummy net in every gap between plates that are not shared,
+    # so no plate sees the neighbouring unit's other plate and every unit carries
+    # the same wiring capacitance
+    body_ys = sorted({y for (name, y) in spans if name == DUMMY})
+    array_bottom = ys[0] + view.met3.bottom
+    array_top = max(ys[-1] + view.met3.top, body_ys[-1] + TRACK_WIDTH)
+    for x in shields:
         canvas.box(tech.MET4, x - SHIELD_WIDTH / 2, array_bottom, x + SHIELD_WIDTH / 2, array_top)
         for y in body_ys:
             canvas.box(tech.VIA3, x - VIA3_SIZE / 2, y - VIA3_SIZE / 2, x + VIA3_SIZE / 2, y + VIA3_SIZE / 2)
     for y in body_ys:
         low, high = spans[DUMMY, y]
-        spans[DUMMY, y] = (min(low, xs[0] - pitch_x / 2), max(high, xs[-1] + pitch_x / 2))
+        spans[DUMMY, y] = (min(low, shields[0]), max(high, shields[-1]))
 
     groups = range(len(case.units))
     right_nets = [DUMMY] + [nets_of(group)[0] for group in groups]
     left_nets = [nets_of(group)[1] for group in groups]
-    right = xs[-1] + pitch_x / 2 + SHIELD_WIDTH / 2 + RISER_GAP
-    left = xs[0] - pitch_x / 2 - SHIELD_WIDTH / 2 - RISER_GAP
+    right = shields[-1] + SHIELD_WIDTH / 2 + RISER_GAP
+    left = shields[0] - SHIELD_WIDTH / 2 - RISER_GAP
     places = {net: right + index * RISER_PITCH + RISER_WIDTH / 2 for index, net in enumerate(right_nets)}
     places.update({net: left - index * RISER_PITCH - RISER_WIDTH / 2 for index, net in enumerate(left_nets)})
     margin = STUB_WIDTH / 2 + VIA3_REACH
@@ -323,33 +384,55 @@ def build(case, device_gds):
     return canvas
 
 
-def _beside(case, view):
-    """The side of the centre cell, 1 or -1, on which a lone second unit lies nearer the array centre.
+def _corners(box):
+    return box.left, box.bottom, box.right, box.top
 
-    Odd rows are mirrored, so the capacitor sits off its column's centre line by
-    the same amount, alternately left and right.
+
+def _channel(lower, upper):
+    """Track order of a channel and the track of each (net, from the upper row).
+
+    Top plates lie nearest the lower row, the dummy net next, bottom plates
+    beyond. Bottom-contact stubs of the two rows stand in the same columns, so
+    where they differ the lower row's net must lie below the upper row's. If the
+    two rows ask for both orders, each row gets its own bottom-plate tracks.
     """
-    rows = grid_shape(case.units)[0]
-    mirrored = (case.dummy_rings + (rows - 1) // 2) % 2 == 1
-    offset = view.capm.center().x * (-1 if mirrored else 1)
-    return -1 if offset > 0 else 1
+    rows = [lower] + ([upper] if upper is not None else [])
+    present = sorted({group for row in rows for group in row if group != DUMMY})
+    tracks = [nets_of(group)[0] for group in present] + [DUMMY]
+    index = {}
+    for net in tracks:
+        index[net, False] = index[net, True] = tracks.index(net)
+
+    below = {group: set() for group in present}
+    if upper is not None:
+        for low, high in zip(lower, upper):
+            if DUMMY not in (low, high) and low != high:
+                below[high].add(low)
+    order = []
+    waiting = list(present)
+    while waiting:
+        ready = [group for group in waiting if below[group] <= set(order)]
+        if not ready:
+            break
+        order.append(ready[0])
+        waiting.remove(ready[0])
+    if not waiting:
+        for group in order:
+            net = nets_of(group)[1]
+            index[net, False] = index[net, True] = len(tracks)
+            tracks.append(net)
+        return tracks, index
+
+    for side, row in enumerate(rows):
+        for group in sorted({group for group in row if group != DUMMY}):
+            net = nets_of(group)[1]
+            index[net, bool(side)] = len(tracks)
+            tracks.append(net)
+    return tracks, index
 
 
-def _channel_nets(groups):
-    """Top-plate nets nearest the lower row, the dummy net between, bottom plates beyond."""
-    present = sorted({group for group in groups if group != DUMMY})
-    tops = [nets_of(group)[0] for group in present]
-    bottoms = [nets_of(group)[1] for group in present]
-    return tops + [DUMMY] + bottoms
-
-
-def _track_offset(nets, net):
-    return TRACK_PITCH * nets.index(net) + TRACK_PITCH / 2
-
-
-def _stub(canvas, plate, y, going_up):
+def _stub(canvas, plate, x, y, going_up):
     """A met4 stub from a plate to its channel track, with a via3 on the track."""
-    x = plate.center().x
     if going_up:
         canvas.box(tech.MET4, x - STUB_WIDTH / 2, plate.top - 10, x + STUB_WIDTH / 2, y + VIA3_REACH)
     else:
