@@ -663,7 +663,8 @@ def mim_units(layout_, cell):
     """Each placed unit as (x, y, capacitor centre, top-plate net, bottom-plate net).
 
     A plate's net is read from the stub over it, the via at the stub's end,
-    the track through that via and the labelled riser the track reaches.
+    the track through that via and the labelled riser the track reaches. A
+    dummy's bottom contact has no stub but a met4 bridge to its top plate.
     """
     top = layout_.cell(cell)
 
@@ -678,8 +679,8 @@ def mim_units(layout_, cell):
         risers[shape.text.string] = riser
 
     def net_of(plate):
-        (stub,) = [box for box in met4 if box.overlaps(plate)]
-        (via,) = [point for point in vias if stub.contains(point)]
+        (stub,) = [box for box in met4 if box.overlaps(plate) and any(box.contains(point) for point in vias)]
+        (via,) = {point for point in vias if stub.contains(point)}
         (track,) = [box for box in met3 if box.contains(via)]
         (net,) = {net for net, riser in risers.items() for point in vias
                   if track.contains(point) and riser.contains(point)}
@@ -691,7 +692,12 @@ def mim_units(layout_, cell):
                         key=lambda box: box.left)
         assert len(plates) == 2, f"{inst.cell.name} is not a MiM unit"
         capacitor = (inst.trans * inst.cell.bbox(layout_.layer(*tech.CAPM))).center()
-        top_net, bottom_net = (net_of(inst.trans * plate) for plate in plates)
+        top_plate, bottom_contact = (inst.trans * plate for plate in plates)
+        top_net = net_of(top_plate)
+        if any(box.overlaps(top_plate) and box.overlaps(bottom_contact) for box in met4):
+            bottom_net = top_net
+        else:
+            bottom_net = net_of(bottom_contact)
         units.append((inst.trans.disp.x, inst.trans.disp.y, capacitor, top_net, bottom_net))
     return units
 

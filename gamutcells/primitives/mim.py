@@ -300,20 +300,26 @@ def build(case, device_gds):
                + [(xs[column] + xs[column + 1]) / 2 for column in range(columns - 1) if not shared[column]]
                + [xs[-1] + pitch_x / 2])
 
-    # a routing channel above each even row, shared with the row above it
-    channels = []
+    # routing channels between rows, each shared by the rows on either side,
+    # with gap heights mirrored about the centre so the row pitch is symmetric
+    up = _rows_going_up(rows)
+    plain = max(view.met3.top - view.capm.bottom, view.capm.top - view.met3.bottom) + tech.MIM_SPACE_MET3
+    channels = {}
+    heights = []
+    for gap in range(rows - 1 + up[-1]):
+        lower = grid[gap] if up[gap] else None
+        upper = grid[gap + 1] if gap + 1 < rows and not up[gap + 1] else None
+        if lower is None and upper is None:
+            heights.append(plain)
+            continue
+        channels[gap] = _channel(lower, upper)
+        heights.append(view.capm.top + 2 * tech.MIM_SPACE_MET3 + len(channels[gap][0]) * TRACK_PITCH
+                       - view.capm.bottom)
+    heights = [max(height, heights[rows - 2 - gap]) if gap < rows - 1 else height
+               for gap, height in enumerate(heights)]
     ys = [0]
-    for row in range(rows):
-        if row % 2 == 0:
-            upper = grid[row + 1] if row + 1 < rows else None
-            tracks, index = _channel(grid[row], upper)
-            bottom = ys[row] + view.capm.top + tech.MIM_SPACE_MET3
-            channels.append((bottom, tracks, index))
-            if upper is not None:
-                ys.append(bottom + len(tracks) * TRACK_PITCH + tech.MIM_SPACE_MET3 - view.capm.bottom)
-        elif row + 1 < rows:
-            ys.append(ys[row] + max(view.met3.top - view.capm.bottom, view.capm.top - view.met3.bottom)
-                      + tech.MIM_SPACE_MET3)
+    for height in heights:
+        ys.append(ys[-1] + height)
 
     # each track reaches from its stubs to its riser: top plates and the dummies rise
     # on the right, bottom plates on the left, so no plate's riser crosses its own other plate
@@ -321,8 +327,10 @@ def build(case, device_gds):
     quarter = layout.snap(view.top_plate.width() / 4)
     bridge = db.Box(view.top_plate.right - 10, -STUB_WIDTH // 2, view.bottom_contact.left + 10, STUB_WIDTH // 2)
     for row, group_row in enumerate(grid):
-        channel_bottom, _, index = channels[row // 2]
-        going_up = row % 2 == 0
+        going_up = up[row]
+        gap = row if going_up else row - 1
+        channel_bottom = ys[gap] + view.capm.top + tech.MIM_SPACE_MET3
+        index = channels[gap][1]
         for column, group in enumerate(group_row):
             transform = canvas.place(view.cell, xs[column], ys[row], mirror=mirrored[column])
             top_net, bottom_net = nets_of(group)
@@ -346,7 +354,7 @@ def build(case, device_gds):
     # the same wiring capacitance
     body_ys = sorted({y for (name, y) in spans if name == DUMMY})
     array_bottom = ys[0] + view.met3.bottom
-    array_top = max(ys[-1] + view.met3.top, body_ys[-1] + TRACK_WIDTH)
+    array_top = max(ys[rows - 1] + view.met3.top, body_ys[-1] + TRACK_WIDTH)
     for x in shields:
         canvas.box(tech.MET4, x - SHIELD_WIDTH / 2, array_bottom, x + SHIELD_WIDTH / 2, array_top)
         for y in body_ys:
@@ -388,6 +396,24 @@ def _corners(box):
     return box.left, box.bottom, box.right, box.top
 
 
+def _rows_going_up(rows):
+    """For each row, whether its stubs rise to the channel above or fall to the one below.
+
+    Rows pair up about a channel, mirrored about the centre. With an odd row
+    count the centre row rises alone, and a row left alone at an edge takes
+    the channel on the array's side.
+    """
+    if rows % 2 == 0:
+        return [row % 2 == 0 for row in range(rows)]
+    middle = (rows - 1) // 2
+    up = [(middle - 1 - row) % 2 == 1 if row < middle else (row - middle - 1) % 2 == 0 for row in range(rows)]
+    up[middle] = True
+    if rows > 1:
+        up[0] = True
+        up[-1] = False
+    return up
+
+
 def _channel(lower, upper):
     """Track order of a channel and the track of each (net, from the upper row).
 
@@ -396,15 +422,15 @@ def _channel(lower, upper):
     where they differ the lower row's net must lie below the upper row's. If the
     two rows ask for both orders, each row gets its own bottom-plate tracks.
     """
-    rows = [lower] + ([upper] if upper is not None else [])
-    present = sorted({group for row in rows for group in row if group != DUMMY})
+    sides = [(side, row) for side, row in ((False, lower), (True, upper)) if row is not None]
+    present = sorted({group for _, row in sides for group in row if group != DUMMY})
     tracks = [nets_of(group)[0] for group in present] + [DUMMY]
     index = {}
     for net in tracks:
         index[net, False] = index[net, True] = tracks.index(net)
 
     below = {group: set() for group in present}
-    if upper is not None:
+    if lower is not None and upper is not None:
         for low, high in zip(lower, upper):
             if DUMMY not in (low, high) and low != high:
                 below[high].add(low)
@@ -423,10 +449,10 @@ def _channel(lower, upper):
             tracks.append(net)
         return tracks, index
 
-    for side, row in enumerate(rows):
+    for side, row in sides:
         for group in sorted({group for group in row if group != DUMMY}):
             net = nets_of(group)[1]
-            index[net, bool(side)] = len(tracks)
+            index[net, side] = len(tracks)
             tracks.append(net)
     return tracks, index
 
