@@ -128,11 +128,17 @@ whose offsets from the centre sum to zero, for example (1, 0), (−1, 1) and
 (0, −1), so both centroids stay exact on the cell grid. Two single units have
 no common centroid, so the second stands beside the centre, one column pitch
 off. Cells left over in the inner grid are
-also dummies. Both plates of every unit are led to met3 channels shared by two
-rows of units. Top plates rise on the right and bottom plates on the left, so
-no riser crosses the other plate of its own group. A met4 shield on BODY runs
-in every column gap, so each unit sees the same wiring capacitance between its
-own plates. The ports are TOP1, BOT1, TOP2, BOT2 and BODY.
+also dummies. When both counts are even, units stand in side-by-side pairs of
+one group that face their bottom contacts across one shared met3 plate, so the
+pair gap needs only the met4 spacing of 0.4 um instead of the 1.34 um that
+keeps a capacitor from another unit's plate. Both plates of every unit are led
+to met3 channels shared by two rows of units, and the gaps between rows are
+mirrored about the centre row, so each group's centroid is exact in place and
+not only in cells. Top plates rise on the right and bottom plates on the left,
+so no riser crosses the other plate of its own group. A met4 shield on BODY
+runs in every gap between plates that are not shared, so each unit sees the
+same wiring capacitance between its own plates. The ports are TOP1, BOT1, TOP2,
+BOT2 and BODY.
 
 2.5 Guard ring and deep n-well enclosure (gc_guard)
 ---------------------------------------------------

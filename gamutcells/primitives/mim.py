@@ -234,6 +234,8 @@ def describe(case):
         where = f"Group {centre + 1} takes the centre cell and both groups fill point-symmetric pairs around it"
     else:
         where = "Both groups fill point-symmetric pairs about the array centre"
+    if paired(case.units):
+        where = where.replace("the centre cell", "the centre pair of units").replace("three cells", "three unit pairs")
     return f"{where}, so both centroids are exactly at the centre of the cell grid."
 
 
