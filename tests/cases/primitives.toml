@@ -315,6 +315,13 @@ unit_l       = 4.81
 units        = [1, 11]
 
 [[mim]]
+name         = "2x200r0"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [2, 200]
+dummy_rings  = 0
+
+[[mim]]
 name         = "f0"
 unit_w       = 15.0
 unit_l       = 15.0

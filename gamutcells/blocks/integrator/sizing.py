@@ -47,6 +47,7 @@ MIRROR_ALLOWANCE = 0.03    # mirror ratio error allowed in the supply sum
 BAND_LOW         = 10.0
 C1_UNITS         = 4       # C1 in units that CAUX shares, in one array without dummies
 FILTER_UNIT      = 1.0e-12 # large units for the filter capacitors, which need no matching
+C23_RINGS        = 0
 
 
 # Junctions on IN leak pA at 85 C against a 600 fA tone unless their wells follow IN.
@@ -456,9 +457,11 @@ def size(design, table, rows):
     def units(farads):
         return max(1, math.ceil(farads / (unit_ff * 1e-15) - 1e-9))
 
-    sizing.add(Part("c23", "mim", {"unit_w": side, "unit_l": side, "units": [design.c2_units, c3_units]},
+    sizing.add(Part("c23", "mim", {"unit_w": side, "unit_l": side, "units": [design.c2_units, c3_units],
+                                  "dummy_rings": C23_RINGS},
                     f"C2 (RAMP to IN) and C3 (RAMP to VSS) in one common-centroid array, units of "
-                    f"{unit_ff:g} fF, {side:g} um square"))
+                    f"{unit_ff:g} fF, {side:g} um square, with no dummy ring: the ring would take 23 % of the "
+                    f"array, and the alpha row's 2 % window is four times the primitives' ratio limit"))
     c1_unit = design.c1_pf * 1e3 / C1_UNITS
     c1_side = mim_side(c1_unit)
     sizing.add(Part("c1aux", "mim", {"unit_w": c1_side, "unit_l": c1_side, "dummy_rings": 0,
