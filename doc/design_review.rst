@@ -31,26 +31,26 @@ that review.
      - M1 narrow, L = 1 to 2 µm, 20 to 25 µA. CAUX 0.2 to 0.5 pF. Time
        constants from simulated node capacitance. The settling row bounds each
        node's residual at 2 % of its step.
-     - integrator:spec:settling, unbuilt:integrator:sizing,
-       unbuilt:integrator:crossings
+     - integrator:spec:settling, unbuilt:integrator:crossings, and the
+       sizing tests (``tests/test_sizing.py``) with the P3 run of the sizing
+       report, whose fitted time constant agrees with the predicted one
    * - R2 α is above 102 before layout
      - The reset switch and its dummy add 120 to 163 fF on RAMP, giving
        α = 102.2 at tt and 103.0 at the fast corner.
      - high
      - C3 sized against the extracted Cp (about 196 units). Dummy on the VCM
        side only. C3 bottom plate on VSS. Both sides of α over the same phase.
-     - integrator:spec:alpha, unbuilt:integrator:sizing,
-       unbuilt:integrator:fault_c2_units. The unit ratio of the array is
-       held by the mim_ratio row of the primitives (met, 0.21 % at worst in
-       the primitives sign-off run).
+     - integrator:spec:alpha, unbuilt:integrator:fault_c2_units. The unit
+       ratio of the array is held by the mim_ratio row of the primitives (met,
+       0.084 % at worst in the primitives sign-off run of the denser array).
    * - R3 The gain window put M1 in triode
      - Window centred on the reset level of OUT. gm/gds was 34.4 dB at ss,
        85 °C and 37.8 dB at ff, 3.0 V, 85 °C.
      - high
      - CLR clears C1 and sets VINT. Gain taken over VINT ± 0.5 V, with VINT
        chosen for VDS − VDSAT margin at ff, 3.0 V, 85 °C.
-     - integrator:spec:gain, unbuilt:integrator:sizing,
-       unbuilt:integrator:crossings
+     - integrator:spec:gain, unbuilt:integrator:crossings, and the P5 run
+       of the sizing report
    * - R4 The noise reduction is 17.0 dB at best
      - With IREF = IDAC, each mirror device feeding an output 1:1 adds as much
        noise as the output. 17.0 dB for the sink, 14.0 dB for the source.
@@ -66,7 +66,8 @@ that review.
      - The sizing report states the sampled noise of CAUX and C2, the
        modulator model includes it, and the datasheet states that the static
        row excludes it. S4 adds it to the budget.
-     - unbuilt:integrator:modulator, unbuilt:integrator:noise_budget
+     - unbuilt:integrator:modulator, and the noise budget of the sizing
+       report with its tests (``tests/test_sizing.py``)
    * - R6 The ring check cannot catch its own fault
      - Every primitive carried a closed ring, and the empty selection of
        gates on IN passed.
@@ -171,9 +172,9 @@ each figure below names the one that made it.
      - IDAC raised to 3 µA (30 nA full scale). CAUX at least 0.25 pF. Budget
        with CAUX, both C2 samplings, the DAC path, M1 and quantisation. The
        sndr row taken at −3 dBFS.
-     - unbuilt:integrator:noise_budget, unbuilt:integrator:modulator,
-       integrator:spec:supply, integrator:spec:area
-     - not built yet
+     - unbuilt:integrator:modulator, integrator:spec:supply,
+       integrator:spec:area, and the noise budget of the sizing report
+     - budget written
      - 62.2 dB at −3 dBFS with 1 µA and 71.6 dB with 3 µA, at 85 °C
        (``s4_noise_budget.py``).
 

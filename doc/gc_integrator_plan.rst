@@ -552,7 +552,7 @@ pending list until it runs.
    * - noise budget
      - the sizing report prints the lines of section 3.3 for the CAUX and C2
        it chooses, and its test compares them with a hand calculation
-     - unbuilt:integrator:noise_budget
+     - written (the sizing report and ``tests/test_sizing.py``)
 
 5 Faults
 ========
@@ -588,10 +588,8 @@ The rules below change the plan that the block was started from. They answer
 the cases of the second design review (Design review record, section 2). The
 changed plan was then given to a reviewer who had no part in it, with the
 specification's limits and the first plan only. Its five findings (Design
-review record, section 3) are open and stand in the pending list as
-unbuilt:integrator:review_p1 to unbuilt:integrator:review_p5. They will change
-this plan again before the block is drawn: the filter capacitors, the RAMP
-reset switch, CAUX and M1, the C2 plate switch and VINT.
+review record, section 3) are settled by the sizing of section 7, each with a
+schematic run of the sizing report at its worst corner.
 
 .. list-table::
    :header-rows: 1
