@@ -299,6 +299,68 @@ The findings are listed below, most severe first.
      - State VINT = VCM, set by shorting C1 during CLR, and give the gain and
        settling benches that reference.
 
-The findings are open. Their pending rows are unbuilt:integrator:review_p1
-to unbuilt:integrator:review_p5, and each will be closed by the fix named
-above or by another that the integrator's benches show to work.
+3.1 Fixes and runs
+------------------
+
+Each finding is settled by the sizing code (gc_integrator design plan,
+section 7) and shown by a schematic run of the sizing report (gc_integrator
+sizing, section 7) on a reduced circuit whose sizes come from the sizing code,
+at its worst corner. The figures below are from the ``make sizing`` run on the
+commit that wrote the report. None of the block is drawn yet, so each figure
+still has to hold after extraction in the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 36 16
+
+   * - finding
+     - fix
+     - run and figure
+     - row
+   * - P1
+     - Filter switches of 0.84 µm by 16 µm, sized where they conduct most
+       (fast_hot, not slow). Filter capacitors of 2 pF (sink) and 1 pF
+       (source) for in-band kT/C below 40 % of the output device's own. The
+       noise run replaces each off switch by a resistor of its
+       operating-point conductance, channel and junction.
+     - p1_filter_noise: 18.13 dB at fast_hot (source line), 18.87 dB at slow,
+       against 17 dB. The kit's own switch model reads 20.00 dB everywhere.
+     - integrator:spec:noise
+   * - P2
+     - The RAMP reset switch is a transmission gate of 130 µm a device on
+       RSTE and RSTEB, sized on the large-signal step at slow_cold with the
+       capacitors high (11.35 pF), its estimate derated 2.3 times for the body
+       bias as the run shows.
+     - p2_ramp_switch: 0.846 % of +0.29 V and 0.293 % of −0.29 V at the end
+       of RSTE at slow_cold, against 2 %. Time constant 1.55 ns fitted,
+       1.59 ns predicted.
+     - integrator:spec:settling
+   * - P3
+     - M1 wide at L = 1 µm (about 41 µm, gm/ID 16), CAUX about 0.28 pF, the
+       two iterated so the noise and the auto-zero time constant are both
+       met at their worst corners. G is judged against the step of the
+       joined G–OUT node.
+     - p3_autozero: 0.047 % of +1.33 V and 0.071 % of +0.33 V at slow,
+       against 2 %. Time constant 1.51 ns fitted, 1.46 ns predicted.
+     - integrator:spec:settling
+   * - P4
+     - The RAMP switch's n and p charge and its half-size dummies on the RAMP
+       side cancel the kick, and the C2 plate switch is a transmission gate of
+       at least 2 µm.
+     - p4_plate_offset: −0.0057 nA of offset at tt (−0.019 % of the full
+       scale), against 0.6 nA (2 % of the full scale).
+     - integrator:spec:alpha
+   * - P5
+     - VINT = VCM, set by clearing C1 during CLR. The gain is taken over OUT
+       from 1.15 V to 2.15 V.
+     - p5_gain: 50.9 dB least, at fast_hot with OUT at 1.15 V, against 40 dB
+       (sizing estimate 47.9 dB).
+     - integrator:spec:gain
+
+The same report adds two budgets that no finding asked for. With every
+junction on IN at 85 °C the leakage into IN was −2.55 pA against the 600 fA
+tone, so every switch on IN now stands in a deep n-well guard whose isolated
+p-well and n-well ring are tied to VCM. The leakage run then gives −82.5 fA
+with IN 1 mV from VCM. The mismatch of the DAC source and sink against their
+own diodes gives an input offset current of 710 pA at 3σ (40 samples,
+``tt_mm``), 2.4 % of the full scale, which no row limits.
