@@ -168,10 +168,10 @@ def sized():
 def test_supply_sum_against_a_hand_count(sized):
     design, result = sized
     # IREF 1, PMOS DAC diode 3, PMOS bias input 2, PMOS cascode bias 2, NMOS DAC diode 3, M1 20,
-    # NMOS cascode bias 2, DAC source 3: 36 uA, and 3 % for mirror error
-    assert sum(result.currents.values()) == pytest.approx(36e-6)
+    # DAC source 3: 34 uA, and 3 % for mirror error
+    assert sum(result.currents.values()) == pytest.approx(34e-6)
     supply = next(budget for budget in result.budgets if budget.row == "supply")
-    assert supply.value == pytest.approx(36 * 1.03, rel=1e-9)
+    assert supply.value == pytest.approx(34 * 1.03, rel=1e-9)
 
 
 def test_every_part_is_a_size_its_primitive_accepts(sized):

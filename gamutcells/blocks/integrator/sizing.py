@@ -15,7 +15,7 @@ GAMMA = 2 / 3
 # Currents are whole multiples of IREF, so every mirror is a unit ratio.
 M1_UNITS      = 20
 LOAD_BIAS     = 2          # units of IREF into the PMOS bias mirror
-CASCODE_BIAS  = 2          # units of IREF into each wide-swing bias device, even so no mirror row splits
+CASCODE_BIAS  = 2          # units of IREF into the PMOS wide-swing bias device, even so no mirror row splits
 M1_L          = 1.0
 M1_GM_ID      = (8, 10, 12, 14, 16, 18)
 MIRROR_L      = 2.0
@@ -230,7 +230,6 @@ def size(design, table, rows):
         "PMOS cascode bias": CASCODE_BIAS * iref,
         "NMOS DAC diode": dac_units * iref,
         "M1 and its load": M1_UNITS * iref,
-        "NMOS cascode bias": CASCODE_BIAS * iref,
         "DAC source": dac_units * iref,
     }
     sizing.currents = currents
@@ -244,22 +243,28 @@ def size(design, table, rows):
                   f"with {MIRROR_ALLOWANCE:.0%} for mirror ratio error")
 
     # ---------------------------------------------------------------- bias mirrors
-    for kind, name, inputs, outputs, what in (
-            ("n", "nbias", 1, [dac_units, LOAD_BIAS, CASCODE_BIAS],
-             "IREF diode; sinks the PMOS DAC diode, the PMOS bias mirror input and the PMOS cascode bias"),
-            ("p", "pbias", LOAD_BIAS, [dac_units, M1_UNITS, CASCODE_BIAS],
-             "feeds the NMOS DAC diode, the M1 load (its cascoded output) and the NMOS cascode bias")):
+    # nbias takes its cascode gate on IN, so IREF alone starts the network; pbias is
+    # wide-swing with its bias current from nbias, which a pair of wide-swing mirrors
+    # feeding each other's bias could not do from all currents at zero
+    for kind, name, inputs, outputs, swing, what in (
+            ("n", "nbias", 1, [dac_units, LOAD_BIAS, CASCODE_BIAS], False,
+             "IREF diode, its cascode gate on IN; sinks the PMOS DAC diode, the PMOS bias mirror input and the "
+             "PMOS cascode bias"),
+            ("p", "pbias", LOAD_BIAS, [dac_units, M1_UNITS], True,
+             "feeds the NMOS DAC diode and M1, whose load is its cascoded output; wide-swing bias from nbias")):
         unit = snap_um(table.at(kind, "tt", MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).width(iref))
         cascode = snap_um(table.at(kind, "tt", CASCODE_L, 0.6, gm_id=CASCODE_GM_ID).width(iref))
-        # the narrowest bias device keeps its length, and so the row pitch, least
-        bias_w = tech.MIN_W
-        bias_l = MIRROR_L * BIAS_RATIO * bias_w / max(tech.MIN_W, unit)
-        sizing.add(Part(name, "mirror", {
-            "type": kind, "unit_w": max(tech.MIN_W, unit), "unit_l": MIRROR_L, "cascode_w": max(tech.MIN_W, cascode),
-            "cascode_l": CASCODE_L, "input_units": inputs, "output_units": outputs, "wide_swing": True,
-            "bias_w": bias_w, "bias_l": round(bias_l, 2)},
-            f"{what}; units of {design.iref_ua:g} uA at gm/ID {MIRROR_GM_ID}, L = {MIRROR_L:g} um, cascodes at "
-            f"gm/ID {CASCODE_GM_ID}, bias device W/L {BIAS_RATIO} times below the unit's"))
+        keys = {"type": kind, "unit_w": max(tech.MIN_W, unit), "unit_l": MIRROR_L,
+                "cascode_w": max(tech.MIN_W, cascode), "cascode_l": CASCODE_L, "input_units": inputs,
+                "output_units": outputs, "wide_swing": swing}
+        if swing:
+            # the narrowest bias device keeps its length, and so the row pitch, least
+            keys["bias_w"] = tech.MIN_W
+            keys["bias_l"] = round(MIRROR_L * BIAS_RATIO * tech.MIN_W / max(tech.MIN_W, unit), 2)
+        sizing.add(Part(name, "mirror", keys,
+                        f"{what}; units of {design.iref_ua:g} uA at gm/ID {MIRROR_GM_ID}, L = {MIRROR_L:g} um, "
+                        f"cascodes at gm/ID {CASCODE_GM_ID}"
+                        + (f", bias device W/L {BIAS_RATIO} times below the unit's" if swing else "")))
 
     # ---------------------------------------------------------------- DAC
     dac_parts = {}
