@@ -22,6 +22,8 @@ benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_pair.sch $(BUILD)/benches/pair.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_switch.sch $(BUILD)/benches/switch.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_openloop.sch $(BUILD)/benches/openloop.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_psrr.sch $(BUILD)/benches/psrr.sp --cases $(CASES)
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
 views: netlists benches

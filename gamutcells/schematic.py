@@ -213,6 +213,9 @@ def bench_parameters(text, case_file):
     lines = []
     for cell in used:
         case = by_cell.get(cell)
+        if case is None and cell.split("_")[1] not in primitives.KINDS:
+            # a block cell such as gc_integrator_amp has no case and checks against no ratio
+            continue
         if case is None:
             raise SchematicError(f"the bench instantiates {cell}, which no case of {case_file} builds")
         params = getattr(primitives.KINDS[case.kind], "bench_params", lambda _: {})(case)
