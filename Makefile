@@ -6,10 +6,10 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches views test rings characterise devices sizing signoff clean
+.PHONY: all cells netlists benches integrator views test rings characterise devices sizing signoff clean
 
 # ---------------------------------------------------------------- build
-all: cells netlists benches
+all: cells netlists benches integrator
 
 cells:
 	$(PYTHON) -m gamutcells.build $(CASES) --out $(BUILD)
@@ -23,8 +23,12 @@ benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_switch.sch $(BUILD)/benches/switch.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp --cases $(CASES)
 
+# The integrator's parts and its amplifier, from the sizing code without its runs.
+integrator:
+	$(PYTHON) -m gamutcells.blocks.integrator.build --out $(BUILD)
+
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
-views: netlists benches
+views: netlists benches integrator
 	mkdir -p netlist
 	cp $(BUILD)/netlist/*.spice netlist/
 	cp $(BUILD)/benches/*.sp benches/

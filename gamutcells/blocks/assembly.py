@@ -1,0 +1,314 @@
+# ----------------------------------------------------------------------------
+# assembly.py : primitive cells in a row, wired on met4 and met3
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from gamutcells import layout, tech
+
+# ------------------------------------------------------------------ rules in nm
+CELL_GAP        = 2000
+CHANNEL_GAP     = 2000
+TRACK_WIDTH     = 500
+TRACK_PITCH     = 1000
+TRACK_MIN_LEN   = 1000
+VERTICAL_WIDTH  = 400
+VERTICAL_SPACE  = 400        # met4.5b, the spacing next to metal wider than 3 um
+PAD_WIDTH       = {tech.MET2: 400, tech.MET3: 500}
+CLEARANCE       = {tech.MET2: 280, tech.MET3: 400}
+SEARCH_STEP     = 5
+
+METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
+
+# metal below, its cut, the cut's size, its least enclosure and the enclosure
+# that two adjacent sides must have
+CUTS = {
+    tech.MET1: (tech.VIA1, tech.VIA1_SIZE, 55, 85),
+    tech.MET2: (tech.VIA2, tech.VIA2_SIZE, 40, 85),
+    tech.MET3: (tech.VIA3, 200, 60, 90),
+}
+
+
+class AssemblyError(ValueError):
+    """A block that cannot be placed or wired as asked."""
+
+
+@dataclass
+class Stack:
+    """Vias from one port up to met4, and the met4 vertical from there to the channel."""
+    net: str
+    port: str
+    layer: tuple
+    x: int
+    y: int
+    top: int = 0
+
+
+@dataclass
+class Part:
+    name: str
+    canvas: object
+    transform: object = None
+    cell: object = None
+    stacks: list = field(default_factory=list)
+
+
+# ------------------------------------------------------------------ copying
+def _signature(cell, layout_):
+    """Every layer's merged shapes of a cell, to tell two cells of one name apart."""
+    found = {}
+    for index in layout_.layer_indexes():
+        region = db.Region(cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            info = layout_.get_info(index)
+            found[(info.layer, info.datatype)] = region.merged()
+    return found
+
+
+def _same(first, second):
+    if first.keys() != second.keys():
+        return False
+    return all((first[spec] ^ second[spec]).is_empty() for spec in first)
+
+
+def _copy(target, source_layout, source, copied):
+    """Copy source into target, reusing an equal cell of the same name copied before."""
+    existing = target.cell(source.name)
+    if existing is not None:
+        if source.name not in copied:
+            raise AssemblyError(f"a part holds a cell named {source.name}, which the block itself is named")
+        if not _same(_signature(existing, target), _signature(source, source_layout)):
+            raise AssemblyError(f"two parts hold different cells named {source.name}")
+        return existing
+    children = {}
+    for instance in source.each_inst():
+        child = source_layout.cell(instance.cell_index)
+        children[instance.cell_index] = _copy(target, source_layout, child, copied).cell_index()
+    cell = target.create_cell(source.name)
+    copied.add(source.name)
+    for index in source_layout.layer_indexes():
+        info = source_layout.get_info(index)
+        shapes = source.shapes(index)
+        if not shapes.is_empty():
+            cell.shapes(target.layer(info.layer, info.datatype)).insert(shapes)
+    for instance in source.each_inst():
+        array = instance.cell_inst.dup()
+        array.cell_index = children[instance.cell_index]
+        cell.insert(array)
+    return cell
+
+
+# ------------------------------------------------------------------ assembly
+class Assembly:
+    """Part cells placed left to right, each net joined on a met3 track in a channel above them."""
+
+    def __init__(self, name, parts, nets, ports, gap=CELL_GAP):
+        self.canvas = layout.Canvas(name)
+        self.parts = {}
+        for part_name, canvas in parts:
+            if part_name in self.parts:
+                raise AssemblyError(f"{name}: part {part_name} is named twice")
+            self.parts[part_name] = Part(part_name, canvas)
+        self.nets = {net: list(members) for net, members in nets.items()}
+        self.ports = list(ports)
+        self.gap = gap
+        self.stacks = []
+        self._check()
+
+    # -------------------------------------------------------------- names
+    def _check(self):
+        name = self.canvas.name
+        seen = {}
+        for net, members in self.nets.items():
+            if not members:
+                raise AssemblyError(f"{name}: net {net} joins no port")
+            for member in members:
+                part, port = self.split(member)
+                if member in seen:
+                    raise AssemblyError(f"{name}: port {member} is on nets {seen[member]} and {net}")
+                seen[member] = net
+            if len(members) == 1 and net not in self.ports:
+                raise AssemblyError(f"{name}: net {net} joins only {members[0]} and is no port of the block")
+        for port in self.ports:
+            if port not in self.nets:
+                raise AssemblyError(f"{name}: block port {port} is no net")
+        if len(set(self.ports)) != len(self.ports):
+            raise AssemblyError(f"{name}: a block port is named twice in {self.ports}")
+
+    def split(self, member):
+        part, dot, port = member.partition(".")
+        if not dot or part not in self.parts:
+            raise AssemblyError(f"{self.canvas.name}: {member} names no part; the parts are {list(self.parts)}")
+        known = self.parts[part].canvas.ports
+        if port not in known:
+            raise AssemblyError(f"{self.canvas.name}: {member}: {part} ({self.parts[part].canvas.name}) "
+                                f"has no port {port}; its ports are {list(known)}")
+        return part, port
+
+    # -------------------------------------------------------------- drawing
+    def draw(self):
+        self._place()
+        self._metal()
+        members = sorted(((net, member) for net, items in self.nets.items() for member in items),
+                         key=self._freedom)
+        for net, member in members:
+            self._stack(net, member)
+        self._channel()
+        self._check_verticals()
+        return self.canvas
+
+    def _place(self):
+        target = self.canvas.layout
+        copied = set()
+        x = 0
+        for part in self.parts.values():
+            source = part.canvas.top
+            box = source.bbox()
+            part.cell = _copy(target, part.canvas.layout, source, copied)
+            part.transform = self.canvas.place(part.cell, x - box.left, -box.bottom)
+            x += box.width() + self.gap
+
+    def _metal(self):
+        """Every metal of the placed parts, in top coordinates."""
+        self.metal = {spec: db.Region(self.canvas.top.begin_shapes_rec(self.canvas.layer(spec))).merged()
+                      for spec in METALS}
+        self.row_top = self.canvas.bbox().top
+        self.row_bottom = self.canvas.bbox().bottom
+
+    def _shape(self, member):
+        """The placed metal under a port's label, and the label's point."""
+        part_name, port = self.split(member)
+        part = self.parts[part_name]
+        spec, x, y = part.canvas.ports[port]
+        if spec not in CUTS:
+            raise AssemblyError(f"{member} is labelled on {spec}, which the stacks do not start from")
+        point = part.transform * db.Point(x, y)
+        probe = db.Region(db.Box(point, point).enlarged(1, 1))
+        shape = self.metal[spec].interacting(probe)
+        if shape.is_empty():
+            raise AssemblyError(f"{member}: no {spec} shape lies under its label at {point}")
+        return spec, shape, point
+
+    def _inside(self, spec, shape):
+        """Centres of a via on shape that keep the cut's enclosure, two adjacent sides wider."""
+        _, size, least, adjacent = CUTS[spec]
+        half = size // 2
+        return (shape.sized(-(half + adjacent), -(half + least), 2) +
+                shape.sized(-(half + least), -(half + adjacent), 2)).merged()
+
+    def _freedom(self, item):
+        net, member = item
+        spec, shape, _ = self._shape(member)
+        return (self._inside(spec, shape).bbox().width(), member)
+
+    def _blocked(self, spec):
+        """Centres where a stack from a port on spec would come too near other metal."""
+        blocked = db.Region()
+        for pad in PAD_WIDTH:
+            if METALS.index(pad) > METALS.index(spec):
+                grow = CLEARANCE[pad] + PAD_WIDTH[pad] // 2
+                blocked += self.metal[pad].sized(grow)
+        reach = VERTICAL_WIDTH // 2 + VERTICAL_SPACE
+        below = self.row_bottom - 10000
+        for polygon in self.metal[tech.MET4].each():
+            box = polygon.bbox()
+            blocked += db.Region(db.Box(box.left - reach, below, box.right + reach,
+                                        box.top + VERTICAL_SPACE + PAD_WIDTH[tech.MET3] // 2))
+        for stack in self.stacks:
+            blocked += db.Region(db.Box(stack.x - VERTICAL_WIDTH - VERTICAL_SPACE + 1, below,
+                                        stack.x + VERTICAL_WIDTH + VERTICAL_SPACE - 1, self.row_top + 10000))
+        return blocked
+
+    def _stack(self, net, member):
+        spec, shape, point = self._shape(member)
+        allowed = self._inside(spec, shape) - self._blocked(spec)
+        best = None
+        for polygon in allowed.each():
+            for piece in polygon.decompose_trapezoids():
+                box = piece.bbox()
+                left = -(-box.left // SEARCH_STEP) * SEARCH_STEP
+                bottom = -(-box.bottom // SEARCH_STEP) * SEARCH_STEP
+                right = box.right // SEARCH_STEP * SEARCH_STEP
+                top = box.top // SEARCH_STEP * SEARCH_STEP
+                if right < left or top < bottom:
+                    continue
+                x = min(max(point.x, left), right)
+                y = min(max(point.y, bottom), top)
+                if not piece.is_box() and not piece.inside(db.Point(x, y)):
+                    continue
+                key = ((x - point.x) ** 2 + (y - point.y) ** 2, y, x)
+                if best is None or key < best[0]:
+                    best = (key, x, y)
+        if best is None:
+            raise AssemblyError(f"{member} (net {net}): no point of its {spec} shape near {point} is clear "
+                                f"of other metal for a via stack to met4")
+        _, x, y = best
+        stack = Stack(net, member, spec, x, y)
+        self._draw_stack(stack)
+        self.stacks.append(stack)
+
+    def _draw_stack(self, stack):
+        canvas = self.canvas
+        start = METALS.index(stack.layer)
+        for lower in METALS[start:METALS.index(tech.MET4)]:
+            cut, size, _, _ = CUTS[lower]
+            half = size // 2
+            canvas.box(cut, stack.x - half, stack.y - half, stack.x + half, stack.y + half)
+            upper = METALS[METALS.index(lower) + 1]
+            if upper in PAD_WIDTH:
+                pad = PAD_WIDTH[upper] // 2
+                canvas.box(upper, stack.x - pad, stack.y - pad, stack.x + pad, stack.y + pad)
+                self.metal[upper] += db.Region(db.Box(stack.x - pad, stack.y - pad, stack.x + pad, stack.y + pad))
+
+    # -------------------------------------------------------------- channel
+    def _channel(self):
+        """One met3 track a net above the row, each of its verticals ending on it."""
+        canvas = self.canvas
+        base = self.row_top + CHANNEL_GAP + TRACK_WIDTH // 2
+        half = TRACK_WIDTH // 2
+        cut_half = CUTS[tech.MET3][1] // 2
+        self.tracks = {}
+        for index, net in enumerate(self.nets):
+            y = base + index * TRACK_PITCH
+            stacks = [stack for stack in self.stacks if stack.net == net]
+            xs = [stack.x for stack in stacks]
+            left, right = min(xs) - half, max(xs) + half
+            if right - left < TRACK_MIN_LEN:
+                middle = (left + right) // 2
+                left, right = middle - TRACK_MIN_LEN // 2, middle + TRACK_MIN_LEN // 2
+            canvas.box(tech.MET3, left, y - half, right, y + half)
+            self.tracks[net] = (left, right, y)
+            for stack in stacks:
+                pad = PAD_WIDTH[tech.MET3] // 2
+                stack.top = y + half
+                canvas.box(tech.MET4, stack.x - VERTICAL_WIDTH // 2, stack.y - pad,
+                           stack.x + VERTICAL_WIDTH // 2, stack.top)
+                canvas.box(tech.VIA3, stack.x - cut_half, y - cut_half, stack.x + cut_half, y + cut_half)
+        for net in self.ports:
+            left, right, y = self.tracks[net]
+            canvas.label(tech.MET3, net, left + TRACK_MIN_LEN // 2, y)
+
+    def _check_verticals(self):
+        """Refuse two nets whose met4 verticals touch or come nearer than their spacing."""
+        half = VERTICAL_WIDTH // 2
+        pad = PAD_WIDTH[tech.MET3] // 2
+        verticals = {}
+        for stack in self.stacks:
+            box = db.Box(stack.x - half, stack.y - pad, stack.x + half, stack.top)
+            verticals.setdefault(stack.net, db.Region()).insert(box)
+        nets = list(verticals)
+        for index, first in enumerate(nets):
+            grown = verticals[first].sized(VERTICAL_SPACE - 1)
+            for second in nets[index + 1:]:
+                if not (grown & verticals[second]).is_empty():
+                    raise AssemblyError(f"{self.canvas.name}: met4 verticals of nets {first} and {second} touch "
+                                        f"or lie within {VERTICAL_SPACE} nm of each other")
+
+
+def assemble(name, parts, nets, ports, gap=CELL_GAP):
+    """Place parts, a list of (name, layout.Canvas), in a row and wire nets of "part.PORT" members.
+
+    ports names the nets, in order, that are labelled as ports of the block.
+    """
+    return Assembly(name, parts, nets, ports, gap).draw()

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# build.py : parts, netlists and amplifier of gc_integrator (make integrator)
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from gamutcells import build as builder
+from gamutcells import cases, schematic
+from gamutcells.blocks.integrator import amp, design, devices, report, sizing
+from gamutcells.primitives import KINDS
+
+COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
+AMP_SCHEMATIC = schematic.XSCHEM_DIR / f"{amp.CELL}.sch"
+
+# schematic.netlist heads every case netlist with the primitives' command line
+PRIMITIVES_COMMAND = "by python3 -m gamutcells.schematic tests/cases/primitives.toml build/netlist (make netlists)"
+
+
+class BuildError(RuntimeError):
+    """A step of the integrator build that did not give what it must."""
+
+
+# ------------------------------------------------------------------ parts
+def part_file(result, path, command):
+    """The case file of every part of the block, and the guard of M1."""
+    text = report.part_cases(result.parts)
+    head, rest = text.split("\n", 1)
+    if not head.startswith("# parts of gc_integrator"):
+        raise BuildError(f"report.part_cases began with {head!r}, not the parts comment")
+    guard = ["", "[[guard]]"] + [f"{key:9} = {json.dumps(value)}" for key, value in amp.GUARD.items()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"# parts of gc_integrator and the guard of M1, written by {command}\n"
+                    + rest + "\n".join(guard) + "\n")
+    return path
+
+
+def canvases(part_cases, out, wanted):
+    """Draw the wanted cells again from the devices the build left in out/devices."""
+    by_cell = {case.cell: case for case in part_cases}
+    drawn = {}
+    for cell in wanted:
+        case = by_cell.get(cell)
+        if case is None:
+            raise BuildError(f"no part case builds {cell}")
+        device_gds = {}
+        for device in KINDS[case.kind].devices(case):
+            gds = Path(out) / "devices" / f"{device.name}.gds"
+            if not gds.is_file():
+                raise BuildError(f"{cell}: device {device.name} has no GDS at {gds}")
+            device_gds[device] = gds
+        drawn[cell] = KINDS[case.kind].build(case, device_gds)
+    return drawn
+
+
+# ------------------------------------------------------------------ netlists
+def retitle(path, command):
+    """Name this build, not the primitives', as the writer of a part netlist."""
+    text = path.read_text()
+    if PRIMITIVES_COMMAND not in text.split("\n", 1)[0]:
+        raise BuildError(f"{path} does not begin with the generated line that names its command")
+    path.write_text(text.replace(PRIMITIVES_COMMAND, f"by {command}", 1))
+    return path
+
+
+def amp_netlist(netlist_dir, command):
+    spice = schematic.netlist(AMP_SCHEMATIC, netlist_dir)
+    header = f"* generated from xschem/{AMP_SCHEMATIC.name} by {command}, do not edit\n"
+    spice.write_text(header + spice.read_text())
+    return spice
+
+
+# ------------------------------------------------------------------ build
+def build(out):
+    out = Path(out)
+    command = COMMAND.format(out=out.as_posix())
+    result = sizing.size(design.load(), devices.load(), design.limits())
+
+    path = part_file(result, out / "integrator" / "parts.toml", command)
+    part_cases = cases.load(path)
+    written = builder.build(path, out)
+
+    netlist_dir = out / "netlist"
+    netlists = [retitle(spice, command)
+                for spice in schematic.write_netlists(part_cases, netlist_dir, out / "schematic")]
+
+    canvas = amp.build(canvases(part_cases, out, [cell for _, cell in amp.PARTS]))
+    gds = out / "gds" / f"{amp.CELL}.gds"
+    canvas.write(gds)
+    written[amp.CELL] = gds
+    netlists.append(amp_netlist(netlist_dir, command))
+    return written, netlists, canvas
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gamutcells.blocks.integrator.build",
+                                     description="draw and netlist every part of gc_integrator and its amplifier")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        written, netlists, canvas = build(args.out)
+    except (sizing.SizingError, cases.CaseError, design.LimitError, devices.DeviceTableError,
+            schematic.SchematicError, BuildError, ValueError, RuntimeError, OSError) as error:
+        print(f"integrator: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # a crash must read as a failed build, never as a traceback alone
+        print(f"integrator: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for cell, gds in written.items():
+        print(f"{cell}: {gds}")
+    for spice in netlists:
+        print(spice)
+    box = canvas.bbox()
+    print(f"{amp.CELL}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
