@@ -2,6 +2,7 @@
 # assembly.py : primitive cells in a row, wired on met4 and met3
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -304,6 +305,26 @@ class Assembly:
                 if not (grown & verticals[second]).is_empty():
                     raise AssemblyError(f"{self.canvas.name}: met4 verticals of nets {first} and {second} touch "
                                         f"or lie within {VERTICAL_SPACE} nm of each other")
+
+
+def part_canvases(cases, out, cells):
+    """Draw the named cells of a case list again, from the device GDS a build left in out/devices."""
+    from gamutcells.primitives import KINDS
+
+    by_cell = {case.cell: case for case in cases}
+    drawn = {}
+    for cell in cells:
+        case = by_cell.get(cell)
+        if case is None:
+            raise AssemblyError(f"no case builds {cell}")
+        device_gds = {}
+        for device in KINDS[case.kind].devices(case):
+            gds = Path(out) / "devices" / f"{device.name}.gds"
+            if not gds.is_file():
+                raise AssemblyError(f"{cell}: device {device.name} has no GDS at {gds}")
+            device_gds[device] = gds
+        drawn[cell] = KINDS[case.kind].build(case, device_gds)
+    return drawn
 
 
 def assemble(name, parts, nets, ports, gap=CELL_GAP):

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from gamutcells import build as builder
 from gamutcells import cases, schematic
+from gamutcells.blocks import assembly
 from gamutcells.blocks.integrator import amp, design, devices, report, sizing
-from gamutcells.primitives import KINDS
 
 COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
 AMP_SCHEMATIC = schematic.XSCHEM_DIR / f"{amp.CELL}.sch"
@@ -34,24 +34,6 @@ def part_file(result, path, command):
     path.write_text(f"# parts of gc_integrator and the guard of M1, written by {command}\n"
                     + rest + "\n".join(guard) + "\n")
     return path
-
-
-def canvases(part_cases, out, wanted):
-    """Draw the wanted cells again from the devices the build left in out/devices."""
-    by_cell = {case.cell: case for case in part_cases}
-    drawn = {}
-    for cell in wanted:
-        case = by_cell.get(cell)
-        if case is None:
-            raise BuildError(f"no part case builds {cell}")
-        device_gds = {}
-        for device in KINDS[case.kind].devices(case):
-            gds = Path(out) / "devices" / f"{device.name}.gds"
-            if not gds.is_file():
-                raise BuildError(f"{cell}: device {device.name} has no GDS at {gds}")
-            device_gds[device] = gds
-        drawn[cell] = KINDS[case.kind].build(case, device_gds)
-    return drawn
 
 
 # ------------------------------------------------------------------ netlists
@@ -85,7 +67,7 @@ def build(out):
     netlists = [retitle(spice, command)
                 for spice in schematic.write_netlists(part_cases, netlist_dir, out / "schematic")]
 
-    canvas = amp.build(canvases(part_cases, out, [cell for _, cell in amp.PARTS]))
+    canvas = amp.build(assembly.part_canvases(part_cases, out, [cell for _, cell in amp.PARTS]))
     gds = out / "gds" / f"{amp.CELL}.gds"
     canvas.write(gds)
     written[amp.CELL] = gds

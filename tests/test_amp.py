@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# test_amp.py : gc_integrator_amp as drawn and netlisted
+# ----------------------------------------------------------------------------
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gamutcells import cases, tech
+from gamutcells.blocks import assembly
+from gamutcells.blocks.integrator import amp, sizing
+from gamutcells.blocks.integrator import build as integrator
+from gamutcells.checks import ring
+
+ROOT = Path(__file__).resolve().parent.parent
+
+METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
+CUTS   = [tech.MCON, tech.VIA1, tech.VIA2, tech.VIA3]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("integrator")
+    written, netlists, _ = integrator.build(out)
+    return out, written, netlists
+
+
+def trace(layout, top):
+    """Metal nets from li1 to met4, and a probe of the net under a point."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = [l2n.make_layer(layout.layer(*spec), f"m{index}") for index, spec in enumerate(METALS)]
+    cuts = [l2n.make_layer(layout.layer(*spec), f"c{index}") for index, spec in enumerate(CUTS)]
+    for metal in metals:
+        l2n.connect(metal)
+    for index, cut in enumerate(cuts):
+        l2n.connect(cut)
+        l2n.connect(cut, metals[index])
+        l2n.connect(cut, metals[index + 1])
+    l2n.extract_netlist()
+
+    def probe(spec, point):
+        net = l2n.probe_net(metals[METALS.index(spec)], point)
+        return None if net is None else net.cluster_id
+
+    return probe
+
+
+def labels(layout, cell, trans=db.Trans()):
+    """Every port label of a cell as (text, metal, point), in the coordinates trans gives."""
+    found = []
+    for spec, label in tech.LABELS.items():
+        index = layout.find_layer(*label)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text.string, spec, trans * (shape.text.trans * db.Point())))
+    return found
+
+
+# ------------------------------------------------------------------ ring
+def test_ring_check_passes_on_g(built):
+    out, written, _ = built
+    done = subprocess.run([sys.executable, "-m", "gamutcells.checks.ring", str(written[amp.CELL]), "G",
+                           "--cell", amp.CELL], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.startswith("PASS G:") and "gc_guard_ring_m1" in done.stdout
+
+
+def test_ring_check_finds_every_gate_finger_of_m1(built):
+    out, written, _ = built
+    (result,) = ring.check(written[amp.CELL], ["G"], amp.CELL, ["gc_guard_ring_m1"])
+    assert result.passed and result.rings == ["gc_guard_ring_m1"]
+    assert result.regions >= 10
+
+
+# ------------------------------------------------------------------ ports read back
+def test_amp_ports_are_its_labels(built):
+    out, written, _ = built
+    layout = db.Layout()
+    layout.read(str(written[amp.CELL]))
+    top = layout.cell(amp.CELL)
+    found = labels(layout, top)
+    assert sorted(text for text, _, _ in found) == sorted(amp.PORTS)
+
+
+def test_amp_nets_join_the_part_ports(built):
+    out, written, _ = built
+    layout = db.Layout()
+    layout.read(str(written[amp.CELL]))
+    top = layout.cell(amp.CELL)
+    probe = trace(layout, top)
+
+    # each part's labels, placed
+    placed = {}
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        placed[cell.name] = labels(layout, cell, instance.trans)
+    parts = dict(amp.PARTS)
+    assert sorted(placed) == sorted(parts.values())
+
+    nets = {}
+    for net, members in amp.NETS.items():
+        found = set()
+        for member in members:
+            part, port = member.split(".")
+            points = [probe(spec, point) for text, spec, point in placed[parts[part]] if text == port]
+            assert points, f"{member} has no label"
+            found.add(next(point for point in points if point is not None))
+        assert len(found) == 1, f"{net} is split into {len(found)} nets"
+        nets[net] = found.pop()
+    assert len(set(nets.values())) == len(nets)
+
+    for text, spec, point in labels(layout, top):
+        assert probe(spec, point) == nets[text]
+
+
+def test_amp_has_no_cell_named_twice(built):
+    out, written, _ = built
+    layout = db.Layout()
+    layout.read(str(written[amp.CELL]))
+    names = [cell.name for cell in layout.each_cell()]
+    assert len(names) == len(set(names))
+    assert not [name for name in names if "$" in name]
+
+
+# ------------------------------------------------------------------ netlists and case file
+def test_amp_netlist_ports_in_order(built):
+    out, _, _ = built
+    text = (out / "netlist" / f"{amp.CELL}.spice").read_text()
+    assert text.startswith(f"* generated from xschem/{amp.CELL}.sch by python3 -m gamutcells.blocks.integrator.build")
+    assert re.search(r"(?m)^\.subckt gc_integrator_amp IREF G OUT PDAC NDAC VDD VSS$", text)
+    assert re.findall(r"(?m)^x\S+ .* (gc_\w+)$", text) == ["gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1"]
+
+
+def _body(text):
+    return [line for line in text.splitlines() if not line.startswith(("* generated", "** sch_path"))]
+
+
+def test_committed_netlists_are_the_built_ones(built):
+    out, _, netlists = built
+    assert netlists
+    for spice in netlists:
+        committed = ROOT / "netlist" / spice.name
+        assert committed.is_file(), f"{committed.name} is not committed"
+        assert _body(committed.read_text()) == _body(spice.read_text()), f"{spice.name} differs"
+
+
+def test_part_file_adds_the_guard_of_m1(built):
+    out, _, _ = built
+    found = {case.cell: case for case in cases.load(out / "integrator" / "parts.toml")}
+    guard = found["gc_guard_m1"]
+    assert guard.ring == "p" and guard.enclose == "gc_pair_m1"
+    assert {"gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1"} <= set(found)
+
+
+# ------------------------------------------------------------------ faults
+def test_unknown_port_of_a_part_fails(built, monkeypatch):
+    out, _, _ = built
+    part_cases = cases.load(out / "integrator" / "parts.toml")
+    drawn = assembly.part_canvases(part_cases, out, [cell for _, cell in amp.PARTS])
+    monkeypatch.setitem(amp.NETS, "G", ["m1.GATE"])
+    with pytest.raises(assembly.AssemblyError, match="has no port GATE"):
+        amp.build(drawn)
+
+
+def test_missing_part_fails(built):
+    out, _, _ = built
+    part_cases = cases.load(out / "integrator" / "parts.toml")
+    drawn = assembly.part_canvases(part_cases, out, ["gc_mirror_nbias", "gc_mirror_pbias"])
+    with pytest.raises(assembly.AssemblyError, match="no drawn part"):
+        amp.build(drawn)
+
+
+def test_sizing_fault_ends_the_build(tmp_path, monkeypatch, capsys):
+    def refuse(*_):
+        raise sizing.SizingError("gain", "no M1 keeps the gain")
+
+    monkeypatch.setattr(sizing, "size", refuse)
+    assert integrator.main(["--out", str(tmp_path)]) == 1
+    assert "integrator: gain: no M1 keeps the gain" in capsys.readouterr().err
+
+
+def test_part_netlist_without_its_generated_line_fails(tmp_path):
+    spice = tmp_path / "gc_mirror_x.spice"
+    spice.write_text("** sch_path: build/schematic/gc_mirror_x.sch\n.subckt gc_mirror_x IN\n.ends\n")
+    with pytest.raises(integrator.BuildError, match="generated line"):
+        integrator.retitle(spice, "make integrator")
