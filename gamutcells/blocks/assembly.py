@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # assembly.py : primitive cells in a row, wired on met4 and met3
 # ----------------------------------------------------------------------------
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -15,10 +15,13 @@ TRACK_WIDTH     = 500
 TRACK_PITCH     = 1000
 TRACK_MIN_LEN   = 1000
 VERTICAL_WIDTH  = 400
-VERTICAL_SPACE  = 400        # met4.5b, the spacing next to metal wider than 3 um
+VIA3_SIZE       = 200
 PAD_WIDTH       = {tech.MET2: 400, tech.MET3: 500}
+
+# Pads and verticals keep the spacing to metal wider than 3 um (m2.3ab, m3.3cd,
+# met4.5b), so they may come beside a wide strap or a MiM plate.
+VERTICAL_SPACE  = 400
 CLEARANCE       = {tech.MET2: 280, tech.MET3: 400}
-SEARCH_STEP     = 5
 
 METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
 
@@ -27,7 +30,7 @@ METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
 CUTS = {
     tech.MET1: (tech.VIA1, tech.VIA1_SIZE, 55, 85),
     tech.MET2: (tech.VIA2, tech.VIA2_SIZE, 40, 85),
-    tech.MET3: (tech.VIA3, 200, 60, 90),
+    tech.MET3: (tech.VIA3, VIA3_SIZE, 60, 90),
 }
 
 
@@ -52,7 +55,6 @@ class Part:
     canvas: object
     transform: object = None
     cell: object = None
-    stacks: list = field(default_factory=list)
 
 
 # ------------------------------------------------------------------ copying
@@ -210,15 +212,17 @@ class Assembly:
             if METALS.index(pad) > METALS.index(spec):
                 grow = CLEARANCE[pad] + PAD_WIDTH[pad] // 2
                 blocked += self.metal[pad].sized(grow)
+
+        # a vertical rises from its stack to the channel, so it must pass clear of
+        # every met4 above the stack and of every other vertical
         reach = VERTICAL_WIDTH // 2 + VERTICAL_SPACE
-        below = self.row_bottom - 10000
         for polygon in self.metal[tech.MET4].each():
             box = polygon.bbox()
-            blocked += db.Region(db.Box(box.left - reach, below, box.right + reach,
+            blocked += db.Region(db.Box(box.left - reach, self.row_bottom, box.right + reach,
                                         box.top + VERTICAL_SPACE + PAD_WIDTH[tech.MET3] // 2))
         for stack in self.stacks:
-            blocked += db.Region(db.Box(stack.x - VERTICAL_WIDTH - VERTICAL_SPACE + 1, below,
-                                        stack.x + VERTICAL_WIDTH + VERTICAL_SPACE - 1, self.row_top + 10000))
+            blocked += db.Region(db.Box(stack.x - VERTICAL_WIDTH - VERTICAL_SPACE + 1, self.row_bottom,
+                                        stack.x + VERTICAL_WIDTH + VERTICAL_SPACE - 1, self.row_top))
         return blocked
 
     def _stack(self, net, member):
@@ -228,10 +232,10 @@ class Assembly:
         for polygon in allowed.each():
             for piece in polygon.decompose_trapezoids():
                 box = piece.bbox()
-                left = -(-box.left // SEARCH_STEP) * SEARCH_STEP
-                bottom = -(-box.bottom // SEARCH_STEP) * SEARCH_STEP
-                right = box.right // SEARCH_STEP * SEARCH_STEP
-                top = box.top // SEARCH_STEP * SEARCH_STEP
+                left = -(-box.left // tech.GRID) * tech.GRID
+                bottom = -(-box.bottom // tech.GRID) * tech.GRID
+                right = box.right // tech.GRID * tech.GRID
+                top = box.top // tech.GRID * tech.GRID
                 if right < left or top < bottom:
                     continue
                 x = min(max(point.x, left), right)
