@@ -17,6 +17,11 @@ M1_UNITS      = 20
 LOAD_BIAS     = 2          # units of IREF into the PMOS bias mirror
 CASCODE_BIAS  = 2          # units of IREF into the PMOS wide-swing bias device, even so no mirror row splits
 M1_L          = 1.0
+CASN_L        = 1.0        # NMOS cascode on the drain of M1
+CASN_GM_ID    = 12
+CASN_BIAS     = 2          # units of IREF into the diode that sets the cascode gate
+VCASN         = 1.3        # cascode gate, so M1 keeps about 0.3 V with OUT at its reset level
+VCASN_L       = 16.0
 M1_GM_ID      = (8, 10, 12, 14, 16, 18)
 MIRROR_L      = 2.0
 MIRROR_GM_ID  = 8
@@ -230,6 +235,7 @@ def size(design, table, rows):
         "PMOS cascode bias": CASCODE_BIAS * iref,
         "NMOS DAC diode": dac_units * iref,
         "M1 and its load": M1_UNITS * iref,
+        "NMOS cascode gate diode": CASN_BIAS * iref,
         "DAC source": dac_units * iref,
     }
     sizing.currents = currents
@@ -250,8 +256,9 @@ def size(design, table, rows):
             ("n", "nbias", 1, [dac_units, LOAD_BIAS, CASCODE_BIAS], False,
              "IREF diode, its cascode gate on IN; sinks the PMOS DAC diode, the PMOS bias mirror input and the "
              "PMOS cascode bias"),
-            ("p", "pbias", LOAD_BIAS, [dac_units, M1_UNITS], True,
-             "feeds the NMOS DAC diode and M1, whose load is its cascoded output; wide-swing bias from nbias")):
+            ("p", "pbias", LOAD_BIAS, [dac_units, M1_UNITS, CASN_BIAS], True,
+             "feeds the NMOS DAC diode, M1 (whose load is its cascoded output) and the diode of the M1 cascode "
+             "gate; wide-swing bias from nbias")):
         unit = snap_um(table.at(kind, "tt", MIRROR_L, 0.3, gm_id=MIRROR_GM_ID).width(iref))
         cascode = snap_um(table.at(kind, "tt", CASCODE_L, 0.6, gm_id=CASCODE_GM_ID).width(iref))
         keys = {"type": kind, "unit_w": max(tech.MIN_W, unit), "unit_l": MIRROR_L,
@@ -385,10 +392,60 @@ def size(design, table, rows):
                     f"gives the least auto-zero time constant that keeps {gain_row.low + GAIN_MARGIN_DB:g} dB"))
     sizing.notes["m1_w"] = m1_w
     sizing.notes["m1_gm_id"] = gm_id
+    gm1 = table.at("n", tau_corner, M1_L, 1.2, id_per_um=m1_current / m1_w).gm(m1_current)
+
+    # ---------------------------------------------------------------- NMOS cascode on M1
+    # Without it the drain of M1 follows OUT from its reset level to VINT, and Cgd of M1
+    # against CAUX moves IN with OUT every period (review of the sized plan, finding 1).
+    casn_w = snap_um(table.at("n", "tt", CASN_L, 0.6, gm_id=CASN_GM_ID).width(m1_current))
+    diode = table.at("n", "tt", VCASN_L, 1.2, vgs=VCASN)
+    diode_w = max(tech.MIN_W * 2, snap_um(CASN_BIAS * iref / diode.id_per_um))
+    sizing.add(Part("m1_cascode", "switch", {"type": "n", "w": casn_w, "l": CASN_L},
+                    f"NMOS cascode on the drain of M1, gate on VCASN, its dummies held off; gm/ID {CASN_GM_ID} "
+                    f"at L = {CASN_L:g} um (review of the sized plan, finding 1)"))
+    sizing.add(Part("vcasn", "switch", {"type": "n", "w": diode_w, "l": VCASN_L},
+                    f"diode that sets VCASN near {VCASN:g} V from {CASN_BIAS * design.iref_ua:g} uA of pbias, "
+                    f"its dummies held off"))
+
+    gains, couplings, drains = {}, {}, {}
+    for corner in corners:
+        point = table.at("n", corner, M1_L, 1.2, id_per_um=m1_current / m1_w)
+        casn = table.at("n", corner, CASN_L, 0.6, id_per_um=m1_current / casn_w)
+        cascode = table.at("p", corner, CASCODE_L, 0.3, id_per_um=load.id_per_um)
+        unit = table.at("p", corner, MIRROR_L, 0.3, gm_id=MIRROR_GM_ID)
+        g_load = cascode.gds_id * unit.gds_id / cascode.gm_id * m1_current
+        g_n = point.gds_id * casn.gds_id / casn.gm_id * m1_current
+        gains[corner] = 20 * math.log10(point.gm(m1_current) / (g_load + g_n))
+        # the drain of M1 moves by OUT over the cascode's own gain
+        couplings[corner] = point.cgd_per_um * m1_w / (casn.gm_id / casn.gds_id)
+        vgs_diode = table.at("n", corner, VCASN_L, 1.2, id_per_um=CASN_BIAS * iref / diode_w).vgs
+        vgs_casn = table.at("n", corner, CASN_L, 0.6, id_per_um=m1_current / casn_w).vgs
+        drains[corner] = vgs_diode - vgs_casn
+    gain_corner, least_gain = worst(gains, "min")
+    sizing.notes["cascode_gains"] = gains
     sizing.budget("least gain over VINT +- swing", "gain", least_gain, "dB", f"at least {gain_row.low:g}",
                   gain_corner, least_gain >= gain_row.low,
-                  "gm/(gds + load) of M1 at |VDS| 1.2 V with the cascoded load at 0.3 V a device")
-    gm1 = table.at("n", tau_corner, M1_L, 1.2, id_per_um=m1_current / m1_w).gm(m1_current)
+                  "gm of M1 over the cascoded load and the NMOS cascode's output conductance")
+    drain_corner, least_drain = worst(drains, "min")
+    sizing.budget("drain of M1 under its cascode", "gain", least_drain, "V", "at least 0.2", drain_corner,
+                  least_drain >= 0.2, "VCASN less the cascode's VGS, both from the table without body bias")
+
+    # each reset sets the IN plates of CAUX and C2 back on VCM while IN sits OUT/A off it, so
+    # the first integrator leaks (CAUX + C2) / (A C1) of its state a period, and Cgd of M1 under
+    # its cascode adds the same kind of loss (review of the sized plan, finding 1)
+    leaks = {}
+    for corner in corners:
+        point = table.at("n", corner, M1_L, 1.2, id_per_um=m1_current / m1_w)
+        caux_low = CAUX_LEAST_PF * 1e-12
+        divider = caux_low / (caux_low + point.cgs_per_um * m1_w)
+        seen = 10 ** (gains[corner] / 20) * divider
+        leaks[corner] = ((caux_low + design.c2) / (seen * design.c1_pf * 1e-12)
+                         + couplings[corner] / caux_low * (caux_low + design.c2) / (design.c1_pf * 1e-12))
+    leak_corner, leak = worst(leaks, "max")
+    sizing.notes["leak"] = leaks
+    sizing.budget("first integrator DC gain, one over its leak a period", "sndr", 1 / leak, "",
+                  f"at least the OSR, {design.osr:g}", leak_corner, 1 / leak >= design.osr,
+                  "(CAUX + C2) over C1 and the gain seen from IN, and Cgd of M1 under its cascode")
 
     # ---------------------------------------------------------------- switches
     cold = "slow_cold" if "slow_cold" in corners else worst(
