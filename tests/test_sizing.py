@@ -168,10 +168,10 @@ def sized():
 def test_supply_sum_against_a_hand_count(sized):
     design, result = sized
     # IREF 1, PMOS DAC diode 3, PMOS bias input 2, PMOS cascode bias 2, NMOS DAC diode 3, M1 20,
-    # DAC source 3: 34 uA, and 3 % for mirror error
-    assert sum(result.currents.values()) == pytest.approx(34e-6)
+    # NMOS cascode gate diode 2, DAC source 3: 36 uA, and 3 % for mirror error
+    assert sum(result.currents.values()) == pytest.approx(36e-6)
     supply = next(budget for budget in result.budgets if budget.row == "supply")
-    assert supply.value == pytest.approx(34 * 1.03, rel=1e-9)
+    assert supply.value == pytest.approx(36 * 1.03, rel=1e-9)
 
 
 def test_every_part_is_a_size_its_primitive_accepts(sized):
@@ -191,12 +191,15 @@ def test_settling_budgets_name_their_corner_and_are_met(sized):
 def test_gain_prediction_from_the_table_by_hand(sized):
     _, result = sized
     table = devices.load()
-    point = table.at("n", "fast_hot", sizing.M1_L, 1.2, id_per_um=20e-6 / result.notes["m1_w"])
-    # M1 alone bounds the gain from above; the cascoded load, about 9 times ro1, takes off about 1 dB
-    alone = 20 * math.log10(point.gm_id / point.gds_id)
     gain = next(budget for budget in result.budgets if budget.name.startswith("least gain"))
-    assert gain.value <= alone + 1e-9
-    assert gain.value > alone - 2.0
+    m1 = table.at("n", gain.corner, sizing.M1_L, 1.2, id_per_um=20e-6 / result.notes["m1_w"])
+    casn = table.at("n", gain.corner, sizing.CASN_L, 0.6,
+                    id_per_um=20e-6 / result.parts["m1_cascode"].keys["w"])
+    # with the NMOS cascode the output conductance of M1 falls by the cascode's gm/gds, so the
+    # gain lies between M1 alone and M1 times the cascode's own gain
+    alone = 20 * math.log10(m1.gm_id / m1.gds_id)
+    boosted = alone + 20 * math.log10(casn.gm_id / casn.gds_id)
+    assert alone < gain.value < boosted
 
 
 def test_short_rste_is_refused_naming_the_settling_row(tmp_path):
