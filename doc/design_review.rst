@@ -364,3 +364,65 @@ p-well and n-well ring are tied to VCM. The leakage run then gives −82.5 fA
 with IN 1 mV from VCM. The mismatch of the DAC source and sink against their
 own diodes gives an input offset current of 710 pA at 3σ (40 samples,
 ``tt_mm``), 2.4 % of the full scale, which no row limits.
+
+4 Review of the sized plan
+==========================
+
+The integrator design plan with its section 7 and the sizing report were given
+to a reviewer who had no part in them, with the specification's limits, the
+two reference papers and sections 1.1, 1.2 and 4 of the gamutcells
+architecture, and nothing else of the project. It worked by hand calculation
+and ngspice 45 runs of reduced circuits on the kit's models at the sizes of the
+report, and did not open the sizing code or the primitives, so it assumed the
+usual topology where the plan named none. Its two findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 8 34
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+   * - B1
+     - M1's gate-drain capacitance, set against CAUX and sampled again in
+       every reset, halves the gain of the integrator and makes it leak. In
+       reset OUT sits at the diode level (0.86 V at tt) and in integration
+       near VINT, so while G holds its level IN must move by −Cgd/CAUX of
+       the OUT step. M1 of 40.85 µm by 1 µm has a large-signal Cgd of
+       12.4 fF over that step, 4.4 % of CAUX (0.28 pF). In a reduced
+       integrator at tt with ideal switches and an ideal load (20 pF sensor,
+       C1 1 pF, C2 0.1 pF, C3 9.9 pF), OUT after CLR was 1.2475 V against
+       VINT = 1.65 V, OUT drifted −4.1 mV a period with no input, 10 nA into
+       IN integrated at 49 % of the ideal slope, and the charge on C1 per
+       period with D fixed gave an alpha of about 150 and 275 seen from the
+       loop.
+     - high
+     - An NMOS cascode on the drain of M1 with its gate near 1.3 V, so the
+       drain barely moves between reset and integration. A budget of the
+       first integrator's leak, and a closed-loop run of the integrator with
+       the 20 pF sensor.
+   * - B2
+     - The bias network as the plan described it had a stable state at zero
+       current. Each mirror's cascode gate was biased by the other mirror's
+       output, so with no current in either mirror the NMOS cascodes were
+       off and IREF could not flow. From all nodes at 0 V with VDD ramped in
+       10 µs, the supply current was 0.43 nA at 200 µs at tt (10 µA only
+       after 366 µs), 4.44 ms at ff, −40 °C, 3.6 V, and had not started after
+       5 ms at ss, −40 °C, 3.0 V, against a least CLR time of 31.3 µs.
+     - high
+     - The NMOS bias mirror takes its cascode gate on its own input, so
+       IREF alone starts the network, and pbias takes its wide-swing bias
+       from nbias. A start-up run from all nodes at 0 V at tt, slow_cold,
+       fast_cold and slow.
+
+The reviewer did not check the charge injection of the G–OUT switch and the
+RAMP gate at the end of RSTE (by hand 2 to 4 fC on the 0.36 pF G node), the
+kick and kT/C on the filter nodes at the release of CLR, the stability and
+slew of the loop, the DAC output resistance against the ramp, or the supply
+rejection through the bias network, and it estimated by hand only that the
+offset and tone stretch rows fail by the mechanism of B1. The supply rejection
+is measured by the psrr bench on the extracted amplifier with its bias
+network. The others stand under the rows of the benches that will measure
+them: integrator:spec:settling, unbuilt:integrator:powerup_dac_filters,
+unbuilt:integrator:cds_bench and unbuilt:integrator:tone_bench.

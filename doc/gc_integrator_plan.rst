@@ -639,14 +639,18 @@ this plan.
 7.1 Bias network
 ----------------
 
-IREF (1 µA) enters the diode of a cascoded NMOS ``gc_mirror`` (nbias) with
-outputs of 3, 2 and 2 units. They sink the diode of the DAC source, the input
-of a cascoded PMOS ``gc_mirror`` (pbias) and the wide-swing bias of pbias.
-pbias has outputs of 3, 20 and 2 units of 1 µA. They feed the diode of the DAC
-sink, M1 (its cascoded output is the load of M1) and the wide-swing bias of
-nbias. Every branch current is a whole multiple of IREF, and every unit count
-keeps at most one group odd, so neither mirror row is split. The supply sum is
-36 µA, 37.1 µA with 3 % for mirror error, against 40 µA.
+IREF (1 µA) enters the diode of a cascoded NMOS ``gc_mirror`` (nbias) whose
+cascode gate is tied to its input, so IREF alone starts the network. Its
+outputs of 3, 2 and 2 units sink the diode of the DAC source, the input of a
+cascoded PMOS ``gc_mirror`` (pbias) and the wide-swing bias of pbias. pbias has
+outputs of 3, 20 and 2 units of 1 µA. They feed the diode of the DAC sink, M1
+(its cascoded output is the load of M1) and the diode that sets the gate of the
+NMOS cascode of M1 (section 7.3). Every branch current is a whole multiple of
+IREF, and every unit count keeps at most one group odd, so neither mirror row
+is split. The supply sum is 36 µA, 37.1 µA with 3 % for mirror error, against
+40 µA. An earlier form in which each mirror's cascode bias came from the other
+mirror had a stable state at zero current (Design review record, section 4,
+finding B2).
 
 7.2 DAC
 -------
@@ -665,11 +669,24 @@ of 2 µm, PMOS for the source and NMOS for the sink.
 ----------------------
 
 M1 is side A of a ``gc_pair`` at L = 1 µm. Side B is held off beside it as its
-matched dummy. The sizing code takes the gm/ID of M1 that gives the least
-auto-zero time constant at the worst corner while the gain stays 6 dB above
-the row, and the least CAUX whose sampled noise keeps 70.5 dB at −3 dBFS at the
+matched dummy. An NMOS cascode (a ``gc_switch`` of about 15 µm at L = 1 µm,
+its dummies held off) stands between the drain of M1 and OUT, its gate at
+about 1.3 V from a diode of 2.6 µm by 16 µm fed 2 µA by pbias. Without it the
+drain of M1 follows OUT from its reset level (about 0.86 V) to VINT, and the
+Cgd of M1 set against CAUX moves IN with OUT in every period (Design review
+record, section 4, finding B1).
+
+The sizing code takes the gm/ID of M1 that gives the least auto-zero time
+constant at the worst corner while the gain stays 6 dB above the row, and the
+least CAUX whose sampled noise keeps 70.5 dB at −3 dBFS at the
 worst corner, and iterates the two because each changes the other. VINT is
 VCM, set by clearing C1 during CLR (review P5).
+
+Each reset sets the IN plates of CAUX and C2 back on VCM while IN sits
+OUT/A away from it, so the first integrator loses (CAUX + C2)/(A·C1) of its
+state in each period, where A is the gain seen from IN. The sizing report
+budgets the first integrator's DC gain, one over that loss, against the OSR of
+128, together with the Cgd of M1 that reaches G through its cascode.
 
 7.4 Switches and capacitor arrays
 ---------------------------------
@@ -678,7 +695,16 @@ The G–OUT short is an NMOS ``gc_switch`` of 2 µm. The IN plates of C2 and CAU
 are joined to VCM by transmission gates of at least 2 µm (review P4), widened
 where their time constant within RST needs it. C1 is opened at both plates by
 transmission gates of 2 µm. The four CLR switches are transmission gates of
-0.84 µm. C2 and C3 stand in one common-centroid ``gc_mim`` array of 50 fF
-units with a ring of dummies. C1, CAUX and the filter capacitors set no ratio,
-so they are drawn in arrays of larger units (250 fF and 1 pF) with no dummy
-ring, which ``gc_mim`` now accepts.
+0.84 µm. Every switch with a diffusion on IN stands in a deep n-well guard
+whose isolated p-well and n-well ring are tied to VCM, so no junction on IN has
+a bias across it, which keeps the leakage into IN below the 600 fA tone.
+
+C2 and C3 stand in one common-centroid ``gc_mim`` array of 50 fF units with no
+ring of dummies. The ring would take 23 % of the array, and the alpha row's
+window of 2 % is four times the primitives' ratio limit. The extracted ratio
+of the ringless 2:200 case (gc_mim_2x200r0) is 0.046 % from its drawn value at
+tt, against 0.073 % with the ring (``make characterise`` on commit 7b97c71).
+The extraction does not model the etch and lithography effects at the edge of
+an array that a ring guards against, so this is a stated risk of the alpha
+row. C1, CAUX and the filter capacitors set no ratio, so they are drawn in
+arrays of larger units (250 fF and 1 pF) with no dummy ring.

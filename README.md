@@ -27,7 +27,11 @@ guard-ring check, `python3 -m gamutcells.checks.ring`, passes a sensitive net on
 region on it lies inside a closed ring drawn by `gc_guard` (`make rings` runs it on every guard case).
 
 Release 2 adds the first integrator of the current ADC (`gc_integrator`), and release 3 a delta-VBE
-temperature sensor (`gc_tempsense`). What is not built or not met yet is listed in `signoff/pending`.
+temperature sensor (`gc_tempsense`). The integrator is sized in code from its design values in
+`tests/cases/integrator.toml` and a device table of the kit (`make devices`). `make sizing` writes the
+sizing report `doc/gc_integrator_sizing.rst` with its schematic runs, and `make integrator` (part of
+`make`) draws its parts and its amplifier `gc_integrator_amp`. What is not built or not met yet is
+listed in `signoff/pending`.
 
 ## 2 Set-up
 
