@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* gc_integrator_amp.sch : integrator amplifier, M1 with its bias mirrors
+* gc_integrator_amp.sch : integrator amplifier, cascoded M1 and its bias
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -9,8 +9,9 @@ V {}
 S {}
 E {}
 T {nbias has its cascode gate on IREF, so IREF alone starts the bias network} -560 220 0 0 0.3 0.3 {}
-T {pbias is wide-swing, its input and bias device fed from nbias; OUT2 is the load of M1} -560 250 0 0 0.3 0.3 {}
+T {pbias is wide-swing, its input and bias device fed from nbias; OUT2 is the load of M1, OUT3 feeds the VCASN diode} -560 250 0 0 0.3 0.3 {}
 T {M1 is side A of the pair, side B its held-off dummy with every terminal on VSS} -560 280 0 0 0.3 0.3 {}
+T {the M1 cascode and the VCASN diode are switch cells, their dummies' gate CLKB on VSS} -560 310 0 0 0.3 0.3 {}
 N -130 -40 -90 -40 {lab=IREF}
 N -130 20 -90 20 {lab=IREF}
 N 90 -40 130 -40 {lab=PDAC}
@@ -22,14 +23,25 @@ N 270 -40 310 -40 {lab=PIN}
 N 270 20 310 20 {lab=PVB}
 N 490 -40 530 -40 {lab=NDAC}
 N 490 0 530 0 {lab=OUT}
+N 490 40 530 40 {lab=VCASN}
 N 380 90 380 130 {lab=VDD}
 N 420 90 420 130 {lab=VDD}
 N 670 -40 710 -40 {lab=G}
 N 670 0 710 0 {lab=VSS}
-N 890 -40 930 -40 {lab=OUT}
+N 890 -40 930 -40 {lab=XD}
 N 890 0 930 0 {lab=VSS}
 N 780 90 780 130 {lab=VSS}
 N 820 90 820 130 {lab=VSS}
+N 1070 0 1110 0 {lab=OUT}
+N 1290 0 1330 0 {lab=XD}
+N 1180 -90 1180 -130 {lab=VCASN}
+N 1220 -90 1220 -130 {lab=VSS}
+N 1200 90 1200 130 {lab=VSS}
+N 1470 0 1510 0 {lab=VCASN}
+N 1690 0 1730 0 {lab=VSS}
+N 1580 -90 1580 -130 {lab=VCASN}
+N 1620 -90 1620 -130 {lab=VSS}
+N 1600 90 1600 130 {lab=VSS}
 N -560 -240 -520 -240 {lab=IREF}
 N -560 -200 -520 -200 {lab=G}
 N -560 -160 -520 -160 {lab=OUT}
@@ -53,7 +65,7 @@ C {iopin.sym} -560 0 0 0 {name=p7 lab=VSS}
 C {lab_pin.sym} -520 0 0 1 {name=l26 lab=VSS}
 C {gc_mirror3.sym} 0 0 0 0 {name=xnbias
 cell=gc_mirror_nbias}
-C {gc_mirror.sym} 400 0 0 0 {name=xpbias
+C {gc_mirror3.sym} 400 0 0 0 {name=xpbias
 cell=gc_mirror_pbias}
 C {gc_pair.sym} 800 0 0 0 {name=xm1
 cell=gc_pair_m1}
@@ -72,7 +84,22 @@ C {lab_pin.sym} 380 130 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 420 130 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 670 -40 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 670 0 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 930 -40 0 1 {name=l16 lab=OUT}
+C {lab_pin.sym} 930 -40 0 1 {name=l16 lab=XD}
 C {lab_pin.sym} 930 0 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 780 130 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 820 130 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 530 40 0 1 {name=l27 lab=VCASN}
+C {gc_switch.sym} 1200 0 0 0 {name=xcascode
+cell=gc_switch_m1_cascode}
+C {lab_pin.sym} 1070 0 0 0 {name=l28 lab=OUT}
+C {lab_pin.sym} 1330 0 0 1 {name=l29 lab=XD}
+C {lab_pin.sym} 1180 -130 0 0 {name=l30 lab=VCASN}
+C {lab_pin.sym} 1220 -130 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1200 130 0 0 {name=l32 lab=VSS}
+C {gc_switch.sym} 1600 0 0 0 {name=xvcasn
+cell=gc_switch_vcasn}
+C {lab_pin.sym} 1470 0 0 0 {name=l33 lab=VCASN}
+C {lab_pin.sym} 1730 0 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 1580 -130 0 0 {name=l35 lab=VCASN}
+C {lab_pin.sym} 1620 -130 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1600 130 0 0 {name=l37 lab=VSS}

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# assembly.py : primitive cells in a row, wired on met4 and met3
+# assembly.py : primitive cells in rows, wired on met4 and met3
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,11 +10,12 @@ from gamutcells import layout, tech
 
 # ------------------------------------------------------------------ rules in nm
 CELL_GAP        = 2000
-CHANNEL_GAP     = 2000
+ROW_GAP         = 2000
 TRACK_WIDTH     = 500
-TRACK_PITCH     = 1000
 TRACK_MIN_LEN   = 1000
+TRACK_STEP      = 50
 VERTICAL_WIDTH  = 400
+VERTICAL_MIN_LEN = 1000
 VIA3_SIZE       = 200
 PAD_WIDTH       = {tech.MET2: 400, tech.MET3: 500}
 
@@ -47,6 +48,7 @@ class Stack:
     x: int
     y: int
     top: int = 0
+    bottom: int = None
 
 
 @dataclass
@@ -104,9 +106,12 @@ def _copy(target, source_layout, source, copied):
 
 # ------------------------------------------------------------------ assembly
 class Assembly:
-    """Part cells placed left to right, each net joined on a met3 track in a channel above them."""
+    """Part cells placed in rows, each net joined on one met3 track wherever the parts leave met3 free.
 
-    def __init__(self, name, parts, nets, ports, gap=CELL_GAP):
+    rows lists the part names of each row, bottom row first; by default every part is in one row.
+    """
+
+    def __init__(self, name, parts, nets, ports, gap=CELL_GAP, rows=None):
         self.canvas = layout.Canvas(name)
         self.parts = {}
         for part_name, canvas in parts:
@@ -116,6 +121,7 @@ class Assembly:
         self.nets = {net: list(members) for net, members in nets.items()}
         self.ports = list(ports)
         self.gap = gap
+        self.rows = [list(row) for row in rows] if rows is not None else [list(self.parts)]
         self.stacks = []
         self._check()
 
@@ -138,6 +144,10 @@ class Assembly:
                 raise AssemblyError(f"{name}: block port {port} is no net")
         if len(set(self.ports)) != len(self.ports):
             raise AssemblyError(f"{name}: a block port is named twice in {self.ports}")
+        placed = [part for row in self.rows for part in row]
+        if sorted(placed) != sorted(self.parts) or len(set(placed)) != len(placed) or not all(self.rows):
+            raise AssemblyError(f"{name}: rows {self.rows} must hold every part {list(self.parts)} once, "
+                                f"and no row may be empty")
 
     def split(self, member):
         part, dot, port = member.partition(".")
@@ -157,25 +167,33 @@ class Assembly:
                          key=self._freedom)
         for net, member in members:
             self._stack(net, member)
-        self._channel()
+        self._tracks()
         self._check_verticals()
         return self.canvas
 
     def _place(self):
         target = self.canvas.layout
         copied = set()
-        x = 0
-        for part in self.parts.values():
-            source = part.canvas.top
-            box = source.bbox()
-            part.cell = _copy(target, part.canvas.layout, source, copied)
-            part.transform = self.canvas.place(part.cell, x - box.left, -box.bottom)
-            x += box.width() + self.gap
+        y = 0
+        for row in self.rows:
+            x = 0
+            height = 0
+            for name in row:
+                part = self.parts[name]
+                source = part.canvas.top
+                box = source.bbox()
+                part.cell = _copy(target, part.canvas.layout, source, copied)
+                part.transform = self.canvas.place(part.cell, x - box.left, y - box.bottom)
+                x += box.width() + self.gap
+                height = max(height, box.height())
+            y += height + ROW_GAP
 
     def _metal(self):
         """Every metal of the placed parts, in top coordinates."""
         self.metal = {spec: db.Region(self.canvas.top.begin_shapes_rec(self.canvas.layer(spec))).merged()
                       for spec in METALS}
+        self.parts_met3 = self.metal[tech.MET3].dup()
+        self.pads = {}
         self.row_top = self.canvas.bbox().top
         self.row_bottom = self.canvas.bbox().bottom
 
@@ -213,13 +231,12 @@ class Assembly:
                 grow = CLEARANCE[pad] + PAD_WIDTH[pad] // 2
                 blocked += self.metal[pad].sized(grow)
 
-        # a vertical rises from its stack to the channel, so it must pass clear of
-        # every met4 above the stack and of every other vertical
+        # A vertical runs up or down from its stack to its track, so it keeps a column
+        # of the whole block clear of every met4 of the parts and of every other vertical.
         reach = VERTICAL_WIDTH // 2 + VERTICAL_SPACE
         for polygon in self.metal[tech.MET4].each():
             box = polygon.bbox()
-            blocked += db.Region(db.Box(box.left - reach, self.row_bottom, box.right + reach,
-                                        box.top + VERTICAL_SPACE + PAD_WIDTH[tech.MET3] // 2))
+            blocked += db.Region(db.Box(box.left - reach, self.row_bottom, box.right + reach, self.row_top))
         for stack in self.stacks:
             blocked += db.Region(db.Box(stack.x - VERTICAL_WIDTH - VERTICAL_SPACE + 1, self.row_bottom,
                                         stack.x + VERTICAL_WIDTH + VERTICAL_SPACE - 1, self.row_top))
@@ -263,32 +280,70 @@ class Assembly:
             upper = METALS[METALS.index(lower) + 1]
             if upper in PAD_WIDTH:
                 pad = PAD_WIDTH[upper] // 2
-                canvas.box(upper, stack.x - pad, stack.y - pad, stack.x + pad, stack.y + pad)
-                self.metal[upper] += db.Region(db.Box(stack.x - pad, stack.y - pad, stack.x + pad, stack.y + pad))
+                box = db.Box(stack.x - pad, stack.y - pad, stack.x + pad, stack.y + pad)
+                canvas.box(upper, box.left, box.bottom, box.right, box.top)
+                self.metal[upper] += db.Region(box)
+                if upper == tech.MET3:
+                    self.pads.setdefault(stack.net, db.Region()).insert(box)
 
-    # -------------------------------------------------------------- channel
-    def _channel(self):
-        """One met3 track a net above the row, each of its verticals ending on it."""
-        canvas = self.canvas
-        base = self.row_top + CHANNEL_GAP + TRACK_WIDTH // 2
+    # -------------------------------------------------------------- tracks
+    def _span(self, net):
         half = TRACK_WIDTH // 2
+        xs = [stack.x for stack in self.stacks if stack.net == net]
+        left, right = min(xs) - half, max(xs) + half
+        if right - left < TRACK_MIN_LEN:
+            middle = (left + right) // 2
+            left, right = middle - TRACK_MIN_LEN // 2, middle + TRACK_MIN_LEN // 2
+        return left, right
+
+    def _track_y(self, net, taken):
+        """The track height nearest the net's stacks whose met3 keeps clear of every other met3."""
+        half = TRACK_WIDTH // 2
+        left, right = self._span(net)
+        ys = [stack.y for stack in self.stacks if stack.net == net]
+        # the net's own pads are kept out too, so no via3 of its track lands on a via3 of its stacks
+        others = self.parts_met3 + taken
+        for pads in self.pads.values():
+            others += pads
+        keep_out = others.merged().sized(CLEARANCE[tech.MET3])
+        low = (self.row_bottom - 4 * TRACK_WIDTH) // TRACK_STEP * TRACK_STEP
+        high = -(-(self.row_top + 4 * TRACK_WIDTH) // TRACK_STEP) * TRACK_STEP
+        best = None
+        for y in range(low, high + 1, TRACK_STEP):
+            box = db.Box(left, y - half, right, y + half)
+            if not keep_out.interacting(db.Region(box)).is_empty():
+                continue
+            outside = max(0, self.row_bottom - (y - half)) + max(0, (y + half) - self.row_top)
+            key = (outside, sum(abs(y - stack_y) for stack_y in ys), y)
+            if best is None or key < best:
+                best = key
+        if best is None:
+            raise AssemblyError(f"{self.canvas.name}: net {net} finds no height where a met3 track from "
+                                f"{left} to {right} keeps {CLEARANCE[tech.MET3]} nm from other met3")
+        return best[2]
+
+    def _tracks(self):
+        """One met3 track a net, placed longest first, each of its verticals ending on it."""
+        canvas = self.canvas
+        half = TRACK_WIDTH // 2
+        pad = PAD_WIDTH[tech.MET3] // 2
         cut_half = CUTS[tech.MET3][1] // 2
         self.tracks = {}
-        for index, net in enumerate(self.nets):
-            y = base + index * TRACK_PITCH
-            stacks = [stack for stack in self.stacks if stack.net == net]
-            xs = [stack.x for stack in stacks]
-            left, right = min(xs) - half, max(xs) + half
-            if right - left < TRACK_MIN_LEN:
-                middle = (left + right) // 2
-                left, right = middle - TRACK_MIN_LEN // 2, middle + TRACK_MIN_LEN // 2
+        taken = db.Region()
+        order = sorted(self.nets, key=lambda net: (-(self._span(net)[1] - self._span(net)[0]), net))
+        for net in order:
+            left, right = self._span(net)
+            y = self._track_y(net, taken)
             canvas.box(tech.MET3, left, y - half, right, y + half)
+            taken.insert(db.Box(left, y - half, right, y + half))
             self.tracks[net] = (left, right, y)
-            for stack in stacks:
-                pad = PAD_WIDTH[tech.MET3] // 2
-                stack.top = y + half
-                canvas.box(tech.MET4, stack.x - VERTICAL_WIDTH // 2, stack.y - pad,
-                           stack.x + VERTICAL_WIDTH // 2, stack.top)
+            for stack in (stack for stack in self.stacks if stack.net == net):
+                bottom = min(stack.y - pad, y - half)
+                top = max(stack.y + pad, y + half)
+                if top - bottom < VERTICAL_MIN_LEN:
+                    top = bottom + VERTICAL_MIN_LEN
+                stack.bottom, stack.top = bottom, top
+                canvas.box(tech.MET4, stack.x - VERTICAL_WIDTH // 2, bottom, stack.x + VERTICAL_WIDTH // 2, top)
                 canvas.box(tech.VIA3, stack.x - cut_half, y - cut_half, stack.x + cut_half, y + cut_half)
         for net in self.ports:
             left, right, y = self.tracks[net]
@@ -300,7 +355,8 @@ class Assembly:
         pad = PAD_WIDTH[tech.MET3] // 2
         verticals = {}
         for stack in self.stacks:
-            box = db.Box(stack.x - half, stack.y - pad, stack.x + half, stack.top)
+            bottom = stack.bottom if stack.bottom is not None else stack.y - pad
+            box = db.Box(stack.x - half, bottom, stack.x + half, stack.top)
             verticals.setdefault(stack.net, db.Region()).insert(box)
         nets = list(verticals)
         for index, first in enumerate(nets):
@@ -331,9 +387,10 @@ def part_canvases(cases, out, cells):
     return drawn
 
 
-def assemble(name, parts, nets, ports, gap=CELL_GAP):
-    """Place parts, a list of (name, layout.Canvas), in a row and wire nets of "part.PORT" members.
+def assemble(name, parts, nets, ports, gap=CELL_GAP, rows=None):
+    """Place parts, a list of (name, layout.Canvas), in rows and wire nets of "part.PORT" members.
 
-    ports names the nets, in order, that are labelled as ports of the block.
+    ports names the nets, in order, that are labelled as ports of the block; rows lists the part names
+    of each row, bottom row first, and by default every part is in one row.
     """
-    return Assembly(name, parts, nets, ports, gap).draw()
+    return Assembly(name, parts, nets, ports, gap, rows).draw()
