@@ -118,6 +118,63 @@ def test_amp_nets_join_the_part_ports(built):
         assert probe(spec, point) == nets[text]
 
 
+def part_nets(built):
+    """The traced net of every part port of the amplifier, keyed by "part.PORT"."""
+    out, written, _ = built
+    layout = db.Layout()
+    layout.read(str(written[amp.CELL]))
+    top = layout.cell(amp.CELL)
+    probe = trace(layout, top)
+    parts = {cell: name for name, cell in amp.PARTS}
+    found = {}
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        for text, spec, point in labels(layout, cell, instance.trans):
+            net = probe(spec, point)
+            if net is not None:
+                found.setdefault(f"{parts[cell.name]}.{text}", net)
+    return found
+
+
+def test_cascode_gate_is_on_the_vcasn_diode(built):
+    nets = part_nets(built)
+    gate = nets["cascode.CLK"]
+    assert nets["vcasn.A"] == gate and nets["vcasn.CLK"] == gate and nets["pbias.OUT3"] == gate
+    assert nets["vcasn.B"] == nets["m1.TAIL"]
+    assert gate not in (nets["cascode.A"], nets["cascode.B"], nets["m1.TAIL"])
+
+
+def test_cascode_lies_between_the_drain_of_m1_and_out(built):
+    nets = part_nets(built)
+    assert nets["cascode.B"] == nets["m1.OUTP"]
+    assert nets["cascode.A"] == nets["pbias.OUT2"]
+    assert nets["m1.OUTP"] != nets["pbias.OUT2"]
+
+
+def test_switch_dummies_are_held_off_on_vss(built):
+    nets = part_nets(built)
+    vss = nets["m1.TAIL"]
+    assert nets["cascode.CLKB"] == vss and nets["vcasn.CLKB"] == vss
+    assert nets["cascode.BODY"] == vss and nets["vcasn.BODY"] == vss
+
+
+def test_amp_is_two_rows_of_parts_without_overlap(built):
+    out, written, _ = built
+    layout = db.Layout()
+    layout.read(str(written[amp.CELL]))
+    top = layout.cell(amp.CELL)
+    boxes = [instance.bbox() for instance in top.each_inst()]
+    assert len(boxes) == len(amp.PARTS)
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            assert not first.overlaps(second)
+    assert len({box.bottom for box in boxes}) == len(amp.ROWS)
+
+    # the tracks lie over the parts, so the block is little more than its parts
+    parts = sum(box.area() for box in boxes)
+    assert top.bbox().area() <= 1.3 * parts
+
+
 def test_amp_has_no_cell_named_twice(built):
     out, written, _ = built
     layout = db.Layout()
@@ -133,7 +190,18 @@ def test_amp_netlist_ports_in_order(built):
     text = (out / "netlist" / f"{amp.CELL}.spice").read_text()
     assert text.startswith(f"* generated from xschem/{amp.CELL}.sch by python3 -m gamutcells.blocks.integrator.build")
     assert re.search(r"(?m)^\.subckt gc_integrator_amp IREF G OUT PDAC NDAC VDD VSS$", text)
-    assert re.findall(r"(?m)^x\S+ .* (gc_\w+)$", text) == ["gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1"]
+    assert re.findall(r"(?m)^x\S+ .* (gc_\w+)$", text) == ["gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1",
+                                                         "gc_switch_m1_cascode", "gc_switch_vcasn"]
+
+
+def test_amp_netlist_puts_the_cascode_between_m1_and_out(built):
+    out, _, _ = built
+    text = (out / "netlist" / f"{amp.CELL}.spice").read_text()
+    lines = {line.split()[0]: line.split()[1:-1] for line in text.splitlines() if line.startswith("x")}
+    assert lines["xm1"] == ["G", "VSS", "XD", "VSS", "VSS", "VSS"]
+    assert lines["xcascode"] == ["OUT", "XD", "VCASN", "VSS", "VSS"]
+    assert lines["xvcasn"] == ["VCASN", "VSS", "VCASN", "VSS", "VSS"]
+    assert lines["xpbias"] == ["PIN", "NDAC", "OUT", "VCASN", "PVB", "VDD", "VDD"]
 
 
 def _body(text):
@@ -154,7 +222,9 @@ def test_part_file_adds_the_guard_of_m1(built):
     found = {case.cell: case for case in cases.load(out / "integrator" / "parts.toml")}
     guard = found["gc_guard_m1"]
     assert guard.ring == "p" and guard.enclose == "gc_pair_m1"
-    assert {"gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1"} <= set(found)
+    assert {"gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1", "gc_switch_m1_cascode", "gc_switch_vcasn"} <= set(found)
+    assert found["gc_switch_m1_cascode"].type == "n" and found["gc_switch_vcasn"].type == "n"
+    assert found["gc_mirror_pbias"].output_units[2] == 2
 
 
 # ------------------------------------------------------------------ faults

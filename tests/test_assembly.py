@@ -129,7 +129,92 @@ def test_parts_do_not_overlap(block):
     assert boxes[0].right + assembly.CELL_GAP <= boxes[1].left
 
 
+# ------------------------------------------------------------------ rows
+@pytest.fixture(scope="module")
+def stacked(parts, tmp_path_factory):
+    made = assembly.Assembly("gc_test_rows", parts, NETS, PORTS, rows=[["b"], ["a"]])
+    canvas = made.draw()
+    gds = tmp_path_factory.mktemp("rows") / "gc_test_rows.gds"
+    canvas.write(gds)
+    return made, gds
+
+
+def test_rows_are_placed_bottom_first(stacked):
+    made, _ = stacked
+    lower = made.parts["b"].transform * made.parts["b"].canvas.bbox()
+    upper = made.parts["a"].transform * made.parts["a"].canvas.bbox()
+    assert lower.top + assembly.ROW_GAP == upper.bottom
+    assert lower.left == upper.left
+
+
+def test_rows_join_their_nets(stacked):
+    made, gds = stacked
+    layout, top, probe = trace(gds, "gc_test_rows")
+    assert port_net(made, probe, "a.OUT1") == port_net(made, probe, "b.TAIL")
+    nets = [port_net(made, probe, member) for member in ("a.OUT1", "a.OUT2", "b.OUTP")]
+    assert len(set(nets)) == 3
+    labels = top_labels(layout, top)
+    for net, members in NETS.items():
+        spec, point = labels[net]
+        assert probe(spec, point) == port_net(made, probe, members[0])
+
+
+def test_tracks_keep_clear_of_part_met3(stacked):
+    made, _ = stacked
+    half = assembly.TRACK_WIDTH // 2
+    for net, (left, right, y) in made.tracks.items():
+        track = db.Region(db.Box(left, y - half, right, y + half))
+        near = made.parts_met3.sized(assembly.CLEARANCE[tech.MET3] - 1)
+        assert (track & near).is_empty(), f"track {net} comes near the met3 of a part"
+
+
+def test_tracks_of_two_nets_keep_their_spacing(stacked):
+    made, _ = stacked
+    half = assembly.TRACK_WIDTH // 2
+    boxes = {net: db.Region(db.Box(left, y - half, right, y + half)) for net, (left, right, y) in made.tracks.items()}
+    nets = list(boxes)
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            assert (boxes[first].sized(assembly.CLEARANCE[tech.MET3] - 1) & boxes[second]).is_empty()
+
+
+def test_verticals_reach_their_tracks(stacked):
+    made, _ = stacked
+    for stack in made.stacks:
+        _, _, y = made.tracks[stack.net]
+        assert stack.bottom <= y - assembly.TRACK_WIDTH // 2 and y + assembly.TRACK_WIDTH // 2 <= stack.top
+        assert stack.top - stack.bottom >= assembly.VERTICAL_MIN_LEN
+
+
 # ------------------------------------------------------------------ faults
+def test_part_left_out_of_the_rows_fails(parts):
+    with pytest.raises(assembly.AssemblyError, match="must hold every part"):
+        assembly.Assembly("gc_test_block", parts, NETS, PORTS, rows=[["a"]])
+
+
+def test_part_in_two_rows_fails(parts):
+    with pytest.raises(assembly.AssemblyError, match="must hold every part"):
+        assembly.Assembly("gc_test_block", parts, NETS, PORTS, rows=[["a", "b"], ["b"]])
+
+
+def test_empty_row_fails(parts):
+    with pytest.raises(assembly.AssemblyError, match="no row may be empty"):
+        assembly.Assembly("gc_test_block", parts, NETS, PORTS, rows=[["a", "b"], []])
+
+
+def test_track_with_no_clear_height_fails(parts, monkeypatch):
+    made = assembly.Assembly("gc_test_block", parts, NETS, PORTS)
+    made._place()
+    made._metal()
+    for net, member in sorted(((net, member) for net, items in NETS.items() for member in items),
+                              key=made._freedom):
+        made._stack(net, member)
+    # met3 over the whole block and past it leaves no height for any track
+    made.parts_met3 = db.Region(made.canvas.bbox().enlarged(10000, 10000))
+    with pytest.raises(assembly.AssemblyError, match="finds no height"):
+        made._tracks()
+
+
 def test_unknown_port_fails(parts):
     with pytest.raises(assembly.AssemblyError, match="has no port NOPE"):
         assembly.Assembly("gc_test_block", parts, {"X": ["a.NOPE", "b.TAIL"]}, ["X"])
