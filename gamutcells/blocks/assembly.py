@@ -9,20 +9,20 @@ import klayout.db as db
 from gamutcells import layout, tech
 
 # ------------------------------------------------------------------ rules in nm
-CELL_GAP        = 2000
-ROW_GAP         = 2000
-TRACK_WIDTH     = 500
-TRACK_MIN_LEN   = 1000
-TRACK_STEP      = 50
-VERTICAL_WIDTH  = 400
+CELL_GAP         = 2000
+ROW_GAP          = 2000
+TRACK_WIDTH      = 500
+TRACK_MIN_LEN    = 1000
+TRACK_STEP       = 50
+VERTICAL_WIDTH   = 400
 VERTICAL_MIN_LEN = 1000
-VIA3_SIZE       = 200
-PAD_WIDTH       = {tech.MET2: 400, tech.MET3: 500}
+VIA3_SIZE        = 200
+PAD_WIDTH        = {tech.MET2: 400, tech.MET3: 500}
 
 # Pads and verticals keep the spacing to metal wider than 3 um (m2.3ab, m3.3cd,
 # met4.5b), so they may come beside a wide strap or a MiM plate.
-VERTICAL_SPACE  = 400
-CLEARANCE       = {tech.MET2: 280, tech.MET3: 400}
+VERTICAL_SPACE   = 400
+CLEARANCE        = {tech.MET2: 280, tech.MET3: 400}
 
 METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
 
@@ -41,7 +41,7 @@ class AssemblyError(ValueError):
 
 @dataclass
 class Stack:
-    """Vias from one port up to met4, and the met4 vertical from there to the channel."""
+    """Vias from one port up to met4, and the met4 vertical from there to its track."""
     net: str
     port: str
     layer: tuple
