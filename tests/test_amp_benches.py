@@ -160,9 +160,11 @@ def test_committed_deck_is_the_written_one(tmp_path, bench):
 def test_bench_of_a_primitive_cell_no_case_builds_still_fails(tmp_path):
     from gamutcells import schematic
 
+    # the amplifier's symbol names its cell by itself, so the stand-in is a primitive symbol
     sch = tmp_path / "tb_openloop.sch"
     text = (ROOT / "xschem" / "tb_openloop.sch").read_text()
-    assert "cell=gc_integrator_amp}" in text
+    assert "C {gc_integrator_amp.sym}" in text and "cell=gc_integrator_amp}" in text
+    text = text.replace("C {gc_integrator_amp.sym}", "C {gc_pair.sym}")
     sch.write_text(text.replace("cell=gc_integrator_amp}", "cell=gc_pair_zz}"))
     with pytest.raises(schematic.SchematicError, match="gc_pair_zz, which no case"):
         schematic.bench_deck(sch, tmp_path / "openloop.sp", CASES)
