@@ -39,8 +39,9 @@ views: netlists benches integrator
 test:
 	$(PYTHON) -m pytest -q tests
 
-rings: cells
+rings: cells integrator
 	$(PYTHON) -m gamutcells.checks.ring --cases $(CASES) --gds-dir $(BUILD)/gds
+	$(PYTHON) -m gamutcells.checks.ring $(BUILD)/gds/gc_integrator_amp.gds G --cell gc_integrator_amp
 
 # Outside CI: the systematic ratio of every mirror and MiM case at tt, extracted.
 characterise: cells netlists
