@@ -171,3 +171,120 @@ def test_plate_offset_run_at_tt_and_slow(tmp_path, design):
     assert run.finding == "P4" and run.passed
     assert abs(run.values["tt_offset_na"]) < run.values["limit_na"]
     assert run.values["seconds"] < 20
+
+
+# ------------------------------------------------------------------ closed integrator
+def leaky_series(start, step, leak, count):
+    series = [start]
+    for _ in range(count - 1):
+        series.append(series[-1] * (1 - leak) + step)
+    return series
+
+
+@pytest.mark.parametrize("leak", [0.0, 1e-3, 2e-2])
+def test_leak_of_a_first_order_state_is_read_back(leak):
+    runs_ = [leaky_series(0.0, -1e-15, leak, 40), leaky_series(0.0, 10e-15, leak, 40)]
+    if leak == 0.0:
+        assert runs.leak_fit(runs_) == pytest.approx(0.0, abs=1e-12)
+    else:
+        assert runs.leak_fit(runs_) == pytest.approx(leak, rel=1e-6)
+    assert runs.slope([0.0, 1.0, 2.0, 3.5, 5.0], skip=1) == pytest.approx(4.0 / 3)
+
+
+def test_a_state_that_does_not_move_gives_no_leak():
+    with pytest.raises(runs.RunError, match="did not move"):
+        runs.leak_fit([[1e-15] * 10])
+    with pytest.raises(runs.RunError, match="too few"):
+        runs.slope([0.0, 1.0])
+
+
+def test_loop_figures_need_every_stimulus(design):
+    series = {name: {"out": [1.65] * 10, "in": [1.65] * 10, "charge": leaky_series(0, 1e-15, 1e-3, 10)}
+              for name in ("none", "input", "source")}
+    with pytest.raises(runs.RunError, match="sink"):
+        runs.loop_figures(series, design)
+
+
+STAND_IN_CAPS = {"C1": 1e-12, "CAUX": 0.28e-12, "C2": 0.1e-12, "C3": 9.9e-12, "ramp": 0.2e-12, "out": 30e-15,
+                 "sensor": 20e-12}
+
+
+def stand_in_loop(folder, design, gm, gout, caps, periods=12):
+    amplifier = runs.linear_loop_amplifier(gm, gout, 0.8)
+    switch = runs.ideal_switch(runs.LOOP_ON, runs.LOOP_OFF)
+    series = {name: runs.loop_series(folder, "tt", amplifier, switch, caps, design, name, periods)
+              for name in runs.LOOP_STIMULI}
+    return runs.loop_figures(series, design)
+
+
+def test_high_gain_stand_in_integrates_the_input_and_the_dac_whole(tmp_path, design):
+    caps = STAND_IN_CAPS
+    values = stand_in_loop(tmp_path, design, 1e-2, 1e-7, caps)
+    assert values["out_first_v"] == pytest.approx(design.vcm, abs=1e-3)
+    assert abs(values["drift_mv"]) < 1e-3
+    # 10 nA over the whole period, the sensor taking (Cs + C2')/(A C1) of it
+    assert abs(values["input_fc"]) == pytest.approx(10e-9 * design.period * 1e15, rel=2e-3)
+    alpha = (caps["C2"] + caps["C3"] + caps["ramp"]) / caps["C2"]
+    assert values["source_alpha"] == pytest.approx(alpha, rel=5e-3)
+    assert values["sink_alpha"] == pytest.approx(alpha, rel=5e-3)
+
+
+def test_finite_gain_stand_in_leaks_through_c2_as_by_hand(tmp_path, design):
+    # each reset takes C2 C3/(C2 + C3) times IN's offset -(OUT - level)/A from the IN island
+    caps = dict(STAND_IN_CAPS, C2=1e-12, C3=9e-12, ramp=0.0)
+    gain = 100.0
+    series_c2 = caps["C2"] * caps["C3"] / (caps["C2"] + caps["C3"])
+    leak = series_c2 / (gain * caps["C1"] + caps["C1"] + caps["sensor"] + series_c2)
+    values = stand_in_loop(tmp_path, design, 1e-3, 1e-3 / gain, caps)
+    assert values["leak"] == pytest.approx(leak, rel=0.05)
+    assert values["dc_gain"] == pytest.approx(1 / leak, rel=0.05)
+    share = caps["C1"] * (1 + 1 / gain) / (caps["C1"] * (1 + 1 / gain) + (caps["sensor"] + series_c2) / gain)
+    assert abs(values["input_fc"]) == pytest.approx(10e-9 * design.period * share * 1e15, rel=0.02)
+
+
+def test_loop_phases_keep_the_plan_order(design):
+    lines, times, end = runs.loop_phases(design, 3.3, 3, clr_periods=2)
+    assert len(times) == 3
+    assert times[0] == pytest.approx(runs.LEAD + 3 * design.period - runs.EDGE)
+    assert end == pytest.approx(runs.LEAD + 5 * design.period)
+    assert lines[0].startswith("vrst rst 0 pwl(") and lines[4].startswith("vclr clr 0 pwl(")
+
+
+# ------------------------------------------------------------------ bias start-up
+def test_settling_time_of_a_step_is_read_back():
+    times = [0.1e-6 * (index + 1) for index in range(600)]
+    values = [0.0 if t < 15.05e-6 else 31e-6 for t in times]
+    settled, final = runs.settling_time(times, values)
+    assert settled == pytest.approx(15.1e-6) and final == pytest.approx(31e-6)
+
+
+def test_settling_time_of_an_exponential_is_read_back():
+    times = [0.1e-6 * (index + 1) for index in range(600)]
+    values = [30e-6 * (1 - math.exp(-t / 4e-6)) for t in times]
+    settled, _ = runs.settling_time(times, values)
+    assert settled == pytest.approx(4e-6 * math.log(100), abs=0.15e-6)
+
+
+def test_a_supply_still_moving_or_at_zero_is_not_settled():
+    times = [0.1e-6 * (index + 1) for index in range(600)]
+    assert runs.settling_time(times, [30e-6 * t / times[-1] for t in times])[0] is None
+    with pytest.raises(runs.RunError, match="zero"):
+        runs.settling_time(times, [0.0] * len(times))
+
+
+def test_startup_of_a_stepped_stand_in_is_read_back(tmp_path):
+    # 30 uA switched on at 15 us, plus IREF into 1 MOhm
+    network = ["vsx vdd nx 0", "ix nx 0 pwl(0 0 15u 0 15.01u 30u)", "riref iref 0 1meg"]
+    values = runs.startup(tmp_path, "tt", network, 1e-6, {"stand-in": ("vsx", "", "", "")})
+    assert values["supply_ua"] == pytest.approx(31.0, rel=1e-3)
+    assert values["settle_us"] == pytest.approx(15.1, abs=0.05)
+    assert values["after_ramp_us"] == pytest.approx(5.1, abs=0.05)
+    assert values["stand-in ua"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_a_garbled_startup_sample_fails():
+    log = "idd0 = 3.1e-05\nidd1 = 3.1.0e-05\n"
+    with pytest.raises(runs.RunError, match="not a number"):
+        runs.figures(log, ["idd0", "idd1"], "deck")
+    with pytest.raises(runs.RunError, match="printed no idd2"):
+        runs.figures(log.replace("3.1.0", "3.1"), ["idd0", "idd1", "idd2"], "deck")

@@ -351,8 +351,9 @@ def gain_points(design, steps=10):
 def gain_deck(result, design, corner):
     pbias = result.parts["pbias"].keys
     m1 = result.parts["m1"].keys
+    cascode, diode = result.parts["m1_cascode"].keys, result.parts["vcasn"].keys
     iref = design.iref_ua * 1e-6
-    lines = header("M1 open-loop gain with its cascoded load", corner)
+    lines = header("M1 open-loop gain under its NMOS cascode with its cascoded load", corner)
     lines += [f"vdd vdd 0 {corner.vdd:g}",
               "* PMOS bias mirror input, wide-swing bias device and the M1 branch",
               f"iload pin 0 dc {sizing_rules.LOAD_BIAS * iref:g}",
@@ -365,14 +366,25 @@ def gain_deck(result, design, corner):
               fet("loadunit", "pxout", "pin", "vdd", "vdd", "p", pbias["unit_w"], pbias["unit_l"], M1_CURRENT_UNITS),
               fet("loadcas", "out", "pvb", "pxout", "vdd", "p", pbias["cascode_w"], pbias["cascode_l"],
                   M1_CURRENT_UNITS),
-              fet("m1", "out", "g", "0", "0", "n", m1["finger_w"], m1["l"]),
+              fet("m1", "xd", "g", "0", "0", "n", m1["finger_w"], m1["l"]),
+              "* NMOS cascode on the drain of M1, its gate on the VCASN diode fed by the third pbias output",
+              fet("cascode", "out", "vcasn", "xd", "0", "n", cascode["w"], cascode["l"]),
+              fet("vcasnunit", "pxvc", "pin", "vdd", "vdd", "p", pbias["unit_w"], pbias["unit_l"],
+                  sizing_rules.CASN_BIAS),
+              fet("vcasncas", "vcasn", "pvb", "pxvc", "vdd", "p", pbias["cascode_w"], pbias["cascode_l"],
+                  sizing_rules.CASN_BIAS),
+              fet("vcasn", "vcasn", "vcasn", "0", "0", "n", diode["w"], diode["l"]),
               "* servo holds OUT at the target in DC, the capacitor drives G in AC",
-              *servo_lines(design, {name: f"@{mos('m1', 'n')}[{name}]" for name in ("id", "gm", "gds")})]
+              *servo_lines(design, {name: f"@{mos('m1', 'n')}[{name}]" for name in ("id", "gm", "gds")},
+                           [("vcasn", "v(vcasn)"), ("vxd", "v(xd)")])]
     return "\n".join(lines)
 
 
-def servo_lines(design, probes):
-    """Servo OUT to each point, then the small-signal dOUT/dG at 1 Hz; probes name id, gm and gds."""
+def servo_lines(design, probes, extra=()):
+    """Servo OUT to each point, then the small-signal dOUT/dG at 1 Hz; probes name id, gm and gds.
+
+    Each name of extra is printed at each point with its index, as vcasn3 for v(vcasn).
+    """
     lines = [f"vtarget target 0 dc {design.vint:g}",
              f"eservo servo 0 out target {SERVO_GAIN:g}",
              "lservo servo g 1e12", "cdrive g drive 1e3", "vdrive drive 0 dc 0 ac 1",
@@ -381,12 +393,14 @@ def servo_lines(design, probes):
         lines += [f"alter vtarget dc = {target:.6g}", "op",
                   f"let out{index} = v(out)", f"let g{index} = v(g)",
                   *(f"let {name}{index} = {probe}" for name, probe in probes.items()),
+                  *(f"let {name}{index} = {probe}" for name, probe in extra),
                   f"print out{index} g{index} id{index} gm{index} gds{index}",
+                  *(f"print {name}{index}" for name, _ in extra),
                   "ac lin 1 1 1", f"let gain{index} = db(v(out) / v(g))", f"print gain{index}"]
     return lines + [".endc", ".end", ""]
 
 
-def gain_figures(found, design):
+def gain_figures(found, design, extra=()):
     points = gain_points(design)
     gains, table = {}, []
     for index, target in enumerate(points):
@@ -395,7 +409,8 @@ def gain_figures(found, design):
         if abs(out - target) > 1e-3:
             raise RunError(f"the servo left OUT at {out:.4f} V for a target of {target:.4f} V")
         gains[f"{out:.3f}"] = gain
-        table.append({"out": out, "g": gate, "id": current, "gm": gm, "gds": gds, "gain_db": gain})
+        table.append({"out": out, "g": gate, "id": current, "gm": gm, "gds": gds, "gain_db": gain,
+                      **dict(zip(extra, need(found, *(f"{name}{index}" for name in extra))))})
     return least(gains), table
 
 
@@ -407,9 +422,12 @@ def run_p5_gain(result, design, folder, corners=None):
         return corner, simulate(gain_deck(result, design, corner), folder / corner.name)
 
     budget = next(item for item in result.budgets if item.row == "gain" and item.unit == "dB")
-    values, least_gains = {"sizing_least_db": budget.value, "sizing_corner": budget.corner}, {}
+    values = {"sizing_least_db": budget.value, "sizing_corner": budget.corner,
+              "m1_w_um": result.parts["m1"].keys["finger_w"], "cascode_w_um": result.parts["m1_cascode"].keys["w"],
+              "vcasn_w_um": result.parts["vcasn"].keys["w"], "vcasn_l_um": result.parts["vcasn"].keys["l"]}
+    least_gains = {}
     for corner, found in each(job, chosen):
-        (where, gain), table = gain_figures(found, design)
+        (where, gain), table = gain_figures(found, design, ("vcasn", "vxd"))
         least_gains[corner.name] = gain
         values[corner.name] = {"least_db": gain, "at_out": float(where), "points": table}
     if "tt" in least_gains:
