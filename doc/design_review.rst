@@ -426,3 +426,37 @@ is measured by the psrr bench on the extracted amplifier with its bias
 network. The others stand under the rows of the benches that will measure
 them: integrator:spec:settling, unbuilt:integrator:powerup_dac_filters,
 unbuilt:integrator:cds_bench and unbuilt:integrator:tone_bench.
+
+4.1 Fixes and runs
+------------------
+
+Both fixes were made in the sizing code and checked by runs of the sizing
+report (gc_integrator sizing, section 7), from the ``make sizing`` run that
+wrote the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - finding
+     - run and figure
+     - status
+   * - B1
+     - p5_gain with the cascode: 71.4 dB least over OUT 1.15 V to 2.15 V at
+       slow (82.6 dB at tt), against 65.8 dB estimated. The extracted
+       amplifier gives 70.46 dB at slow (gc_integrator datasheet, section
+       2.3). loop, the closed first integrator at tt with ideal switches and
+       the 20 pF sensor: OUT 1.6446 V after the first integration against
+       VINT = 1.65 V, drift −0.91 mV a period, DC gain 688, 10 nA integrated
+       at −9.4 % of the ideal charge, alpha 110.5 seen from the loop, against
+       the reviewer's 1.2475 V, −4.1 mV, 49 % and 150 to 275.
+     - open: the DC gain passes the OSR of 128, but the integration error
+       fails the run's 2 % limit and the sizing's leak estimate (2504) is
+       3.6 times too high. The cause is not found. Pending as
+       unbuilt:integrator:loop_integration.
+   * - B2
+     - startup, from all nodes at 0 V with VDD ramped in 10 µs: the supply
+       current is within 1 % of its final value before the ramp ends at tt,
+       slow_cold, fast and slow, and every mirror output is within 2.2 % of
+       its sized current.
+     - settled

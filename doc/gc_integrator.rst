@@ -1,0 +1,146 @@
+======================
+gc_integrator datasheet
+======================
+
+1 Design
+========
+
+gc_integrator is the first integrator of the slope-scaling current ADC, with
+its 1-bit charge-pump DAC. Its design is given in the gc_integrator design
+plan and its sizes in the sizing report (gc_integrator sizing). The block is
+drawn in parts. This datasheet holds the parts that are drawn and signed off,
+and each figure names the sign-off run that made it. The amplifier is the
+first such part.
+
+2 Amplifier (gc_integrator_amp)
+===============================
+
+2.1 Circuit
+-----------
+
+M1 is a common-source NMOS whose drain is cascoded by a second NMOS, with the
+cascoded output branch of the PMOS bias mirror as its load. The bias network
+starts from IREF alone. IREF enters the diode of the NMOS mirror nbias, whose
+cascode gate is tied to its input. nbias sinks the PMOS DAC diode current, the
+input of the PMOS mirror pbias and the wide-swing bias of pbias. pbias feeds
+the NMOS DAC diode, M1 and the diode that sets the cascode gate VCASN. M1 and
+its gate G lie inside a closed p+ ring drawn by gc_guard.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - port
+     - direction
+     - function
+   * - IREF
+     - input
+     - reference current, 1 µA sunk into the block
+   * - G
+     - input
+     - gate of M1
+   * - OUT
+     - output
+     - drain of the cascode and of its load
+   * - PDAC
+     - output
+     - sinks 3 µA from the PMOS DAC diode
+   * - NDAC
+     - output
+     - sources 3 µA into the NMOS DAC diode
+   * - VDD, VSS
+     - supply
+     - 3.3 V supply and ground
+
+2.2 Parts
+---------
+
+Every part is a release-1 primitive at the size the sizing code chose. The
+table below gives each part as its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - cell
+     - sizes (µm)
+     - function
+   * - gc_mirror_nbias
+     - n, unit 0.795/2, cascode 0.765/1, units 1 : 3, 2, 2, cascode gate on IN
+     - IREF diode and its sinks
+   * - gc_mirror_pbias
+     - p, unit 2.01/2, cascode 1.91/1, units 2 : 3, 20, 2, wide-swing bias
+       0.42/2.51
+     - load of M1, NMOS DAC diode current, VCASN diode current
+   * - gc_pair_m1, in gc_guard_m1
+     - n, one finger a side of 40.85/1, drawn as 10 fingers of 4.085; side B
+       held off
+     - M1 and its matched dummy, in a p+ ring
+   * - gc_switch_m1_cascode
+     - n, 15.335/1, dummies held off
+     - NMOS cascode on the drain of M1
+   * - gc_switch_vcasn
+     - n, 2.61/16, dummies held off
+     - diode that sets VCASN near 1.3 V
+
+The drawn cell is 163.06 µm by 43.79 µm (7,140 µm²), against 6,018 µm² of
+parts. Its tracks run in met3 over the parts and meet the parts' ports through
+via stacks and met4 verticals.
+
+2.3 Specification
+-----------------
+
+The rows below were measured on the extracted cell at the lock's corners: tt
+(tt, 3.3 V, 27 °C), slow (ss, 3.0 V, 85 °C, high R and C) and fast (ff, 3.6 V,
+−40 °C, low R and C). The figures were made by the integrator sign-off run on
+commit 152f901, in which DRC, LVS and extraction passed on all seven cells and
+the cascode_short fault was caught. The gain is the least over OUT from 1.15 V
+to 2.15 V (VINT ± 0.5 V), and it was least at OUT = 1.15 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 16 20
+
+   * - row
+     - tt
+     - slow
+     - fast
+     - limit
+     - sizing estimate at worst
+   * - gain (dB)
+     - 80.26
+     - 70.46
+     - 82.21
+     - at least 40
+     - 65.8 (slow)
+   * - psrr at 10 kHz (dB)
+     - 60.76
+     - 57.61
+     - 64.19
+     - at least 30
+     - none
+
+The sizing code's estimate of the least gain, from the device table at
+|VDS| of 1.2 V for M1 and 0.3 V or 0.6 V for the cascodes, is 69.0 dB at tt,
+65.8 dB at slow and 72.2 dB at fast (sizing report, section 5). It reads 5 to
+11 dB below the extracted figures because the table's cascode gds is taken at
+a lower drain voltage than the cell sees.
+
+The openloop bench finds, at each of 11 levels of OUT, the gate voltage that
+holds OUT there and the small-signal gain at 1 Hz. The psrr bench holds OUT at
+VINT and compares the gain from G with the gain from VDD at 10 kHz. Each bench
+prints no figure when the cell does not work: OUT held more than 1 mV off its
+level, G or IREF at a rail, a stage that does not invert, or a gain under
+20 dB.
+
+2.4 Faults
+----------
+
+The planted fault cascode_short cuts the unit of the PMOS load to
+L = 0.5 µm and weakens the wide-swing bias device of pbias, so the load's
+cascode sits in triode. It changes the sizing code, so the schematic and the
+layout change together and LVS still passes. In a patched copy the gain was
+31.8 dB at tt, 31.3 dB at slow and 33.4 dB at fast, and the sign-off's faults
+check requires it to fail the gain row.
