@@ -53,9 +53,11 @@ Xp dp gp vdd vdd {tech.MODELS['p']} {geometry}
 op
 let n_id = @{nfet}[id]
 let n_gm = @{nfet}[gm]
+let n_gds = @{nfet}[gds]
 let p_id = @{pfet}[id]
 let p_gm = @{pfet}[gm]
-print n_id n_gm p_id p_gm
+let p_gds = @{pfet}[gds]
+print n_id n_gm n_gds p_id p_gm p_gds
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let n_cgg = abs(imag(i(vgn))) / (2 * pi * {FREQUENCY})
 let p_cgg = abs(imag(i(vgp))) / (2 * pi * {FREQUENCY})
@@ -68,7 +70,7 @@ print n_cgg p_cgg
     log = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"error", log, re.IGNORECASE), log[-2000:]
     found = {name: float(value) for name, value in FIGURE.findall(log)}
-    assert set(found) >= {"n_id", "n_gm", "p_id", "p_gm", "n_cgg", "p_cgg"}, log[-2000:]
+    assert set(found) >= {"n_id", "n_gm", "n_gds", "p_id", "p_gm", "p_gds", "n_cgg", "p_cgg"}, log[-2000:]
     return found
 
 
@@ -76,12 +78,14 @@ def test_nfet_point_against_a_fresh_op(table, fresh):
     point = table.at("n", "tt", 1, 0.6, vgs=1.0)
     assert point.id_per_um * 10 == pytest.approx(fresh["n_id"], rel=0.02)
     assert point.gm(point.id_per_um * 10) == pytest.approx(fresh["n_gm"], rel=0.02)
+    assert point.gds(point.id_per_um * 10) == pytest.approx(fresh["n_gds"], rel=0.02)
 
 
 def test_pfet_point_against_a_fresh_op(table, fresh):
     point = table.at("p", "tt", 1, 1.2, vgs=1.2)
     assert point.id_per_um * 10 == pytest.approx(abs(fresh["p_id"]), rel=0.02)
     assert point.gm(point.id_per_um * 10) == pytest.approx(fresh["p_gm"], rel=0.02)
+    assert point.gds(point.id_per_um * 10) == pytest.approx(fresh["p_gds"], rel=0.02)
 
 
 @pytest.mark.parametrize("kind, key, vgs, vds", [("n", "n_cgg", 1.0, 0.6), ("p", "p_cgg", 1.2, 1.2)])

@@ -148,14 +148,10 @@ def test_a_node_that_does_not_decay_fails():
 
 # ------------------------------------------------------------------ real runs at their corners
 def sized():
-    """The sizes that sizing.size() gave for the runs, as a record."""
-    result = sizing.Sizing(None)
-    result.add(sizing.Part("ramp_reset", "switch", {"type": "tg", "w": 120.0, "l": 0.5, "dummy": "A"}))
-    result.add(sizing.Part("c2_plate", "switch", {"type": "tg", "w": 2.0, "l": 0.5}))
-    result.cap("C3", 9.9e-12, "")
-    result.cap("C2", 0.1e-12, "")
-    result.budget("RAMP time constant against RSTE", "settling", 1.517, "ns", "at most 1.99", "slow_cold", True)
-    return result
+    """The sizes of the sizing code on the device table."""
+    from gamutcells.blocks.integrator import design as design_file, devices
+
+    return sizing.size(design_file.load(), devices.load(), design_file.limits())
 
 
 def test_ramp_switch_run_at_slow_cold_and_fast(tmp_path, design):
@@ -163,14 +159,14 @@ def test_ramp_switch_run_at_slow_cold_and_fast(tmp_path, design):
     assert run.finding == "P2" and run.passed
     assert 0 < run.values["slow_cold_residual_up_pct"] < runs.SETTLING
     assert run.values["slow_cold_residual_up_pct"] > run.values["slow_cold_residual_down_pct"] > 0
-    assert run.values["seconds"] < 20
+    # the sizing code's time constant against the transient's, tightly enough to catch a factor of 2
+    assert run.values["slow_cold_tau_up_ns"] == pytest.approx(run.values["predicted_tau_ns"], rel=0.2)
 
 
 def test_plate_offset_run_at_tt_and_slow(tmp_path, design):
     run = runs.run_p4_plate_offset(sized(), design, tmp_path)
     assert run.finding == "P4" and run.passed
     assert abs(run.values["tt_offset_na"]) < run.values["limit_na"]
-    assert run.values["seconds"] < 20
 
 
 # ------------------------------------------------------------------ closed integrator
