@@ -499,8 +499,11 @@ def size(design, table, rows):
     sizing.add(Part("c1_switch", "switch", {"type": "tg", "w": plate, "l": SWITCH_L},
                     f"opens C1 at its IN and OUT plates on RST; {IN_GUARD}", count=2))
     sizing.add(Part("clr_switch", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
-                    "on CLR: joins IN to VCM (review S3), clears C1 so that VINT = VCM (review P5), and "
-                    f"drives each filter switch fully on (review S2); the one on IN {IN_GUARD}", count=4))
+                    "on CLR: joins IN to VCM (review S3) and clears C1 so that VINT = VCM (review P5); "
+                    f"the one on IN {IN_GUARD}", count=2))
+    sizing.add(Part("gate_select", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
+                    "drive the gate of each filter switch to its rail during CLR, fully on, and to its line "
+                    "outside CLR (review S2), two a line", count=4))
     sizing.add(Part("steer_source", "switch", {"type": "p", "w": STEER_W, "l": SWITCH_L},
                     "steers the DAC source into RAMP on D and into VDUMP on DB", count=2))
     sizing.add(Part("steer_sink", "switch", {"type": "n", "w": STEER_W, "l": SWITCH_L},
