@@ -24,6 +24,8 @@ benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_openloop.sch $(BUILD)/benches/openloop.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_psrr.sch $(BUILD)/benches/psrr.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_powerup.sch $(BUILD)/benches/powerup.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_filter_rest.sch $(BUILD)/benches/filter_rest.sp --cases $(CASES)
 
 # The integrator's parts and its amplifier, from the sizing code without its runs.
 integrator:
