@@ -71,8 +71,8 @@ let source_ref  = 0
 let sink_ref    = 0
 let source_rest = 0
 let sink_rest   = 0
-let source_offset = 1
-let sink_offset   = 1
+let source_offset = 1e6
+let sink_offset   = 1e6
 
 * The default gmin of 1 pS is larger than an off filter switch near its rest.
 option gmin=1e-21
@@ -108,6 +108,10 @@ if (source_ref_ua lt low_ua) | (source_ref_ua gt high_ua)
 end
 if (sink_ref_ua lt low_ua) | (sink_ref_ua gt high_ua)
   echo filter rest bench: the sink line carries no working current (no figure)
+  let working = 0
+end
+if (abs(source_offset) gt supply) | (abs(sink_offset) gt supply)
+  echo filter rest bench: the filter nodes xdut.pfilt and xdut.nfilt were not found (no figure)
   let working = 0
 end
 if working = 1

@@ -104,11 +104,26 @@ end
 * No operating point: every source starts at 0 V, so uic starts every node at 0 V.
 tran 10n 61.25u 0 20n uic
 
+* No figure unless VDD and CLR followed their ramps
+let final = length(time) - 1
+let at_release = vecmax(vector(length(time)) * (time le release))
+if (v(vdd)[at_release] lt 0.99 * const.supply) | (v(vdd)[final] lt 0.99 * const.supply)
+  echo powerup bench: VDD is not at its level during and after the clear (no figure)
+  let working = 0
+end
+if (v(clr)[at_release] lt 0.99 * const.supply) | (v(clr)[final] gt 0.01 * const.supply)
+  echo powerup bench: CLR is not high when it should fall or not low after it (no figure)
+  let working = 0
+end
+if (v(clrb)[at_release] gt 0.01 * const.supply) | (v(clrb)[final] lt 0.99 * const.supply)
+  echo powerup bench: CLRB is not the complement of CLR (no figure)
+  let working = 0
+end
+
 if working = 1
   let index        = vector(length(time))
   let during       = (time ge tramp) * (time le release)
   let late         = time ge (release + hold)
-  let at_release   = vecmax(index * (time le release))
   let at_hold      = vecmax(index * (time le (release + hold)))
   let source_error = (i(vramp) / const.source_final - 1) * 100
   let sink_error   = (i(vdump) / const.sink_final - 1) * 100

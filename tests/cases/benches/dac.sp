@@ -16,6 +16,11 @@ Cninject  CLR   nfilt {cinject_sink}
 Ipleak    pfilt VSS   {leak_source}
 Inleak    nfilt VSS   {leak_sink}
 
+* reverse junctions that carry only gmin
+Dpfilt    pfilt VDD   djunction
+Dnfilt    VSS   nfilt djunction
+.model djunction d is=1e-30
+
 * output devices steered by D
 Bpramp    VDD   RAMP  I = (V(D, DB) > 0 ? 1 : 0) * {gain_source} * V(VDD, pfilt) / {rline}
 Bpdump    VDD   VDUMP I = (V(D, DB) > 0 ? 0 : 1) * {gain_source} * V(VDD, pfilt) / {rline}
