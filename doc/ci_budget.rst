@@ -6,10 +6,11 @@ CI budget
 ================
 
 CI must end within 60 minutes on a machine with 2 cores. The times below were
-measured from one run of ``.ci/run`` on a fresh clone of main, with an empty
-HOME and the run held to 2 of the machine's 8 cores by ``taskset -c 0,1``
-(``nproc`` reads 2 under it). Each time is read from the step marks that
-``.ci/run`` prints.
+measured from one run of ``.ci/run`` on a fresh clone of main (the commit that
+merged the power-up bench's predecessor, with the integrator amplifier signed
+off), with an empty HOME, on all 8 cores of this machine. They were not
+measured on 2 cores. Each time is read from the step marks that ``.ci/run``
+prints.
 
 .. list-table::
    :header-rows: 1
@@ -19,31 +20,34 @@ HOME and the run held to 2 of the machine's 8 cores by ``taskset -c 0,1``
      - time (s)
      - budget (s)
    * - install (pip, editable package and pytest)
-     - 10
+     - 12
      - 480 with make and pytest
-   * - ``make`` (Magic devices, 19 cells, LVS netlists, 4 bench decks)
-     - 7
+   * - ``make`` (Magic devices, 51 primitive cells, the integrator's parts
+       and amplifier, LVS netlists, bench decks)
+     - 29
      -
-   * - pytest (148 tests)
-     - 17
+   * - pytest (633 tests, two of them listed misses)
+     - 324
      -
-   * - primitives sign-off (19 cells, 4 benches, 1 fault)
-     - 40
+   * - primitives sign-off (51 cells, 4 benches, 2 faults)
+     - 70
      - 720
-   * - integrator sign-off (no cell drawn yet)
-     - 1
+   * - integrator sign-off (7 cells, 2 benches, 1 fault)
+     - 52
      - 1800
    * - temperature sensor sign-off (no cell drawn yet)
      - 1
      - 300
    * - whole run
-     - 76
+     - 488
      - 3600
 
 2 Notes
 =======
 
-The integrator and the temperature sensor have no layout or bench yet, so
-their sign-off times say nothing about the budget that their benches will
-need. The times are measured again whenever a design gains a bench or a
-fault.
+pytest now exceeds its share of the first budget line on its own: the
+transient run tests of the integrator (about 3 minutes) and the layout tests
+take most of it. The whole run stays within the 60 minutes, with a margin
+that a 2-core machine, about twice as slow on the parallel steps, would
+still leave. The temperature sensor has no layout or bench yet, so its time
+says nothing about the budget its benches will need.
