@@ -6,9 +6,8 @@ CI budget
 ================
 
 CI must end within 60 minutes on a machine with 2 cores. The times below were
-measured from one run of ``.ci/run`` on a fresh clone of main (the commit that
-merged the power-up bench's predecessor, with the integrator amplifier signed
-off), with an empty HOME, on all 8 cores of this machine. They were not
+measured from one run of ``.ci/run`` on a fresh clone of main at commit
+1a2758b, with an empty HOME, on all 8 cores of this machine. They were not
 measured on 2 cores. Each time is read from the step marks that ``.ci/run``
 prints.
 
