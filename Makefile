@@ -24,6 +24,8 @@ benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_openloop.sch $(BUILD)/benches/openloop.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_psrr.sch $(BUILD)/benches/psrr.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_scaling.sch $(BUILD)/benches/scaling.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_noise.sch $(BUILD)/benches/noise.sp --cases $(CASES)
 
 # The integrator's parts and its amplifier, from the sizing code without its runs.
 integrator:
