@@ -161,6 +161,7 @@ C {code_shown.sym} -560 480 0 0 {name=measure only_toplevel=false value=".option
 .control
 let idac_low  = 2.4e-6
 let idac_high = 3.6e-6
+let least_g   = 1e-20
 
 * Each line starts failed, so a line whose runs did not finish cannot pass.
 * Index 0 is the sink line (D low), index 1 the source line (D high).
@@ -264,7 +265,8 @@ print alpha_ac sink_switch_fs source_switch_fs sink_in_fa source_in_fa sink_ref_
 print ramp_ua dump_ua flawed
 
 * No figure unless every line and reference carries about IDAC, both filter
-* nodes conduct, and every noise contribution is a finite positive number.
+* nodes conduct more than gmin would, and every noise contribution is a finite
+* positive number.
 let working = 1
 if (vecmin(reference_ua) < idac_low * 1e6) | (vecmax(reference_ua) > idac_high * 1e6)
   echo noise bench: a reference does not carry IDAC at its line's density (no figure)
@@ -274,7 +276,7 @@ if (vecmin(ramp_ua) < idac_low * 1e6) | (vecmax(ramp_ua) > idac_high * 1e6) | (v
   echo noise bench: a DAC line does not carry IDAC into RAMP or VDUMP (no figure)
   let working = 0
 end
-if (vecmin(sink_g) <= 0) | (vecmin(source_g) <= 0) | (vecmax(sink_g) > 1e-6) | (vecmax(source_g) > 1e-6)
+if (vecmin(sink_g) < least_g) | (vecmin(source_g) < least_g) | (vecmax(sink_g) > 1e-6) | (vecmax(source_g) > 1e-6)
   echo noise bench: a filter node has no off-switch conductance to its line (no figure)
   let working = 0
 end
