@@ -26,6 +26,8 @@ benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_psrr.sch $(BUILD)/benches/psrr.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_powerup.sch $(BUILD)/benches/powerup.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_filter_rest.sch $(BUILD)/benches/filter_rest.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_scaling.sch $(BUILD)/benches/scaling.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_noise.sch $(BUILD)/benches/noise.sp --cases $(CASES)
 
 # The integrator's parts and its amplifier, from the sizing code without its runs.
 integrator:
