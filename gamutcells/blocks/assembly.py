@@ -49,6 +49,7 @@ class Stack:
     y: int
     top: int = 0
     bottom: int = None
+    own: object = None
 
 
 @dataclass
@@ -109,9 +110,10 @@ class Assembly:
     """Part cells placed in rows, each net joined on one met3 track wherever the parts leave met3 free.
 
     rows lists the part names of each row, bottom row first; by default every part is in one row.
+    row_gaps gives the gap above each row but the top one, where tracks can pass; ROW_GAP by default.
     """
 
-    def __init__(self, name, parts, nets, ports, gap=CELL_GAP, rows=None):
+    def __init__(self, name, parts, nets, ports, gap=CELL_GAP, rows=None, row_gaps=None):
         self.canvas = layout.Canvas(name)
         self.parts = {}
         for part_name, canvas in parts:
@@ -122,6 +124,7 @@ class Assembly:
         self.ports = list(ports)
         self.gap = gap
         self.rows = [list(row) for row in rows] if rows is not None else [list(self.parts)]
+        self.row_gaps = list(row_gaps) if row_gaps is not None else [ROW_GAP] * (len(self.rows) - 1)
         self.stacks = []
         self._check()
 
@@ -148,6 +151,9 @@ class Assembly:
         if sorted(placed) != sorted(self.parts) or len(set(placed)) != len(placed) or not all(self.rows):
             raise AssemblyError(f"{name}: rows {self.rows} must hold every part {list(self.parts)} once, "
                                 f"and no row may be empty")
+        if len(self.row_gaps) != len(self.rows) - 1 or any(gap < ROW_GAP for gap in self.row_gaps):
+            raise AssemblyError(f"{name}: row gaps {self.row_gaps} must be one between each two of "
+                                f"{len(self.rows)} rows, each at least {ROW_GAP} nm")
 
     def split(self, member):
         part, dot, port = member.partition(".")
@@ -175,7 +181,7 @@ class Assembly:
         target = self.canvas.layout
         copied = set()
         y = 0
-        for row in self.rows:
+        for index, row in enumerate(self.rows):
             x = 0
             height = 0
             for name in row:
@@ -186,13 +192,15 @@ class Assembly:
                 part.transform = self.canvas.place(part.cell, x - box.left, y - box.bottom)
                 x += box.width() + self.gap
                 height = max(height, box.height())
-            y += height + ROW_GAP
+            if index < len(self.row_gaps):
+                y += height + self.row_gaps[index]
 
     def _metal(self):
         """Every metal of the placed parts, in top coordinates."""
         self.metal = {spec: db.Region(self.canvas.top.begin_shapes_rec(self.canvas.layer(spec))).merged()
                       for spec in METALS}
         self.parts_met3 = self.metal[tech.MET3].dup()
+        self.parts_met4 = self.metal[tech.MET4].dup()
         self.pads = {}
         self.row_top = self.canvas.bbox().top
         self.row_bottom = self.canvas.bbox().bottom
@@ -202,7 +210,7 @@ class Assembly:
         part_name, port = self.split(member)
         part = self.parts[part_name]
         spec, x, y = part.canvas.ports[port]
-        if spec not in CUTS:
+        if spec not in CUTS and spec != tech.MET4:
             raise AssemblyError(f"{member} is labelled on {spec}, which the stacks do not start from")
         point = part.transform * db.Point(x, y)
         probe = db.Region(db.Box(point, point).enlarged(1, 1))
@@ -212,7 +220,12 @@ class Assembly:
         return spec, shape, point
 
     def _inside(self, spec, shape):
-        """Centres of a via on shape that keep the cut's enclosure, two adjacent sides wider."""
+        """Centres of a via on shape that keep the cut's enclosure, two adjacent sides wider.
+
+        A port on met4 takes no via: its vertical starts on the port's own metal, inside it.
+        """
+        if spec == tech.MET4:
+            return shape.sized(-(VERTICAL_WIDTH // 2))
         _, size, least, adjacent = CUTS[spec]
         half = size // 2
         return (shape.sized(-(half + adjacent), -(half + least), 2) +
@@ -224,27 +237,50 @@ class Assembly:
         return (self._inside(spec, shape).bbox().width(), member)
 
     def _blocked(self, spec):
-        """Centres where a stack from a port on spec would come too near other metal."""
+        """Centres where a stack from a port on spec would come too near other metal.
+
+        A stack from a met4 port stands inside the port's own metal, which keeps the part's spacing.
+        """
         blocked = db.Region()
         for pad in PAD_WIDTH:
             if METALS.index(pad) > METALS.index(spec):
                 grow = CLEARANCE[pad] + PAD_WIDTH[pad] // 2
                 blocked += self.metal[pad].sized(grow)
 
-        # A vertical runs up or down from its stack to its track, so it keeps a column
-        # of the whole block clear of every met4 of the parts and of every other vertical.
+        # Part met4 and the other stacks block only where they lie; the track's height
+        # keeps each vertical off them (_crosses).
         reach = VERTICAL_WIDTH // 2 + VERTICAL_SPACE
-        for polygon in self.metal[tech.MET4].each():
-            box = polygon.bbox()
-            blocked += db.Region(db.Box(box.left - reach, self.row_bottom, box.right + reach, self.row_top))
+        if spec != tech.MET4:
+            blocked += self.parts_met4.sized(reach)
         for stack in self.stacks:
-            blocked += db.Region(db.Box(stack.x - VERTICAL_WIDTH - VERTICAL_SPACE + 1, self.row_bottom,
-                                        stack.x + VERTICAL_WIDTH + VERTICAL_SPACE - 1, self.row_top))
+            blocked += self._footprint(stack).sized(reach - 1)
         return blocked
 
     def _stack(self, net, member):
         spec, shape, point = self._shape(member)
+        own = shape if spec == tech.MET4 else db.Region()
         allowed = self._inside(spec, shape) - self._blocked(spec)
+
+        # a column no other net's stack stands in leaves the vertical free to run either way
+        columns = db.Region()
+        for stack in self.stacks:
+            if stack.net != net:
+                columns += db.Region(db.Box(stack.x - VERTICAL_WIDTH - VERTICAL_SPACE + 1, self.row_bottom,
+                                            stack.x + VERTICAL_WIDTH + VERTICAL_SPACE - 1, self.row_top))
+        free = allowed - columns
+        if self._grid_point(free, point) is not None:
+            allowed = free
+        best = self._grid_point(allowed, point)
+        if best is None:
+            raise AssemblyError(f"{member} (net {net}): no point of its {spec} shape near {point} is clear "
+                                f"of other metal for a via stack to met4")
+        x, y = best
+        stack = Stack(net, member, spec, x, y, own=own)
+        self._draw_stack(stack)
+        self.stacks.append(stack)
+
+    def _grid_point(self, allowed, point):
+        """The grid point of allowed nearest point, or None."""
         best = None
         for polygon in allowed.each():
             for piece in polygon.decompose_trapezoids():
@@ -262,13 +298,7 @@ class Assembly:
                 key = ((x - point.x) ** 2 + (y - point.y) ** 2, y, x)
                 if best is None or key < best[0]:
                     best = (key, x, y)
-        if best is None:
-            raise AssemblyError(f"{member} (net {net}): no point of its {spec} shape near {point} is clear "
-                                f"of other metal for a via stack to met4")
-        _, x, y = best
-        stack = Stack(net, member, spec, x, y)
-        self._draw_stack(stack)
-        self.stacks.append(stack)
+        return None if best is None else best[1:]
 
     def _draw_stack(self, stack):
         canvas = self.canvas
@@ -297,7 +327,7 @@ class Assembly:
         return left, right
 
     def _track_y(self, net, taken):
-        """The track height nearest the net's stacks whose met3 keeps clear of every other met3."""
+        """The track height nearest the net's stacks whose met3 keeps clear of other met3, its verticals of other met4."""
         half = TRACK_WIDTH // 2
         left, right = self._span(net)
         ys = [stack.y for stack in self.stacks if stack.net == net]
@@ -308,10 +338,13 @@ class Assembly:
         keep_out = others.merged().sized(CLEARANCE[tech.MET3])
         low = (self.row_bottom - 4 * TRACK_WIDTH) // TRACK_STEP * TRACK_STEP
         high = -(-(self.row_top + 4 * TRACK_WIDTH) // TRACK_STEP) * TRACK_STEP
+        stacks = [(stack, self._obstacles(stack)) for stack in self.stacks if stack.net == net]
         best = None
         for y in range(low, high + 1, TRACK_STEP):
             box = db.Box(left, y - half, right, y + half)
             if not keep_out.interacting(db.Region(box)).is_empty():
+                continue
+            if any(self._crosses(stack, y, obstacles) for stack, obstacles in stacks):
                 continue
             outside = max(0, self.row_bottom - (y - half)) + max(0, (y + half) - self.row_top)
             key = (outside, sum(abs(y - stack_y) for stack_y in ys), y)
@@ -319,14 +352,50 @@ class Assembly:
                 best = key
         if best is None:
             raise AssemblyError(f"{self.canvas.name}: net {net} finds no height where a met3 track from "
-                                f"{left} to {right} keeps {CLEARANCE[tech.MET3]} nm from other met3")
+                                f"{left} to {right} keeps {CLEARANCE[tech.MET3]} nm from other met3 and its "
+                                f"verticals keep {VERTICAL_SPACE} nm from met4 of other nets")
         return best[2]
+
+    def _vertical(self, stack, y):
+        """The met4 vertical of a stack to a track at height y."""
+        half = TRACK_WIDTH // 2
+        pad = PAD_WIDTH[tech.MET3] // 2
+        bottom = min(stack.y - pad, y - half)
+        top = max(stack.y + pad, y + half)
+        if top - bottom < VERTICAL_MIN_LEN:
+            top = bottom + VERTICAL_MIN_LEN
+        return db.Box(stack.x - VERTICAL_WIDTH // 2, bottom, stack.x + VERTICAL_WIDTH // 2, top)
+
+    def _footprint(self, stack):
+        """The met4 a stack takes before its track is known: its least vertical either way."""
+        half = VERTICAL_WIDTH // 2
+        return db.Region(db.Box(stack.x - half, stack.y - VERTICAL_MIN_LEN, stack.x + half, stack.y + VERTICAL_MIN_LEN))
+
+    def _obstacles(self, stack):
+        """Met4 of other nets that a stack's vertical must keep its spacing from.
+
+        That is part met4 other than the stack's own port, the verticals drawn so far and
+        the footprints of the stacks whose tracks are not placed yet.
+        """
+        found = self.parts_met4 - self.parts_met4.interacting(stack.own)
+        for other in self.stacks:
+            if other.net == stack.net:
+                continue
+            if other.net in self.tracks:
+                found += db.Region(db.Box(other.x - VERTICAL_WIDTH // 2, other.bottom,
+                                          other.x + VERTICAL_WIDTH // 2, other.top))
+            else:
+                found += self._footprint(other)
+        return found.merged()
+
+    def _crosses(self, stack, y, obstacles):
+        reach = db.Region(self._vertical(stack, y)).sized(VERTICAL_SPACE - 1)
+        return not obstacles.interacting(reach).is_empty()
 
     def _tracks(self):
         """One met3 track a net, placed longest first, each of its verticals ending on it."""
         canvas = self.canvas
         half = TRACK_WIDTH // 2
-        pad = PAD_WIDTH[tech.MET3] // 2
         cut_half = CUTS[tech.MET3][1] // 2
         self.tracks = {}
         taken = db.Region()
@@ -338,12 +407,9 @@ class Assembly:
             taken.insert(db.Box(left, y - half, right, y + half))
             self.tracks[net] = (left, right, y)
             for stack in (stack for stack in self.stacks if stack.net == net):
-                bottom = min(stack.y - pad, y - half)
-                top = max(stack.y + pad, y + half)
-                if top - bottom < VERTICAL_MIN_LEN:
-                    top = bottom + VERTICAL_MIN_LEN
-                stack.bottom, stack.top = bottom, top
-                canvas.box(tech.MET4, stack.x - VERTICAL_WIDTH // 2, bottom, stack.x + VERTICAL_WIDTH // 2, top)
+                vertical = self._vertical(stack, y)
+                stack.bottom, stack.top = vertical.bottom, vertical.top
+                canvas.box(tech.MET4, vertical.left, vertical.bottom, vertical.right, vertical.top)
                 canvas.box(tech.VIA3, stack.x - cut_half, y - cut_half, stack.x + cut_half, y + cut_half)
         for net in self.ports:
             left, right, y = self.tracks[net]
@@ -387,10 +453,11 @@ def part_canvases(cases, out, cells):
     return drawn
 
 
-def assemble(name, parts, nets, ports, gap=CELL_GAP, rows=None):
+def assemble(name, parts, nets, ports, gap=CELL_GAP, rows=None, row_gaps=None):
     """Place parts, a list of (name, layout.Canvas), in rows and wire nets of "part.PORT" members.
 
     ports names the nets, in order, that are labelled as ports of the block; rows lists the part names
-    of each row, bottom row first, and by default every part is in one row.
+    of each row, bottom row first, and by default every part is in one row; row_gaps gives the gap
+    above each row but the top one.
     """
-    return Assembly(name, parts, nets, ports, gap, rows).draw()
+    return Assembly(name, parts, nets, ports, gap, rows, row_gaps).draw()

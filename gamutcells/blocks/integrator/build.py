@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# build.py : parts, netlists and amplifier of gc_integrator (make integrator)
+# build.py : parts, netlists, amplifier and DAC of gc_integrator
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -9,10 +9,11 @@ from pathlib import Path
 from gamutcells import build as builder
 from gamutcells import cases, schematic
 from gamutcells.blocks import assembly
-from gamutcells.blocks.integrator import amp, design, devices, report, sizing
+from gamutcells.blocks.integrator import amp, dac, design, devices, report, sizing
 
 COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
 AMP_SCHEMATIC = schematic.XSCHEM_DIR / f"{amp.CELL}.sch"
+DAC_SCHEMATIC = schematic.XSCHEM_DIR / f"{dac.CELL}.sch"
 
 # schematic.netlist heads every case netlist with the primitives' command line
 PRIMITIVES_COMMAND = "by python3 -m gamutcells.schematic tests/cases/primitives.toml build/netlist (make netlists)"
@@ -23,16 +24,25 @@ class BuildError(RuntimeError):
 
 
 # ------------------------------------------------------------------ parts
+def table(kind, keys):
+    return ["", f"[[{kind}]]"] + [f"{key:10} = {json.dumps(value)}" for key, value in keys.items()]
+
+
 def part_file(result, path, command):
-    """The case file of every part of the block, and the guard of M1."""
+    """The case file of every part of the block, the guards of M1 and of the sink filter switch,
+    and the DAC's gate-select gates."""
     text = report.part_cases(result.parts)
     head, rest = text.split("\n", 1)
     if not head.startswith("# parts of gc_integrator"):
         raise BuildError(f"report.part_cases began with {head!r}, not the parts comment")
-    guard = ["", "[[guard]]"] + [f"{key:9} = {json.dumps(value)}" for key, value in amp.GUARD.items()]
+    model = result.parts.get(dac.SELECT["from"])
+    if model is None or model.kind != "switch":
+        raise BuildError(f"the sizing gives no switch {dac.SELECT['from']} to size the DAC's gate-select gates")
+    extra = (table("guard", amp.GUARD) + table("guard", dac.GUARD)
+             + table("switch", {"name": dac.SELECT["name"], **model.keys}))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"# parts of gc_integrator and the guard of M1, written by {command}\n"
-                    + rest + "\n".join(guard) + "\n")
+    path.write_text(f"# parts of gc_integrator, the guards of M1 and the sink filter switch and the DAC's "
+                    f"gate-select gates, written by {command}\n" + rest + "\n".join(extra) + "\n")
     return path
 
 
@@ -46,11 +56,15 @@ def retitle(path, command):
     return path
 
 
-def amp_netlist(netlist_dir, command):
-    spice = schematic.netlist(AMP_SCHEMATIC, netlist_dir)
-    header = f"* generated from xschem/{AMP_SCHEMATIC.name} by {command}, do not edit\n"
+def block_netlist(sch, netlist_dir, command):
+    spice = schematic.netlist(sch, netlist_dir)
+    header = f"* generated from xschem/{sch.name} by {command}, do not edit\n"
     spice.write_text(header + spice.read_text())
     return spice
+
+
+def amp_netlist(netlist_dir, command):
+    return block_netlist(AMP_SCHEMATIC, netlist_dir, command)
 
 
 # ------------------------------------------------------------------ build
@@ -67,12 +81,16 @@ def build(out):
     netlists = [retitle(spice, command)
                 for spice in schematic.write_netlists(part_cases, netlist_dir, out / "schematic")]
 
-    canvas = amp.build(assembly.part_canvases(part_cases, out, [cell for _, cell in amp.PARTS]))
-    gds = out / "gds" / f"{amp.CELL}.gds"
-    canvas.write(gds)
-    written[amp.CELL] = gds
-    netlists.append(amp_netlist(netlist_dir, command))
-    return written, netlists, canvas
+    canvases = {}
+    for module, sch in ((amp, AMP_SCHEMATIC), (dac, DAC_SCHEMATIC)):
+        cells = sorted({cell for _, cell in module.PARTS})
+        canvas = module.build(assembly.part_canvases(part_cases, out, cells))
+        gds = out / "gds" / f"{module.CELL}.gds"
+        canvas.write(gds)
+        written[module.CELL] = gds
+        netlists.append(block_netlist(sch, netlist_dir, command))
+        canvases[module.CELL] = canvas
+    return written, netlists, canvases
 
 
 def main(argv=None):
@@ -81,7 +99,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     try:
-        written, netlists, canvas = build(args.out)
+        written, netlists, canvases = build(args.out)
     except (sizing.SizingError, cases.CaseError, design.LimitError, devices.DeviceTableError,
             schematic.SchematicError, BuildError, ValueError, RuntimeError, OSError) as error:
         print(f"integrator: {error}", file=sys.stderr)
@@ -94,8 +112,9 @@ def main(argv=None):
         print(f"{cell}: {gds}")
     for spice in netlists:
         print(spice)
-    box = canvas.bbox()
-    print(f"{amp.CELL}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    for cell, canvas in canvases.items():
+        box = canvas.bbox()
+        print(f"{cell}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
     return 0
 
 
