@@ -2,7 +2,9 @@
 # sizing.py : every size of gc_integrator, from its design values and the kit
 # ----------------------------------------------------------------------------
 import math
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from gamutcells import tech
 from gamutcells.blocks.integrator.devices import DeviceTableError
@@ -53,6 +55,10 @@ BAND_LOW         = 10.0
 C1_UNITS         = 4       # C1 in units that CAUX shares, in one array without dummies
 FILTER_UNIT      = 1.0e-12 # large units for the filter capacitors, which need no matching
 C23_RINGS        = 0
+
+
+# C3's unit count set against the extracted Cp (make c3)
+C3_FILE = Path(__file__).with_name("c3_units.toml")
 
 
 # Junctions on IN leak pA at 85 C against a 600 fA tone unless their wells follow IN.
@@ -160,6 +166,25 @@ def mim_side(unit_ff):
 
 def tau_needed(window, share):
     return window / math.log(1 / share)
+
+
+def c3_count(nominal, path=None):
+    """C3's unit count from the file make c3 writes, and the Cp it was set against; nominal with no file."""
+    path = Path(C3_FILE if path is None else path)
+    if not path.is_file():
+        return nominal, None
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError("alpha", f"{path} is no TOML file: {error}") from error
+    units, cp_ff = data.get("units"), data.get("cp_ff")
+    if sorted(data) != ["cp_ff", "units"]:
+        raise SizingError("alpha", f"{path} must hold exactly units and cp_ff, not {sorted(data)}")
+    if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+        raise SizingError("alpha", f"{path}: units must be a whole count of at least 1, not {units!r}")
+    if not isinstance(cp_ff, (int, float)) or isinstance(cp_ff, bool) or not 0 <= cp_ff < math.inf:
+        raise SizingError("alpha", f"{path}: cp_ff must be a capacitance in fF, not {cp_ff!r}")
+    return units, float(cp_ff)
 
 
 # ------------------------------------------------------------------ noise
@@ -509,10 +534,11 @@ def size(design, table, rows):
     # ---------------------------------------------------------------- MiM arrays
     unit_ff = design.unit_ff
     side = mim_side(unit_ff)
-    c3_units = round(design.c3_pf * 1e3 / unit_ff) - design.c2_units
+    c3_units, cp_ff = c3_count(round(design.c3_pf * 1e3 / unit_ff) - design.c2_units)
     sizing.cap("C2", design.c2, f"{design.c2_units} units of {unit_ff:g} fF")
     sizing.cap("C3", c3_units * unit_ff * 1e-15,
-               f"{c3_units} units before extraction; the count is set against the extracted Cp")
+               f"{c3_units} units before extraction; the count is set against the extracted Cp" if cp_ff is None
+               else f"{c3_units} units, set against the extracted Cp of {cp_ff:.1f} fF on RAMP")
     sizing.notes["c3_units"] = c3_units
     sizing.notes["unit_side"] = side
 
