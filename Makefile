@@ -6,7 +6,7 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches integrator views test rings characterise devices sizing signoff clean
+.PHONY: all cells netlists benches integrator c3 views test rings characterise devices sizing signoff clean
 
 # ---------------------------------------------------------------- build
 all: cells netlists benches integrator
@@ -28,6 +28,10 @@ benches:
 # The integrator's parts and its amplifier, from the sizing code without its runs.
 integrator:
 	$(PYTHON) -m gamutcells.blocks.integrator.build --out $(BUILD)
+
+# Outside CI: C3's unit count against the Cp extracted from gc_integrator_dac, until it settles.
+c3:
+	$(PYTHON) -m gamutcells.blocks.integrator.build --out $(BUILD) --c3 gamutcells/blocks/integrator/c3_units.toml
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
 views: netlists benches integrator
