@@ -204,3 +204,19 @@ def test_extracted_netlist_with_no_mim_fails():
 def test_mim_device_with_no_size_fails():
     with pytest.raises(integrator.BuildError):
         integrator.mim_devices("X1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 l=4.81\n")
+
+
+@pytest.mark.parametrize("cell", ["gc_integrator_amp", "gc_integrator_dac"])
+def test_block_met4_keeps_its_spacing_within_a_net_too(cell):
+    """Verticals of one net that stand closer than the rule are joined, as the rule counts them too."""
+    import klayout.db as db
+
+    from gamutcells import tech
+
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert path.is_file(), f"{path} is not built; run make integrator"
+    drawn = db.Layout()
+    drawn.read(str(path))
+    top = drawn.cell(cell)
+    met4 = db.Region(top.begin_shapes_rec(drawn.layer(*tech.MET4))).merged()
+    assert met4.space_check(tech.MET4_SPACE).count() == 0

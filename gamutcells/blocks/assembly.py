@@ -411,6 +411,16 @@ class Assembly:
                 stack.bottom, stack.top = vertical.bottom, vertical.top
                 canvas.box(tech.MET4, vertical.left, vertical.bottom, vertical.right, vertical.top)
                 canvas.box(tech.VIA3, stack.x - cut_half, y - cut_half, stack.x + cut_half, y + cut_half)
+        # Two verticals of one net may stand closer than the met4 spacing, which the rule
+        # still counts, so the gap between them is filled; no other net's vertical fits there.
+        close = (tech.MET4_SPACE + 20) // 2
+        for net in self.nets:
+            own = db.Region()
+            for stack in (stack for stack in self.stacks if stack.net == net and stack.top is not None):
+                own.insert(db.Box(stack.x - VERTICAL_WIDTH // 2, stack.bottom, stack.x + VERTICAL_WIDTH // 2, stack.top))
+            filled = own.merged().sized(close).sized(-close) - own
+            for polygon in filled.each():
+                canvas.top.shapes(canvas.layer(tech.MET4)).insert(polygon)
         for net in self.ports:
             left, right, y = self.tracks[net]
             canvas.label(tech.MET3, net, left + TRACK_MIN_LEN // 2, y)
