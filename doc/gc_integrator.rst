@@ -85,8 +85,8 @@ table below gives each part as its case.
      - n, 2.61/16, dummies held off
      - diode that sets VCASN near 1.3 V
 
-The drawn cell is 163.06 µm by 43.79 µm (7,140 µm²), against 6,018 µm² of
-parts. Its tracks run in met3 over the parts and meet the parts' ports through
+The drawn cell is 163.06 µm by 43.79 µm (7,140 µm² in the same run), against
+6,018 µm² of parts. Its tracks run in met3 over the parts and meet the parts' ports through
 via stacks and met4 verticals.
 
 2.3 Specification
@@ -95,8 +95,8 @@ via stacks and met4 verticals.
 The rows below were measured on the extracted cell at the lock's corners: tt
 (tt, 3.3 V, 27 °C), slow (ss, 3.0 V, 85 °C, high R and C) and fast (ff, 3.6 V,
 −40 °C, low R and C). The figures were made by the integrator sign-off run on
-commit 152f901, in which DRC, LVS and extraction passed on all seven cells and
-the cascode_short fault was caught. The gain is the least over OUT from 1.15 V
+commit 6dcc4f9, in which DRC, LVS and extraction passed on all 19 cells of the
+amplifier and the DAC and both planted faults were caught. The gain is the least over OUT from 1.15 V
 to 2.15 V (VINT ± 0.5 V), and it was least at OUT = 1.15 V at every corner.
 
 .. list-table::
@@ -144,3 +144,124 @@ cascode sits in triode. It changes the sizing code, so the schematic and the
 layout change together and LVS still passes. In a patched copy the gain was
 31.8 dB at tt, 31.3 dB at slow and 33.4 dB at fast, and the sign-off's faults
 check requires it to fail the gain row.
+
+3 DAC (gc_integrator_dac)
+=========================
+
+3.1 Circuit
+-----------
+
+The DAC is a charge pump. Its PMOS source and NMOS sink each carry IDAC
+(3 µA) from an output device that stands in one ``gc_pair`` with its own diode,
+interdigitated ABBA. The amplifier's bias network sinks 3 µA from the PMOS
+diode (PDAC) and sources 3 µA into the NMOS diode (NDAC). Each output's gate
+line is filtered by a switch held off with its gate and body on the line and a
+MiM capacitor. During CLR each filter switch is driven fully on by two gate
+select gates. D steers the source into RAMP and the sink into VDUMP, and DB
+the other way. C3 turns the current on RAMP into a ramp and C2 couples the
+ramp to C2P, which the block joins to IN. RSTE joins RAMP to VCM through a
+transmission gate with its dummies on the RAMP side.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - port
+     - direction
+     - function
+   * - PDAC, NDAC
+     - input
+     - the diodes of the source and the sink, fed by the amplifier's bias
+   * - D, DB
+     - input
+     - DAC bit and its complement
+   * - CLR, CLRB
+     - input
+     - power-up clear: the filter switches are fully on while CLR is high
+   * - RSTE, RSTEB
+     - input
+     - early reset phase: RAMP is joined to VCM while RSTE is high
+   * - RAMP
+     - output
+     - ramp node (C3 to VSS and the bottom plate of C2)
+   * - VDUMP
+     - input
+     - dump node of the DAC, tied to VCM
+   * - VCM
+     - input
+     - common-mode reference, 1.65 V
+   * - C2P
+     - output
+     - top plate of C2, joined to IN by the block
+   * - VDD, VSS
+     - supply
+     - 3.3 V supply and ground
+
+3.2 C2, C3 and alpha
+--------------------
+
+C2 is 2 units and C3 196 units of 50 fF (4.81 µm square) in one
+common-centroid ``gc_mim`` array without a ring of dummies, 11,920 µm² for
+9.74 pF of MiM capacitance, 0.82 fF/µm². The count of C3 is set by ``make c3``
+against the capacitance extracted on RAMP. From the extracted DAC at tt, C2 is
+111.8 fF (the two units and 13.4 fF of wiring between C2P and RAMP), C3 is
+9,643.8 fF and every other capacitance on RAMP is 1,439 fF, so alpha computed
+by hand is 100.12. The scaling bench on the same extracted DAC gives 99.37 at
+tt, 0.75 % lower. A missing C2 unit would move either figure by a factor near
+two.
+
+3.3 Specification
+-----------------
+
+The rows below were measured on the extracted DAC by the integrator sign-off
+run on commit 6dcc4f9, in which DRC, LVS and extraction passed on all 19 cells
+of the amplifier and the DAC and both planted faults were caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 16 16
+
+   * - row
+     - tt
+     - slow
+     - fast
+     - limit
+     - result
+   * - alpha
+     - 99.37
+     - 98.78
+     - 100.18
+     - 98 to 102
+     - met
+   * - noise (dB)
+     - no figure
+     - 22.78
+     - no figure
+     - at least 17
+     - not met at every corner
+
+The scaling bench holds C2P at VCM, runs whole periods with D fixed in each
+state, and takes alpha as 2·IDAC·T_off over the difference of the charges into
+C2P in the two states, T_off being the time RST is off and IDAC read at VDUMP
+in the other state. The noise bench compares the current noise into C2P from
+10 Hz to 4 kHz with a reference device at the DAC's density whose noise power
+is divided by alpha, and adds the noise of a resistor of each off filter
+switch's conductance, read from the filter node's admittance at 1 Hz. At tt
+that admittance is dominated by the 2 pF filter capacitor and its real part
+reads −21 fS, below what the AC solution resolves, and at fast a fully-on gate
+select gate has a NaN noise contribution from the kit's model, so neither
+prints a figure. On the schematic the same bench gave 23.25 dB at tt.
+
+3.4 Limits of use
+-----------------
+
+The DAC alone is 205.16 µm by 187.25 µm (38,415 µm²), against 37,190 µm² that
+the sizing report estimates for the whole block with its wiring allowance, so
+the block's area row is at risk until the DAC's parts are packed tighter. The
+power-up bench (on the schematics only) settles IDAC within 2 to 6 µs of CLR,
+but IDAC steps by 4.6 % at tt, 2.2 % at slow_cold and 60 % at fast when CLR
+falls, because the half-size dummies of the filter switches swing from rail to
+rail while the main gate swings only from its rail to the line. The alpha row
+is met at slow with a margin of only 0.78.
