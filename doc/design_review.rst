@@ -331,8 +331,8 @@ still has to hold after extraction in the rows named.
        RSTE and RSTEB, sized on the large-signal step at slow_cold with the
        capacitors high (11.35 pF), its estimate derated 2.3 times for the body
        bias as the run shows.
-     - p2_ramp_switch: 0.846 % of +0.29 V and 0.293 % of −0.29 V at the end
-       of RSTE at slow_cold, against 2 %. Time constant 1.55 ns fitted,
+     - p2_ramp_switch: 0.806 % of +0.29 V and 0.278 % of −0.29 V at the end
+       of RSTE at slow_cold, against 2 %. Time constant 1.53 ns fitted,
        1.59 ns predicted.
      - integrator:spec:settling
    * - P3
@@ -340,21 +340,22 @@ still has to hold after extraction in the rows named.
        two iterated so the noise and the auto-zero time constant are both
        met at their worst corners. G is judged against the step of the
        joined G–OUT node.
-     - p3_autozero: 0.047 % of +1.33 V and 0.071 % of +0.33 V at slow,
-       against 2 %. Time constant 1.51 ns fitted, 1.46 ns predicted.
+     - p3_autozero, with the cascode of section 4: 0.029 % of +1.32 V and
+       0.049 % of +0.32 V at slow, against 2 %. Time constant 1.32 ns fitted,
+       1.46 ns predicted.
      - integrator:spec:settling
    * - P4
      - The RAMP switch's n and p charge and its half-size dummies on the RAMP
        side cancel the kick, and the C2 plate switch is a transmission gate of
        at least 2 µm.
-     - p4_plate_offset: −0.0057 nA of offset at tt (−0.019 % of the full
+     - p4_plate_offset: −0.0053 nA of offset at tt (−0.018 % of the full
        scale), against 0.6 nA (2 % of the full scale).
      - integrator:spec:alpha
    * - P5
      - VINT = VCM, set by clearing C1 during CLR. The gain is taken over OUT
        from 1.15 V to 2.15 V.
-     - p5_gain: 50.9 dB least, at fast_hot with OUT at 1.15 V, against 40 dB
-       (sizing estimate 47.9 dB).
+     - p5_gain: 50.9 dB least at fast_hot before the cascode of section 4,
+       and 71.4 dB least at slow with it, against 40 dB.
      - integrator:spec:gain
 
 The same report adds two budgets that no finding asked for. With every
@@ -447,7 +448,7 @@ wrote the report.
        amplifier gives 70.46 dB at slow (gc_integrator datasheet, section
        2.3). loop, the closed first integrator at tt with ideal switches and
        the 20 pF sensor: OUT 1.6446 V after the first integration against
-       VINT = 1.65 V, drift −0.91 mV a period, DC gain 688, 10 nA integrated
+       VINT = 1.65 V, drift −0.91 mV a period, DC gain 683, 10 nA integrated
        at −9.4 % of the ideal charge, alpha 110.5 seen from the loop, against
        the reviewer's 1.2475 V, −4.1 mV, 49 % and 150 to 275.
      - open: the DC gain passes the OSR of 128, but the integration error

@@ -257,7 +257,7 @@ prints a figure. On the schematic the same bench gave 23.25 dB at tt.
 3.4 Limits of use
 -----------------
 
-The DAC alone is 205.16 µm by 187.25 µm (38,415 µm²), against 37,190 µm² that
+The DAC alone is 205.16 µm by 187.25 µm (38,415 µm²), against 36,990 µm² that
 the sizing report estimates for the whole block with its wiring allowance, so
 the block's area row is at risk until the DAC's parts are packed tighter. The
 power-up bench (on the schematics only) settles IDAC within 2 to 6 µs of CLR,
