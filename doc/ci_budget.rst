@@ -7,7 +7,7 @@ CI budget
 
 CI must end within 60 minutes on a machine with 2 cores. The times below were
 measured from one run of ``.ci/run`` on a fresh clone of main at commit
-1a2758b, with an empty HOME, on all 8 cores of this machine. They were not
+d6baa01, with an empty HOME, on all 8 cores of this machine. They were not
 measured on 2 cores. Each time is read from the step marks that ``.ci/run``
 prints.
 
@@ -19,26 +19,26 @@ prints.
      - time (s)
      - budget (s)
    * - install (pip, editable package and pytest)
-     - 12
+     - 13
      - 480 with make and pytest
-   * - ``make`` (Magic devices, 51 primitive cells, the integrator's parts
-       and amplifier, LVS netlists, bench decks)
-     - 29
+   * - ``make`` (Magic devices, 51 primitive cells, the integrator's parts,
+       amplifier and DAC, LVS netlists, bench decks)
+     - 49
      -
-   * - pytest (633 tests, two of them listed misses)
-     - 324
+   * - pytest (771 tests, three of them listed misses)
+     - 357
      -
    * - primitives sign-off (51 cells, 4 benches, 2 faults)
-     - 70
+     - 60
      - 720
-   * - integrator sign-off (7 cells, 2 benches, 1 fault)
-     - 52
+   * - integrator sign-off (19 cells, 4 benches, 2 faults)
+     - 95
      - 1800
    * - temperature sensor sign-off (no cell drawn yet)
      - 1
      - 300
    * - whole run
-     - 488
+     - 575
      - 3600
 
 2 Notes
