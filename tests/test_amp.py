@@ -9,16 +9,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gamutcells import cases, tech
+from gamutcells import cases
 from gamutcells.blocks import assembly
 from gamutcells.blocks.integrator import amp, sizing
 from gamutcells.blocks.integrator import build as integrator
 from gamutcells.checks import ring
+from layout_trace import labels, trace
 
 ROOT = Path(__file__).resolve().parent.parent
 
-METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
-CUTS   = [tech.MCON, tech.VIA1, tech.VIA2, tech.VIA3]
 
 
 @pytest.fixture(scope="module")
@@ -26,39 +25,6 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("integrator")
     written, netlists, _ = integrator.build(out)
     return out, written, netlists
-
-
-def trace(layout, top):
-    """Metal nets from li1 to met4, and a probe of the net under a point."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    metals = [l2n.make_layer(layout.layer(*spec), f"m{index}") for index, spec in enumerate(METALS)]
-    cuts = [l2n.make_layer(layout.layer(*spec), f"c{index}") for index, spec in enumerate(CUTS)]
-    for metal in metals:
-        l2n.connect(metal)
-    for index, cut in enumerate(cuts):
-        l2n.connect(cut)
-        l2n.connect(cut, metals[index])
-        l2n.connect(cut, metals[index + 1])
-    l2n.extract_netlist()
-
-    def probe(spec, point):
-        net = l2n.probe_net(metals[METALS.index(spec)], point)
-        return None if net is None else net.cluster_id
-
-    return probe
-
-
-def labels(layout, cell, trans=db.Trans()):
-    """Every port label of a cell as (text, metal, point), in the coordinates trans gives."""
-    found = []
-    for spec, label in tech.LABELS.items():
-        index = layout.find_layer(*label)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found.append((shape.text.string, spec, trans * (shape.text.trans * db.Point())))
-    return found
 
 
 # ------------------------------------------------------------------ ring

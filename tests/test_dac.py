@@ -9,11 +9,9 @@ import pytest
 from gamutcells import tech
 from gamutcells.blocks.integrator import build as integrator
 from gamutcells.blocks.integrator import dac, sizing
+from layout_trace import labels, trace
 
 ROOT = Path(__file__).resolve().parent.parent
-
-METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
-CUTS   = [tech.MCON, tech.VIA1, tech.VIA2, tech.VIA3]
 
 
 @pytest.fixture(scope="module")
@@ -23,46 +21,6 @@ def built(tmp_path_factory):
     layout = db.Layout()
     layout.read(str(written[dac.CELL]))
     return out, written, netlists, layout, layout.cell(dac.CELL)
-
-
-def trace(layout, top):
-    """Metal nets from li1 to met4, and a probe of the net under a point."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    metals = [l2n.make_layer(layout.layer(*spec), f"m{index}") for index, spec in enumerate(METALS)]
-    cuts = [l2n.make_layer(layout.layer(*spec), f"c{index}") for index, spec in enumerate(CUTS)]
-
-    # a via3 on a MiM top plate lands on capm, not on the bottom plate's met3
-    capm = l2n.make_layer(layout.layer(*tech.CAPM), "capm")
-    cuts[-1] = cuts[-1] - capm
-    l2n.register(cuts[-1], "c3_plain")
-    for metal in metals:
-        l2n.connect(metal)
-    for index, cut in enumerate(cuts):
-        l2n.connect(cut)
-        l2n.connect(cut, metals[index])
-        l2n.connect(cut, metals[index + 1])
-    l2n.extract_netlist()
-
-    # a net wholly inside one part is otherwise numbered within that part's own circuit
-    l2n.netlist().flatten()
-
-    def probe(spec, point):
-        net = l2n.probe_net(metals[METALS.index(spec)], point)
-        return None if net is None else net.cluster_id
-
-    return probe
-
-
-def labels(layout, cell, trans=db.Trans()):
-    found = []
-    for spec, label in tech.LABELS.items():
-        index = layout.find_layer(*label)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found.append((shape.text.string, spec, trans * (shape.text.trans * db.Point())))
-    return found
 
 
 def part_nets(layout, top):
@@ -82,10 +40,12 @@ def part_nets(layout, top):
         names = sorted((name for name in cells if cells[name] == cell), key=rows.get)
         assert len(names) == len(placed), f"{cell} is placed {len(placed)} times for {names}"
         for name, (_, items) in zip(names, sorted(placed, key=lambda item: item[0])):
+            # a part's second tap strip joins BODY only through its well or the substrate, so the
+            # first label of a port, the one the assembly wires, stands for it
             for text, spec, point in items:
                 net = probe(spec, point)
                 if net is not None:
-                    found[f"{name}.{text}"] = net
+                    found.setdefault(f"{name}.{text}", net)
     return found, probe
 
 
