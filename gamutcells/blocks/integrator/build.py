@@ -64,10 +64,6 @@ def block_netlist(sch, netlist_dir, command):
     return spice
 
 
-def amp_netlist(netlist_dir, command):
-    return block_netlist(AMP_SCHEMATIC, netlist_dir, command)
-
-
 # ------------------------------------------------------------------ build
 def build(out):
     out = Path(out)
@@ -234,7 +230,7 @@ def set_c3(out, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gamutcells.blocks.integrator.build",
-                                     description="draw and netlist every part of gc_integrator and its amplifier")
+                                     description="draw and netlist every part of gc_integrator, its amplifier and its DAC")
     parser.add_argument("--out", default="build")
     parser.add_argument("--c3", metavar="TOML", help="set C3's unit count against the extracted Cp, and write it here")
     args = parser.parse_args(argv)
