@@ -9,7 +9,7 @@ PORTS = ["PDAC", "NDAC", "D", "DB", "CLR", "CLRB", "RSTE", "RSTEB", "RAMP", "VDU
 # The sink filter switch has its body on NDAC, so it stands in an isolated p-well.
 GUARD = {"name": "filter_sink", "enclose": "gc_switch_filter_sink", "ring": "p", "deep_nwell": True}
 
-# The four gate-select gates are drawn at the size of the sizing code's CLR switches.
+# The four gate-select gates are the sizing code's gate_select part.
 SELECT = {"name": "gate_select"}
 
 # ------------------------------------------------------------------ parts
