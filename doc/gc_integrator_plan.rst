@@ -149,10 +149,12 @@ each switch off with no way to charge the line.
 
 - While CLR is asserted, each switch is driven fully on (NMOS gate at VDD,
   PMOS gate at VSS).
-- Outside CLR, the gate and the body of each switch are tied to the mirror
-  side of its line. The NMOS switch is placed in an isolated p-well in deep
-  n-well, and the PMOS switch in a separate n-well.
-- Each switch is a ``gc_switch`` with half-size dummies.
+- Outside CLR, the gate of each switch is held at its rail (NMOS at VSS, PMOS
+  at VDD) and its body is tied to the mirror side of its line. The gates take
+  CLR and CLRB directly. The NMOS switch is placed in an isolated p-well in
+  deep n-well, and the PMOS switch in a separate n-well.
+- Each switch is a ``gc_switch`` with half-size dummies on the opposite phase.
+- CLR and CLRB fall and rise within 10 ns and cross within 1 ns of each other.
 
 A switch held off with its gate and body at the rail does not hold the line.
 The leakage of its diffusion on the filter node to the body is larger than its
@@ -230,6 +232,23 @@ bare switch released at the end of CLR steps IDAC by up to 1.04 % (NMOS line,
 fast corner), and that step decays only with the filter time constant
 (``s2_clear.py``, tt, slow and fast). The half-size dummies are there to
 cancel it.
+
+An earlier form of these rules also held the gate on the line outside CLR,
+through four transmission gates. The power-up bench on the drawn DAC
+schematics found that form stepping IDAC by 4.6 % at tt and 60 % at fast when
+CLR fell, because each gate line was charged from its own mirror line while
+the switch was still conducting, and the main gate swung only to the line
+while its dummies swung rail to rail (Design review record, section 5). With
+the gate on the rail and the body on the line, the only path from the filter
+node to the line is the zero-biased junction of its diffusions, so the node
+still rests on the line (filter rest bench, 85 °C), and the main gate and its
+dummies swing by the same voltage. The step at CLR release is then at most
+0.58 % of IDAC, and IDAC is within 0.58 % of its final value, over the
+seven corners of the device table (fast is the worst). Edges of 100 ns raise
+the step to 1.22 % at fast, CLRB rising 5 ns after CLR falls to 1.62 %, and
+CLR falling 5 ns after CLRB rises to 3.58 %, so the edge and crossing rule
+above is part of the plan (all from the power-up tests of the DAC netlists,
+test_powerup_dac).
 
 2.3 Power-up clear
 ------------------
@@ -309,7 +328,7 @@ layout.
        within RSTE, and the gate's n and p charge and its dummies cancel the
        kick on RAMP (reviews P2 and P4, section 7)
    * - DAC filter switches
-     - ``gc_switch``, gate and body on the line outside CLR
+     - ``gc_switch``, gate on its rail and body on the line outside CLR
      - section 2.2
    * - DAC filter switches
      - 0.84 µm by 16 µm
@@ -609,8 +628,9 @@ schematic run of the sizing report at its worst corner.
        phase
      - 4
      - S1
-   * - DAC filter switches fully on during CLR, gate and body on the line
-       outside CLR, half-size dummies, capacitors to VSS and VDD
+   * - DAC filter switches fully on during CLR, gate on its rail and body on
+       the line outside CLR, half-size dummies, capacitors to VSS and VDD,
+       CLR and CLRB edges within 10 ns crossing within 1 ns
      - 2.2
      - S2
    * - CLR connects IN to VCM, least CLR time of 32 periods
@@ -659,7 +679,8 @@ The source and the sink are each a ``gc_pair`` whose side B is the diode of
 its line and side A the output device, interdigitated ABBA, so the output
 matches its own diode. Both sides carry IDAC (3 µA) at gm/ID 5 and
 L = 8 µm. The filter switch of each line is a ``gc_switch`` of 0.84 µm by
-16 µm, held off outside CLR with its gate and body on the line. The filter
+16 µm, held off outside CLR with its gate on the rail and its body on the
+line. The filter
 capacitor is sized for its in-band kT/C noise, kT/(π²·R·C²·10 Hz), at the
 corner where the switch conducts most, which is fast_hot (ff, 85 °C) for both
 lines, and not slow. The D and DB steering switches are ``gc_switch`` devices

@@ -9,6 +9,7 @@ V {}
 S {}
 E {}
 T {side B of each DAC pair is its diode, side A the output behind its gate filter} -560 420 0 0 0.3 0.3 {}
+T {each filter switch is on during CLR and held off at its rail outside it, its dummies on the opposite phase} -560 390 0 0 0.3 0.3 {}
 T {the sink filter switch stands in a deep n-well guard, its isolated p-well on NDAC; the rings are taps on VDD and VSS} -560 450 0 0 0.3 0.3 {}
 T {C2 is group 1 of c23 (C2P to RAMP), C3 group 2 (RAMP to VSS)} -560 480 0 0 0.3 0.3 {}
 N -560 -240 -520 -240 {lab=PDAC}
@@ -39,38 +40,14 @@ N 380 90 380 130 {lab=VDD}
 N 420 90 420 130 {lab=VDD}
 N 670 0 710 0 {lab=NDAC}
 N 890 0 930 0 {lab=NFILT}
-N 780 -130 780 -90 {lab=NFG}
+N 780 -130 780 -90 {lab=CLR}
 N 820 -130 820 -90 {lab=CLRB}
 N 800 90 800 130 {lab=NDAC}
 N 1070 0 1110 0 {lab=PDAC}
 N 1290 0 1330 0 {lab=PFILT}
 N 1180 -130 1180 -90 {lab=CLR}
-N 1220 -130 1220 -90 {lab=PFG}
+N 1220 -130 1220 -90 {lab=CLRB}
 N 1200 90 1200 130 {lab=PDAC}
-N 1470 0 1510 0 {lab=NFG}
-N 1690 0 1730 0 {lab=VDD}
-N 1580 -130 1580 -90 {lab=CLR}
-N 1620 -130 1620 -90 {lab=CLRB}
-N 1580 90 1580 130 {lab=VDD}
-N 1620 90 1620 130 {lab=VSS}
-N -130 400 -90 400 {lab=NFG}
-N 90 400 130 400 {lab=NDAC}
-N -20 270 -20 310 {lab=CLRB}
-N 20 270 20 310 {lab=CLR}
-N -20 490 -20 530 {lab=VDD}
-N 20 490 20 530 {lab=VSS}
-N 270 400 310 400 {lab=PFG}
-N 490 400 530 400 {lab=VSS}
-N 380 270 380 310 {lab=CLR}
-N 420 270 420 310 {lab=CLRB}
-N 380 490 380 530 {lab=VDD}
-N 420 490 420 530 {lab=VSS}
-N 670 400 710 400 {lab=PFG}
-N 890 400 930 400 {lab=PDAC}
-N 780 270 780 310 {lab=CLRB}
-N 820 270 820 310 {lab=CLR}
-N 780 490 780 530 {lab=VDD}
-N 820 490 820 530 {lab=VSS}
 N 1070 360 1110 360 {lab=NFILT}
 N 1070 400 1110 400 {lab=VSS}
 N 1290 360 1330 360 {lab=PFILT}
@@ -155,7 +132,7 @@ C {gc_switch.sym} 800 0 0 0 {name=xfilter_sink
 cell=gc_switch_filter_sink}
 C {lab_pin.sym} 670 0 0 0 {name=l27 lab=NDAC}
 C {lab_pin.sym} 930 0 0 1 {name=l28 lab=NFILT}
-C {lab_pin.sym} 780 -130 0 0 {name=l29 lab=NFG}
+C {lab_pin.sym} 780 -130 0 0 {name=l29 lab=CLR}
 C {lab_pin.sym} 820 -130 0 1 {name=l30 lab=CLRB}
 C {lab_pin.sym} 800 130 0 0 {name=l31 lab=NDAC}
 C {gc_switch.sym} 1200 0 0 0 {name=xfilter_source
@@ -163,40 +140,8 @@ cell=gc_switch_filter_source}
 C {lab_pin.sym} 1070 0 0 0 {name=l32 lab=PDAC}
 C {lab_pin.sym} 1330 0 0 1 {name=l33 lab=PFILT}
 C {lab_pin.sym} 1180 -130 0 0 {name=l34 lab=CLR}
-C {lab_pin.sym} 1220 -130 0 1 {name=l35 lab=PFG}
+C {lab_pin.sym} 1220 -130 0 1 {name=l35 lab=CLRB}
 C {lab_pin.sym} 1200 130 0 0 {name=l36 lab=PDAC}
-C {gc_switch_tg.sym} 1600 0 0 0 {name=xnfg_vdd
-cell=gc_switch_gate_select}
-C {lab_pin.sym} 1470 0 0 0 {name=l37 lab=NFG}
-C {lab_pin.sym} 1730 0 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1580 -130 0 0 {name=l39 lab=CLR}
-C {lab_pin.sym} 1620 -130 0 1 {name=l40 lab=CLRB}
-C {lab_pin.sym} 1580 130 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 1620 130 0 1 {name=l42 lab=VSS}
-C {gc_switch_tg.sym} 0 400 0 0 {name=xnfg_ndac
-cell=gc_switch_gate_select}
-C {lab_pin.sym} -130 400 0 0 {name=l43 lab=NFG}
-C {lab_pin.sym} 130 400 0 1 {name=l44 lab=NDAC}
-C {lab_pin.sym} -20 270 0 0 {name=l45 lab=CLRB}
-C {lab_pin.sym} 20 270 0 1 {name=l46 lab=CLR}
-C {lab_pin.sym} -20 530 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 20 530 0 1 {name=l48 lab=VSS}
-C {gc_switch_tg.sym} 400 400 0 0 {name=xpfg_vss
-cell=gc_switch_gate_select}
-C {lab_pin.sym} 270 400 0 0 {name=l49 lab=PFG}
-C {lab_pin.sym} 530 400 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 380 270 0 0 {name=l51 lab=CLR}
-C {lab_pin.sym} 420 270 0 1 {name=l52 lab=CLRB}
-C {lab_pin.sym} 380 530 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 420 530 0 1 {name=l54 lab=VSS}
-C {gc_switch_tg.sym} 800 400 0 0 {name=xpfg_pdac
-cell=gc_switch_gate_select}
-C {lab_pin.sym} 670 400 0 0 {name=l55 lab=PFG}
-C {lab_pin.sym} 930 400 0 1 {name=l56 lab=PDAC}
-C {lab_pin.sym} 780 270 0 0 {name=l57 lab=CLRB}
-C {lab_pin.sym} 820 270 0 1 {name=l58 lab=CLR}
-C {lab_pin.sym} 780 530 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 820 530 0 1 {name=l60 lab=VSS}
 C {gc_mim.sym} 1200 400 0 0 {name=xfilters
 cell=gc_mim_filters}
 C {lab_pin.sym} 1070 360 0 0 {name=l61 lab=NFILT}

@@ -38,8 +38,6 @@ def part_file(result, path, command):
     head, rest = text.split("\n", 1)
     if not head.startswith("# parts of gc_integrator"):
         raise BuildError(f"report.part_cases began with {head!r}, not the parts comment")
-    if dac.SELECT["name"] not in result.parts:
-        raise BuildError(f"the sizing gives no part {dac.SELECT['name']} for the DAC's gate-select gates")
     extra = table("guard", amp.GUARD) + table("guard", dac.GUARD)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"# parts of gc_integrator and the guards of M1 and the sink filter switch, "

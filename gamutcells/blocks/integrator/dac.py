@@ -9,19 +9,12 @@ PORTS = ["PDAC", "NDAC", "D", "DB", "CLR", "CLRB", "RSTE", "RSTEB", "RAMP", "VDU
 # The sink filter switch has its body on NDAC, so it stands in an isolated p-well.
 GUARD = {"name": "filter_sink", "enclose": "gc_switch_filter_sink", "ring": "p", "deep_nwell": True}
 
-# The four gate-select gates are the sizing code's gate_select part.
-SELECT = {"name": "gate_select"}
-
 # ------------------------------------------------------------------ parts
 PARTS = [
     ("sink",          "gc_pair_dac_sink"),
     ("source",        "gc_pair_dac_source"),
     ("filter_sink",   "gc_guard_filter_sink"),
     ("filter_source", "gc_switch_filter_source"),
-    ("nfg_vdd",       "gc_switch_gate_select"),
-    ("nfg_ndac",      "gc_switch_gate_select"),
-    ("pfg_vss",       "gc_switch_gate_select"),
-    ("pfg_pdac",      "gc_switch_gate_select"),
     ("filters",       "gc_mim_filters"),
     ("source_ramp",   "gc_switch_steer_source"),
     ("source_dump",   "gc_switch_steer_source"),
@@ -32,45 +25,43 @@ PARTS = [
 ]
 
 # The deep n-well sits in the bottom row beside the NMOS pair, and the MiM arrays
-# take the top row, so no vertical from a device row crosses a plate.
+# take the top row, beside the RAMP reset switch, so no vertical from a device
+# row crosses a plate.
 ROWS = [
     ["sink", "filter_sink", "sink_ramp", "sink_dump"],
     ["source_ramp", "source_dump", "filter_source", "source"],
-    ["nfg_vdd", "nfg_ndac", "pfg_vss", "pfg_pdac", "ramp_reset"],
-    ["filters", "c23"],
+    ["ramp_reset", "filters", "c23"],
 ]
 
 # Wide gaps hold the long tracks, the one below the MiM row every track of a plate.
-ROW_GAPS = [6000, 6000, 10000]
+ROW_GAPS = [6000, 10000]
 
 # ------------------------------------------------------------------ nets
-# Side B of each DAC pair is its diode. The filter switches' dummies take CLR
-# (source) and CLRB (sink), so both turn with the main device's select gates.
+# Side B of each DAC pair is its diode. Each filter switch takes CLR and CLRB
+# straight: its main gate swings rail to rail, fully on during CLR and held off
+# at its rail outside it, and its half-size dummies swing the other way, so the
+# two cancel the channel charge left on the filter node when CLR falls.
 NETS = {
-    "PDAC":  ["source.INN", "source.OUTN", "filter_source.A", "filter_source.BODY", "pfg_pdac.B"],
-    "NDAC":  ["sink.INN", "sink.OUTN", "filter_sink.A", "filter_sink.BODY", "nfg_ndac.B"],
+    "PDAC":  ["source.INN", "source.OUTN", "filter_source.A", "filter_source.BODY"],
+    "NDAC":  ["sink.INN", "sink.OUTN", "filter_sink.A", "filter_sink.BODY"],
     "D":     ["source_ramp.CLK", "source_dump.CLKB", "sink_ramp.CLKB", "sink_dump.CLK"],
     "DB":    ["source_ramp.CLKB", "source_dump.CLK", "sink_ramp.CLK", "sink_dump.CLKB"],
-    "CLR":   ["filter_source.CLK", "nfg_vdd.CLK", "nfg_ndac.CLKB", "pfg_vss.CLK", "pfg_pdac.CLKB"],
-    "CLRB":  ["filter_sink.CLKB", "nfg_vdd.CLKB", "nfg_ndac.CLK", "pfg_vss.CLKB", "pfg_pdac.CLK"],
+    "CLR":   ["filter_source.CLK", "filter_sink.CLK"],
+    "CLRB":  ["filter_source.CLKB", "filter_sink.CLKB"],
     "RSTE":  ["ramp_reset.CLK"],
     "RSTEB": ["ramp_reset.CLKB"],
     "RAMP":  ["source_ramp.B", "sink_ramp.B", "ramp_reset.A", "c23.BOT1", "c23.TOP2"],
     "VDUMP": ["source_dump.B", "sink_dump.B"],
     "VCM":   ["ramp_reset.B"],
     "C2P":   ["c23.TOP1"],
-    "VDD":   ["source.TAIL", "source.BODY", "filter_sink.NWRING", "nfg_vdd.B", "nfg_vdd.VDD", "nfg_ndac.VDD",
-              "pfg_vss.VDD", "pfg_pdac.VDD", "filters.BOT2", "source_ramp.BODY", "source_dump.BODY",
-              "ramp_reset.VDD"],
-    "VSS":   ["sink.TAIL", "sink.BODY", "filter_sink.RING", "nfg_vdd.VSS", "nfg_ndac.VSS", "pfg_vss.B",
-              "pfg_vss.VSS", "pfg_pdac.VSS", "filters.BOT1", "filters.BODY", "sink_ramp.BODY", "sink_dump.BODY",
-              "ramp_reset.VSS", "c23.BOT2", "c23.BODY"],
+    "VDD":   ["source.TAIL", "source.BODY", "filter_sink.NWRING", "filters.BOT2", "source_ramp.BODY",
+              "source_dump.BODY", "ramp_reset.VDD"],
+    "VSS":   ["sink.TAIL", "sink.BODY", "filter_sink.RING", "filters.BOT1", "filters.BODY", "sink_ramp.BODY",
+              "sink_dump.BODY", "ramp_reset.VSS", "c23.BOT2", "c23.BODY"],
     "PFILT": ["source.INP", "filter_source.B", "filters.TOP2"],
     "NFILT": ["sink.INP", "filter_sink.B", "filters.TOP1"],
     "PSRC":  ["source.OUTP", "source_ramp.A", "source_dump.A"],
     "NSNK":  ["sink.OUTP", "sink_ramp.A", "sink_dump.A"],
-    "PFG":   ["filter_source.CLKB", "pfg_vss.A", "pfg_pdac.A"],
-    "NFG":   ["filter_sink.CLK", "nfg_vdd.A", "nfg_ndac.A"],
 }
 
 

@@ -226,7 +226,8 @@ def noise_deck(result, design, corner, conductance=None, choke=False):
         lines += [f"* {name} line", feed,
                   fet(f"{t}diode", f"{t}line", f"{t}line", rail, rail, kind, w, l)]
         if conductance is None:
-            lines.append(fet(f"{t}filter", f"{t}filt", f"{t}line", f"{t}line", f"{t}line", kind, sw["w"], sw["l"]))
+            # held off with its gate on the rail (0 V or VDD), its body on the line
+            lines.append(fet(f"{t}filter", f"{t}filt", rail, f"{t}line", f"{t}line", kind, sw["w"], sw["l"]))
         else:
             lines.append(f"r{t}filter {t}filt {t}line {1 / conductance[kind]:.6g}")
         # The choke fixes the filter node at the line in DC, the rest point of an off switch, because

@@ -353,7 +353,9 @@ def size(design, table, rows):
     dac_noise = 0.0
     for kind, part in dac_parts.items():
         name = "sink" if kind == "n" else "source"
-        # the filter is sized where its switch conducts most, the output device where it is quietest
+        # the filter is sized where its switch conducts most, the output device where it is quietest;
+        # the switch is held off with its gate at the rail, but the table stops at VGS = 0, so its
+        # resistance there is taken as the least the switch has
         resistances = {corner: K * kelvin(CORNER_TEMPS[corner]) / Q
                        / (table.at(kind, corner, FILTER_L, 0.3, vgs=0.0).id_per_um * FILTER_W)
                        for corner in corners}
@@ -368,8 +370,9 @@ def size(design, table, rows):
         filters[kind] = (resistance, capacitance, own, leaky)
         dac_noise = max(dac_noise, gm_out * math.sqrt(own * (1 + share)) / design.alpha)
         sizing.add(Part(f"filter_{name}", "switch", {"type": kind, "w": FILTER_W, "l": FILTER_L},
-                        f"held off with gate and body on the line outside CLR; {resistance / 1e9:.0f} GOhm "
-                        f"at {leaky}, where it conducts most"))
+                        f"gate on CLR (CLRB for the PMOS), so fully on during CLR and held off at its rail "
+                        f"outside it, body on the line; at least {resistance / 1e9:.0f} GOhm off at {leaky}, "
+                        f"where it conducts most (the table's bound at VGS = 0)"))
         sizing.cap(f"{name} filter", capacitance,
                    f"in-band filter noise {share:.0%} of the output device's own at {leaky}, "
                    f"pole {1 / (2 * math.pi * resistance * capacitance):.3g} Hz")
@@ -526,9 +529,6 @@ def size(design, table, rows):
     sizing.add(Part("clr_switch", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
                     "on CLR: joins IN to VCM (review S3) and clears C1 so that VINT = VCM (review P5); "
                     f"the one on IN {IN_GUARD}", count=2))
-    sizing.add(Part("gate_select", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
-                    "drive the gate of each filter switch to its rail during CLR, fully on, and to its line "
-                    "outside CLR (review S2), two a line", count=4))
     sizing.add(Part("steer_source", "switch", {"type": "p", "w": STEER_W, "l": SWITCH_L},
                     "steers the DAC source into RAMP on D and into VDUMP on DB", count=2))
     sizing.add(Part("steer_sink", "switch", {"type": "n", "w": STEER_W, "l": SWITCH_L},
