@@ -16,12 +16,11 @@ C3          = 99 * C2
 CP          = 50e-15
 BOLTZMANN   = 1.380649e-23
 KELVIN      = 300.15
-RAMP_CHOKE  = 1e9
 BAND        = (10.0, 4000.0)
 
 IDEAL = {"source_gain": 1.0, "sink_gain": 1.0, "c2": C2, "c3": C3, "cp": CP, "ioffset": 0,
          "source_noise_r": 1e5, "sink_noise_r": 1e5, "reference_noise_r": 1e5, "reference_gm": 3e-6,
-         "switch_g": 1e-13, "filter_c": 5e-12, "filter_gm": 0}
+         "switch_g": 1e-13, "filter_c": 5e-12, "filter_gm": 0, "out_g": 1e-15}
 
 
 def dac(**changes):
@@ -110,19 +109,17 @@ def band_integral(density, low=BAND[0], high=BAND[1], points=200000):
     return total
 
 
-def expected_reduction(alpha, line_r, reference_r, switch_g=0.0, filter_c=5e-12, filter_gm=0.0,
-                       ramp_c=C2 + C3 + CP):
+def expected_reduction(alpha, line_r, reference_r, switch_g=0.0, filter_c=5e-12, filter_gm=0.0):
+    """Reference at IDAC/alpha against the DAC's current into RAMP over alpha."""
     thermal = 4 * BOLTZMANN * KELVIN
 
-    def into_in(frequency):
+    def into_ramp(frequency):
         omega = 2 * math.pi * frequency
-        resonance = (omega ** 2 * RAMP_CHOKE * ramp_c) / (omega ** 2 * RAMP_CHOKE * ramp_c - 1)
         filter_node = switch_g ** 2 + (omega * filter_c) ** 2
-        line = thermal / line_r + filter_gm ** 2 * thermal * switch_g / filter_node
-        return line * resonance ** 2 / alpha ** 2
+        return thermal / line_r + filter_gm ** 2 * thermal * switch_g / filter_node
 
     reference = thermal / reference_r * (BAND[1] - BAND[0])
-    return 10 * math.log10(reference / alpha / band_integral(into_in))
+    return 10 * math.log10((reference / alpha) / (band_integral(into_ramp) / alpha ** 2))
 
 
 @pytest.mark.parametrize("line_r, reference_r", [(1e5, 1e5), (2e5, 1e5), (1e5, 5e5)])
@@ -130,7 +127,7 @@ def test_noise_reduction_of_the_ideal_dac(tmp_path, line_r, reference_r):
     changes = {"source_noise_r": line_r, "sink_noise_r": line_r, "reference_noise_r": reference_r}
     found = measure(deck(tmp_path, "noise", "dac_scaling", **dac(**changes)), "reduction_db")
     alpha = alpha_of()
-    assert found["alpha_ac"] == pytest.approx(alpha, rel=1e-4)
+    assert found["alpha_cap"] == pytest.approx(alpha, rel=1e-4)
     assert found["reduction_db"] == pytest.approx(expected_reduction(alpha, line_r, reference_r), abs=0.2)
     assert found["sink_ref_ua"] == pytest.approx(3.0, rel=1e-4)
     assert found["source_ref_ua"] == pytest.approx(3.0, rel=1e-4)
@@ -162,7 +159,24 @@ def test_noise_gives_each_filter_node_the_noise_of_its_conductance(tmp_path, swi
     assert expected < expected_reduction(alpha, 1e5, 1e5) - 0.2
 
 
-# references and lines within 20 % of IDAC, filter nodes above 1e-20 S, no negative noise
+@pytest.mark.parametrize("switch_g", [0.0, -0.5e-20])
+def test_noise_takes_a_filter_node_below_resolution_at_its_bound(tmp_path, switch_g):
+    found = measure(deck(tmp_path, "noise", "dac_scaling", **dac(switch_g=switch_g, filter_gm=15e-6)),
+                    "reduction_db")
+    assert found["sink_switch_fs"] == pytest.approx(1e-20 * 1e15, rel=1e-6)
+    expected = expected_reduction(alpha_of(), 1e5, 1e5, switch_g=1e-20, filter_gm=15e-6)
+    assert found["reduction_db"] == pytest.approx(expected, abs=0.2)
+
+
+def test_noise_is_not_shunted_by_the_output_conductance(tmp_path):
+    # an output conductance of 0.1 uS is far above RAMP's susceptance in band; the bench holds RAMP
+    # at VCM, as each reset does, so that conductance takes none of the DAC's noise
+    found = measure(deck(tmp_path, "noise", "dac_scaling", **dac(out_g=1e-7)), "reduction_db")
+    assert found["alpha_cap"] == pytest.approx(alpha_of(), rel=1e-4)
+    assert found["reduction_db"] == pytest.approx(expected_reduction(alpha_of(), 1e5, 1e5), abs=0.2)
+
+
+# references and lines within 20 % of IDAC, filter nodes from -1e-20 S to 1 uS, no negative noise
 @pytest.mark.parametrize("changes, printed", [
     ({"reference_gm": 0.79 * 3e-6}, False),
     ({"reference_gm": 0.81 * 3e-6}, True),
@@ -172,10 +186,13 @@ def test_noise_gives_each_filter_node_the_noise_of_its_conductance(tmp_path, swi
     ({"sink_gain": 0.81},   True),
     ({"source_gain": 1.21}, False),
     ({"source_gain": 1.19}, True),
-    ({"switch_g": 0.9e-20}, False),
-    ({"switch_g": 1.1e-20}, True),
-    ({"switch_g": 0},       False),
-    ({"switch_g": -1e-13},  False),
+    ({"switch_g": 0.9e-20},  True),
+    ({"switch_g": 0},        True),
+    ({"switch_g": -0.9e-20}, True),
+    ({"switch_g": -1.1e-20}, False),
+    ({"switch_g": -1e-13},   False),
+    ({"switch_g": 0.9e-6},   True),
+    ({"switch_g": 1.6e-6},   False),
     ({"sink_noise_r": -1e5},      False),
     ({"reference_noise_r": -1e5}, False),
 ])
@@ -207,8 +224,8 @@ def test_broken_dac_gives_no_figure(tmp_path, bench, fake):
     ("scaling", "Ipdac ", None),
     ("scaling", "Vrste ", "Vrste RSTE GND pulse(0\n"),
     ("scaling", "xdut ", "xdut PDAC NDAC D DB CLR CLRB RSTE RSTEB RAMP VDUMP VCM C2P gc_integrator_dac\n"),
-    ("noise", "Hin ", None),
-    ("noise", "Lramp ", "Lramp RAMP VCM m=1\n"),
+    ("noise", "Hramp ", None),
+    ("noise", "Vramp ", "Vramp RAMP\n"),
     ("noise", "Indac ", None),
     ("noise", "Isinkprobe ", None),
     ("noise", "Vsourcegate ", None),

@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 T {PDAC sinks 3 uA and NDAC is fed 3 uA; CLR is low from the operating point on} -560 -360 0 0 0.4 0.4 {}
-T {Lramp holds RAMP at VCM in DC only; Vin holds C2P at VCM and Hin reads its current} -560 -330 0 0 0.4 0.4 {}
+T {Vramp holds RAMP at VCM, as each reset does, and Hramp reads the DAC current into it; Vin holds C2P at VCM} -560 -330 0 0 0.4 0.4 {}
 T {each reference is the full-width output device of its pair with a noiseless gate bias} -560 -300 0 0 0.4 0.4 {}
 T {Fsinknoise and Fsourcenoise add the thermal noise of each filter node's own conductance} -560 -270 0 0 0.4 0.4 {}
 C {gc_integrator_dac.sym} 0 0 0 0 {name=xdut
@@ -40,9 +40,6 @@ C {gnd.sym} -240 130 2 0 {name=l20 lab=GND}
 C {ammeter.sym} -140 100 0 0 {name=Vin savecurrent=false}
 C {lab_pin.sym} -140 70 0 0 {name=l21 lab=C2P}
 C {lab_pin.sym} -140 130 0 0 {name=l22 lab=VCM}
-C {ccvs.sym} -40 100 0 0 {name=Hin vnam=Vin value=1}
-C {lab_pin.sym} -40 70 0 0 {name=l23 lab=ISENSE}
-C {gnd.sym} -40 130 2 0 {name=l24 lab=GND}
 C {isource.sym} 220 100 0 0 {name=Ipdac value=3u}
 C {lab_pin.sym} 220 70 0 0 {name=l25 lab=PDAC}
 C {gnd.sym} 220 130 2 0 {name=l26 lab=GND}
@@ -67,22 +64,22 @@ C {gnd.sym} -40 330 2 0 {name=l38 lab=GND}
 C {vsource.sym} 60 300 0 0 {name=Vrsteb value=\{vdd\}}
 C {lab_pin.sym} 60 270 0 0 {name=l39 lab=RSTEB}
 C {gnd.sym} 60 330 2 0 {name=l40 lab=GND}
-C {ind.sym} 220 300 0 0 {name=Lramp value=1e9}
+C {vsource.sym} 220 300 0 0 {name=Vramp value="dc 0 ac 0"}
 C {lab_pin.sym} 220 270 0 0 {name=l41 lab=RAMP}
 C {lab_pin.sym} 220 330 0 0 {name=l42 lab=VCM}
-C {isource.sym} 320 300 0 0 {name=Iramp value="dc 0 ac 0"}
-C {gnd.sym} 320 270 0 0 {name=l43 lab=GND}
-C {lab_pin.sym} 320 330 0 0 {name=l44 lab=RAMP}
+C {ccvs.sym} 320 300 0 0 {name=Hramp vnam=Vramp value=1}
+C {lab_pin.sym} 320 270 0 0 {name=l43 lab=RAMPSENSE}
+C {gnd.sym} 320 330 2 0 {name=l44 lab=GND}
 C {isource.sym} 420 100 0 0 {name=Isinkprobe value="dc 0 ac 0"}
 C {gnd.sym} 420 70 0 0 {name=l45 lab=GND}
 C {lab_pin.sym} 420 130 0 0 {name=l46 lab=xdut.nfilt}
 C {isource.sym} 520 100 0 0 {name=Isourceprobe value="dc 0 ac 0"}
 C {gnd.sym} 520 70 0 0 {name=l47 lab=GND}
 C {lab_pin.sym} 520 130 0 0 {name=l48 lab=xdut.pfilt}
-C {ind.sym} 620 100 0 0 {name=Lsinkhold value=1e15}
+C {ind.sym} 620 100 0 0 {name=Lsinkhold value=1e21}
 C {lab_pin.sym} 620 70 0 0 {name=l49 lab=xdut.nfilt}
 C {lab_pin.sym} 620 130 0 0 {name=l50 lab=NDAC}
-C {ind.sym} 720 100 0 0 {name=Lsourcehold value=1e15}
+C {ind.sym} 720 100 0 0 {name=Lsourcehold value=1e21}
 C {lab_pin.sym} 720 70 0 0 {name=l51 lab=xdut.pfilt}
 C {lab_pin.sym} 720 130 0 0 {name=l52 lab=PDAC}
 C {res.sym} 420 300 0 0 {name=Rsinknoise value=1e15}
@@ -171,8 +168,8 @@ let reference_ua  = vector(2) * 0
 let ramp_ua       = vector(2) * 0
 let dump_ua       = vector(2) * 0
 let alphas        = vector(2) * 0
-let sink_g        = vector(2) * 0
-let source_g      = vector(2) * 0
+let sink_g        = vector(2) * 0 - 1
+let source_g      = vector(2) * 0 - 1
 let flawed        = vector(2) + 1
 let supply        = 0
 
@@ -196,28 +193,40 @@ while line < 2
   else
     let const.reference_ua[line] = i(vsourceref) * 1e6
   end
-  let const.ramp_ua[line] = abs(i(lramp)) * 1e6
+  let const.ramp_ua[line] = abs(i(vramp)) * 1e6
   let const.dump_ua[line] = abs(i(vdump)) * 1e6
 
-* conductance of each filter node from its real admittance at 1 Hz
-  alter iramp acmag = 0
+* Conductance of each filter node from its real admittance at 1 uHz, where the
+* filter capacitor's susceptance is far below a femtosiemens
+  alter vramp acmag = 0
   alter isinkprobe acmag = 1
-  ac lin 1 1 1
+  ac lin 1 1u 1u
   let const.sink_g[line] = real(1 / v(xdut.nfilt))
   alter isinkprobe acmag = 0
   alter isourceprobe acmag = 1
-  ac lin 1 1 1
+  ac lin 1 1u 1u
   let const.source_g[line] = real(1 / v(xdut.pfilt))
   alter isourceprobe acmag = 0
 
-* alpha of the capacitors from RAMP to IN
-  alter iramp acmag = 1
+* alpha as the capacitance on RAMP over C2, from the susceptances at 1 kHz
+  alter vramp acmag = 1
   ac lin 1 1k 1k
-  let const.alphas[line] = 1 / mag(i(vin))
+  let const.alphas[line] = abs(imag(i(vramp)) / imag(i(vin)))
+  alter vramp acmag = 0
   setplot const
 
 * The kit's model understates the noise of an off filter switch, so each filter
 * node gets the thermal noise of its own conductance from a noise-only source.
+* A conductance within the probe's resolution of zero (cold corners) is taken
+* at that resolution, which bounds its noise from above.
+  if abs(sink_g[line]) le least_g
+    let const.sink_g[line] = least_g
+    echo noise bench: the sink filter node conducts less than $&least_g S, taken at that bound
+  end
+  if abs(source_g[line]) le least_g
+    let const.source_g[line] = least_g
+    echo noise bench: the source filter node conducts less than $&least_g S, taken at that bound
+  end
   if (sink_g[line] > 0) & (source_g[line] > 0)
     let sink_r   = 1 / sink_g[line]
     let source_r = 1 / source_g[line]
@@ -225,8 +234,8 @@ while line < 2
     alter rsourcenoise = $&source_r
   end
 
-  echo noise contributions into IN, line $&line
-  noise v(isense) iramp dec 50 10 4k 1
+  echo noise contributions into RAMP, line $&line
+  noise v(rampsense) vramp dec 50 10 4k 1
   print all
   print all > dac_noise.txt
   let const.dac_rms[line] = onoise_total
@@ -235,9 +244,9 @@ while line < 2
 
   echo noise contributions of the reference, line $&line
   if line = 0
-    noise v(sinksense) iramp dec 50 10 4k 1
+    noise v(sinksense) vramp dec 50 10 4k 1
   else
-    noise v(sourcesense) iramp dec 50 10 4k 1
+    noise v(sourcesense) vramp dec 50 10 4k 1
   end
   print all
   print all > reference_noise.txt
@@ -252,16 +261,16 @@ while line < 2
 end
 setplot const
 
-let alpha_ac         = alphas[0]
+let alpha_cap        = alphas[0]
 let sink_switch_fs   = sink_g[0] * 1e15
 let source_switch_fs = source_g[0] * 1e15
-let sink_in_fa       = dac_rms[0] * 1e15
-let source_in_fa     = dac_rms[1] * 1e15
+let sink_ramp_pa     = dac_rms[0] * 1e12
+let source_ramp_pa   = dac_rms[1] * 1e12
 let sink_ref_pa      = reference_rms[0] * 1e12
 let source_ref_pa    = reference_rms[1] * 1e12
 let sink_ref_ua      = reference_ua[0]
 let source_ref_ua    = reference_ua[1]
-print alpha_ac sink_switch_fs source_switch_fs sink_in_fa source_in_fa sink_ref_pa source_ref_pa sink_ref_ua source_ref_ua
+print alpha_cap sink_switch_fs source_switch_fs sink_ramp_pa source_ramp_pa sink_ref_pa source_ref_pa sink_ref_ua source_ref_ua
 print ramp_ua dump_ua flawed
 
 * No figure unless every line and reference carries about IDAC, both filter
@@ -277,10 +286,10 @@ if (vecmin(ramp_ua) < idac_low * 1e6) | (vecmax(ramp_ua) > idac_high * 1e6) | (v
   let working = 0
 end
 if (vecmin(sink_g) < least_g) | (vecmin(source_g) < least_g) | (vecmax(sink_g) > 1e-6) | (vecmax(source_g) > 1e-6)
-  echo noise bench: a filter node has no off-switch conductance to its line (no figure)
+  echo noise bench: a filter node conducts negatively or above 1 uS to its line (no figure)
   let working = 0
 end
-if (alpha_ac < 2) | (alpha_ac > 1e4)
+if (alpha_cap < 2) | (alpha_cap > 1e4)
   echo noise bench: RAMP does not reach IN through C2 (no figure)
   let working = 0
 end
@@ -293,8 +302,10 @@ if (vecmin(dac_rms) <= 0) | (vecmin(reference_rms) <= 0)
   let working = 0
 end
 if working = 1
-  let reduction_sink_db   = 10 * log10(reference_rms[0] ^ 2 / alpha_ac / dac_rms[0] ^ 2)
-  let reduction_source_db = 10 * log10(reference_rms[1] ^ 2 / alpha_ac / dac_rms[1] ^ 2)
+* The DAC path reaches IN as its RAMP current over alpha, the reference at
+* IDAC over alpha has 1/alpha of the full-width reference's noise power.
+  let reduction_sink_db   = 10 * log10(reference_rms[0] ^ 2 * alpha_cap / dac_rms[0] ^ 2)
+  let reduction_source_db = 10 * log10(reference_rms[1] ^ 2 * alpha_cap / dac_rms[1] ^ 2)
   let reduction_db        = min(reduction_sink_db, reduction_source_db)
   print reduction_sink_db reduction_source_db
   print reduction_db

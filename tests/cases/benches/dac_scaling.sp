@@ -32,8 +32,8 @@ Bsource_ramp PSRC RAMP  I = V(PSRC, RAMP)  * V(D, VSS)  * 0.1 / 3.3
 Bsource_dump PSRC VDUMP I = V(PSRC, VDUMP) * V(DB, VSS) * 0.1 / 3.3
 Bsink_ramp   NSNK RAMP  I = V(NSNK, RAMP)  * V(DB, VSS) * 0.1 / 3.3
 Bsink_dump   NSNK VDUMP I = V(NSNK, VDUMP) * V(D, VSS)  * 0.1 / 3.3
-Rsource_leak PSRC VSS 1e15
-Rsink_leak   NSNK VSS 1e15
+Gsource_out PSRC VSS PSRC VSS {out_g}
+Gsink_out   NSNK VSS NSNK VSS {out_g}
 
 * RAMP reset, and clamps that give RAMP an operating point while RSTE is off
 Sreset RAMP VCM RSTE VSS steer
