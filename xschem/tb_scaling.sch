@@ -64,7 +64,11 @@ C {gnd.sym} 220 330 2 0 {name=l36 lab=GND}
 C {vsource.sym} 320 300 0 0 {name=Vrsteb value="pulse(\{vdd\} 0 0.95n 0.1n 0.1n 7.665625n 976.5625n)"}
 C {lab_pin.sym} 320 270 0 0 {name=l37 lab=RSTEB}
 C {gnd.sym} 320 330 2 0 {name=l38 lab=GND}
-C {code_shown.sym} -560 480 0 0 {name=measure only_toplevel=false value=".control
+C {code_shown.sym} -560 480 0 0 {name=measure only_toplevel=false value="* The charge is the integral of a capacitor current, which the trapezoidal
+* method lets ring from step to step after the RSTE edge (alpha 93.7 against
+* 99.6 on the extracted DAC at tt), so the Gear method is used.
+.option method=gear
+.control
 let period   = 1 / 1.024e6
 let window   = period / 100
 let periods  = 6
