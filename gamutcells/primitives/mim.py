@@ -36,6 +36,7 @@ class Case(cases.Case):
     unit_l: float
     units: list[int] = field(default_factory=lambda: [1, 8])
     dummy_rings: int = 1
+    columns: int = 0  # units across the inner grid, 0 for the automatic shape
 
     kind = "mim"
 
@@ -50,6 +51,11 @@ class Case(cases.Case):
             self.fail("units", f"every count must be at least 1, not {self.units}")
         if self.dummy_rings < 0:
             self.fail("dummy_rings", f"must be 0 or more, not {self.dummy_rings}")
+        if self.columns < 0:
+            self.fail("columns", f"must be 0 for the automatic shape or a count of unit columns, not {self.columns}")
+        fault = columns_fault(self.units, self.columns)
+        if fault:
+            self.fail("columns", fault)
         return self
 
 
@@ -106,18 +112,32 @@ def odd_plan(counts, beside=1):
     return plan
 
 
-def grid_shape(counts, paired=False):
+def plan_limits(counts):
+    """Cells the grid must hold, and its least rows and columns, for these counts and their odd plan."""
+    plan = odd_plan(counts)
+    total = sum(counts) + sum(1 for group in plan.values() if group is None)
+    least_rows = 1 + 2 * max((abs(row) for row, _ in plan), default=0)
+    least_columns = 1 + 2 * max((abs(column) for _, column in plan), default=0)
+    return total, least_rows, least_columns
+
+
+def grid_shape(counts, paired=False, columns=0):
     """Rows and columns of the inner grid, with a centre cell when a group is odd.
 
     A grid of units is near square in cells. A grid of unit pairs is chosen for
     the least area inside one ring, a pair being about 1.6 rows wide and a ring
-    column 0.6 of a pair.
+    column 0.6 of a pair. Given columns, the grid takes the fewest rows that
+    hold every cell, odd where a group is odd.
     """
-    plan = odd_plan(counts)
+    total, least_rows, least_columns = plan_limits(counts)
     odd = sum(count % 2 for count in counts)
-    total = sum(counts) + sum(1 for group in plan.values() if group is None)
-    least_rows = 1 + 2 * max((abs(row) for row, _ in plan), default=0)
-    least_columns = 1 + 2 * max((abs(column) for _, column in plan), default=0)
+    if columns:
+        if columns < least_columns or (odd and columns % 2 == 0):
+            raise ValueError(f"{columns} columns cannot hold the centred plan of {counts}")
+        rows = max(least_rows, -(-total // columns))
+        if odd and rows % 2 == 0:
+            rows += 1
+        return rows, columns
     side = math.isqrt(total)
     if not paired:
         shapes = [(rows, columns) for rows in range(max(1, side - 1), side + 3) for columns in range(rows, rows + 3)]
@@ -135,13 +155,13 @@ def grid_shape(counts, paired=False):
     return best[1]
 
 
-def centroid_grid(counts, beside=1, paired=False):
+def centroid_grid(counts, beside=1, paired=False, columns=0):
     """Group index (or None for a filler dummy) of every inner cell, by row and column.
 
     Cells go out from the centre in point-symmetric pairs. The smallest group
     takes the innermost pairs, so every group's centroid is the array's centre.
     """
-    rows, columns = grid_shape(counts, paired)
+    rows, columns = grid_shape(counts, paired, columns)
     grid = [[None] * columns for _ in range(rows)]
     middle = ((rows - 1) // 2, (columns - 1) // 2)
     centre = ((rows - 1) / 2, (columns - 1) / 2)
@@ -193,11 +213,46 @@ def paired(counts):
     return 2 * rows * columns <= single_rows * single_columns
 
 
-def unit_grid(counts, beside=1):
+def columns_fault(counts, columns):
+    """Why an array of these counts cannot be drawn columns units wide, or None if it can.
+
+    Columns count units in both layouts, so a paired array takes an even
+    count. Whether units are paired is decided from the counts alone, as for
+    the automatic shape, which a count of zero leaves to grid_shape.
+    """
+    if not columns:
+        return None
+    pairs = paired(counts)
+    cells = [count // 2 for count in counts] if pairs else counts
+    width = columns // 2 if pairs else columns
+    odd = [group + 1 for group, count in enumerate(cells) if count % 2]
+    _, _, least = plan_limits(cells)
+    what = "pairs" if pairs else "units"
+    if pairs and columns % 2:
+        return (f"columns counts units, and units {counts} are drawn in side-by-side pairs of one group, "
+                f"so it must be even, not {columns}")
+    if width < least:
+        need = least * 2 if pairs else least
+        return (f"columns counts units, and the two odd {what[:-1]} counts of {cells} place {what} on both sides "
+                f"of the centre cell, so a row needs {least} {what}, that is columns of at least {need}, not {columns}")
+    if odd and width % 2 == 0:
+        step = 2 if pairs else 1
+        group = "groups" if len(odd) > 1 else "group"
+        numbers = " and ".join(str(number) for number in odd)
+        return (f"columns counts units, and {group} {numbers} {'have' if len(odd) > 1 else 'has'} an odd number of "
+                f"{what}, so a row must hold an odd number of {what} about a centre cell, "
+                f"such as columns = {columns - step} or {columns + step}, not {columns}")
+    return None
+
+
+def unit_grid(counts, beside=1, columns=0):
     """Group index (or None) of every inner unit, each pair spread over two columns."""
+    fault = columns_fault(counts, columns)
+    if fault:
+        raise ValueError(fault)
     if not paired(counts):
-        return centroid_grid(counts, beside)
-    grid = centroid_grid([count // 2 for count in counts], paired=True)
+        return centroid_grid(counts, beside, columns=columns)
+    grid = centroid_grid([count // 2 for count in counts], paired=True, columns=columns // 2)
     return [[group for group in row for _ in range(2)] for row in grid]
 
 
@@ -213,11 +268,12 @@ def centroid_offsets(grid, groups):
 
 
 def describe(case):
-    """One sentence on how the groups of a case are placed about the array centre."""
+    """How the groups of a case are placed about the array centre, and the grid's shape where columns set it."""
     counts = case.units
-    if paired(counts):
+    pairs = paired(counts)
+    if pairs:
         counts = [count // 2 for count in counts]
-    grid = centroid_grid(counts, paired=paired(case.units))
+    grid = centroid_grid(counts, paired=pairs, columns=case.columns // 2 if pairs else case.columns)
     offsets = centroid_offsets(grid, range(len(counts)))
     plan = odd_plan(counts)
     centre = grid[(len(grid) - 1) // 2][(len(grid[0]) - 1) // 2] if len(grid) % 2 and len(grid[0]) % 2 else None
@@ -227,7 +283,7 @@ def describe(case):
         row, column = offsets[group]
         return (f"Group {centre + 1} takes the centre cell and group {group + 1} the cell beside it in the same row, "
                 f"because two single units have no common centroid, so the centroid of group {group + 1} "
-                f"lies {math.hypot(row, column):g} unit pitch off the array centre.")
+                f"lies {math.hypot(row, column):g} unit pitch off the array centre.{shape_note(case, grid, pairs)}")
     if plan and centre is None:
         where = ("Each group takes three cells about an empty centre cell, their offsets summing to zero "
                  "and one set the mirror image of the other, and fills point-symmetric pairs beyond")
@@ -240,9 +296,21 @@ def describe(case):
         where = f"Group {centre + 1} takes the centre cell and both groups fill point-symmetric pairs around it"
     else:
         where = "Both groups fill point-symmetric pairs about the array centre"
-    if paired(case.units):
+    if pairs:
         where = where.replace("the centre cell", "the centre pair of units").replace("three cells", "three unit pairs")
-    return f"{where}, so both centroids are exactly at the centre of the cell grid."
+    return f"{where}, so both centroids are exactly at the centre of the cell grid.{shape_note(case, grid, pairs)}"
+
+
+def shape_note(case, grid, pairs):
+    """A second sentence giving the inner grid's shape where the case sets its columns."""
+    if not case.columns:
+        return ""
+    fillers = sum(line.count(None) for line in grid) * (2 if pairs else 1)
+    across = f"{case.columns} units ({case.columns // 2} pairs)" if pairs else f"{case.columns} unit"
+    across += "s" if case.columns > 1 and not pairs else ""
+    spare = f", {fillers} of them dummies" if fillers else ""
+    rows = f"{len(grid)} rows" if len(grid) > 1 else "one row"
+    return f" The inner grid is set to {rows} of {across}{spare}."
 
 
 def with_ring(grid, rings):
@@ -289,7 +357,7 @@ def build(case, device_gds):
     unit = devices(case)[0]
     view = UnitView(canvas, device_gds[unit], unit.name)
     pairs = paired(case.units)
-    grid = with_ring(unit_grid(case.units), case.dummy_rings)
+    grid = with_ring(unit_grid(case.units, columns=case.columns), case.dummy_rings)
     rows, columns = len(grid), len(grid[0])
 
     # columns keep capm.11 between a capacitor and its neighbour's bottom plate,

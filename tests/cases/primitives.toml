@@ -328,6 +328,30 @@ unit_l       = 15.0
 units        = [6, 2]
 dummy_rings  = 0
 
+# The DAC's C2 and C3 drawn wide and low to fill a device row. Columns count
+# units, and 30 are 15 pairs, so the single C2 pair keeps the centre cell.
+[[mim]]
+name         = "2x196w"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [2, 196]
+dummy_rings  = 0
+columns      = 30
+
+[[mim]]
+name         = "3x40w"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [3, 40]
+columns      = 15
+
+[[mim]]
+name         = "3x11w"
+unit_w       = 4.81
+unit_l       = 4.81
+units        = [3, 11]
+columns      = 7
+
 # ---------------------------------------------------------------- guards
 [[guard]]
 name       = "pnb"
