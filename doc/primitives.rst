@@ -139,7 +139,12 @@ centroid is exact in place and not only in cells. Top plates rise on the right
 and bottom plates on the left, so no riser crosses the other plate of its own
 group. A met4 shield on BODY runs in every gap between plates that are not
 shared, so each unit sees the same wiring capacitance between its own plates.
-The ports are TOP1, BOT1, TOP2, BOT2 and BODY.
+The inner grid is near square unless ``columns`` sets the number of units
+across it, in which case it takes the fewest rows that hold every unit with
+exact centroids (a paired array needs an even count, and some counts are
+refused where the centroid needs the other parity). A wide, low array fits a
+floorplan row, as the integrator's C2/C3 array does. The ports are TOP1, BOT1,
+TOP2, BOT2 and BODY.
 
 2.5 Guard ring and deep n-well enclosure (gc_guard)
 ---------------------------------------------------
@@ -370,6 +375,15 @@ SIGNOFF PASS with all 51 cells clean in DRC, LVS and extraction.
    * - gc_mim_f0
      - 6 : 2 units of 15 µm × 15 µm, no dummy ring
      - 2,936
+   * - gc_mim_2x196w
+     - 2 : 196 units of 4.81 µm × 4.81 µm, 30 columns, no dummy ring
+     - 13,135
+   * - gc_mim_3x40w
+     - 3 : 40 units of 4.81 µm × 4.81 µm, 15 columns
+     - 6,789
+   * - gc_mim_3x11w
+     - 3 : 11 units of 4.81 µm × 4.81 µm, 7 columns
+     - 3,717
    * - gc_guard_pnb
      - p+ ring around gc_mirror_nb, 1 µm
      - 2,632
