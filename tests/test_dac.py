@@ -144,11 +144,12 @@ def test_garbled_c3_file_fails(tmp_path, text):
         sizing.c3_count(196, path)
 
 
-def test_c3_count_rounds_to_alpha():
+def test_c3_count_rounds_to_the_nearest_even_count():
     found = {"c2_ff": 100.0, "cp_ff": 1000.0, "unit_ff": 50.0}
     assert integrator.c3_units(found, 100.0) == 178
-    assert integrator.c3_units({**found, "cp_ff": 1024.0}, 100.0) == 178
-    assert integrator.c3_units({**found, "cp_ff": 1026.0}, 100.0) == 177
+    assert integrator.c3_units({**found, "cp_ff": 1045.0}, 100.0) == 178
+    assert integrator.c3_units({**found, "cp_ff": 1055.0}, 100.0) == 176
+    assert integrator.c3_units({**found, "cp_ff": 945.0}, 100.0) == 180
 
 
 def test_c3_count_with_no_room_fails():
@@ -180,3 +181,32 @@ def test_block_met4_keeps_its_spacing_within_a_net_too(cell):
     top = drawn.cell(cell)
     met4 = db.Region(top.begin_shapes_rec(drawn.layer(*tech.MET4))).merged()
     assert met4.space_check(tech.MET4_SPACE).count() == 0
+
+
+def block_met3_near_plates(layout, top, clearance):
+    """Met3 of the block's own tracks within clearance of a MiM plate of any part."""
+    from gamutcells import tech
+
+    own = db.Region(top.shapes(layout.layer(*tech.MET3)))
+    plates = db.Region(top.begin_shapes_rec(layout.layer(*tech.CAPM))).merged()
+    return own.interacting(plates.sized(clearance))
+
+
+def test_block_tracks_keep_clear_of_mim_plates(built):
+    _, _, _, layout, top = built
+    # 1.34 um from the plate (capm.11) less one database unit
+    assert block_met3_near_plates(layout, top, 1339).is_empty()
+
+
+def test_track_beside_a_plate_is_found(built):
+    from gamutcells import tech
+
+    _, _, _, layout, top = built
+    plate = next(iter(db.Region(top.begin_shapes_rec(layout.layer(*tech.CAPM))).merged().each()))
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    cell = copy.create_cell("probe")
+    cell.shapes(copy.layer(*tech.CAPM)).insert(plate)
+    box = plate.bbox()
+    cell.shapes(copy.layer(*tech.MET3)).insert(db.Box(box.left, box.bottom - 1000, box.right, box.bottom - 500))
+    assert not block_met3_near_plates(copy, cell, 1339).is_empty()

@@ -121,13 +121,18 @@ def edged_deck(bench_text, fall, rise):
     return "\n".join(lines)
 
 
-@pytest.mark.parametrize("fall, rise, least", [
-    ((41.25e-6, 41.26e-6), (41.25e-6, 41.26e-6), 0.0),
-    ((41.255e-6, 41.265e-6), (41.25e-6, 41.26e-6), BAND),
-    ((41.25e-6, 41.35e-6), (41.25e-6, 41.35e-6), BAND),
+# CLRB must rise within 1 ns after CLR falls, both edges within 10 ns
+@pytest.mark.parametrize("corner, fall, rise, least", [
+    ("fast",      (41.25e-6, 41.26e-6),   (41.25e-6, 41.26e-6),   0.0),
+    ("fast",      (41.25e-6, 41.26e-6),   (41.251e-6, 41.261e-6), 0.0),
+    ("fast",      (41.25e-6, 41.251e-6),  (41.251e-6, 41.252e-6), 0.0),
+    ("slow_cold", (41.25e-6, 41.251e-6),  (41.251e-6, 41.252e-6), 0.0),
+    ("fast",      (41.251e-6, 41.252e-6), (41.25e-6, 41.251e-6),  BAND),
+    ("fast",      (41.255e-6, 41.265e-6), (41.25e-6, 41.26e-6),   BAND),
+    ("fast",      (41.25e-6, 41.35e-6),   (41.25e-6, 41.35e-6),   BAND),
 ])
-def test_clear_edges_outside_the_rule_step_idac(tmp_path, fall, rise, least):
-    deck = bench_deck("powerup", "fast", cells())
+def test_clear_edges_outside_the_rule_step_idac(tmp_path, corner, fall, rise, least):
+    deck = bench_deck("powerup", corner, cells())
     found = runs_transient.simulate(tmp_path, "powerup", edged_deck(deck, fall, rise), ["idac_step_pct"])
     if least:
         assert abs(found["idac_step_pct"]) > least, found

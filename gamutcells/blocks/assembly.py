@@ -24,6 +24,10 @@ PAD_WIDTH        = {tech.MET2: 400, tech.MET3: 500}
 VERTICAL_SPACE   = 400
 CLEARANCE        = {tech.MET2: 280, tech.MET3: 400}
 
+# A met3 track keeps 1.34 um from a MiM plate (capm.11) and 1.2 um from its
+# met3 bottom plate, which reaches 0.2 um past it (capm.2b_a).
+MIM_CLEARANCE    = 1400
+
 METALS = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
 
 # metal below, its cut, the cut's size, its least enclosure and the enclosure
@@ -201,6 +205,7 @@ class Assembly:
                       for spec in METALS}
         self.parts_met3 = self.metal[tech.MET3].dup()
         self.parts_met4 = self.metal[tech.MET4].dup()
+        self.parts_capm = db.Region(self.canvas.top.begin_shapes_rec(self.canvas.layer(tech.CAPM))).merged()
         self.pads = {}
         self.row_top = self.canvas.bbox().top
         self.row_bottom = self.canvas.bbox().bottom
@@ -335,7 +340,7 @@ class Assembly:
         others = self.parts_met3 + taken
         for pads in self.pads.values():
             others += pads
-        keep_out = others.merged().sized(CLEARANCE[tech.MET3])
+        keep_out = others.merged().sized(CLEARANCE[tech.MET3]) + self.parts_capm.sized(MIM_CLEARANCE)
         low = (self.row_bottom - 4 * TRACK_WIDTH) // TRACK_STEP * TRACK_STEP
         high = -(-(self.row_top + 4 * TRACK_WIDTH) // TRACK_STEP) * TRACK_STEP
         stacks = [(stack, self._obstacles(stack)) for stack in self.stacks if stack.net == net]

@@ -182,8 +182,12 @@ def ramp_capacitances(extracted, folder):
 
 
 def c3_units(found, alpha):
-    """The C3 unit count that brings (C2 + C3 + Cp) / C2 nearest alpha."""
-    units = round((alpha * found["c2_ff"] - found["c2_ff"] - found["cp_ff"]) / found["unit_ff"])
+    """The even C3 unit count that brings (C2 + C3 + Cp) / C2 nearest alpha.
+
+    An even count keeps the array in side-by-side pairs, its denser layout, at the
+    cost of up to one unit (half a step of alpha per unit) of rounding.
+    """
+    units = 2 * round((alpha * found["c2_ff"] - found["c2_ff"] - found["cp_ff"]) / found["unit_ff"] / 2)
     if units < 1:
         raise BuildError(f"C2 {found['c2_ff']:.1f} fF and Cp {found['cp_ff']:.1f} fF leave no C3 for alpha {alpha:g}")
     return units

@@ -24,17 +24,18 @@ PARTS = [
     ("c23",           "gc_mim_c23"),
 ]
 
-# The deep n-well sits in the bottom row beside the NMOS pair, and the MiM arrays
-# take the top row, beside the RAMP reset switch, so no vertical from a device
-# row crosses a plate.
+# The deep n-well sits in the bottom row beside the NMOS pair. The filter
+# capacitors and the RAMP reset switch share the row below the C2/C3 array, and
+# every DAC net that reaches the array passes beside the filters.
 ROWS = [
     ["sink", "filter_sink", "sink_ramp", "sink_dump"],
     ["source_ramp", "source_dump", "filter_source", "source"],
-    ["ramp_reset", "filters", "c23"],
+    ["ramp_reset", "filters"],
+    ["c23"],
 ]
 
-# Wide gaps hold the long tracks, the one below the MiM row every track of a plate.
-ROW_GAPS = [6000, 10000]
+# Wide gaps hold the long tracks, the one below each MiM row every track of a plate.
+ROW_GAPS = [6000, 6000, 10000]
 
 # ------------------------------------------------------------------ nets
 # Side B of each DAC pair is its diode. Each filter switch takes CLR and CLRB

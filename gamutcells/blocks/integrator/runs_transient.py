@@ -45,6 +45,10 @@ OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-19"
 # The charge tolerance stalls the time step at the RSTE edge once M1 has its cascode,
 # so the runs with the cascode keep the default.
 CASCODE_OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-12"
+# The closed loop stalls at tt with the trapezoidal method (timestep too small on
+# M1's body with C3 at 204 units), and its charges are capacitor currents that
+# the trapezoidal method lets ring, so the loop runs with the Gear method.
+LOOP_OPTIONS    = CASCODE_OPTIONS + " method=gear"
 START_OPTIONS   = ".option reltol=1e-4"
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
@@ -599,7 +603,7 @@ def loop_deck(corner, amplifier, switch, caps, design, stimulus, periods, note="
                    f"C3 {caps['C3'] * 1e12:.4f} pF ideal at MiM {CORNERS[corner][3]}, RAMP Cp "
                    f"{caps['ramp'] * 1e15:.0f} fF, OUT wiring {caps['out'] * 1e15:.0f} fF, sensor "
                    f"{caps['sensor'] * 1e12:g} pF; stimulus {stimulus}{'; ' + note if note else ''}",
-                   options=CASCODE_OPTIONS)
+                   options=LOOP_OPTIONS)
     lines += [f"vdd vdd 0 {vdd:g}", "vss vss 0 0", f"vcm vcm 0 {design.vcm:g}", *phases]
     lines += amplifier("out", "g")
     # switches: G-OUT and RAMP on RSTE, plates on RST, C1 opened at both plates on RST, CLR

@@ -55,6 +55,7 @@ BAND_LOW         = 10.0
 C1_UNITS         = 4       # C1 in units that CAUX shares, in one array without dummies
 FILTER_UNIT      = 1.0e-12 # large units for the filter capacitors, which need no matching
 C23_RINGS        = 0
+C23_COLUMNS      = 30      # unit columns of the C2/C3 array, 7 rows as wide as the device rows
 
 
 # C3's unit count set against the extracted Cp (make c3)
@@ -355,7 +356,7 @@ def size(design, table, rows):
         name = "sink" if kind == "n" else "source"
         # the filter is sized where its switch conducts most, the output device where it is quietest;
         # the switch is held off with its gate at the rail, but the table stops at VGS = 0, so its
-        # resistance there is taken as the least the switch has
+        # channel there is taken as the most it conducts; the node's junctions are not counted
         resistances = {corner: K * kelvin(CORNER_TEMPS[corner]) / Q
                        / (table.at(kind, corner, FILTER_L, 0.3, vgs=0.0).id_per_um * FILTER_W)
                        for corner in corners}
@@ -371,8 +372,8 @@ def size(design, table, rows):
         dac_noise = max(dac_noise, gm_out * math.sqrt(own * (1 + share)) / design.alpha)
         sizing.add(Part(f"filter_{name}", "switch", {"type": kind, "w": FILTER_W, "l": FILTER_L},
                         f"gate on CLR (CLRB for the PMOS), so fully on during CLR and held off at its rail "
-                        f"outside it, body on the line; at least {resistance / 1e9:.0f} GOhm off at {leaky}, "
-                        f"where it conducts most (the table's bound at VGS = 0)"))
+                        f"outside it, body on the line; its channel {resistance / 1e9:.0f} GOhm at VGS = 0 "
+                        f"at {leaky}, where it conducts most (the node's junctions are not counted)"))
         sizing.cap(f"{name} filter", capacitance,
                    f"in-band filter noise {share:.0%} of the output device's own at {leaky}, "
                    f"pole {1 / (2 * math.pi * resistance * capacitance):.3g} Hz")
@@ -549,7 +550,7 @@ def size(design, table, rows):
         return max(1, math.ceil(farads / (unit_ff * 1e-15) - 1e-9))
 
     sizing.add(Part("c23", "mim", {"unit_w": side, "unit_l": side, "units": [design.c2_units, c3_units],
-                                  "dummy_rings": C23_RINGS},
+                                  "dummy_rings": C23_RINGS, "columns": C23_COLUMNS},
                     f"C2 (RAMP to IN) and C3 (RAMP to VSS) in one common-centroid array, units of "
                     f"{unit_ff:g} fF, {side:g} um square, with no dummy ring: the ring would take 23 % of the "
                     f"array, and the alpha row's 2 % window is four times the primitives' ratio limit"))
