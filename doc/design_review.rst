@@ -58,7 +58,8 @@ that review.
      - Gate lines filtered below 10 Hz. Reference is the same unit at the
        same density with a noiseless gate bias. S2 changes how the filter
        switch is held.
-     - integrator:spec:noise, unbuilt:integrator:powerup_dac_filters
+     - integrator:spec:noise, and the power-up tests of the DAC netlists
+       (section 5)
    * - R5 Sampled noise on IN is invisible to the static noise row
      - Noise sampled on CAUX gives about 2 pA rms in 4 kHz at IN, and alone
        limits SNR to 69.6 dB at full scale.
@@ -146,10 +147,11 @@ each figure below names the one that made it.
        Benches started from a DC point begin settled and pass.
      - high
      - Filter switches fully on while CLR is asserted, CLR held at least
-       32 periods. Gate and body of each switch on the line outside CLR.
-       Power-up transient from all nodes at 0 V.
-     - unbuilt:integrator:powerup_dac_filters, integrator:spec:noise
-     - not built yet
+       32 periods. Gate and body of each switch on the line outside CLR
+       (the gate is on the rail since section 5). Power-up transient from
+       all nodes at 0 V.
+     - the power-up tests of the DAC netlists, integrator:spec:noise
+     - settled in section 5
      - Off current 27.1 pA at 85 °C and 9.2 fA at −40 °C (NMOS). Line time
        constant 3.66 ms at 85 °C and 12.3 s at −40 °C on 1 pF
        (``s2_filter_leakage.py``, tt). Lines settle in 3.30 µs with CLR
@@ -425,8 +427,9 @@ rejection through the bias network, and it estimated by hand only that the
 offset and tone stretch rows fail by the mechanism of B1. The supply rejection
 is measured by the psrr bench on the extracted amplifier with its bias
 network. The others stand under the rows of the benches that will measure
-them: integrator:spec:settling, unbuilt:integrator:powerup_dac_filters,
-unbuilt:integrator:cds_bench and unbuilt:integrator:tone_bench.
+them: integrator:spec:settling, unbuilt:integrator:cds_bench and
+unbuilt:integrator:tone_bench. The kick on the filter nodes at the release of
+CLR was later measured by the power-up bench (section 5).
 
 4.1 Fixes and runs
 ------------------
@@ -448,9 +451,12 @@ wrote the report.
        amplifier gives 70.46 dB at slow (gc_integrator datasheet, section
        2.3). loop, the closed first integrator at tt with ideal switches and
        the 20 pF sensor: OUT 1.6446 V after the first integration against
-       VINT = 1.65 V, drift −0.91 mV a period, DC gain 683, 10 nA integrated
-       at −9.4 % of the ideal charge, alpha 110.5 seen from the loop, against
-       the reviewer's 1.2475 V, −4.1 mV, 49 % and 150 to 275.
+       VINT = 1.65 V, drift −0.92 mV a period, DC gain 693, 10 nA integrated
+       at −9.5 % of the ideal charge, alpha 113.7 seen from the loop (less
+       the drift), against the reviewer's 1.2475 V, −4.1 mV, 49 % and 150 to
+       275. Since C3 was set to 204 units the run uses the Gear method,
+       because the trapezoidal method stalled on M1's body, and its
+       integration error is within 0.1 % of the earlier run's −9.43 %.
      - open: the DC gain passes the OSR of 128, but the integration error
        fails the run's 2 % limit and the sizing's leak estimate (2504) is
        3.6 times too high. The cause is not found. Pending as
@@ -461,3 +467,113 @@ wrote the report.
        slow_cold, fast and slow, and every mirror output is within 2.2 % of
        its sized current.
      - settled
+
+5 Review of the filter switch drive
+===================================
+
+The power-up bench on the drawn DAC schematics found IDAC stepping by 4.6 % at
+tt and 60 % at fast when CLR fell, against the 1 % of the power-up rule. Each
+filter switch then had its gate put on the line outside CLR by two
+transmission gates. The gate line was charged from the mirror line itself
+while the switch still conducted, and the main gate swung only to the line
+while its half-size dummies swung from rail to rail. The plan was changed so
+that each filter switch takes CLR and CLRB directly, its gate on the rail and
+its body on the line outside CLR, and the four transmission gates were removed
+(gc_integrator plan, section 2.2).
+
+The changed plan was given to a reviewer who had no part in it, with the
+specification's limits and the text of the power-up and noise benches that
+the DAC must pass, and the repository's netlists and benches to build decks
+from. It worked by ngspice 45 runs on the schematic netlists and by hand
+calculation, and ran nothing on the extracted DAC. Its findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 8 34
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+   * - F1
+     - The rule then in the plan (edges within 10 ns, CLR and CLRB crossing
+       within 1 ns) does not keep the step under 1 %. With CLR falling 1 ns
+       after CLRB rises the step is 1.09 % at fast with 10 ns edges, and
+       with 1 ns edges 5.99 % at fast, 3.57 % at slow_cold, 1.43 % at fs,
+       1.27 % at tt and 1.19 % at sf. CLRB rising first turns on the
+       line-side dummy, which kicks NDAC from 1.188 V to 1.682 V while the
+       main switch still conducts, and the filter node is left 10.1 mV high
+       (fast). With the opposite order the step was at most 0.63 %.
+     - high
+     - CLR falls first and CLRB rises within 1 ns after it, both edges
+       within 10 ns (CLRB taken from CLR through one inverter). The
+       power-up tests of the DAC netlists run both orders.
+   * - F2
+     - The noise bench on the schematic netlists gives 15.66 dB at tt,
+       16.18 dB at slow, 14.89 dB at fast and 16.09 dB at fast_hot, against
+       at least 17 dB, the source line's filter noise being above the output
+       device's own. The filter node's conductance there is three
+       zero-biased junctions of about 0.29 pS each at tt, largest at fast.
+     - medium
+     - None to the design. The schematic netlists carry no diffusion
+       geometry, and the kit's model then gives each junction a conductance
+       near 0.36 pS whatever its size. A one-device operating point at tt
+       (0.84 µm by 16 µm, VBD = 0) gives 3.59e-13 S without the diffusion
+       areas and perimeters and 4.06e-15 S with those drawn. The noise row
+       is taken on the extracted DAC (section 5.1).
+   * - F3
+     - During power-up the filter junctions are forward biased for a
+       while. PFILT rises above PDAC by up to 0.575 V at tt with the
+       bench's 10 µs VDD ramp, and by 1.04 V at tt with CLR at 3.3 V before
+       VDD rises. NDAC rises above NFILT by at most 0.60 V. IDAC still
+       settles within 0.58 % in every such case. The kit has no parasitic
+       bipolar devices, so latch-up can neither be shown nor ruled out
+       by simulation.
+     - low
+     - Not fixed. The block's power-up order should keep CLR from leading
+       VDD, and the isolated p-well on NDAC and the n-well on PDAC need a
+       latch-up review of the block layout.
+
+The reviewer found the filter nodes resting on their lines at all seven
+corners with gmin at 1e-21 S (at most 2.46 µV off, 1.14e-3 % of IDAC), no gate
+or gate-induced drain current in the model with the gate on the rail, and
+IDAC within 0.57 % with VDD ramped in 1 µs and CLR asserted late. These
+cases did not fail.
+
+5.1 Fixes and runs
+------------------
+
+The figures below are from the power-up tests of the DAC netlists
+(test_powerup_dac) and from the integrator sign-off run on the extracted DAC
+recorded in the gc_integrator datasheet, section 3.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - finding
+     - run and figure
+     - status
+   * - F1
+     - From all nodes at 0 V with CLR falling at 41.25 µs and CLRB rising
+       with it (10 ns edges), IDAC is within 0.58 % of its final value at
+       all seven corners (0.27 % tt, 0.15 % slow, 0.58 % fast, 0.19 %
+       slow_cold, 0.16 % fast_hot, 0.30 % sf, 0.17 % fs), settled 0.76 to
+       5.07 µs after the VDD ramp. Inside the rule, CLRB 1 ns after CLR
+       steps IDAC by 0.38 % at fast (10 ns edges), 0.62 % at fast and
+       0.32 % at slow_cold (1 ns edges). Outside it the step is 5.99 %
+       (CLRB 1 ns before CLR, fast), 3.58 % (5 ns before), 1.62 % (CLRB 5 ns
+       after CLR) and 1.22 % (100 ns edges). The filter rest bench at 85 °C
+       leaves IDAC 2.6e-4 % (slow) and 7.4e-4 % (fast_hot) off.
+     - settled
+   * - F2
+     - On the extracted DAC the noise bench gives 20.01 dB at tt,
+       17.07 dB at slow and 19.92 dB at fast. The filter nodes conduct
+       17.1 fS (sink) and 0.88 fS (source) at tt, 17.4 pS and 0.67 pS at
+       slow (85 °C), and below the bench's resolution of 1e-20 S at fast
+       (−40 °C), where the bound is taken.
+     - settled for the row, with a thin margin at slow
+   * - F3
+     - none
+     - open

@@ -155,11 +155,13 @@ The DAC is a charge pump. Its PMOS source and NMOS sink each carry IDAC
 (3 µA) from an output device that stands in one ``gc_pair`` with its own diode,
 interdigitated ABBA. The amplifier's bias network sinks 3 µA from the PMOS
 diode (PDAC) and sources 3 µA into the NMOS diode (NDAC). Each output's gate
-line is filtered by a switch held off with its gate and body on the line and a
-MiM capacitor. During CLR each filter switch is driven fully on by two gate
-select gates. D steers the source into RAMP and the sink into VDUMP, and DB
-the other way. C3 turns the current on RAMP into a ramp and C2 couples the
-ramp to C2P, which the block joins to IN. RSTE joins RAMP to VCM through a
+line is filtered by a switch and a MiM capacitor (2 pF on the sink line, 1 pF
+on the source line). Each filter switch takes CLR and CLRB directly, so it is
+fully on during CLR and held off outside it with its gate on the rail, while
+its body stays on the line and its half-size dummies switch on the opposite
+phase. D steers the source into RAMP and the sink into VDUMP, and DB the
+other way. C3 turns the current on RAMP into a ramp and C2 couples the ramp
+to C2P, which the block joins to IN. RSTE joins RAMP to VCM through a
 transmission gate with its dummies on the RAMP side.
 
 The ports are listed below.
@@ -179,7 +181,9 @@ The ports are listed below.
      - DAC bit and its complement
    * - CLR, CLRB
      - input
-     - power-up clear: the filter switches are fully on while CLR is high
+     - power-up clear: the filter switches are fully on while CLR is high.
+       CLR must fall first and CLRB rise within 1 ns after it, both edges
+       within 10 ns.
    * - RSTE, RSTEB
      - input
      - early reset phase: RAMP is joined to VCM while RSTE is high
@@ -202,22 +206,28 @@ The ports are listed below.
 3.2 C2, C3 and alpha
 --------------------
 
-C2 is 2 units and C3 196 units of 50 fF (4.81 µm square) in one
-common-centroid ``gc_mim`` array without a ring of dummies, 11,920 µm² for
-9.74 pF of MiM capacitance, 0.82 fF/µm². The count of C3 is set by ``make c3``
-against the capacitance extracted on RAMP. From the extracted DAC at tt, C2 is
-111.8 fF (the two units and 13.4 fF of wiring between C2P and RAMP), C3 is
-9,643.8 fF and every other capacitance on RAMP is 1,439 fF, so alpha computed
-by hand is 100.12. The scaling bench on the same extracted DAC gives 99.37 at
-tt, 0.75 % lower. A missing C2 unit would move either figure by a factor near
-two.
+C2 is 2 units and C3 204 units of 50 fF (4.81 µm square) in one
+common-centroid ``gc_mim`` array of 30 columns by 7 rows, with 4 filler
+dummies and no ring of dummies. The array is 200.38 µm by 65.55 µm
+(13,135 µm²), as wide as the DAC, and holds 10.14 pF of extracted MiM
+capacitance, 0.772 fF/µm². It misses the aim of 13,000 µm² by 1 %. The
+near-square shape of the same units would be lower in area but taller than
+the device rows, and the DAC larger. The count of C3 is set by ``make c3``
+against the capacitance extracted on RAMP, rounded to an even count so the
+units stay in side-by-side pairs. From the extracted DAC at tt, C2 is
+116.10 fF (the two units and their wiring between C2P and RAMP), C3 is
+10,037.5 fF and every other capacitance on RAMP is 1,484.05 fF, so alpha
+computed by hand is 100.24. The scaling bench on the same extracted DAC gives
+99.78 at tt, 0.46 % lower. A missing C2 unit would move either figure by a
+factor near two, and the planted fault that draws C2 from one unit gives
+alpha 172 to 177.
 
 3.3 Specification
 -----------------
 
 The rows below were measured on the extracted DAC by the integrator sign-off
-run on commit 6dcc4f9, in which DRC, LVS and extraction passed on all 19 cells
-of the amplifier and the DAC and both planted faults were caught.
+run on commit bd6f59d, in which DRC, LVS and extraction passed on all 18
+cells of the amplifier and the DAC and both planted faults were caught.
 
 .. list-table::
    :header-rows: 1
@@ -230,38 +240,60 @@ of the amplifier and the DAC and both planted faults were caught.
      - limit
      - result
    * - alpha
-     - 99.37
-     - 98.78
-     - 100.18
+     - 99.78
+     - 99.45
+     - 99.47
      - 98 to 102
      - met
    * - noise (dB)
-     - no figure
-     - 22.78
-     - no figure
+     - 20.01
+     - 17.07
+     - 19.92
      - at least 17
-     - not met at every corner
+     - met
 
 The scaling bench holds C2P at VCM, runs whole periods with D fixed in each
 state, and takes alpha as 2·IDAC·T_off over the difference of the charges into
 C2P in the two states, T_off being the time RST is off and IDAC read at VDUMP
-in the other state. The noise bench compares the current noise into C2P from
-10 Hz to 4 kHz with a reference device at the DAC's density whose noise power
-is divided by alpha, and adds the noise of a resistor of each off filter
-switch's conductance, read from the filter node's admittance at 1 Hz. At tt
-that admittance is dominated by the 2 pF filter capacitor and its real part
-reads −21 fS, below what the AC solution resolves, and at fast a fully-on gate
-select gate has a NaN noise contribution from the kit's model, so neither
-prints a figure. On the schematic the same bench gave 23.25 dB at tt.
+in the other state. The charge is integrated with the Gear method, because
+the trapezoidal method lets the current into C2P ring after the RSTE edge and
+read alpha 93.7 at tt on the same DAC.
 
-3.4 Limits of use
+The noise bench holds RAMP at VCM, as each reset does, and takes the noise of
+the DAC current into RAMP from 10 Hz to 4 kHz. That current reaches IN divided
+by alpha, which the bench reads as the capacitance on RAMP over C2 from the
+susceptances at 1 kHz (100.30 at tt). The reference is the DAC's output device
+at the DAC's density with a noiseless gate bias, whose noise power is divided
+by alpha. Each filter node is given the thermal noise of its own conductance,
+read from the real part of its admittance at 1 µHz (17.1 fS on the sink and
+0.88 fS on the source at tt, 17.4 pS and 0.67 pS at slow). At fast (−40 °C)
+both read below the bench's resolution of 1e-20 S and are taken at that
+bound. The slow corner limits the row, through the source line, whose 1 pF
+filter passes the noise of 0.67 pS of zero-biased junction.
+
+3.4 Power-up
+------------
+
+The power-up bench starts every node at 0 V, ramps VDD and IREF over 10 µs,
+holds CLR for the least CLR time and reads IDAC at RAMP and VDUMP against its
+final value at an operating point with gmin at 1e-21 S. On the DAC netlists
+with the amplifier's bias, IDAC is within 0.58 % of its final value when CLR
+falls and after it at all seven corners of the device table (fast is the
+worst) and settles 0.76 µs to 5.07 µs after the VDD ramp. The filter rest
+bench leaves IDAC 2.6e-4 % off at slow and 7.4e-4 % off at fast_hot (85 °C).
+The step at CLR release depends on the order of the clear lines (plan,
+section 2.2). All these figures are from the power-up tests of the DAC
+netlists (test_powerup_dac), which run in CI.
+
+3.5 Limits of use
 -----------------
 
-The DAC alone is 205.16 µm by 187.25 µm (38,415 µm²), against 36,990 µm² that
-the sizing report estimates for the whole block with its wiring allowance, so
-the block's area row is at risk until the DAC's parts are packed tighter. The
-power-up bench (on the schematics only) settles IDAC within 2 to 6 µs of CLR,
-but IDAC steps by 4.6 % at tt, 2.2 % at slow_cold and 60 % at fast when CLR
-falls, because the half-size dummies of the filter switches swing from rail to
-rail while the main gate swings only from its rail to the line. The alpha row
-is met at slow with a margin of only 0.78.
+The DAC is 200.38 µm by 155.37 µm (31,132 µm²). With the amplifier's
+7,140 µm² it leaves 1,728 µm² of the block's 40,000 µm² row for C1, CAUX, the
+reset and plate switches and the block's wiring, so the block's area row is at
+risk. The noise row is met at slow with a margin of only 0.07 dB. The filter
+junctions are forward biased for a short time during power-up, and the
+latch-up of the isolated p-well on NDAC and the n-well on PDAC has not been
+reviewed (Design review record, section 5, finding F3). The power-up and
+filter rest figures are from schematic netlists, which carry no diffusion
+geometry, so their filter time constants are shorter than in the drawn DAC.

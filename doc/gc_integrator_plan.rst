@@ -154,7 +154,8 @@ each switch off with no way to charge the line.
   CLR and CLRB directly. The NMOS switch is placed in an isolated p-well in
   deep n-well, and the PMOS switch in a separate n-well.
 - Each switch is a ``gc_switch`` with half-size dummies on the opposite phase.
-- CLR and CLRB fall and rise within 10 ns and cross within 1 ns of each other.
+- CLR falls first and CLRB rises within 1 ns after it, both edges within
+  10 ns (CLRB taken from CLR through one inverter).
 
 A switch held off with its gate and body at the rail does not hold the line.
 The leakage of its diffusion on the filter node to the body is larger than its
@@ -244,11 +245,15 @@ node to the line is the zero-biased junction of its diffusions, so the node
 still rests on the line (filter rest bench, 85 °C), and the main gate and its
 dummies swing by the same voltage. The step at CLR release is then at most
 0.58 % of IDAC, and IDAC is within 0.58 % of its final value, over the
-seven corners of the device table (fast is the worst). Edges of 100 ns raise
-the step to 1.22 % at fast, CLRB rising 5 ns after CLR falls to 1.62 %, and
-CLR falling 5 ns after CLRB rises to 3.58 %, so the edge and crossing rule
-above is part of the plan (all from the power-up tests of the DAC netlists,
-test_powerup_dac).
+seven corners of the device table (fast is the worst). The step depends on
+the order of the two clear lines. With CLRB rising 1 ns after CLR falls it is
+0.38 % at fast with 10 ns edges, and 0.62 % at fast and 0.32 % at slow_cold
+with 1 ns edges. With CLRB rising 1 ns before CLR falls (1 ns edges) it is
+5.99 % at fast, because the line-side dummy kicks NDAC while the switch still
+conducts, and 5 ns before gives 3.58 %. CLRB rising 5 ns after CLR falls
+gives 1.62 %, and edges of 100 ns give 1.22 %. All of
+these are from the power-up tests of the DAC netlists (test_powerup_dac), and
+the order rule above comes from them (Design review record, section 5).
 
 2.3 Power-up clear
 ------------------
@@ -318,8 +323,8 @@ layout.
      - least value whose sampled noise keeps the noise budget at 70.5 dB
        at −3 dBFS at its worst corner, iterated with M1 (section 7)
    * - C2, C3
-     - 2 units of 50 fF, and about 196 units sized against the extracted Cp,
-       in one common-centroid array with dummies
+     - 2 units of 50 fF, and about 200 units sized against the extracted Cp
+       (an even count), in one common-centroid array with filler dummies
      - α set by a unit ratio
    * - RAMP reset switch
      - transmission gate of about 130 µm a device at L = 0.5 µm, half-size
@@ -562,8 +567,8 @@ pending list until it runs.
    * - power-up DAC filters
      - transient from all nodes at 0 V, IDAC within 1 % after the least CLR
        time at every corner, and the rest point of each filter node at 85 °C
-       with gmin at 1e-21 S
-     - unbuilt:integrator:powerup_dac_filters
+       with gmin at 1e-21 S, and the CLR and CLRB order of section 2.2
+     - the power-up tests of the DAC netlists (test_powerup_dac)
    * - power-up clear of IN
      - transient with IN at 0 V, IN within the band of section 2.3 when CLR
        is released, and OUT within VINT ± 0.5 V in the first period
@@ -630,7 +635,8 @@ schematic run of the sizing report at its worst corner.
      - S1
    * - DAC filter switches fully on during CLR, gate on its rail and body on
        the line outside CLR, half-size dummies, capacitors to VSS and VDD,
-       CLR and CLRB edges within 10 ns crossing within 1 ns
+       CLR falling first and CLRB rising within 1 ns after it, edges
+       within 10 ns
      - 2.2
      - S2
    * - CLR connects IN to VCM, least CLR time of 32 periods
@@ -727,5 +733,8 @@ of the ringless 2:200 case (gc_mim_2x200r0) is 0.046 % from its drawn value at
 tt, against 0.073 % with the ring (``make characterise`` on commit 7b97c71).
 The extraction does not model the etch and lithography effects at the edge of
 an array that a ring guards against, so this is a stated risk of the alpha
-row. C1, CAUX and the filter capacitors set no ratio, so they are drawn in
-arrays of larger units (250 fF and 1 pF) with no dummy ring.
+row. The array is drawn 30 units wide, so it is as wide as the DAC's device
+rows and stands in a row of its own above them, and the count of C3 is kept
+even so the units stay in side-by-side pairs. C1, CAUX and the filter
+capacitors set no ratio, so they are drawn in arrays of larger units (250 fF
+and 1 pF) with no dummy ring.
