@@ -129,7 +129,7 @@ def edged_deck(bench_text, fall, rise):
     ("slow_cold", (41.25e-6, 41.251e-6),  (41.251e-6, 41.252e-6), 0.0),
     ("fast",      (41.251e-6, 41.252e-6), (41.25e-6, 41.251e-6),  BAND),
     ("fast",      (41.255e-6, 41.265e-6), (41.25e-6, 41.26e-6),   BAND),
-    ("fast",      (41.25e-6, 41.35e-6),   (41.25e-6, 41.35e-6),   BAND),
+    ("fast",      (41.25e-6, 41.75e-6),   (41.25e-6, 41.75e-6),   BAND),
 ])
 def test_clear_edges_outside_the_rule_step_idac(tmp_path, corner, fall, rise, least):
     deck = bench_deck("powerup", corner, cells())

@@ -53,7 +53,11 @@ OUT_PARASITIC    = 30e-15
 MIRROR_ALLOWANCE = 0.03    # mirror ratio error allowed in the supply sum
 BAND_LOW         = 10.0
 C1_UNITS         = 4       # C1 in units that CAUX shares, in one array without dummies
-FILTER_UNIT      = 1.0e-12 # large units for the filter capacitors, which need no matching
+FILTER_UNIT      = 1.5e-12 # large units for the filter capacitors, which need no matching
+# The table holds no junction conductance, and the filter node's zero-biased
+# junctions conduct far more than its channel when hot (0.67 pS on the source
+# line at slow in the noise bench on the extracted DAC), so no filter is smaller.
+FILTER_LEAST     = 1.5e-12
 C23_RINGS        = 0
 C23_COLUMNS      = 30      # unit columns of the C2/C3 array, 7 rows as wide as the device rows
 
@@ -366,7 +370,7 @@ def size(design, table, rows):
         own = device_noise(gm_out, CORNER_TEMPS[leaky], design)
         capacitance = math.sqrt(K * kelvin(CORNER_TEMPS[leaky])
                                 / (math.pi ** 2 * resistance * BAND_LOW * FILTER_SHARE * own))
-        capacitance = math.ceil(capacitance / FILTER_UNIT - 1e-9) * FILTER_UNIT
+        capacitance = max(math.ceil(capacitance / FILTER_UNIT - 1e-9) * FILTER_UNIT, FILTER_LEAST)
         share = filter_noise(resistance, capacitance, CORNER_TEMPS[leaky]) / own
         filters[kind] = (resistance, capacitance, own, leaky)
         dac_noise = max(dac_noise, gm_out * math.sqrt(own * (1 + share)) / design.alpha)
