@@ -521,7 +521,9 @@ below.
        near 0.36 pS whatever its size. A one-device operating point at tt
        (0.84 µm by 16 µm, VBD = 0) gives 3.59e-13 S without the diffusion
        areas and perimeters and 4.06e-15 S with those drawn. The noise row
-       is taken on the extracted DAC (section 5.1).
+       is taken on the extracted DAC, where it was met 0.07 dB above its
+       limit at slow, so the filter capacitors were raised to 3 pF and
+       1.5 pF (section 5.1).
    * - F3
      - During power-up the filter junctions are forward biased for a
        while. PFILT rises above PDAC by up to 0.575 V at tt with the
@@ -535,11 +537,12 @@ below.
        VDD, and the isolated p-well on NDAC and the n-well on PDAC need a
        latch-up review of the block layout.
 
-The reviewer found the filter nodes resting on their lines at all seven
-corners with gmin at 1e-21 S (at most 2.46 µV off, 1.14e-3 % of IDAC), no gate
-or gate-induced drain current in the model with the gate on the rail, and
-IDAC within 0.57 % with VDD ramped in 1 µs and CLR asserted late. These
-cases did not fail.
+The reviewer's runs had the filter capacitors of that time, 2 pF on the sink
+line and 1 pF on the source line. The reviewer found the filter nodes resting
+on their lines at all seven corners with gmin at 1e-21 S (at most 2.46 µV off,
+1.14e-3 % of IDAC), no gate or gate-induced drain current in the model with
+the gate on the rail, and IDAC within 0.57 % with VDD ramped in 1 µs and CLR
+asserted late. These cases did not fail.
 
 5.1 Fixes and runs
 ------------------
@@ -557,23 +560,26 @@ recorded in the gc_integrator datasheet, section 3.3.
      - status
    * - F1
      - From all nodes at 0 V with CLR falling at 41.25 µs and CLRB rising
-       with it (10 ns edges), IDAC is within 0.58 % of its final value at
-       all seven corners (0.27 % tt, 0.15 % slow, 0.58 % fast, 0.19 %
-       slow_cold, 0.16 % fast_hot, 0.30 % sf, 0.17 % fs), settled 0.76 to
-       5.07 µs after the VDD ramp. Inside the rule, CLRB 1 ns after CLR
-       steps IDAC by 0.38 % at fast (10 ns edges), 0.62 % at fast and
-       0.32 % at slow_cold (1 ns edges). Outside it the step is 5.99 %
-       (CLRB 1 ns before CLR, fast), 3.58 % (5 ns before), 1.62 % (CLRB 5 ns
-       after CLR) and 1.22 % (100 ns edges). The filter rest bench at 85 °C
+       with it (10 ns edges), IDAC is within 0.38 % of its final value at
+       all seven corners (0.18 % tt, 0.09 % slow, 0.38 % fast, 0.13 %
+       slow_cold, 0.11 % fast_hot, 0.23 % sf, 0.11 % fs), settled 1.66 to
+       7.73 µs after the VDD ramp, with the filter capacitors of 3 pF and
+       1.5 pF. Inside the rule, CLRB 1 ns after CLR steps IDAC by 0.27 % at
+       fast (10 ns edges), 0.44 % at fast and 0.22 % at slow_cold (1 ns
+       edges). Outside it the step is 4.18 % (CLRB 1 ns before CLR, fast),
+       2.43 % (5 ns before), 1.13 % (CLRB 5 ns after CLR) and 1.15 %
+       (500 ns edges). The filter rest bench at 85 °C
        leaves IDAC 2.6e-4 % (slow) and 7.4e-4 % (fast_hot) off.
      - settled
    * - F2
-     - On the extracted DAC the noise bench gives 20.01 dB at tt,
-       17.07 dB at slow and 19.92 dB at fast. The filter nodes conduct
+     - On the extracted DAC the noise bench gave 20.01 dB at tt,
+       17.07 dB at slow and 19.92 dB at fast with the source filter at
+       1 pF, and gives 20.01 dB, 18.32 dB and 19.92 dB with it at 1.5 pF
+       (gc_integrator plan, section 7.2). The filter nodes conduct
        17.1 fS (sink) and 0.88 fS (source) at tt, 17.4 pS and 0.67 pS at
        slow (85 °C), and below the bench's resolution of 1e-20 S at fast
        (−40 °C), where the bound is taken.
-     - settled for the row, with a thin margin at slow
+     - settled for the row, 1.32 dB above it at slow
    * - F3
      - none
      - open

@@ -155,8 +155,8 @@ The DAC is a charge pump. Its PMOS source and NMOS sink each carry IDAC
 (3 µA) from an output device that stands in one ``gc_pair`` with its own diode,
 interdigitated ABBA. The amplifier's bias network sinks 3 µA from the PMOS
 diode (PDAC) and sources 3 µA into the NMOS diode (NDAC). Each output's gate
-line is filtered by a switch and a MiM capacitor (2 pF on the sink line, 1 pF
-on the source line). Each filter switch takes CLR and CLRB directly, so it is
+line is filtered by a switch and a MiM capacitor (3 pF on the sink line,
+1.5 pF on the source line). Each filter switch takes CLR and CLRB directly, so it is
 fully on during CLR and held off outside it with its gate on the rail, while
 its body stays on the line and its half-size dummies switch on the opposite
 phase. D steers the source into RAMP and the sink into VDUMP, and DB the
@@ -216,9 +216,9 @@ the device rows, and the DAC larger. The count of C3 is set by ``make c3``
 against the capacitance extracted on RAMP, rounded to an even count so the
 units stay in side-by-side pairs. From the extracted DAC at tt, C2 is
 116.10 fF (the two units and their wiring between C2P and RAMP), C3 is
-10,037.5 fF and every other capacitance on RAMP is 1,484.05 fF, so alpha
-computed by hand is 100.24. The scaling bench on the same extracted DAC gives
-99.78 at tt, 0.46 % lower. A missing C2 unit would move either figure by a
+10,037.5 fF and every other capacitance on RAMP is 1,484.28 fF, so alpha
+computed by hand is 100.24 (``make c3``). The scaling bench on the same
+extracted DAC gives 99.54 at tt, 0.70 % lower. A missing C2 unit would move either figure by a
 factor near two, and the planted fault that draws C2 from one unit gives
 alpha 172 to 177.
 
@@ -226,7 +226,7 @@ alpha 172 to 177.
 -----------------
 
 The rows below were measured on the extracted DAC by the integrator sign-off
-run on commit bd6f59d, in which DRC, LVS and extraction passed on all 18
+run on commit 28e0aac, in which DRC, LVS and extraction passed on all 18
 cells of the amplifier and the DAC and both planted faults were caught.
 
 .. list-table::
@@ -240,14 +240,14 @@ cells of the amplifier and the DAC and both planted faults were caught.
      - limit
      - result
    * - alpha
-     - 99.78
-     - 99.45
-     - 99.47
+     - 99.54
+     - 99.29
+     - 99.42
      - 98 to 102
      - met
    * - noise (dB)
      - 20.01
-     - 17.07
+     - 18.32
      - 19.92
      - at least 17
      - met
@@ -268,8 +268,9 @@ by alpha. Each filter node is given the thermal noise of its own conductance,
 read from the real part of its admittance at 1 µHz (17.1 fS on the sink and
 0.88 fS on the source at tt, 17.4 pS and 0.67 pS at slow). At fast (−40 °C)
 both read below the bench's resolution of 1e-20 S and are taken at that
-bound. The slow corner limits the row, through the source line, whose 1 pF
-filter passes the noise of 0.67 pS of zero-biased junction.
+bound. The slow corner limits the row, through the source line, whose 1.5 pF
+filter passes the noise of 0.67 pS of zero-biased junction (19.13 dB on the
+sink line, 18.32 dB on the source line).
 
 3.4 Power-up
 ------------
@@ -277,9 +278,9 @@ filter passes the noise of 0.67 pS of zero-biased junction.
 The power-up bench starts every node at 0 V, ramps VDD and IREF over 10 µs,
 holds CLR for the least CLR time and reads IDAC at RAMP and VDUMP against its
 final value at an operating point with gmin at 1e-21 S. On the DAC netlists
-with the amplifier's bias, IDAC is within 0.58 % of its final value when CLR
+with the amplifier's bias, IDAC is within 0.38 % of its final value when CLR
 falls and after it at all seven corners of the device table (fast is the
-worst) and settles 0.76 µs to 5.07 µs after the VDD ramp. The filter rest
+worst) and settles 1.66 µs to 7.73 µs after the VDD ramp. The filter rest
 bench leaves IDAC 2.6e-4 % off at slow and 7.4e-4 % off at fast_hot (85 °C).
 The step at CLR release depends on the order of the clear lines (plan,
 section 2.2). All these figures are from the power-up tests of the DAC
@@ -291,7 +292,7 @@ netlists (test_powerup_dac), which run in CI.
 The DAC is 200.38 µm by 155.37 µm (31,132 µm²). With the amplifier's
 7,140 µm² it leaves 1,728 µm² of the block's 40,000 µm² row for C1, CAUX, the
 reset and plate switches and the block's wiring, so the block's area row is at
-risk. The noise row is met at slow with a margin of only 0.07 dB. The filter
+risk. The noise row is met at slow with a margin of 1.32 dB. The filter
 junctions are forward biased for a short time during power-up, and the
 latch-up of the isolated p-well on NDAC and the n-well on PDAC has not been
 reviewed (Design review record, section 5, finding F3). The power-up and

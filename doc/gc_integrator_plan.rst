@@ -243,17 +243,18 @@ while its dummies swung rail to rail (Design review record, section 5). With
 the gate on the rail and the body on the line, the only path from the filter
 node to the line is the zero-biased junction of its diffusions, so the node
 still rests on the line (filter rest bench, 85 °C), and the main gate and its
-dummies swing by the same voltage. The step at CLR release is then at most
-0.58 % of IDAC, and IDAC is within 0.58 % of its final value, over the
+dummies swing by the same voltage. With the filter capacitors of section 7.2,
+IDAC is within 0.38 % of its final value when CLR falls and after it, over the
 seven corners of the device table (fast is the worst). The step depends on
 the order of the two clear lines. With CLRB rising 1 ns after CLR falls it is
-0.38 % at fast with 10 ns edges, and 0.62 % at fast and 0.32 % at slow_cold
+0.27 % at fast with 10 ns edges, and 0.44 % at fast and 0.22 % at slow_cold
 with 1 ns edges. With CLRB rising 1 ns before CLR falls (1 ns edges) it is
-5.99 % at fast, because the line-side dummy kicks NDAC while the switch still
-conducts, and 5 ns before gives 3.58 %. CLRB rising 5 ns after CLR falls
-gives 1.62 %, and edges of 100 ns give 1.22 %. All of
-these are from the power-up tests of the DAC netlists (test_powerup_dac), and
-the order rule above comes from them (Design review record, section 5).
+4.18 % at fast, because the line-side dummy kicks NDAC while the switch still
+conducts, and 5 ns before gives 2.43 %. CLRB rising 5 ns after CLR falls gives
+1.13 %. The edge time matters less, 0.77 % with 100 ns edges and 1.15 % with
+500 ns edges. All of these are from the power-up tests of the DAC netlists
+(test_powerup_dac), and the order rule above comes from them (Design review
+record, section 5).
 
 2.3 Power-up clear
 ------------------
@@ -340,9 +341,10 @@ layout.
      - the longest length the device table holds, for the highest off
        resistance at the leakiest corner (fast_hot)
    * - DAC filter capacitors
-     - 2 pF (sink) and 1 pF (source)
+     - 3 pF (sink) and 1.5 pF (source), in units of 1.5 pF
      - in-band kT/C noise of the filter below 40 % of the output device's
-       own at the leakiest corner (review P1, section 7)
+       own at the leakiest corner (review P1, section 7), and at least
+       1.5 pF (section 7.2)
    * - CLR switch on IN
      - ``gc_switch`` transmission gate, W = 0.84 µm, L = 0.5 µm
      - section 2.3; 0.84 µm is the least width whose half-size dummies are
@@ -689,8 +691,13 @@ L = 8 µm. The filter switch of each line is a ``gc_switch`` of 0.84 µm by
 line. The filter
 capacitor is sized for its in-band kT/C noise, kT/(π²·R·C²·10 Hz), at the
 corner where the switch conducts most, which is fast_hot (ff, 85 °C) for both
-lines, and not slow. The D and DB steering switches are ``gc_switch`` devices
-of 2 µm, PMOS for the source and NMOS for the sink.
+lines, and not slow. It is at least 1.5 pF. The device table holds no junction
+conductance, and the zero-biased junctions of the filter node conduct far more
+than the switch's channel when hot (0.67 pS on the source line at slow in the
+noise bench on the extracted DAC), so the 1 pF that the kT/C sizing gave the
+source line left the noise row only 0.07 dB above its limit at slow. The D and
+DB steering switches are ``gc_switch`` devices of 2 µm, PMOS for the source and
+NMOS for the sink.
 
 7.3 Amplifier and CAUX
 ----------------------
@@ -737,4 +744,4 @@ row. The array is drawn 30 units wide, so it is as wide as the DAC's device
 rows and stands in a row of its own above them, and the count of C3 is kept
 even so the units stay in side-by-side pairs. C1, CAUX and the filter
 capacitors set no ratio, so they are drawn in arrays of larger units (250 fF
-and 1 pF) with no dummy ring.
+and 1.5 pF) with no dummy ring.
