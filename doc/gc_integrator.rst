@@ -208,19 +208,19 @@ The ports are listed below.
 
 C2 is 2 units and C3 204 units of 50 fF (4.81 µm square) in one
 common-centroid ``gc_mim`` array of 30 columns by 7 rows, with 4 filler
-dummies and no ring of dummies. The array is 200.38 µm by 65.55 µm
-(13,135 µm²), as wide as the DAC, and holds 10.14 pF of extracted MiM
-capacitance, 0.772 fF/µm². It misses the aim of 13,000 µm² by 1 %. The
-near-square shape of the same units would be lower in area but taller than
-the device rows, and the DAC larger. The count of C3 is set by ``make c3``
+dummies and no ring of dummies. The array is 200.38 µm by 65.55 µm (13,135
+µm²), as wide as the DAC, and holds 10.14 pF of extracted MiM capacitance,
+0.772 fF/µm². It misses the aim of 13,000 µm² by 1 %. The automatic shape of
+the same units is 15 rows of 14, which would stand far taller than the device
+rows are wide, so it was not drawn. The count of C3 is set by ``make c3``
 against the capacitance extracted on RAMP, rounded to an even count so the
-units stay in side-by-side pairs. From the extracted DAC at tt, C2 is
-116.10 fF (the two units and their wiring between C2P and RAMP), C3 is
-10,037.5 fF and every other capacitance on RAMP is 1,484.28 fF, so alpha
-computed by hand is 100.24 (``make c3``). The scaling bench on the same
-extracted DAC gives 99.54 at tt, 0.70 % lower. A missing C2 unit would move either figure by a
-factor near two, and the planted fault that draws C2 from one unit gives
-alpha 172 to 177.
+units stay in side-by-side pairs. From the extracted DAC at tt, C2 is 116.10
+fF (the two units and their wiring between C2P and RAMP), C3 is 10,037.5 fF
+and every other capacitance on RAMP is 1,484.28 fF, so alpha computed by hand
+is 100.24 (``make c3``). The scaling bench on the same extracted DAC gives
+99.54 at tt, 0.70 % lower. A missing C2 unit would move either figure by a
+factor near two, and the planted fault that draws C2 from one unit gives alpha
+172 to 177.
 
 3.3 Specification
 -----------------
