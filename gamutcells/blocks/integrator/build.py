@@ -185,7 +185,7 @@ def c3_units(found, alpha):
     """The even C3 unit count that brings (C2 + C3 + Cp) / C2 nearest alpha.
 
     An even count keeps the array in side-by-side pairs, its denser layout, at the
-    cost of up to one unit (half a step of alpha per unit) of rounding.
+    cost of up to one unit of rounding (about 0.4 of alpha with C2 of two units).
     """
     units = 2 * round((alpha * found["c2_ff"] - found["c2_ff"] - found["cp_ff"]) / found["unit_ff"] / 2)
     if units < 1:
