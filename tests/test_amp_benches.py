@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import VDD, BenchError, deck, figures, measure
+from test_benches import BenchError, VDD, deck, measure, no_figure, replace_line
 
 VINT  = 1.65
 SWING = 0.5
@@ -81,9 +81,7 @@ def test_limits_of_a_working_cell(tmp_path, bench, name, changes, printed):
     if printed:
         assert name in measure(path, name)
     else:
-        with pytest.raises(BenchError) as caught:
-            measure(path, name)
-        assert name not in figures(caught.value.log)
+        no_figure(path, name)
 
 
 # ------------------------------------------------------------------ psrr
@@ -104,9 +102,7 @@ def test_psrr_is_taken_at_10_khz(tmp_path):
 
 
 def test_psrr_without_supply_coupling_gives_no_figure(tmp_path):
-    with pytest.raises(BenchError) as caught:
-        measure(deck(tmp_path, "psrr", "amp", **amp(gdd=0)), "psrr_db")
-    assert "psrr_db" not in figures(caught.value.log)
+    no_figure(deck(tmp_path, "psrr", "amp", **amp(gdd=0)), "psrr_db")
 
 
 # ------------------------------------------------------------------ broken cells and decks
@@ -116,9 +112,7 @@ NAMES = {"openloop": "gain_db", "psrr": "psrr_db"}
 @pytest.mark.parametrize("fake", [None, "amp_open_out", "amp_out_rail", "amp_iref_open", "amp_garbled"])
 @pytest.mark.parametrize("bench", ["openloop", "psrr"])
 def test_broken_amplifier_gives_no_figure(tmp_path, bench, fake):
-    with pytest.raises(BenchError) as caught:
-        measure(deck(tmp_path, bench, fake), NAMES[bench])
-    assert NAMES[bench] not in figures(caught.value.log)
+    no_figure(deck(tmp_path, bench, fake), NAMES[bench])
 
 
 @pytest.mark.parametrize("line, replacement", [
@@ -132,14 +126,7 @@ def test_broken_amplifier_gives_no_figure(tmp_path, bench, fake):
 @pytest.mark.parametrize("bench", ["openloop", "psrr"])
 def test_missing_or_garbled_deck_line_fails(tmp_path, bench, line, replacement):
     path = deck(tmp_path, bench, "amp", **IDEAL)
-    lines = path.read_text().splitlines(keepends=True)
-    hits = [index for index, text in enumerate(lines) if text.startswith(line)]
-    assert len(hits) == 1
-    lines[hits[0]] = replacement or ""
-    path.write_text("".join(lines))
-    with pytest.raises(BenchError) as caught:
-        measure(path, NAMES[bench])
-    assert NAMES[bench] not in figures(caught.value.log)
+    no_figure(replace_line(path, line, replacement), NAMES[bench])
 
 
 # ------------------------------------------------------------------ deck writer

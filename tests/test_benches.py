@@ -67,6 +67,23 @@ def measure(path, name):
     return found
 
 
+def no_figure(path, name):
+    """The deck must fail or leave its figure unprinted."""
+    with pytest.raises(BenchError) as caught:
+        measure(path, name)
+    assert name not in figures(caught.value.log)
+
+
+def replace_line(path, start, replacement):
+    """The deck with its one line that begins with start replaced, or removed for None."""
+    lines = path.read_text().splitlines(keepends=True)
+    hits = [index for index, text in enumerate(lines) if text.startswith(start)]
+    assert len(hits) == 1, f"{path.name} has {len(hits)} lines that begin with {start!r}"
+    lines[hits[0]] = replacement or ""
+    path.write_text("".join(lines))
+    return path
+
+
 # ------------------------------------------------------------------ mirror
 @pytest.mark.parametrize("gain1, gain2, expected", [
     (1.0,    1.0,   0.0),
@@ -204,9 +221,7 @@ def test_deck_without_its_ratios_gives_no_figure(tmp_path, bench):
     path = deck(tmp_path, bench, bench, gain1=1.0, gain2=1.0, c1=100e-15, c2=10e-12)
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
                             if not line.startswith(".csparam")))
-    with pytest.raises(BenchError) as caught:
-        measure(path, FIGURES[bench])
-    assert FIGURES[bench] not in figures(caught.value.log)
+    no_figure(path, FIGURES[bench])
 
 
 def test_bench_of_a_cell_no_case_builds_fails(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import BenchError, deck, figures, measure
+from test_benches import deck, measure, no_figure, replace_line
 
 PERIOD      = 1 / 1.024e6
 INTEGRATION = PERIOD * 0.99
@@ -90,9 +90,7 @@ def test_scaling_limits_of_a_working_dac(tmp_path, changes, printed):
     if printed:
         assert "alpha" in measure(path, "alpha")
     else:
-        with pytest.raises(BenchError) as caught:
-            measure(path, "alpha")
-        assert "alpha" not in figures(caught.value.log)
+        no_figure(path, "alpha")
 
 
 # ------------------------------------------------------------------ noise
@@ -201,9 +199,7 @@ def test_noise_limits_of_a_working_dac(tmp_path, changes, printed):
     if printed:
         assert "reduction_db" in measure(path, "reduction_db")
     else:
-        with pytest.raises(BenchError) as caught:
-            measure(path, "reduction_db")
-        assert "reduction_db" not in figures(caught.value.log)
+        no_figure(path, "reduction_db")
 
 
 # ------------------------------------------------------------------ broken cells and decks
@@ -213,9 +209,7 @@ NAMES = {"scaling": "alpha", "noise": "reduction_db"}
 @pytest.mark.parametrize("fake", [None, "dac_open_lines", "dac_scaling_garbled"])
 @pytest.mark.parametrize("bench", ["scaling", "noise"])
 def test_broken_dac_gives_no_figure(tmp_path, bench, fake):
-    with pytest.raises(BenchError) as caught:
-        measure(deck(tmp_path, bench, fake, **IDEAL), NAMES[bench])
-    assert NAMES[bench] not in figures(caught.value.log)
+    no_figure(deck(tmp_path, bench, fake, **IDEAL), NAMES[bench])
 
 
 @pytest.mark.parametrize("bench, line, replacement", [
@@ -233,14 +227,7 @@ def test_broken_dac_gives_no_figure(tmp_path, bench, fake):
 ])
 def test_missing_or_garbled_deck_line_fails(tmp_path, bench, line, replacement):
     path = deck(tmp_path, bench, "dac_scaling", **IDEAL)
-    lines = path.read_text().splitlines(keepends=True)
-    hits = [index for index, text in enumerate(lines) if text.startswith(line)]
-    assert len(hits) == 1
-    lines[hits[0]] = replacement or ""
-    path.write_text("".join(lines))
-    with pytest.raises(BenchError) as caught:
-        measure(path, NAMES[bench])
-    assert NAMES[bench] not in figures(caught.value.log)
+    no_figure(replace_line(path, line, replacement), NAMES[bench])
 
 
 # ------------------------------------------------------------------ deck writer

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import FAKES, VDD, BenchError, deck, figures, measure
+from test_benches import FAKES, VDD, deck, measure, no_figure, replace_line
 
 RAMP    = 10e-6
 CLEAR   = 31.25e-6
@@ -160,9 +160,7 @@ def test_final_current_limits(tmp_path, line, gain, printed):
         found = measure(path, "idac_error_pct")
         assert found[f"{line}_final_ua"] == pytest.approx(3 * gain, rel=1e-5)
     else:
-        with pytest.raises(BenchError) as caught:
-            measure(path, "idac_error_pct")
-        assert "idac_error_pct" not in figures(caught.value.log)
+        no_figure(path, "idac_error_pct")
 
 
 def test_final_point_without_low_gmin_gives_no_figure(tmp_path):
@@ -171,9 +169,7 @@ def test_final_point_without_low_gmin_gives_no_figure(tmp_path):
     text = path.read_text()
     assert text.count("option gmin=1e-21\n") == 1
     path.write_text(text.replace("option gmin=1e-21\n", ""))
-    with pytest.raises(BenchError) as caught:
-        measure(path, "idac_error_pct")
-    assert "idac_error_pct" not in figures(caught.value.log)
+    no_figure(path, "idac_error_pct")
 
 
 # ------------------------------------------------------------------ filter rest
@@ -216,9 +212,7 @@ def test_filter_rest_reference_limits(tmp_path, gain, printed):
     if printed:
         assert measure(path, "rest_error_pct")["sink_ref_ua"] == pytest.approx(3 * gain, rel=1e-6)
     else:
-        with pytest.raises(BenchError) as caught:
-            measure(path, "rest_error_pct")
-        assert "rest_error_pct" not in figures(caught.value.log)
+        no_figure(path, "rest_error_pct")
 
 
 # ------------------------------------------------------------------ broken cells and decks
@@ -228,15 +222,11 @@ NAMES = {"powerup": "idac_error_pct", "filter_rest": "rest_error_pct"}
 @pytest.mark.parametrize("fake", [None, "dac_open_sink", "dac_garbled"])
 @pytest.mark.parametrize("name", ["powerup", "filter_rest"])
 def test_broken_dac_gives_no_figure(tmp_path, name, fake):
-    with pytest.raises(BenchError) as caught:
-        measure(bench(tmp_path, name, fake, **IDEAL), NAMES[name])
-    assert NAMES[name] not in figures(caught.value.log)
+    no_figure(bench(tmp_path, name, fake, **IDEAL), NAMES[name])
 
 
 def test_filter_rest_without_the_filter_nodes_fails(tmp_path):
-    with pytest.raises(BenchError) as caught:
-        measure(bench(tmp_path, "filter_rest", "dac_unlabelled", **IDEAL), "rest_error_pct")
-    assert "rest_error_pct" not in figures(caught.value.log)
+    no_figure(bench(tmp_path, "filter_rest", "dac_unlabelled", **IDEAL), "rest_error_pct")
 
 
 def test_powerup_does_not_probe_the_filter_nodes(tmp_path):
@@ -256,14 +246,7 @@ def test_powerup_does_not_probe_the_filter_nodes(tmp_path):
 @pytest.mark.parametrize("name", ["powerup", "filter_rest"])
 def test_missing_or_garbled_deck_line_fails(tmp_path, name, line, replacement):
     path = bench(tmp_path, name, **IDEAL)
-    lines = path.read_text().splitlines(keepends=True)
-    hits = [index for index, text in enumerate(lines) if text.startswith(line)]
-    assert len(hits) == 1
-    lines[hits[0]] = replacement or ""
-    path.write_text("".join(lines))
-    with pytest.raises(BenchError) as caught:
-        measure(path, NAMES[name])
-    assert NAMES[name] not in figures(caught.value.log)
+    no_figure(replace_line(path, line, replacement), NAMES[name])
 
 
 # ngspice takes the truncated ramp as VDD at 0 V, which the ideal DAC does not notice
@@ -274,14 +257,7 @@ def test_missing_or_garbled_deck_line_fails(tmp_path, name, line, replacement):
 ])
 def test_powerup_stimulus_off_its_ramps_gives_no_figure(tmp_path, line, replacement):
     path = bench(tmp_path, "powerup", **IDEAL)
-    lines = path.read_text().splitlines(keepends=True)
-    hits = [index for index, text in enumerate(lines) if text.startswith(line)]
-    assert len(hits) == 1
-    lines[hits[0]] = replacement
-    path.write_text("".join(lines))
-    with pytest.raises(BenchError) as caught:
-        measure(path, "idac_error_pct")
-    assert "idac_error_pct" not in figures(caught.value.log)
+    no_figure(replace_line(path, line, replacement), "idac_error_pct")
 
 
 # ------------------------------------------------------------------ deck writer
