@@ -2,7 +2,6 @@
 # test_powerup_dac.py : power-up and filter rest of the drawn DAC netlists
 # ----------------------------------------------------------------------------
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -69,8 +68,7 @@ def run_all(tmp_path, bench, corners, names):
         folder = tmp_path / f"{bench}_{corner}"
         return runs_transient.simulate(folder, bench, bench_deck(bench, corner, netlists), names)
 
-    with ThreadPoolExecutor(runs_transient.WORKERS) as pool:
-        return dict(zip(corners, pool.map(job, corners)))
+    return runs_transient.each_corner(job, corners)
 
 
 # ------------------------------------------------------------------ deck
