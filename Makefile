@@ -28,8 +28,9 @@ benches:
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_filter_rest.sch $(BUILD)/benches/filter_rest.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_scaling.sch $(BUILD)/benches/scaling.sp --cases $(CASES)
 	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_noise.sch $(BUILD)/benches/noise.sp --cases $(CASES)
+	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_loop.sch $(BUILD)/benches/loop.sp --cases $(CASES)
 
-# The integrator's parts and its amplifier, from the sizing code without its runs.
+# The integrator's parts, amplifier and DAC, and the block's netlist, from the sizing code without its runs.
 integrator:
 	$(PYTHON) -m gamutcells.blocks.integrator.build --out $(BUILD)
 

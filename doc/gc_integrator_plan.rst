@@ -14,7 +14,8 @@ Implementation). Every size is computed by the sizing code
 ``tests/cases/integrator.toml`` and the kit's device table, and is printed
 with its budgets in the sizing report (gc_integrator sizing, written by
 ``make sizing``). The block is drawn only from the release-1 primitives, and
-it is laid out whole. No cell of the block is drawn yet.
+it is laid out whole. The amplifier and the DAC are drawn and signed off as
+parts, and the whole block has its schematic; its layout is the next step.
 
 The sensor is modelled in the testbench as a current source in parallel with
 20 pF, about 1 pF/µm² over a 20 µm² electrode ("A Nanogap Transducer Array on
@@ -108,9 +109,13 @@ end.
      - RST on
      - C1 is open at both plates and keeps its charge. The IN plates of CAUX
        and C2 are on VCM. IN floats on the sensor capacitance.
+   * - 1a
+     - gap between steps 1 and 2
+     - OUT is preset to VCM, so the G–OUT short starts from the same level in
+       every period.
    * - 2
      - RSTE on, about 1 ns after step 1
-     - RAMP is shorted to VCM and G to OUT.
+     - RAMP is shorted to VCM and G to OUT, and the preset of OUT ends.
    * - 3
      - D changes
      - The DAC current is steered while RAMP is held at VCM.
@@ -118,9 +123,21 @@ end.
      - RSTE off
      - The charge injected by the RAMP and G–OUT switches lands on plates
        held at VCM.
+   * - 4a
+     - gap between steps 4 and 5
+     - OUT is preset to VCM again while G holds its sampled level.
    * - 5
      - RST off, about 1 ns after step 4
      - C1, CAUX and C2 return to IN and integration starts.
+
+The preset of OUT is made by two transmission gates in series between OUT and
+VCM, one closed on RST and one on RSTEB, so it needs no phase of its own from
+the driver. Without it, each reset shorts G to OUT from the level at which OUT
+ended the last integration. The part of that kick left on G and on the IN plate
+of CAUX at the end of RSTE follows the last OUT, so G is released off by an
+amount proportional to the integrator's state, which the next integration sees
+as a finite gain from IN and the plate resets turn into a leak (Design review
+record, section 6, finding B1).
 
 If RSTE started first, RAMP would fall back toward VCM while C2 was still on
 IN. With a time constant of 2.5 ns on RAMP, 33 % of the period's DAC charge
@@ -525,6 +542,15 @@ under the key given.
        of RST, each as a share of its step, from the worst starting state with
        OUT within VINT ± 0.5 V (changed)
      - integrator:spec:settling
+   * - leak
+     - loop.dc_gain
+     - ≥ 128
+     - binding
+     - one over the share of the integrated charge lost each period, from the
+       decay of the state that 20 nA leaves on C1 over 24 input-free periods,
+       in the whole block with its own bias network and the 20 pF sensor
+       (added by the specification at its third review)
+     - integrator:spec:leak
    * - sndr
      - modulator.sndr_db
      - ≥ 70 dB in 4 kHz
@@ -615,7 +641,9 @@ the cases of the second design review (Design review record, section 2). The
 changed plan was then given to a reviewer who had no part in it, with the
 specification's limits and the first plan only. Its five findings (Design
 review record, section 3) are settled by the sizing of section 7, each with a
-schematic run of the sizing report at its worst corner.
+schematic run of the sizing report at its worst corner. The last row answers
+finding B1, which the loop bench on the whole schematic settled (Design review
+record, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -651,6 +679,10 @@ schematic run of the sizing report at its worst corner.
    * - sndr taken at −3 dBFS
      - 4
      - S4
+   * - OUT preset to VCM in the gaps between the phases, 1 pF on each cascode
+       gate line
+     - 2.1, 7.1
+     - B1
 
 7 Sizing
 ========
@@ -679,6 +711,13 @@ is split. The supply sum is 36 µA, 37.1 µA with 3 % for mirror error, against
 40 µA. An earlier form in which each mirror's cascode bias came from the other
 mirror had a stable state at zero current (Design review record, section 4,
 finding B2).
+
+Each cascode gate line carries 1 pF of MiM capacitance, from VCASN to VSS and
+from PVB to VDD. At each reset OUT steps to M1's diode level, and the Cgd of
+the NMOS cascode and of the PMOS load cascode kicks the two lines, which only
+2 µA diodes hold. Without the capacitors the lines were still 16 mV and 60 mV
+off at the end of RSTE, which set G off by about 1.2 mV per volt of the last
+OUT (Design review record, section 6, finding B1).
 
 7.2 DAC
 -------
@@ -727,11 +766,17 @@ budgets the first integrator's DC gain, one over that loss, against the OSR of
 
 The G–OUT short is an NMOS ``gc_switch`` of 2 µm. The IN plates of C2 and CAUX
 are joined to VCM by transmission gates of at least 2 µm (review P4), widened
-where their time constant within RST needs it. C1 is opened at both plates by
-transmission gates of 2 µm. The four CLR switches are transmission gates of
-0.84 µm. Every switch with a diffusion on IN stands in a deep n-well guard
-whose isolated p-well and n-well ring are tied to VCM, so no junction on IN has
-a bias across it, which keeps the leakage into IN below the 600 fA tone.
+where their time constant within RST needs it, and to IN outside RST by gates
+of the same size. C1 is opened at both plates by transmission gates of 2 µm.
+The two CLR switches of the block, one from IN to VCM and one across C1, are
+transmission gates of 0.84 µm. OUT is preset to VCM by two transmission gates
+of 4 µm in series (section 2.1). Every switch with a diffusion on IN, or on a
+plate that joins IN in integration (the IN-side C1 switch, the CLR switch on
+IN and the four plate switches), stands in a deep n-well guard whose isolated
+p-well and n-well ring are tied to VCM, so no junction on IN has a bias across
+it, which keeps the leakage into IN below the 600 fA tone. The CLR switch
+across C1 and the OUT-side C1 switch have a diffusion on the OUT side, which
+moves by the whole swing, so they stay in the wells of VDD and VSS.
 
 C2 and C3 stand in one common-centroid ``gc_mim`` array of 50 fF units with no
 ring of dummies. The ring would take 23 % of the array, and the alpha row's

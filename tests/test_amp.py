@@ -157,7 +157,7 @@ def test_amp_netlist_ports_in_order(built):
     assert text.startswith(f"* generated from xschem/{amp.CELL}.sch by python3 -m gamutcells.blocks.integrator.build")
     assert re.search(r"(?m)^\.subckt gc_integrator_amp IREF G OUT PDAC NDAC VDD VSS$", text)
     assert re.findall(r"(?m)^x\S+ .* (gc_\w+)$", text) == ["gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1",
-                                                         "gc_switch_m1_cascode", "gc_switch_vcasn"]
+                                                         "gc_switch_m1_cascode", "gc_switch_vcasn", "gc_mim_line_caps"]
 
 
 def test_amp_netlist_puts_the_cascode_between_m1_and_out(built):

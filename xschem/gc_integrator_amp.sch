@@ -12,6 +12,7 @@ T {nbias has its cascode gate on IREF, so IREF alone starts the bias network} -5
 T {pbias is wide-swing, its input and bias device fed from nbias; OUT2 is the load of M1, OUT3 feeds the VCASN diode} -560 250 0 0 0.3 0.3 {}
 T {M1 is side A of the pair, side B its held-off dummy with every terminal on VSS} -560 280 0 0 0.3 0.3 {}
 T {the M1 cascode and the VCASN diode are switch cells, their dummies' gate CLKB on VSS} -560 310 0 0 0.3 0.3 {}
+T {xlines holds VCASN against VSS and PVB against VDD, so the cascodes' Cgd cannot kick them at each reset} -560 340 0 0 0.3 0.3 {}
 N -130 -40 -90 -40 {lab=IREF}
 N -130 20 -90 20 {lab=IREF}
 N 90 -40 130 -40 {lab=PDAC}
@@ -103,3 +104,15 @@ C {lab_pin.sym} 1730 0 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1580 -130 0 0 {name=l35 lab=VCASN}
 C {lab_pin.sym} 1620 -130 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1600 130 0 0 {name=l37 lab=VSS}
+N 1870 -40 1910 -40 {lab=VCASN}
+N 1870 0 1910 0 {lab=VSS}
+N 2090 -40 2130 -40 {lab=PVB}
+N 2090 0 2130 0 {lab=VDD}
+N 2000 90 2000 130 {lab=VSS}
+C {gc_mim.sym} 2000 0 0 0 {name=xlines
+cell=gc_mim_line_caps}
+C {lab_pin.sym} 1870 -40 0 0 {name=l38 lab=VCASN}
+C {lab_pin.sym} 1870 0 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 2130 -40 0 1 {name=l40 lab=PVB}
+C {lab_pin.sym} 2130 0 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 2000 130 0 0 {name=l42 lab=VSS}

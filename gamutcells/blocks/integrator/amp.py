@@ -16,12 +16,14 @@ PARTS = [
     ("m1",      "gc_guard_m1"),
     ("cascode", "gc_switch_m1_cascode"),
     ("vcasn",   "gc_switch_vcasn"),
+    ("lines",   "gc_mim_line_caps"),
 ]
 
-# Two rows of nearly equal width, M1 with its cascode and diode below the mirrors.
+# Two rows of nearly equal width, M1 with its cascode and diode below the mirrors
+# and the cascode gate lines' capacitors.
 ROWS = [
     ["m1", "cascode", "vcasn"],
-    ["pbias", "nbias"],
+    ["pbias", "nbias", "lines"],
 ]
 
 # ------------------------------------------------------------------ nets
@@ -34,13 +36,13 @@ NETS = {
     "OUT":   ["pbias.OUT2", "cascode.A"],
     "PDAC":  ["nbias.OUT1"],
     "NDAC":  ["pbias.OUT1"],
-    "VDD":   ["pbias.RAIL", "pbias.BODY"],
+    "VDD":   ["pbias.RAIL", "pbias.BODY", "lines.BOT2"],
     "VSS":   ["nbias.RAIL", "nbias.BODY", "m1.RING", "m1.TAIL", "m1.INN", "m1.OUTN",
-              "cascode.CLKB", "cascode.BODY", "vcasn.B", "vcasn.CLKB", "vcasn.BODY"],
+              "cascode.CLKB", "cascode.BODY", "vcasn.B", "vcasn.CLKB", "vcasn.BODY", "lines.BOT1", "lines.BODY"],
     "PIN":   ["nbias.OUT2", "pbias.IN"],
-    "PVB":   ["nbias.OUT3", "pbias.VB"],
+    "PVB":   ["nbias.OUT3", "pbias.VB", "lines.TOP2"],
     "XD":    ["m1.OUTP", "cascode.B"],
-    "VCASN": ["pbias.OUT3", "cascode.CLK", "vcasn.A", "vcasn.CLK"],
+    "VCASN": ["pbias.OUT3", "cascode.CLK", "vcasn.A", "vcasn.CLK", "lines.TOP1"],
 }
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# build.py : parts, netlists, amplifier and DAC of gc_integrator
+# build.py : parts, netlists, amplifier, DAC and block of gc_integrator
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -12,12 +12,13 @@ from pathlib import Path
 from gamutcells import build as builder
 from gamutcells import cases, characterise, schematic
 from gamutcells.blocks import assembly
-from gamutcells.blocks.integrator import amp, dac, design, devices, report, sizing
+from gamutcells.blocks.integrator import amp, block, dac, design, devices, report, sizing
 
 COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
 C3_COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} --c3 {path} (make c3)"
 AMP_SCHEMATIC = schematic.XSCHEM_DIR / f"{amp.CELL}.sch"
 DAC_SCHEMATIC = schematic.XSCHEM_DIR / f"{dac.CELL}.sch"
+BLOCK_SCHEMATIC = schematic.XSCHEM_DIR / f"{block.CELL}.sch"
 
 # schematic.netlist heads every case netlist with the primitives' command line
 PRIMITIVES_COMMAND = "by python3 -m gamutcells.schematic tests/cases/primitives.toml build/netlist (make netlists)"
@@ -33,14 +34,16 @@ def table(kind, keys):
 
 
 def part_file(result, path, command):
-    """The case file of every part of the block, with the guards of M1 and of the sink filter switch."""
+    """The case file of every part of the block, with the guards of M1, of the sink filter switch and of IN."""
     text = report.part_cases(result.parts)
     head, rest = text.split("\n", 1)
     if not head.startswith("# parts of gc_integrator"):
         raise BuildError(f"report.part_cases began with {head!r}, not the parts comment")
     extra = table("guard", amp.GUARD) + table("guard", dac.GUARD)
+    for guard in block.GUARDS:
+        extra += table("guard", guard)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"# parts of gc_integrator and the guards of M1 and the sink filter switch, "
+    path.write_text(f"# parts of gc_integrator and the guards of M1, the sink filter switch and IN, "
                     f"written by {command}\n" + rest + "\n".join(extra) + "\n")
     return path
 
@@ -85,6 +88,9 @@ def build(out):
         written[module.CELL] = gds
         netlists.append(block_netlist(sch, netlist_dir, command))
         canvases[module.CELL] = canvas
+
+    # the whole block has its schematic only; its layout is the next step
+    netlists.append(block_netlist(BLOCK_SCHEMATIC, netlist_dir, command))
     return written, netlists, canvases
 
 

@@ -22,23 +22,9 @@ WIRING_ALLOWANCE = 0.30
 
 
 # ------------------------------------------------------------------ area
-def _toml(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, list):
-        return "[" + ", ".join(_toml(item) for item in value) + "]"
-    return repr(value)
-
-
 def part_cases(parts):
     """A case file that draws every part of the block once."""
-    lines = [f"# parts of gc_integrator, written by {COMMAND}", 'kit = "sky130A"']
-    for part in parts.values():
-        lines += ["", f"[[{part.kind}]]", f'name = "{part.name}"']
-        lines += [f"{key} = {_toml(value)}" for key, value in part.keys.items()]
-    return "\n".join(lines) + "\n"
+    return sizing.case_text(parts, COMMAND)
 
 
 def areas(result, folder):

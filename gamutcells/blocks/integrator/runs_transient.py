@@ -8,8 +8,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gamutcells import primitives, tech
+from gamutcells import cases, primitives, schematic, tech
 from gamutcells.blocks.integrator import sizing
+from gamutcells.blocks.integrator.design import ROOT
 from gamutcells.blocks.integrator.runs import Run
 
 # ------------------------------------------------------------------ corners
@@ -104,7 +105,8 @@ def simulate(folder, name, deck, names):
     """Run one deck in the run folder on one thread; returns its named figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # The kit reads W with nf as BSIM does only in ngspice's HSPICE mode.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / f"{name}.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -288,45 +290,6 @@ def run_p2_ramp_switch(result, design, folder):
 
 
 # ------------------------------------------------------------------ P3: auto-zero of G
-def kit_amplifier(result):
-    """M1 under its NMOS cascode and the cascoded PMOS load, as their schematics netlist them.
-
-    The load gates are on b1 and b2 and the cascode gate on vcasn; bias() draws the load's
-    bias and the VCASN diode fed by the third pbias output.
-    """
-    m1 = result.parts["m1"]
-    _, pair = primitives.KINDS["pair"].schematic(m1.case(), {})
-    load = result.parts["pbias"]
-    _, mirror = primitives.KINDS["mirror"].schematic(load.case(), {})
-    units, diode_units = mirror["out2_units"], mirror["out3_units"]
-    nmos, pmos = tech.MODELS["n"], tech.MODELS["p"]
-
-    def pmos_branch(tag, out, count):
-        return [f"Xlu{tag} x{tag} b1 vdd vdd {pmos} L={mirror['unit_l']:g} W={mirror['unit_w']:g} "
-                f"nf={mirror['unit_fingers']} m={count}",
-                f"Xlc{tag} {out} b2 x{tag} vdd {pmos} L={mirror['cascode_l']:g} W={mirror['cascode_w']:g} "
-                f"nf={mirror['cascode_fingers']} m={count}"]
-
-    def lines(tag, out, g):
-        return [f"Xm1{tag} xd{tag} {g} vss vss {nmos} L={pair['pair_l']:g} W={pair['side_w']:g} "
-                f"nf={pair['fingers']} m=1",
-                *kit_switch(f"cn{tag}", result.parts["m1_cascode"], out, f"xd{tag}", "vcasn", "vss"),
-                *pmos_branch(tag, out, units)]
-
-    def bias(vdd, current):
-        return [f"Xbu b1 b1 vdd vdd {pmos} L={mirror['unit_l']:g} W={mirror['unit_w']:g} "
-                f"nf={mirror['unit_fingers']} m={units}",
-                f"ibu b1 0 {current:g}",
-                f"vbs bs 0 {vdd - LOAD_VDS:g}",
-                f"Xbc b2 b2 bs vdd {pmos} L={mirror['cascode_l']:g} W={mirror['cascode_w']:g} "
-                f"nf={mirror['cascode_fingers']} m={units}",
-                f"ibc b2 0 {current:g}",
-                *pmos_branch("vc", "vcasn", diode_units),
-                *kit_switch("vc", result.parts["vcasn"], "vcasn", "vss", "vcasn", "vss")]
-
-    return lines, bias
-
-
 def linear_amplifier(gm, current):
     """Stand-in of M1 and its load: a transconductance under an ideal current source."""
     def lines(tag, out, g):
@@ -338,7 +301,7 @@ def linear_amplifier(gm, current):
     return lines, bias
 
 
-def autozero_bias(folder, corner, amplifier, current, vint, swing):
+def autozero_bias(folder, corner, amplifier, current, vint, swing, probes=("b1", "b2", "vcasn")):
     """Load gate voltages, G at the end of integration with OUT at VINT +- swing, and the diode level."""
     vdd = CORNERS[corner][1]
     lines_of, bias_of = amplifier
@@ -349,26 +312,33 @@ def autozero_bias(folder, corner, amplifier, current, vint, swing):
         lines += lines_of(side, f"o{side}", "gs")
         lines.append(f"vo{side} o{side} 0 {vint + sign * swing:g}")
         lines.append(f".measure dc g_{side} when i(vo{side})=0")
-    lines += [".measure dc diode find v(od) at=1", ".measure dc vb1 find v(b1) at=1",
-              ".measure dc vb2 find v(b2) at=1", ".measure dc vcasn find v(vcasn) at=1",
+    lines += [".measure dc diode find v(od) at=1"]
+    lines += [f".measure dc {name} find v({node}) at=1" for name, node in zip(("vb1", "vb2", "vcasn"), probes)]
+    lines += [
               ".dc vg 0.2 2.0 0.05m", ".end", ""]
     return simulate(folder, f"p3_bias_{corner}", "\n".join(lines),
                     ["g_up", "g_down", "diode", "vb1", "vb2", "vcasn"])
 
 
-def autozero_settling(folder, corner, amplifier, switch, part, caux, cout, bias, vint, swing, vcm, rste):
-    """G and OUT joined by RSTE from the end-of-integration state, OUT at VINT + swing and VINT - swing."""
+def autozero_settling(folder, corner, amplifier, switch, part, caux, cout, bias, vint, swing, vcm, rste,
+                      hold=True):
+    """G and OUT joined by RSTE from the end-of-integration state, OUT at VINT + swing and VINT - swing.
+
+    With hold, the load gates and VCASN are held on ideal sources at their operating point;
+    without it, the amplifier draws its own bias lines.
+    """
     vdd = CORNERS[corner][1]
     lines_of, _ = amplifier
     on, off = LEAD, LEAD + rste
     end = off - EDGE / 2
+    lines_note = (f"load gates held at {bias['vb1']:.4f} V and {bias['vb2']:.4f} V, VCASN at {bias['vcasn']:.4f} V"
+                  if hold else "bias lines of each copy as drawn, with their capacitors")
     lines = header("P3 auto-zero of G", corner,
                    f"CAUX ideal at MiM {CORNERS[corner][3]}, {caux * 1e15:.2f} fF; OUT wiring {cout * 1e15:.1f} fF; "
-                   f"load gates held at {bias['vb1']:.4f} V and {bias['vb2']:.4f} V, VCASN at {bias['vcasn']:.4f} V; "
-                   f"RSTE edges {EDGE * 1e12:.0f} ps", options=CASCODE_OPTIONS)
-    lines += [f"vdd vdd 0 {vdd:g}", "vss vss 0 0", f"vcm vcm 0 {vcm:g}", f"vb1 b1 0 {bias['vb1']:.6f}",
-              f"vb2 b2 0 {bias['vb2']:.6f}", f"vvcasn vcasn 0 {bias['vcasn']:.6f}",
-              *phase("rste", vdd, on, off)]
+                   f"{lines_note}; RSTE edges {EDGE * 1e12:.0f} ps", options=CASCODE_OPTIONS)
+    lines += [f"vdd vdd 0 {vdd:g}", "vss vss 0 0", f"vcm vcm 0 {vcm:g}", *phase("rste", vdd, on, off)]
+    if hold:
+        lines += [f"vb1 b1 0 {bias['vb1']:.6f}", f"vb2 b2 0 {bias['vb2']:.6f}", f"vvcasn vcasn 0 {bias['vcasn']:.6f}"]
     names, sampled = [], {}
     for side, sign in (("up", 1), ("down", -1)):
         out, g = f"out_{side}", f"g_{side}"
@@ -401,16 +371,19 @@ def autozero_settling(folder, corner, amplifier, switch, part, caux, cout, bias,
 def run_p3_autozero(result, design, folder):
     started = time.monotonic()
     current = sizing.M1_UNITS * design.iref_ua * 1e-6
-    amplifier = kit_amplifier(result)
+    # Each copy of the amplifier draws its own bias lines, so the kick of OUT's step on them
+    # is in the run (finding B1); nbias's outputs are ideal sinks.
+    amplifier = biased_amplifier(result, design.iref_ua * 1e-6)
     part = result.parts["g_out"]
     corners = ["slow", "slow_cold"]
 
     def job(corner):
         where = Path(folder) / "p3_autozero"
-        bias = autozero_bias(where, corner, amplifier, current, design.vint, design.swing)
+        bias = autozero_bias(where, corner, amplifier, current, design.vint, design.swing,
+                             probes=("pind", "pvbd", "vcasnd"))
         caux = result.capacitors["CAUX"].farads * MIM_SCALE[CORNERS[corner][3]]
         numbers = autozero_settling(where, corner, amplifier, kit_switch, part, caux, sizing.OUT_PARASITIC,
-                                    bias, design.vint, design.swing, design.vcm, design.rste)
+                                    bias, design.vint, design.swing, design.vcm, design.rste, hold=False)
         numbers.update({key: bias[key] for key in ("g_up", "g_down", "vb1", "vb2", "vcasn")})
         return numbers
 
@@ -559,8 +532,9 @@ def loop_phases(design, vdd, periods, clr_periods=CLR_PERIODS):
 
 
 def loop_amplifier(result, iref):
-    """M1 under its NMOS cascode, the VCASN diode and the cascoded PMOS load, with pbias's
-    input and wide-swing bias device fed by ideal sinks."""
+    """M1 under its NMOS cascode, the VCASN diode, the cascoded PMOS load and the capacitors on
+    its gate lines, with pbias's input and wide-swing bias device fed by ideal sinks; the
+    nodes and devices of each copy end in its tag."""
     m1 = result.parts["m1"]
     _, pair = primitives.KINDS["pair"].schematic(m1.case(), {})
     _, mirror = primitives.KINDS["mirror"].schematic(result.parts["pbias"].case(), {})
@@ -568,22 +542,36 @@ def loop_amplifier(result, iref):
     unit = f"L={mirror['unit_l']:g} W={mirror['unit_w']:g} nf={mirror['unit_fingers']}"
     cascode = f"L={mirror['cascode_l']:g} W={mirror['cascode_w']:g} nf={mirror['cascode_fingers']}"
 
-    def lines(out, g):
-        found = [f"Xm1 xd {g} vss vss {nmos} L={pair['pair_l']:g} W={pair['side_w']:g} nf={pair['fingers']} m=1",
-                 *kit_switch("cn", result.parts["m1_cascode"], out, "xd", "vcasn", "vss"),
-                 *kit_switch("vc", result.parts["vcasn"], "vcasn", "vss", "vcasn", "vss"),
-                 f"ipin pin 0 {sizing.LOAD_BIAS * iref:g}",
-                 f"Xpiu pxin pin vdd vdd {pmos} {unit} m={mirror['input_units']}",
-                 f"Xpic pin pvb pxin vdd {pmos} {cascode} m={mirror['input_units']}",
-                 f"ipvb pvb 0 {sizing.CASCODE_BIAS * iref:g}",
-                 f"Xpb pvb pvb vdd vdd {pmos} L={mirror['bias_l']:g} W={mirror['bias_w']:g} "
-                 f"nf={mirror['bias_fingers']} m=1"]
-        for tag, node, count in (("o", out, mirror["out2_units"]), ("v", "vcasn", mirror["out3_units"])):
-            found += [f"Xp{tag}u px{tag} pin vdd vdd {pmos} {unit} m={count}",
-                      f"Xp{tag}c {node} pvb px{tag} vdd {pmos} {cascode} m={count}"]
+    def lines(out, g, tag=""):
+        vcasn, pin, pvb = f"vcasn{tag}", f"pin{tag}", f"pvb{tag}"
+        found = [f"Xm1{tag} xd{tag} {g} vss vss {nmos} L={pair['pair_l']:g} W={pair['side_w']:g} "
+                 f"nf={pair['fingers']} m=1",
+                 *kit_switch(f"cn{tag}", result.parts["m1_cascode"], out, f"xd{tag}", vcasn, "vss"),
+                 *kit_switch(f"vc{tag}", result.parts["vcasn"], vcasn, "vss", vcasn, "vss"),
+                 f"ipin{tag} {pin} 0 {sizing.LOAD_BIAS * iref:g}",
+                 f"Xpiu{tag} pxin{tag} {pin} vdd vdd {pmos} {unit} m={mirror['input_units']}",
+                 f"Xpic{tag} {pin} {pvb} pxin{tag} vdd {pmos} {cascode} m={mirror['input_units']}",
+                 f"ipvb{tag} {pvb} 0 {sizing.CASCODE_BIAS * iref:g}",
+                 f"Xpb{tag} {pvb} {pvb} vdd vdd {pmos} L={mirror['bias_l']:g} W={mirror['bias_w']:g} "
+                 f"nf={mirror['bias_fingers']} m=1",
+                 f"Clv{tag} {vcasn} vss {sizing.LINE_CAP:g}",
+                 f"Clp{tag} {pvb} vdd {sizing.LINE_CAP:g}"]
+        for branch, node, count in (("o", out, mirror["out2_units"]), ("v", vcasn, mirror["out3_units"])):
+            found += [f"Xp{branch}u{tag} px{branch}{tag} {pin} vdd vdd {pmos} {unit} m={count}",
+                      f"Xp{branch}c{tag} {node} {pvb} px{branch}{tag} vdd {pmos} {cascode} m={count}"]
         return found
 
     return lines
+
+
+def biased_amplifier(result, iref):
+    """The loop's amplifier with its own bias lines as drawn, a copy for each tag, for the P3 run."""
+    lines = loop_amplifier(result, iref)
+
+    def bias(vdd, current):
+        return []
+
+    return (lambda tag, out, g: lines(out, g, tag)), bias
 
 
 def linear_loop_amplifier(gm, gout, level):
@@ -609,6 +597,8 @@ def loop_deck(corner, amplifier, switch, caps, design, stimulus, periods, note="
     # switches: G-OUT and RAMP on RSTE, plates on RST, C1 opened at both plates on RST, CLR
     lines += switch("gout", None, "g", "out", "rste", "rsteb")
     lines += switch("ramp", None, "ramp", "vcm", "rste", "rsteb")
+    lines += switch("prer", None, "out", "pre", "rst", "rstb")
+    lines += switch("pree", None, "pre", "vcm", "rsteb", "rste")
     for plate in ("c2p", "auxp"):
         lines += switch(f"{plate}v", None, plate, "vcm", "rst", "rstb")
         lines += switch(f"{plate}i", None, plate, "in", "rstb", "rst")
@@ -752,9 +742,88 @@ def run_loop(result, design, folder):
         f"({found[c]['source_alpha_less_drift']:.1f} and {found[c]['sink_alpha_less_drift']:.1f} less the drift)"
         for c in corners)
     text += f"; sizing DC gain {predicted.value:.0f} at {predicted.corner}"
-    return Run("loop", "1", ", ".join(corners), text,
+    return Run("loop_ideal_switches", "B1", ", ".join(corners), text,
                f"integration error at most {INTEGRATION_LIMIT:g} %, DC gain at least the OSR {design.osr:g}",
                error_ok and gain_ok, values)
+
+# ------------------------------------------------------------------ finding B1: the whole block closed
+BLOCK_CELLS    = ["gc_integrator_amp", "gc_integrator_dac", "gc_integrator"]
+LOOP_BENCH     = ROOT / "benches" / "loop.sp"
+LOOP_CORNERS   = ["tt", "slow", "fast"]
+LOOP_FIGURES   = ["dc_gain", "loss_pct", "in_step_mv", "idd_ua"]
+LOSS_AIM       = 2.0       # % of the input's charge a period
+DC_GAIN_AIM    = 2000      # against the leak row's 128, the aim of finding B1
+PASSIVES       = {"nominal": "typ", "high": "high", "low": "low"}
+
+
+def kit_models(corner):
+    """The kit's model section of the corner with its resistor and MiM corner, as whole paths."""
+    process, _, _, mim = CORNERS[corner]
+    folder = library().parent
+
+    def section(path, name):
+        found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+        if found is None:
+            raise RunError(f"{path} has no section {name}")
+        for line in found[1].split("\n"):
+            words = line.split()
+            if line.startswith(".include"):
+                yield f".include {path.parent / words[1].strip(chr(34))}"
+            elif line.startswith(".lib "):
+                yield from section(path.parent / words[1], words[2])
+            else:
+                yield line
+
+    text = "\n".join(section(folder / "sky130.lib.spice", process))
+    passive = PASSIVES[mim]
+    if passive != "typ":
+        if "cap_nom" not in text:
+            raise RunError(f"section {process} of the kit names no MiM corner to replace")
+        text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+        text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+    return text
+
+
+def block_netlists(result, folder):
+    """The schematic netlists of the sizing's parts and of the amplifier, the DAC and the block."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "parts.toml"
+    path.write_text(sizing.case_text(result.parts, "the loop run of the sizing report"))
+    netlist_dir = folder / "netlist"
+    written = schematic.write_netlists(cases.load(path), netlist_dir, folder / "schematic")
+    for cell in BLOCK_CELLS:
+        written.append(schematic.netlist(schematic.XSCHEM_DIR / f"{cell}.sch", netlist_dir))
+    return written
+
+
+def block_loop(folder, corner, netlists):
+    """The committed loop bench on the block's schematic netlists at one corner."""
+    _, vdd, temp, _ = CORNERS[corner]
+    if not LOOP_BENCH.is_file():
+        raise RunError(f"no loop bench {LOOP_BENCH}")
+    title, *rest = LOOP_BENCH.read_text().split("\n")
+    deck = [title, kit_models(corner), f".temp {temp}", f".param vdd={vdd:g}",
+            *(f".include {Path(path).resolve()}" for path in netlists), *rest]
+    return simulate(folder, f"loop_{corner}", "\n".join(deck), LOOP_FIGURES)
+
+
+def run_loop_block(result, design, folder):
+    started = time.monotonic()
+    netlists = block_netlists(result, Path(folder) / "loop_block")
+    found = each_corner(lambda corner: block_loop(Path(folder) / "loop_block", corner, netlists), LOOP_CORNERS)
+    values = {f"{corner}_{key}": value for corner, numbers in found.items() for key, value in numbers.items()}
+    loss_corner = max(LOOP_CORNERS, key=lambda corner: found[corner]["loss_pct"])
+    gain_corner = min(LOOP_CORNERS, key=lambda corner: found[corner]["dc_gain"])
+    passed = found[loss_corner]["loss_pct"] <= LOSS_AIM and found[gain_corner]["dc_gain"] >= DC_GAIN_AIM
+    values.update(worst_loss=loss_corner, worst_gain=gain_corner, seconds=time.monotonic() - started)
+    text = "; ".join(f"{corner}: DC gain {found[corner]['dc_gain']:.0f}, loss {found[corner]['loss_pct']:.2f} %, "
+                     f"IN {found[corner]['in_step_mv']:+.3f} mV per V of OUT, supply {found[corner]['idd_ua']:.2f} uA"
+                     for corner in LOOP_CORNERS)
+    return Run("loop", "B1", ", ".join(LOOP_CORNERS), text,
+               f"loss at most {LOSS_AIM:g} % and DC gain at least {DC_GAIN_AIM:,} (the leak row asks {design.osr:g})",
+               passed, values)
+
 
 # ------------------------------------------------------------------ finding 2: bias start-up
 START_CORNERS  = ["tt", "slow_cold", "fast", "slow"]
@@ -908,4 +977,4 @@ def run_startup(result, design, folder):
                f"supply within {START_SHARE:.0%} at most {limit * 1e6:.2f} us after the {RAMP_TIME * 1e6:g} us ramp "
                f"({CLR_LEAST} periods of CLR less the ramp)", passed, values)
 
-RUNS = [run_p2_ramp_switch, run_p3_autozero, run_p4_plate_offset, run_loop, run_startup]
+RUNS = [run_p2_ramp_switch, run_p3_autozero, run_p4_plate_offset, run_loop, run_loop_block, run_startup]

@@ -60,6 +60,11 @@ FILTER_UNIT      = 1.5e-12 # large units for the filter capacitors, which need n
 FILTER_LEAST     = 1.5e-12
 C23_RINGS        = 0
 C23_COLUMNS      = 30      # unit columns of the C2/C3 array, 7 rows as wide as the device rows
+# Each reset steps OUT to M1's diode level, and the Cgd of the two cascodes on OUT kicks
+# their gate lines, which only 2 uA diodes hold. 1 pF on each line (VCASN to VSS, PVB to
+# VDD) keeps the kick from setting G off in proportion to the last OUT (finding B1).
+LINE_CAP         = 1.0e-12
+PRESET_W         = 4.0     # the two gates in series that preset OUT to VCM in the phase gaps
 
 
 # C3's unit count set against the extracted Cp (make c3)
@@ -190,6 +195,25 @@ def c3_count(nominal, path=None):
     if not isinstance(cp_ff, (int, float)) or isinstance(cp_ff, bool) or not 0 <= cp_ff < math.inf:
         raise SizingError("alpha", f"{path}: cp_ff must be a capacitance in fF, not {cp_ff!r}")
     return units, float(cp_ff)
+
+
+def _toml(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    return repr(value)
+
+
+def case_text(parts, writer):
+    """A case file that draws every part once, headed by what wrote it."""
+    lines = [f"# parts of gc_integrator, written by {writer}", 'kit = "sky130A"']
+    for part in parts.values():
+        lines += ["", f"[[{part.kind}]]", f'name = "{part.name}"']
+        lines += [f"{key} = {_toml(value)}" for key, value in part.keys.items()]
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------ noise
@@ -524,8 +548,8 @@ def size(design, table, rows):
             width += 1.0
         tau = plate_tau(width, farads)
         sizing.add(Part(f"{name.lower()}_plate", "switch", {"type": "tg", "w": width, "l": SWITCH_L},
-                        f"joins the IN plate of {name} to VCM on RST; at least {PLATE_W:g} um to clear the "
-                        f"RAMP kick within the 1 ns gap (review P4); {IN_GUARD}"))
+                        f"joins the IN plate of {name} to VCM on RST and to IN outside it; at least {PLATE_W:g} um "
+                        f"to clear the RAMP kick within the 1 ns gap (review P4); {IN_GUARD}", count=2))
         sizing.budget(f"IN plate of {name} against RST", "settling", tau * 1e9, "ns",
                       f"at most {rst_tau * 1e9:.2f}", cold, tau <= rst_tau,
                       "transmission gate to VCM on the plate and its wiring, capacitors high")
@@ -534,6 +558,11 @@ def size(design, table, rows):
     sizing.add(Part("clr_switch", "switch", {"type": "tg", "w": SMALL_W, "l": SWITCH_L},
                     "on CLR: joins IN to VCM (review S3) and clears C1 so that VINT = VCM (review P5); "
                     f"the one on IN {IN_GUARD}", count=2))
+    # Without the preset, the G-OUT short charges G from the last OUT at the start of RSTE,
+    # and the part of that kick left at the end of RSTE follows OUT (finding B1).
+    sizing.add(Part("preset", "switch", {"type": "tg", "w": PRESET_W, "l": SWITCH_L},
+                    "two in series, on RST and on RSTEB, preset OUT to VCM in the gaps between the phases, so "
+                    "G is shorted to OUT from the same level in every reset (finding B1)", count=2))
     sizing.add(Part("steer_source", "switch", {"type": "p", "w": STEER_W, "l": SWITCH_L},
                     "steers the DAC source into RAMP on D and into VDUMP on DB", count=2))
     sizing.add(Part("steer_sink", "switch", {"type": "n", "w": STEER_W, "l": SWITCH_L},
@@ -570,6 +599,14 @@ def size(design, table, rows):
                                                 round(filters["p"][1] / FILTER_UNIT)]},
                     f"the sink and source filter capacitors in units of {FILTER_UNIT * 1e12:g} pF, "
                     f"{filter_side:g} um square, with no dummy ring"))
+
+    line_side = mim_side(LINE_CAP * 1e15)
+    sizing.add(Part("line_caps", "mim", {"unit_w": line_side, "unit_l": line_side, "dummy_rings": 0,
+                                        "units": [1, 1]},
+                    f"{LINE_CAP * 1e12:g} pF from VCASN to VSS and from PVB to VDD, {line_side:g} um square, "
+                    f"which hold the cascode gate lines against the kick of OUT's step at each reset "
+                    f"(finding B1)"))
+    sizing.cap("line", LINE_CAP, "on each cascode gate line, VCASN and PVB")
 
     # ---------------------------------------------------------------- OUT step
     step = design.full_scale * design.integration / (design.c1_pf * 1e-12)

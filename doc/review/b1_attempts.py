@@ -1,0 +1,128 @@
+# ======================================================================
+# b1_attempts.py   loop bench on the whole schematic, fixes of B1
+# ======================================================================
+# Runs benches/loop.sp on variants of the committed schematic netlists at
+# tt, slow and fast, one ngspice thread a run, in the kit's HSPICE mode
+# (ngbehavior=hsa, as the sign-off runs it), from the project's root:
+#     python3 doc/review/b1_attempts.py
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+CORNERS = {"tt": ("tt", 3.3, 27, "typ"), "slow": ("ss", 3.0, 85, "high"), "fast": ("ff", 3.6, -40, "low")}
+WORKERS = int(os.environ.get("WORKERS", "6"))
+
+
+# ---------------------------------------------------------------- netlist edits
+def drop_fix(netlists):
+    """The block as it stood before B1 was fixed: no line capacitors, no OUT preset."""
+    edit(netlists, "gc_integrator_amp", lambda text: re.sub(r"(?m)^xlines .*\n", "", text))
+    edit(netlists, "gc_integrator", lambda text: re.sub(r"(?m)^xpre_\w+ .*\n", "", text))
+
+
+def line_caps(netlists, farads):
+    edit(netlists, "gc_integrator_amp",
+         lambda text: text.replace(".ends", f"cpvb PVB VDD {farads}\ncvcasn VCASN VSS {farads}\n.ends"))
+
+
+def widen(netlists, cell, width):
+    def change(text):
+        text = re.sub(r"(?m)^(XM[NP] .* W=)[0-9.]+", lambda m: m.group(1) + f"{width:g}", text)
+        return re.sub(r"(?m)^(XM[NP]D[AB] .* W=)[0-9.]+", lambda m: m.group(1) + f"{width / 2:g}", text)
+    edit(netlists, cell, change)
+
+
+def stronger_diodes(netlists):
+    """Twice the current and width in the VCASN diode and in pbias's wide-swing bias device."""
+    for cell in ("gc_mirror_pbias", "gc_mirror_nbias"):
+        edit(netlists, cell, lambda text: re.sub(r"(?m)^(XM[CO]3 .*) m=2$", r"\1 m=4", text))
+    edit(netlists, "gc_mirror_pbias", lambda text: re.sub(r"(?m)^(XMB .* W=)0\.42 ", r"\g<1>0.84 ", text))
+    edit(netlists, "gc_switch_vcasn", lambda text: re.sub(
+        r"(?m)^(XMS .* W=)([0-9.]+)", lambda m: m.group(1) + f"{2 * float(m.group(2)):g}", text))
+
+
+def edit(netlists, cell, change):
+    path = netlists / f"{cell}.spice"
+    before = path.read_text()
+    after = change(before)
+    if after == before:
+        sys.exit(f"b1_attempts: the edit of {cell} changed nothing")
+    path.write_text(after)
+
+
+ATTEMPTS = {
+    "before":     lambda n: drop_fix(n),
+    "A1":         lambda n: (drop_fix(n), line_caps(n, "2p")),
+    "A2":         lambda n: (drop_fix(n), line_caps(n, "2p"), widen(n, "gc_switch_caux_plate", 12)),
+    "A3":         lambda n: (drop_fix(n), stronger_diodes(n)),
+    "A4":         lambda n: (drop_fix(n), line_caps(n, "5p"), widen(n, "gc_switch_caux_plate", 12)),
+    "A5 (drawn)": lambda n: None,
+}
+
+
+# ---------------------------------------------------------------- runs
+def section(path, name):
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)[1]
+    for line in body.split("\n"):
+        words = line.split()
+        if line.startswith(".include"):
+            yield f".include {path.parent / words[1].strip(chr(34))}"
+        elif line.startswith(".lib "):
+            yield from section(path.parent / words[1], words[2])
+        else:
+            yield line
+
+
+def models(corner):
+    process, _, _, passive = CORNERS[corner]
+    text = "\n".join(section(KIT / "sky130.lib.spice", process))
+    if passive != "typ":
+        text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+        text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+    return text
+
+
+def run(job):
+    name, corner, netlists = job
+    _, vdd, temp, _ = CORNERS[corner]
+    bench = (ROOT / "benches" / "loop.sp").read_text().split("\n")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = [bench[0], models(corner), f".temp {temp}", f".param vdd={vdd}"]
+        deck += [f".include {path}" for path in sorted(netlists.glob("*.spice"))] + bench[1:]
+        Path(folder, "deck.sp").write_text("\n".join(deck))
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"(?m)^(dc_gain|loss_pct|in_step_mv|idd_ua) = (\S+)", log))
+    if "dc_gain" not in found:
+        return name, corner, None
+    return name, corner, {key: float(value) for key, value in found.items()}
+
+
+def main():
+    with tempfile.TemporaryDirectory() as scratch:
+        jobs = []
+        for name, change in ATTEMPTS.items():
+            netlists = Path(scratch) / re.sub(r"\W", "_", name)
+            shutil.copytree(ROOT / "netlist", netlists)
+            change(netlists)
+            jobs += [(name, corner, netlists) for corner in CORNERS]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(run, jobs))
+    print(f"{'attempt':12} {'corner':6} {'dc_gain':>8} {'loss_pct':>9} {'in_step_mv':>11} {'idd_ua':>7}")
+    for name, corner, found in results:
+        if found is None:
+            print(f"{name:12} {corner:6} no figure")
+            continue
+        print(f"{name:12} {corner:6} {found['dc_gain']:8.0f} {found['loss_pct']:9.2f} {found['in_step_mv']:11.3f} "
+              f"{found['idd_ua']:7.2f}")
+
+
+if __name__ == "__main__":
+    main()
