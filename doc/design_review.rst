@@ -583,3 +583,94 @@ recorded in the gc_integrator datasheet, section 3.3.
    * - F3
      - none
      - open
+
+6 Finding B1 on the whole schematic
+===================================
+
+The closed first integrator of the sizing report (run loop, tt, ideal switches
+and ideal 2 µA sinks for the bias lines) lost 7.5 % of every period's charge
+and had a DC gain of 693, against 2,504 in the sizing. Its cause was traced on a
+scratch copy of that run. Each reset pulls OUT from its integration level
+(1.2 V to 1.6 V) down to M1's diode level (about 0.86 V), and the Cgd of the
+two cascodes on OUT kicks VCASN by −57 mV and the load's cascode gate PVB by
+−131 mV. Only 2 µA diodes hold those lines, with time constants of about 7 ns
+and 8 ns, so at the end of RSTE they were still 16 mV and 60 mV low. G was
+therefore released about 1.17 mV off per volt of the last OUT, IN moved by
+about 1/269 of OUT in the next integration, and the 20 pF on IN kept that share
+of each period's charge. Resetting the plates of CAUX and C2 each period turned
+the same dependence into the leak.
+
+6.1 The loop bench and the fixes
+--------------------------------
+
+The loop bench (gc_integrator datasheet, section 4.2) runs on the whole
+block's schematic with its own bias network and every switch drawn. The table
+below gives the figures of the block before the fix and of five attempts, each
+at tt, slow and fast, from one run of ``doc/review/b1_attempts.py`` in
+ngspice's HSPICE mode, as the sign-off runs the kit. The aim was a loss within
+2 % and a DC gain of at least 2,000 at every corner. The area is the extra
+drawn area of the attempt, estimated for the capacitors from the drawn 1 pF
+array (2,219 µm² for two units) and for the switches from the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - attempt
+     - tt
+     - slow
+     - fast
+     - cost
+   * - before the fix
+     - 751, 8.84 %
+     - 586, 11.92 %
+     - 884, 6.21 %
+     - none
+   * - A1: 2 pF on VCASN (to VSS) and on PVB (to VDD)
+     - 2272, 3.58 %
+     - 1218, 6.48 %
+     - 3720, 1.73 %
+     - about 2,300 µm² of MiM
+   * - A2: A1 and the CAUX plate gates 12 µm wide, not 3 µm
+     - 3196, 2.61 %
+     - 1408, 4.68 %
+     - 4581, 1.57 %
+     - A1 and about 200 µm²
+   * - A3: twice the current and width in the VCASN diode and in pbias's
+       wide-swing bias device, no capacitors
+     - 1177, 5.71 %
+     - 780, 9.37 %
+     - 2068, 2.92 %
+     - supply 40.7 µA, over the 40 µA row
+   * - A4: A2 with 5 pF on each line
+     - 2693, 2.04 %
+     - 1417, 4.48 %
+     - 5771, 1.02 %
+     - about 5,500 µm² of MiM
+   * - A5 (chosen): 1 pF on each line and OUT preset to VCM in the gaps
+       between the phases by two 4 µm gates in series
+     - 5108, 1.73 %
+     - 4480, 1.65 %
+     - 2715, 1.71 %
+     - 2,219 µm² of MiM and 543 µm² of gates
+
+Each entry gives the DC gain and the loss. The capacitors take the kick off
+the lines (A1), but at slow the loss stayed near 5 %, because a second path
+also follows OUT. At the start of RSTE the G–OUT short shares OUT's charge with
+G and with the IN plate of CAUX, and the part of that step left at the end of
+RSTE depends on the last OUT. Wider plate gates settle the plate faster (A2)
+but do not remove the step. Stronger diodes (A3) need more current than the
+supply row allows and still leave 9 % at slow. The preset of OUT to VCM in the
+gap before RSTE makes the step the same in every period, so what is left of it
+is an offset that the correlated double sampling removes, and with the line
+capacitors every corner meets the aim (A5). The same run with the line
+capacitors removed and the preset kept, and runs with ideal bias lines and
+ideal switches, are given in section 6.2.
+
+The fix changes the plan in sections 2.1, 7.1 and 7.4. The sizing report runs
+the loop bench on the whole schematic at tt, slow and fast (run loop), and its
+P3 run now draws the amplifier's own bias lines with their capacitors. The
+figures of A5 are those of the integrator sign-off run on the schematic
+(gc_integrator datasheet, section 4.2). The fix closes the pending row
+unbuilt:integrator:loop_integration. The leak row itself stands in the
+pending list until the block is laid out and extracted.

@@ -9,8 +9,8 @@ gc_integrator is the first integrator of the slope-scaling current ADC, with
 its 1-bit charge-pump DAC. Its design is given in the gc_integrator design
 plan and its sizes in the sizing report (gc_integrator sizing). The block is
 drawn in parts. This datasheet holds the parts that are drawn and signed off,
-and each figure names the sign-off run that made it. The amplifier is the
-first such part.
+and the whole block as far as its schematic, and each figure names the
+sign-off run that made it. The amplifier is the first such part.
 
 2 Amplifier (gc_integrator_amp)
 ===============================
@@ -24,7 +24,9 @@ starts from IREF alone. IREF enters the diode of the NMOS mirror nbias, whose
 cascode gate is tied to its input. nbias sinks the PMOS DAC diode current, the
 input of the PMOS mirror pbias and the wide-swing bias of pbias. pbias feeds
 the NMOS DAC diode, M1 and the diode that sets the cascode gate VCASN. M1 and
-its gate G lie inside a closed p+ ring drawn by gc_guard.
+its gate G lie inside a closed p+ ring drawn by gc_guard. Each cascode gate
+line carries 1 pF of MiM capacitance, VCASN to VSS and PVB to VDD, so the step
+of OUT at each reset does not kick the lines through the cascodes' Cgd.
 
 The ports are listed below.
 
@@ -84,9 +86,14 @@ table below gives each part as its case.
    * - gc_switch_vcasn
      - n, 2.61/16, dummies held off
      - diode that sets VCASN near 1.3 V
+   * - gc_mim_line_caps
+     - two units of 22.17 by 22.17, no dummy ring
+     - 1 pF from VCASN to VSS and from PVB to VDD
 
-The drawn cell is 163.06 µm by 43.79 µm (7,140 µm² in the same run), against
-6,018 µm² of parts. Its tracks run in met3 over the parts and meet the parts' ports through
+The drawn cell is 244.23 µm by 47.64 µm (11,635 µm² in the sign-off run of
+section 2.3), against 8,237 µm² of parts. The MiM array of the gate lines
+stands at the end of the mirror row and makes that row 85 µm longer than the
+row of M1, which is the cell's main waste of area. Its tracks run in met3 over the parts and meet the parts' ports through
 via stacks and met4 verticals.
 
 2.3 Specification
@@ -95,8 +102,11 @@ via stacks and met4 verticals.
 The rows below were measured on the extracted cell at the lock's corners: tt
 (tt, 3.3 V, 27 °C), slow (ss, 3.0 V, 85 °C, high R and C) and fast (ff, 3.6 V,
 −40 °C, low R and C). The figures were made by the integrator sign-off run on
-commit 6dcc4f9, in which DRC, LVS and extraction passed on all 19 cells of the
-amplifier and the DAC and both planted faults were caught. The gain is the least over OUT from 1.15 V
+commit b92e478, in which DRC, LVS and extraction passed on all 30 cells of the
+amplifier, the DAC and the block's other parts and both planted faults were
+caught. The gain and supply rejection are those of the cell before its line
+capacitors were added (sign-off run on commit 6dcc4f9) to the second decimal,
+except the supply rejection at fast, 64.18 dB against 64.19 dB. The gain is the least over OUT from 1.15 V
 to 2.15 V (VINT ± 0.5 V), and it was least at OUT = 1.15 V at every corner.
 
 .. list-table::
@@ -118,7 +128,7 @@ to 2.15 V (VINT ± 0.5 V), and it was least at OUT = 1.15 V at every corner.
    * - psrr at 10 kHz (dB)
      - 60.76
      - 57.61
-     - 64.19
+     - 64.18
      - at least 30
      - none
 
@@ -290,11 +300,130 @@ netlists (test_powerup_dac), which run in CI.
 -----------------
 
 The DAC is 200.38 µm by 155.37 µm (31,132 µm²). With the amplifier's
-7,140 µm² it leaves 1,728 µm² of the block's 40,000 µm² row for C1, CAUX, the
-reset and plate switches and the block's wiring, so the block's area row is at
-risk. The noise row is met at slow with a margin of 1.32 dB. The filter
+11,635 µm² it takes more than the block's 40,000 µm² row before C1, CAUX, the
+reset and plate switches and the block's wiring are placed, so the block's area
+row can be met only if MiM plates are stacked over the devices or the parts are
+redrawn smaller. The noise row is met at slow with a margin of 1.32 dB. The filter
 junctions are forward biased for a short time during power-up, and the
 latch-up of the isolated p-well on NDAC and the n-well on PDAC has not been
 reviewed (Design review record, section 5, finding F3). The power-up and
 filter rest figures are from schematic netlists, which carry no diffusion
 geometry, so their filter time constants are shorter than in the drawn DAC.
+
+4 Block (gc_integrator)
+=======================
+
+4.1 Circuit
+-----------
+
+The block joins the amplifier and the DAC with C1, CAUX and the switches of
+the reset and the clear. C1 (1 pF, 4 units) and CAUX (0.5 pF, 2 units) stand
+in one MiM array, gc_mim_c1aux. C1 lies between its plates C1A and C1B, which
+RST opens from IN and from OUT. CAUX lies between G and its IN plate AUXP, and
+C2 of the DAC has its IN plate C2P. RST sets both plates on VCM, and outside
+RST they are on IN. RSTE shorts G to OUT and RAMP to VCM. In the two gaps
+between RST and RSTE, two transmission gates in series (one on RST, one on
+RSTEB) preset OUT to VCM. CLR joins IN to VCM and shorts C1, with RST and RSTE
+held on. The six switches on IN and on the plates that join it have their
+p-well and n-well on VCM, in deep n-well guards (gc_guard_in_*). Only the
+schematic is drawn. The layout is the next step.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - port
+     - direction
+     - function
+   * - IN
+     - input
+     - sensor current input, held at VCM by the loop
+   * - OUT
+     - output
+     - integrator output, at VCM after the clear
+   * - VCM, VDUMP
+     - input
+     - 1.65 V reference and the DAC's dump node
+   * - IREF
+     - input
+     - reference current, 1 µA sunk into the block
+   * - RST, RSTB, RSTE, RSTEB
+     - input
+     - reset phases and their complements, in the order of the plan,
+       section 2.1
+   * - CLR, CLRB
+     - input
+     - power-up clear and its complement
+   * - D, DB
+     - input
+     - DAC bit and its complement, changed only while RSTE is on
+   * - RAMP
+     - output
+     - charge-pump ramp node
+   * - VDD, VSS
+     - supply
+     - 3.3 V supply and ground
+
+4.2 Leak of the closed integrator
+---------------------------------
+
+The loop bench closes the block on a 20 pF sensor with its own bias network
+and drives D with a bit that alternates every period. After a clear of two
+periods it runs twice, once with 20 nA into IN for 16 periods and nothing for
+24 more, and once with no input. The difference of OUT − IN between the two
+runs at the end of each integration is the charge that the input left on C1.
+The leak is the least-squares decay a period of that charge over the
+input-free periods, the first skipped, and dc_gain is one over it. loss_pct is
+the share of each period's input charge that does not reach C1 while the input
+is on, with C1 read from a MiM of C1's drawn units in the testbench, and
+in_step_mv is IN's move per volt of OUT. The bench prints no figure when OUT
+leaves VINT ± 0.5 V, a run ends early, the input leaves less than half its
+charge on C1, or the held charge grows.
+
+The bench was run on stand-ins of known leak and gain (tests/test_loop_bench.py).
+An ideal integrator with 1 GΩ across 1 pF gives a DC gain of 1024.48 against
+1024.50 by hand, and one with 125 MΩ gives 128.51 against 128.50. A
+finite gain of 500 gives −2.0007 mV per V and a loss of 3.839 % against
+−2 mV per V and 3.839 % by hand.
+
+The figures below are from the integrator sign-off run on commit b92e478, on
+the block's schematic netlists, since the block has no layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 30
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - limit or aim
+   * - dc_gain
+     - 5108
+     - 4480
+     - 2715
+     - at least 128 (leak row), aim 2,000
+   * - loss_pct (%)
+     - 1.73
+     - 1.65
+     - 1.71
+     - aim at most 2
+   * - in_step_mv (mV/V)
+     - −0.79
+     - −0.86
+     - −0.70
+     - none
+   * - supply current in the bench (µA)
+     - 36.67
+     - 36.52
+     - 36.78
+     - at most 40 (supply row, not yet measured by its bench)
+
+Before the preset of OUT and the line capacitors were added, the same bench
+gave a DC gain of 751, 586 and 884 and a loss of 8.84 %, 11.92 % and 6.21 % at
+tt, slow and fast (``doc/review/b1_attempts.py``, Design review record,
+section 6). Note that the leak row is met on the
+schematic but is judged only on the extracted block, so it stands in
+``signoff/pending`` until the block is laid out.

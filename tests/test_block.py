@@ -59,7 +59,7 @@ def test_switch_counts_follow_the_sizing(instances, result):
     used = {}
     for _, _, cell in instances:
         used[cell] = used.get(cell, 0) + 1
-    for name in ("g_out", "c2_plate", "caux_plate", "c1_switch", "clr_switch", "preset"):
+    for name in ("g_out", "c2_plate", "caux_plate", "c1_switch", "clr_switch", "preset", "preset_vcm"):
         assert used.get(f"gc_switch_{name}", 0) == result.parts[name].count, name
 
 
@@ -99,12 +99,15 @@ def test_each_guarded_switch_has_a_deep_nwell_guard_case():
 
 # ------------------------------------------------------------------ phases
 def test_out_is_preset_to_vcm_only_between_the_phases(instances):
-    presets = [(nets, cell) for _, nets, cell in instances if cell == "gc_switch_preset"]
-    assert len(presets) == 2
-    sides = [switch_ports(nets) for nets, _ in presets]
-    ends = sorted({side[0] for side in sides} ^ {side[1] for side in sides})
-    assert ends == ["OUT", "VCM"], "the two preset gates do not lie in series from OUT to VCM"
-    assert sorted((side[2], side[3]) for side in sides) == [("RST", "RSTB"), ("RSTEB", "RSTE")]
+    by_name = {name: (nets, cell) for name, nets, cell in instances}
+    out_side, out_cell = by_name["xpre_rst"]
+    vcm_side, vcm_cell = by_name["xpre_vcm"]
+    assert (out_cell, vcm_cell) == ("gc_switch_preset", "gc_switch_preset_vcm")
+    assert switch_ports(out_side)[:4] == ("OUT", "PRE", "RST", "RSTB")
+
+    # the PMOS conducts with its gate CLKB low, so it is closed while RSTE is low
+    assert switch_ports(vcm_side)[:4] == ("PRE", "VCM", "RSTEB", "RSTE")
+    assert [nets for nets, cell in by_name.values() if "PRE" in nets] == [out_side, vcm_side]
 
 
 def test_c1_is_opened_at_both_plates_and_cleared_by_clr(instances):

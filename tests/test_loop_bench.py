@@ -15,7 +15,7 @@ C1      = 1e-12
 CSENSOR = 20e-12
 FLOOR   = 2e-5
 VINT    = 1.65
-HELD    = 20e-9 * 16 * PERIOD / C1
+HELD    = 15e-9 * 16 * PERIOD / C1
 
 IDEAL = {"gain": 1e6, "c1": C1, "rleak": 1e18, "shift": 0}
 
@@ -60,12 +60,11 @@ def test_finite_gain(tmp_path, gain):
 
 # ------------------------------------------------------------------ swing
 # OUT sits at VINT in run 0 and HELD below it at the end of run 1's input.
-# Printed out_low_v 1.337505 + shift against 1.3375 + shift.
 @pytest.mark.parametrize("shift, printed", [
     (0.52,  False),
     (0.48,  True),
-    (-0.21, False),
-    (-0.17, True),
+    (-0.29, False),
+    (-0.25, True),
 ])
 def test_out_swing_in_both_directions(tmp_path, shift, printed):
     path = deck(tmp_path, "loop", "integrator", **integrator(shift=shift))

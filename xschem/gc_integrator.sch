@@ -11,7 +11,7 @@ E {}
 T {C1 is group 1 of c1aux (C1A to C1B), CAUX group 2 (AUXP to G), both top plates on the IN side of C1 and on G} -560 700 0 0 0.3 0.3 {}
 T {RST opens C1 at both plates and sets the IN plates of C2 and CAUX on VCM; RSTE shorts G to OUT and RAMP to VCM} -560 730 0 0 0.3 0.3 {}
 T {CLR joins IN to VCM and clears C1, with RST and RSTE held on, so OUT starts integration at VCM} -560 760 0 0 0.3 0.3 {}
-T {xpre_rst and xpre_rste in series preset OUT to VCM while RST is on and RSTE off, in the gaps between the phases} -560 790 0 0 0.3 0.3 {}
+T {xpre_rst and the PMOS xpre_vcm in series preset OUT to VCM while RST is on and RSTE off, in the gaps between the phases} -560 790 0 0 0.3 0.3 {}
 T {the six switches on IN and on the plates that join it stand in IN's deep n-well guard, wells on VCM} -560 820 0 0 0.3 0.3 {}
 N -760 -400 -720 -400 {lab=IN}
 N -760 -360 -720 -360 {lab=VCM}
@@ -118,8 +118,7 @@ N 2870 0 2910 0 {lab=PRE}
 N 3090 0 3130 0 {lab=VCM}
 N 2980 -130 2980 -90 {lab=RSTEB}
 N 3020 -130 3020 -90 {lab=RSTE}
-N 2980 90 2980 130 {lab=VDD}
-N 3020 90 3020 130 {lab=VSS}
+N 3000 90 3000 130 {lab=VDD}
 C {ipin.sym} -760 -400 0 0 {name=p1 lab=IN}
 C {lab_pin.sym} -720 -400 0 1 {name=l1 lab=IN}
 C {ipin.sym} -760 -360 0 0 {name=p2 lab=VCM}
@@ -261,11 +260,10 @@ C {lab_pin.sym} 2580 -130 0 0 {name=l98 lab=RST}
 C {lab_pin.sym} 2620 -130 0 1 {name=l99 lab=RSTB}
 C {lab_pin.sym} 2580 130 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} 2620 130 0 1 {name=l101 lab=VSS}
-C {gc_switch_tg.sym} 3000 0 0 0 {name=xpre_rste
-cell=gc_switch_preset}
+C {gc_switch.sym} 3000 0 0 0 {name=xpre_vcm
+cell=gc_switch_preset_vcm}
 C {lab_pin.sym} 2870 0 0 0 {name=l102 lab=PRE}
 C {lab_pin.sym} 3130 0 0 1 {name=l103 lab=VCM}
 C {lab_pin.sym} 2980 -130 0 0 {name=l104 lab=RSTEB}
 C {lab_pin.sym} 3020 -130 0 1 {name=l105 lab=RSTE}
-C {lab_pin.sym} 2980 130 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 3020 130 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 3000 130 0 0 {name=l106 lab=VDD}

@@ -11,7 +11,7 @@ E {}
 T {the sensor is 20 pF on IN; IREF is fed 1 uA; VCM and VDUMP sit at 1.65 V} -560 -440 0 0 0.4 0.4 {}
 T {CLR clears C1 and IN for two periods with RST and RSTE held on, then falls inside RSTE} -560 -410 0 0 0.4 0.4 {}
 T {D alternates every period, changing only while RSTE is on} -560 -380 0 0 0.4 0.4 {}
-T {run A integrates 20 nA for 16 periods and then nothing; run B has no input} -560 -350 0 0 0.4 0.4 {}
+T {run A integrates 15 nA for 16 periods and then nothing; run B has no input} -560 -350 0 0 0.4 0.4 {}
 T {Xc1ref is a MiM of C1's drawn units, ramped to read C1 at the corner} -560 -320 0 0 0.4 0.4 {}
 C {gc_integrator.sym} 0 0 0 0 {name=xdut
 }
@@ -83,7 +83,7 @@ C {vsource.sym} -140 900 0 0 {name=Vdb value="pulse(\{vdd\} 0 \{lead + window / 
 C {lab_pin.sym} -140 870 0 0 {name=l49 lab=DB}
 C {gnd.sym} -140 930 0 0 {name=l50 lab=GND}
 C {code_shown.sym} -560 1020 0 0 {name=measure only_toplevel=false value="* timing of the phases and the input
-.param period=976.5625n window=9.765625n lead=2n clrs=2 ons=16 offs=24 iin=20n
+.param period=976.5625n window=9.765625n lead=2n clrs=2 ons=16 offs=24 iin=15n
 .param release=\{lead + clrs * period + window / 2\}
 .param rst_end=\{lead + clrs * period + window\}
 .param rste_end=\{lead + clrs * period + window - 1n\}
@@ -108,7 +108,7 @@ let clrs    = 2
 let ons     = 16
 let offs    = 24
 let count   = ons + offs
-let iin     = 20e-9
+let iin     = 15e-9
 let csensor = 20e-12
 let vint    = 1.65
 let swing   = 0.5

@@ -5,6 +5,9 @@
 # tt, slow and fast, one ngspice thread a run, in the kit's HSPICE mode
 # (ngbehavior=hsa, as the sign-off runs it), from the project's root:
 #     python3 doc/review/b1_attempts.py
+# ONLY="A1,D2" runs some of them. D1 holds the bias lines ideal, D2 also makes
+# every switch of the block ideal, and D3 is the drawn block without its line
+# capacitors, with the preset of OUT alone.
 import os
 import re
 import shutil
@@ -48,6 +51,22 @@ def stronger_diodes(netlists):
         r"(?m)^(XMS .* W=)([0-9.]+)", lambda m: m.group(1) + f"{2 * float(m.group(2)):g}", text))
 
 
+def ideal_lines(netlists):
+    edit(netlists, "gc_integrator_amp", lambda text: text.replace(
+        ".ends", "cpvb PVB VDD 1u\ncvcasn VCASN VSS 1u\ncpin PIN VDD 1u\n.ends"))
+
+
+def ideal_switches(netlists):
+    """Every switch of the block an ideal conductance of 10 mS, closed while its gate is high."""
+    def change(text):
+        text = re.sub(r"(?m)^(x\w+ \S+ \S+ \S+ \S+ .*) gc_switch_g_out$", r"\1 ideal_n", text)
+        return re.sub(r"(?m)^(x\w+ .*) gc_switch_\w+$", r"\1 ideal_tg", text)
+    edit(netlists, "gc_integrator", change)
+    (netlists / "ideal.spice").write_text(
+        ".subckt ideal_tg A B CLK CLKB VDD VSS\nBsw A B I = V(A,B) * (V(CLK) > 1.5 ? 1e-2 : 1e-12)\n.ends\n"
+        ".subckt ideal_n A B CLK CLKB BODY\nBsw A B I = V(A,B) * (V(CLK) > 1.5 ? 1e-2 : 1e-12)\n.ends\n")
+
+
 def edit(netlists, cell, change):
     path = netlists / f"{cell}.spice"
     before = path.read_text()
@@ -64,7 +83,11 @@ ATTEMPTS = {
     "A3":         lambda n: (drop_fix(n), stronger_diodes(n)),
     "A4":         lambda n: (drop_fix(n), line_caps(n, "5p"), widen(n, "gc_switch_caux_plate", 12)),
     "A5 (drawn)": lambda n: None,
+    "D1":         lambda n: (drop_fix(n), ideal_lines(n)),
+    "D2":         lambda n: (drop_fix(n), ideal_lines(n), ideal_switches(n)),
+    "D3":         lambda n: edit(n, "gc_integrator_amp", lambda text: re.sub(r"(?m)^xlines .*\n", "", text)),
 }
+ONLY = os.environ.get("ONLY", "").split(",") if os.environ.get("ONLY") else list(ATTEMPTS)
 
 
 # ---------------------------------------------------------------- runs
@@ -109,6 +132,8 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         jobs = []
         for name, change in ATTEMPTS.items():
+            if name not in ONLY:
+                continue
             netlists = Path(scratch) / re.sub(r"\W", "_", name)
             shutil.copytree(ROOT / "netlist", netlists)
             change(netlists)

@@ -64,7 +64,8 @@ C23_COLUMNS      = 30      # unit columns of the C2/C3 array, 7 rows as wide as 
 # their gate lines, which only 2 uA diodes hold. 1 pF on each line (VCASN to VSS, PVB to
 # VDD) keeps the kick from setting G off in proportion to the last OUT (finding B1).
 LINE_CAP         = 1.0e-12
-PRESET_W         = 4.0     # the two gates in series that preset OUT to VCM in the phase gaps
+PRESET_W         = 4.0     # the gate on RST that presets OUT to VCM in the phase gaps
+PRESET_VCM_W     = 16.0    # the PMOS on RSTE in series with it, on the VCM side
 
 
 # C3's unit count set against the extracted Cp (make c3)
@@ -561,8 +562,13 @@ def size(design, table, rows):
     # Without the preset, the G-OUT short charges G from the last OUT at the start of RSTE,
     # and the part of that kick left at the end of RSTE follows OUT (finding B1).
     sizing.add(Part("preset", "switch", {"type": "tg", "w": PRESET_W, "l": SWITCH_L},
-                    "two in series, on RST and on RSTEB, preset OUT to VCM in the gaps between the phases, so "
-                    "G is shorted to OUT from the same level in every reset (finding B1)", count=2))
+                    "on RST, in series with preset_vcm, presets OUT to VCM in the gaps between the phases, so "
+                    "G is shorted to OUT from the same level in every reset (finding B1)"))
+    # A PMOS alone on the VCM side, its gate on RSTE, opens before the G-OUT short closes and
+    # closes after it opens for any skew of RSTEB, which a gate with an NMOS on RSTEB would not.
+    sizing.add(Part("preset_vcm", "switch", {"type": "p", "w": PRESET_VCM_W, "l": SWITCH_L},
+                    "PMOS from the preset gate to VCM, closed while RSTE is low, body on VDD (review of the "
+                    "changed plan, finding L1)"))
     sizing.add(Part("steer_source", "switch", {"type": "p", "w": STEER_W, "l": SWITCH_L},
                     "steers the DAC source into RAMP on D and into VDUMP on DB", count=2))
     sizing.add(Part("steer_sink", "switch", {"type": "n", "w": STEER_W, "l": SWITCH_L},

@@ -30,7 +30,8 @@ Release 2 adds the first integrator of the current ADC (`gc_integrator`), and re
 temperature sensor (`gc_tempsense`). The integrator is sized in code from its design values in
 `tests/cases/integrator.toml` and a device table of the kit (`make devices`). `make sizing` writes the
 sizing report `doc/gc_integrator_sizing.rst` with its schematic runs, and `make integrator` (part of
-`make`) draws its parts, its amplifier `gc_integrator_amp` and its DAC `gc_integrator_dac`. `make c3`
+`make`) draws its parts, its amplifier `gc_integrator_amp` and its DAC `gc_integrator_dac`, and writes
+the netlist of the whole block `gc_integrator` from its schematic (its layout is not drawn yet). `make c3`
 sets the unit count of C3 against the capacitance extracted on RAMP and writes it to
 `gamutcells/blocks/integrator/c3_units.toml`, which the sizing code reads. What is not built or not met yet is
 listed in `signoff/pending`.
