@@ -606,8 +606,8 @@ the same dependence into the leak.
 The loop bench (gc_integrator datasheet, section 4.2) runs on the whole
 block's schematic with its own bias network and every switch drawn. The table
 below gives the figures of the block before the fix and of five attempts, each
-at tt, slow and fast, from one run of ``doc/review/b1_attempts.py`` in
-ngspice's HSPICE mode, as the sign-off runs the kit. The aim was a loss within
+at tt, slow and fast, from one run of ``doc/review/b1_attempts.py`` on commit
+21bbeef in ngspice's HSPICE mode, as the sign-off runs the kit. The aim was a loss within
 2 % and a DC gain of at least 2,000 at every corner. The area is the extra
 drawn area of the attempt, estimated for the capacitors from the drawn 1 pF
 array (2,219 µm² for two units) and for the switches from the drawn cells.
@@ -622,37 +622,38 @@ array (2,219 µm² for two units) and for the switches from the drawn cells.
      - fast
      - cost
    * - before the fix
-     - 751, 8.84 %
-     - 586, 11.92 %
-     - 884, 6.21 %
+     - 755, 8.92 %
+     - 583, 11.83 %
+     - 948, 6.27 %
      - none
    * - A1: 2 pF on VCASN (to VSS) and on PVB (to VDD)
-     - 2272, 3.58 %
-     - 1218, 6.48 %
-     - 3720, 1.73 %
+     - 2228, 3.54 %
+     - 1254, 6.52 %
+     - 3604, 1.52 %
      - about 2,300 µm² of MiM
    * - A2: A1 and the CAUX plate gates 12 µm wide, not 3 µm
-     - 3196, 2.61 %
-     - 1408, 4.68 %
-     - 4581, 1.57 %
+     - 3678, 2.67 %
+     - 1379, 4.71 %
+     - 4180, 1.63 %
      - A1 and about 200 µm²
    * - A3: twice the current and width in the VCASN diode and in pbias's
        wide-swing bias device, no capacitors
-     - 1177, 5.71 %
-     - 780, 9.37 %
-     - 2068, 2.92 %
+     - 1255, 5.31 %
+     - 789, 9.29 %
+     - 2503, 2.95 %
      - supply 40.7 µA, over the 40 µA row
    * - A4: A2 with 5 pF on each line
-     - 2693, 2.04 %
-     - 1417, 4.48 %
-     - 5771, 1.02 %
+     - 2395, 2.07 %
+     - 1426, 4.45 %
+     - 3803, 0.95 %
      - about 5,500 µm² of MiM
    * - A5 (chosen): 1 pF on each line and OUT preset to VCM in the gaps
-       between the phases by two 4 µm gates in series
-     - 5108, 1.73 %
-     - 4480, 1.65 %
-     - 2715, 1.71 %
-     - 2,219 µm² of MiM and 543 µm² of gates
+       between the phases by a 4 µm gate on RST in series with a 16 µm PMOS
+       on RSTE
+     - 3661, 1.87 %
+     - 5595, 1.47 %
+     - 3695, 1.46 %
+     - 2,219 µm² of MiM and 491 µm² of gates
 
 Each entry gives the DC gain and the loss. The capacitors take the kick off
 the lines (A1), but at slow the loss stayed near 5 %, because a second path
@@ -674,3 +675,148 @@ figures of A5 are those of the integrator sign-off run on the schematic
 (gc_integrator datasheet, section 4.2). The fix closes the pending row
 unbuilt:integrator:loop_integration. The leak row itself stands in the
 pending list until the block is laid out and extracted.
+
+6.2 Runs with ideal parts
+-------------------------
+
+The same run of ``doc/review/b1_attempts.py`` gives the block before the fix
+with its bias lines held by 1 µF (D1), with every switch of the block also an
+ideal 10 mS conductance (D2), and the drawn block with the preset of OUT but
+without the line capacitors (D3). The table below gives the DC gain and the
+loss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - tt
+     - slow
+     - fast
+   * - D1: ideal bias lines
+     - 2643, 3.13 %
+     - 1320, 5.85 %
+     - 10118, 0.82 %
+   * - D2: ideal bias lines and ideal switches
+     - 1932, 1.60 %
+     - 2951, 2.81 %
+     - 1813, 1.14 %
+   * - D3: preset of OUT without the line capacitors
+     - no figure
+     - 1010, 6.39 %
+     - 1163, 5.23 %
+
+Ideal bias lines alone leave the loss at slow near 6 %, and even ideal switches
+leave it at 2.8 %, so neither the lines nor the switches alone explain the
+loss, and the preset without the capacitors is worse than either fix alone.
+D3 at tt gave no figure because OUT left VINT ± 0.5 V.
+
+7 Review of the changed plan
+============================
+
+The plan with the fix of B1 (the preset of OUT, the line capacitors, the plate
+gates to IN and the wells of the switches on IN on VCM) and the leak row was
+given to a reviewer who had no part in it, with the architecture's
+requirements and the specification's limits. It built decks from the
+repository's schematic netlists and the loop bench and ran them in ngspice 45
+at tt, slow, fast and slow_cold, and did not read the sizing code, the tests or
+the other documents. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 8 34
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+   * - L1
+     - The VCM-side gate of the preset then had an NMOS on RSTEB. At the end
+       of RSTE the G–OUT short conducts until RSTE falls below about 1.7 V,
+       and that NMOS conducts once RSTEB rises above about 1.7 V, so with
+       exact complements the two crossings are 6 ps apart with 0.2 ns edges.
+       With RSTEB leading RSTE by 0.1 ns at tt, IN rested 8.3 mV below VCM,
+       OUT fell to 1.096 V and the loop bench printed no figure. Leads of
+       0.2 ns at tt and fast and 0.5 ns at tt were worse. Without the
+       preset, a lead of 0.1 ns passed and 0.2 ns failed, because the
+       G–OUT short's dummies on RSTEB were already sensitive to it.
+     - high
+     - The VCM-side gate is a PMOS alone with its gate on RSTE (16 µm), and
+       the plan requires RSTB and RSTEB to lag their phases, each taken
+       through one inverter (plan, section 2.1). The reset-order bench must
+       drive both a lead and a lag (pending row
+       unbuilt:integrator:reset_order).
+   * - L2
+     - The plan said that no junction on IN has a bias across it. The CLR
+       switch across C1 stays in the wells of VDD and VSS, so its junctions on
+       C1A, which joins IN in integration, sit 1.65 V from their wells. By
+       the reviewer's estimate with 0.5 µm diffusions, they leak about 73 fA
+       at slow, a constant offset below the 600 fA tone.
+     - low
+     - The plan states the leak (section 7.4). It will be measured by the
+       offset bench on the extracted block (pending row
+       unbuilt:integrator:cds_bench).
+   * - L3
+     - Not shown. The isolated p-wells on VCM forward bias the n+ diffusions
+       on IN while IN starts at 0 V in the clear, by 0.43 V at slow with VCM
+       ramped with VDD in the reviewer's start-up run, and by up to 1.65 V by
+       hand if VCM came up before VDD. The schematic netlists carry no
+       junction areas, so the current and the latch-up path through the
+       p-well, deep n-well and substrate were not simulated.
+     - medium
+     - The plan requires VCM not to rise before VDD (section 2.3). The
+       power-up bench with IN at 0 V must run on the extracted block
+       (pending row unbuilt:integrator:powerup_clear_in).
+   * - L4
+     - The loop bench's 20 nA input then left OUT 63 mV above the lower end
+       of VINT ± 0.5 V at slow (1.213 V against 1.15 V), and 28 nA gave no
+       figure, so an extracted block whose OUT rests a little lower would
+       give no figure while working.
+     - low
+     - The bench's input is 15 nA, which leaves about 75 mV more.
+
+The reviewer also ran, and found no fault in: the leak row at tt with input of
+both signs (4,929 and 5,586), at slow (3,931), fast (2,448) and slow_cold
+(3,775), all with the preset in two transmission gates; RSTEB lagging RSTE by
+0.5 ns (2,654 at tt); start-up from all nodes at 0 V with the line capacitors
+at slow, slow_cold and fast, with VCASN at 99 % by 9.8 µs, IN at VCM at the
+release of CLR and OUT at 1.684 V (slow) and 1.725 V (fast) in the first period;
+and the supply rejection with the line capacitors, 64.6 dB at tt, 57.7 dB at
+slow and 61.0 dB at fast. Its PMOS-only preset of 8 µm gave DC gains of 4,442
+with a 0.5 ns lead at tt and 4,030 with a 0.2 ns lead at fast. It did not run
+the settling or offset benches, any extracted netlist, the sf, fs and
+fast_hot_low crossings, or RST and RSTB skew.
+
+7.1 Fixes and runs
+------------------
+
+The figures below are from the integrator sign-off run on commit 21bbeef, on
+the block's schematic netlists (gc_integrator datasheet, section 4.2), and
+from one run of ``doc/review/b1_attempts.py`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - finding
+     - run and figure
+     - status
+   * - L1
+     - With the VCM-side gate a PMOS of 16 µm on RSTE and exact complements,
+       the loop bench gives a DC gain of 3,661, 5,595 and 3,695 and a loss of
+       1.87 %, 1.47 % and 1.46 % at tt, slow and fast. With RSTEB 0.1 ns
+       and 0.5 ns late it gives 2,975 (loss 0.22 %) and 5,988 (1.47 %) at
+       tt, and with RSTEB 0.1 ns early it gives no figure, through the G–OUT
+       short's dummies, which the lag rule of the plan, section 2.1, forbids
+       (runs S1 to S3 of ``doc/review/b1_attempts.py``).
+     - settled by the PMOS and the driver rule; the skew cases wait for the
+       reset-order bench
+   * - L2
+     - none
+     - stated in the plan, open under unbuilt:integrator:cds_bench
+   * - L3
+     - none
+     - rule in the plan, open under unbuilt:integrator:powerup_clear_in
+   * - L4
+     - The bench's input is 15 nA, which moves the held state 78 mV less.
+     - settled

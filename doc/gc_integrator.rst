@@ -102,7 +102,7 @@ via stacks and met4 verticals.
 The rows below were measured on the extracted cell at the lock's corners: tt
 (tt, 3.3 V, 27 °C), slow (ss, 3.0 V, 85 °C, high R and C) and fast (ff, 3.6 V,
 −40 °C, low R and C). The figures were made by the integrator sign-off run on
-commit b92e478, in which DRC, LVS and extraction passed on all 30 cells of the
+commit 21bbeef, in which DRC, LVS and extraction passed on all 31 cells of the
 amplifier, the DAC and the block's other parts and both planted faults were
 caught. The gain and supply rejection are those of the cell before its line
 capacitors were added (sign-off run on commit 6dcc4f9) to the second decimal,
@@ -322,8 +322,9 @@ in one MiM array, gc_mim_c1aux. C1 lies between its plates C1A and C1B, which
 RST opens from IN and from OUT. CAUX lies between G and its IN plate AUXP, and
 C2 of the DAC has its IN plate C2P. RST sets both plates on VCM, and outside
 RST they are on IN. RSTE shorts G to OUT and RAMP to VCM. In the two gaps
-between RST and RSTE, two transmission gates in series (one on RST, one on
-RSTEB) preset OUT to VCM. CLR joins IN to VCM and shorts C1, with RST and RSTE
+between RST and RSTE, a transmission gate on RST in series with a PMOS whose
+gate is RSTE presets OUT to VCM. RSTB and RSTEB must lag RST and RSTE (plan,
+section 2.1). CLR joins IN to VCM and shorts C1, with RST and RSTE
 held on. The six switches on IN and on the plates that join it have their
 p-well and n-well on VCM, in deep n-well guards (gc_guard_in_*). Only the
 schematic is drawn. The layout is the next step.
@@ -371,7 +372,7 @@ The ports are listed below.
 
 The loop bench closes the block on a 20 pF sensor with its own bias network
 and drives D with a bit that alternates every period. After a clear of two
-periods it runs twice, once with 20 nA into IN for 16 periods and nothing for
+periods it runs twice, once with 15 nA into IN for 16 periods and nothing for
 24 more, and once with no input. The difference of OUT − IN between the two
 runs at the end of each integration is the charge that the input left on C1.
 The leak is the least-squares decay a period of that charge over the
@@ -383,12 +384,12 @@ leaves VINT ± 0.5 V, a run ends early, the input leaves less than half its
 charge on C1, or the held charge grows.
 
 The bench was run on stand-ins of known leak and gain (tests/test_loop_bench.py).
-An ideal integrator with 1 GΩ across 1 pF gives a DC gain of 1024.48 against
+An ideal integrator with 1 GΩ across 1 pF gives a DC gain of 1024.37 against
 1024.50 by hand, and one with 125 MΩ gives 128.51 against 128.50. A
-finite gain of 500 gives −2.0007 mV per V and a loss of 3.839 % against
+finite gain of 500 gives −2.002 mV per V and a loss of 3.839 % against
 −2 mV per V and 3.839 % by hand.
 
-The figures below are from the integrator sign-off run on commit b92e478, on
+The figures below are from the integrator sign-off run on commit 21bbeef, on
 the block's schematic netlists, since the block has no layout yet.
 
 .. list-table::
@@ -401,19 +402,19 @@ the block's schematic netlists, since the block has no layout yet.
      - fast
      - limit or aim
    * - dc_gain
-     - 5108
-     - 4480
-     - 2715
+     - 3661
+     - 5595
+     - 3695
      - at least 128 (leak row), aim 2,000
    * - loss_pct (%)
-     - 1.73
-     - 1.65
-     - 1.71
+     - 1.87
+     - 1.47
+     - 1.46
      - aim at most 2
    * - in_step_mv (mV/V)
-     - −0.79
-     - −0.86
-     - −0.70
+     - −0.89
+     - −0.74
+     - −0.68
      - none
    * - supply current in the bench (µA)
      - 36.67
@@ -422,8 +423,8 @@ the block's schematic netlists, since the block has no layout yet.
      - at most 40 (supply row, not yet measured by its bench)
 
 Before the preset of OUT and the line capacitors were added, the same bench
-gave a DC gain of 751, 586 and 884 and a loss of 8.84 %, 11.92 % and 6.21 % at
-tt, slow and fast (``doc/review/b1_attempts.py``, Design review record,
-section 6). Note that the leak row is met on the
+gave a DC gain of 755, 583 and 948 and a loss of 8.92 %, 11.83 % and 6.27 % at
+tt, slow and fast (``doc/review/b1_attempts.py`` on commit 21bbeef, Design
+review record, section 6). Note that the leak row is met on the
 schematic but is judged only on the extracted block, so it stands in
 ``signoff/pending`` until the block is laid out.

@@ -130,14 +130,24 @@ end.
      - RST off, about 1 ns after step 4
      - C1, CAUX and C2 return to IN and integration starts.
 
-The preset of OUT is made by two transmission gates in series between OUT and
-VCM, one closed on RST and one on RSTEB, so it needs no phase of its own from
-the driver. Without it, each reset shorts G to OUT from the level at which OUT
+The preset of OUT is made by a transmission gate closed on RST in series with
+a PMOS whose gate is RSTE, so it needs no phase of its own from the driver. The
+PMOS opens before the G–OUT short closes and closes only after it opens, for
+any skew of RSTEB. Without it, each reset shorts G to OUT from the level at which OUT
 ended the last integration. The part of that kick left on G and on the IN plate
 of CAUX at the end of RSTE follows the last OUT, so G is released off by an
 amount proportional to the integrator's state, which the next integration sees
 as a finite gain from IN and the plate resets turn into a leak (Design review
 record, section 6, finding B1).
+
+RSTB and RSTEB must never lead RST and RSTE. The driver takes each complement
+from its phase through one inverter, so it lags by one gate delay. The
+half-size dummies of the G–OUT short have their gates on RSTEB. If RSTEB rose
+before RSTE fell, their channels would form while G was still shorted to OUT,
+and the charge that should cancel the main device's injection would come from
+OUT instead of G. A lead of 0.2 ns left IN 6.4 mV below VCM and OUT outside
+VINT ± 0.5 V at tt even without the preset (Design review record, section 7,
+finding L1).
 
 If RSTE started first, RAMP would fall back toward VCM while C2 was still on
 IN. With a time constant of 2.5 ns on RAMP, 33 % of the period's DAC charge
@@ -298,7 +308,10 @@ leakage to IN at 85 °C (``s3_clear_in.py``, slow_cold, and tt at 85 °C). A
 2 µm gate settles in 1.16 µs but leaks 0.41 pA (same run), so the smallest
 gate is used. The least CLR time is about 6 times the slower of the two
 settling times of this section and section 2.2, to leave room for the corners
-not run. VCM must deliver the 33 pC during CLR.
+not run. VCM must deliver the 33 pC during CLR. VCM must not rise before VDD.
+The isolated p-wells of the switches on IN sit on VCM while IN starts at 0 V,
+so their n+ diffusions on IN are forward biased by up to VCM until the clear
+has lifted IN (Design review record, section 7, finding L3).
 
 Benches that start from a DC operating point begin with IN and the filter
 nodes already settled and cannot show either fault. The power-up benches
@@ -769,14 +782,17 @@ are joined to VCM by transmission gates of at least 2 µm (review P4), widened
 where their time constant within RST needs it, and to IN outside RST by gates
 of the same size. C1 is opened at both plates by transmission gates of 2 µm.
 The two CLR switches of the block, one from IN to VCM and one across C1, are
-transmission gates of 0.84 µm. OUT is preset to VCM by two transmission gates
-of 4 µm in series (section 2.1). Every switch with a diffusion on IN, or on a
-plate that joins IN in integration (the IN-side C1 switch, the CLR switch on
-IN and the four plate switches), stands in a deep n-well guard whose isolated
-p-well and n-well ring are tied to VCM, so no junction on IN has a bias across
-it, which keeps the leakage into IN below the 600 fA tone. The CLR switch
-across C1 and the OUT-side C1 switch have a diffusion on the OUT side, which
-moves by the whole swing, so they stay in the wells of VDD and VSS.
+transmission gates of 0.84 µm. OUT is preset to VCM by a transmission gate of 4
+µm on RST in series with a PMOS of 16 µm on RSTE (section 2.1). Every switch
+with a diffusion on IN, or on a plate that joins IN in integration (the IN-side
+C1 switch, the CLR switch on IN and the four plate switches), stands in a deep
+n-well guard whose isolated p-well and n-well ring are tied to VCM, so none of
+their junctions on IN has a bias across it, which keeps the leakage into IN
+below the 600 fA tone. The CLR switch across C1 and the OUT-side C1 switch have
+a diffusion on the OUT side, which moves by the whole swing, so they stay in
+the wells of VDD and VSS. The CLR switch's junctions on C1A therefore sit 1.65
+V from their wells and leak into IN during integration, about 73 fA at slow by
+the review's estimate (Design review record, section 7, finding L2).
 
 C2 and C3 stand in one common-centroid ``gc_mim`` array of 50 fF units with no
 ring of dummies. The ring would take 23 % of the array, and the alpha row's

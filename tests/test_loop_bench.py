@@ -33,8 +33,8 @@ def refused(path, reason):
 
 
 # ------------------------------------------------------------------ leak
-# Printed 1024.475 and 128.5054 against 1024.500 and 128.5007, and loss_pct
-# 0.0511 and 0.3919 against 0.0488 and 0.3896.
+# Printed 1024.368 and 128.506 against 1024.500 and 128.5007, and loss_pct
+# 0.0513 and 0.3919 against 0.0488 and 0.3896.
 @pytest.mark.parametrize("rleak", [1e9, 125e6])
 def test_leak_of_a_resistor_across_c1(tmp_path, rleak):
     found = measure(deck(tmp_path, "loop", "integrator", **integrator(rleak=rleak)), "dc_gain")
@@ -49,7 +49,7 @@ def test_leak_of_a_resistor_across_c1(tmp_path, rleak):
 
 # ------------------------------------------------------------------ finite gain
 # IN takes Q / (Cs + (A + 1) C1) with OUT at -A times that, so C1 holds (A + 1) C1 / ((A + 1) C1 + Cs) of Q.
-# Printed loss_pct 3.8391 and 0.9894, in_step_mv -2.0007 and -0.5026.
+# Printed loss_pct 3.8386 and 0.9894, in_step_mv -2.0019 and -0.5026.
 @pytest.mark.parametrize("gain", [500, 2000])
 def test_finite_gain(tmp_path, gain):
     found = measure(deck(tmp_path, "loop", "integrator", **integrator(gain=gain)), "dc_gain")

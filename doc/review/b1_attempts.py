@@ -7,7 +7,8 @@
 #     python3 doc/review/b1_attempts.py
 # ONLY="A1,D2" runs some of them. D1 holds the bias lines ideal, D2 also makes
 # every switch of the block ideal, and D3 is the drawn block without its line
-# capacitors, with the preset of OUT alone.
+# capacitors, with the preset of OUT alone. S1 to S3 run the drawn block at tt
+# with RSTEB 0.1 ns early, 0.1 ns late and 0.5 ns late.
 import os
 import re
 import shutil
@@ -87,7 +88,9 @@ ATTEMPTS = {
     "D2":         lambda n: (drop_fix(n), ideal_lines(n), ideal_switches(n)),
     "D3":         lambda n: edit(n, "gc_integrator_amp", lambda text: re.sub(r"(?m)^xlines .*\n", "", text)),
 }
-ONLY = os.environ.get("ONLY", "").split(",") if os.environ.get("ONLY") else list(ATTEMPTS)
+# RSTEB early (a lead) or late (a lag) against RSTE, in ns, on the drawn block
+SKEWS = {"S1": 0.1, "S2": -0.1, "S3": -0.5}
+ONLY = os.environ.get("ONLY", "").split(",") if os.environ.get("ONLY") else list(ATTEMPTS) + list(SKEWS)
 
 
 # ---------------------------------------------------------------- runs
@@ -112,10 +115,21 @@ def models(corner):
     return text
 
 
+def skewed(bench, lead):
+    """The bench with both edges of RSTEB moved lead ns earlier."""
+    old = "Vrsteb2 rsteb_held GND pulse(0 {-vdd} {lead + (clrs + 1) * period + 1n}"
+    if old not in bench:
+        sys.exit("b1_attempts: the bench has no RSTEB pulse to move")
+    return bench.replace(old, old.replace("+ 1n}", f"+ {1 - lead:g}n}}"))
+
+
 def run(job):
     name, corner, netlists = job
     _, vdd, temp, _ = CORNERS[corner]
-    bench = (ROOT / "benches" / "loop.sp").read_text().split("\n")
+    bench = (ROOT / "benches" / "loop.sp").read_text()
+    if name in SKEWS:
+        bench = skewed(bench, SKEWS[name])
+    bench = bench.split("\n")
     with tempfile.TemporaryDirectory() as folder:
         deck = [bench[0], models(corner), f".temp {temp}", f".param vdd={vdd}"]
         deck += [f".include {path}" for path in sorted(netlists.glob("*.spice"))] + bench[1:]
@@ -138,6 +152,11 @@ def main():
             shutil.copytree(ROOT / "netlist", netlists)
             change(netlists)
             jobs += [(name, corner, netlists) for corner in CORNERS]
+        for name in SKEWS:
+            if name in ONLY:
+                netlists = Path(scratch) / name
+                shutil.copytree(ROOT / "netlist", netlists)
+                jobs.append((name, "tt", netlists))
         with ThreadPoolExecutor(WORKERS) as pool:
             results = list(pool.map(run, jobs))
     print(f"{'attempt':12} {'corner':6} {'dc_gain':>8} {'loss_pct':>9} {'in_step_mv':>11} {'idd_ua':>7}")

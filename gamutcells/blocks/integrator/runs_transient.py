@@ -315,7 +315,7 @@ def autozero_bias(folder, corner, amplifier, current, vint, swing, probes=("b1",
     lines += [".measure dc diode find v(od) at=1"]
     lines += [f".measure dc {name} find v({node}) at=1" for name, node in zip(("vb1", "vb2", "vcasn"), probes)]
     lines += [
-              ".dc vg 0.2 2.0 0.5m", ".end", ""]
+              ".dc vg 0.5 1.4 2m", ".end", ""]
     return simulate(folder, f"p3_bias_{corner}", "\n".join(lines),
                     ["g_up", "g_down", "diode", "vb1", "vb2", "vcasn"])
 
