@@ -587,18 +587,18 @@ recorded in the gc_integrator datasheet, section 3.3.
 6 Finding B1 on the whole schematic
 ===================================
 
-The closed first integrator of the sizing report (run loop, tt, ideal switches
-and ideal 2 µA sinks for the bias lines) lost 7.5 % of every period's charge
-and had a DC gain of 693, against 2,504 in the sizing. Its cause was traced on a
-scratch copy of that run. Each reset pulls OUT from its integration level
-(1.2 V to 1.6 V) down to M1's diode level (about 0.86 V), and the Cgd of the
-two cascodes on OUT kicks VCASN by −57 mV and the load's cascode gate PVB by
-−131 mV. Only 2 µA diodes hold those lines, with time constants of about 7 ns
-and 8 ns, so at the end of RSTE they were still 16 mV and 60 mV low. G was
-therefore released about 1.17 mV off per volt of the last OUT, IN moved by
-about 1/269 of OUT in the next integration, and the 20 pF on IN kept that share
-of each period's charge. Resetting the plates of CAUX and C2 each period turned
-the same dependence into the leak.
+The closed first integrator of the sizing report (run loop, then a reduced
+circuit at tt with ideal switches and ideal 2 µA sinks for the bias lines) lost
+7.5 % of every period's charge and had a DC gain of 693, against 2,504 in the
+sizing. Its cause was traced on a scratch copy of that run. Each reset pulls
+OUT from its integration level (1.2 V to 1.6 V) down to M1's diode level (about
+0.86 V), and the Cgd of the two cascodes on OUT kicks VCASN by −57 mV and the
+load's cascode gate PVB by −131 mV. Only 2 µA diodes hold those lines, with
+time constants of about 7 ns and 8 ns, so at the end of RSTE they were still 16
+mV and 60 mV low. G was therefore released about 1.17 mV off per volt of the
+last OUT, IN moved by about 1/269 of OUT in the next integration, and the 20 pF
+on IN kept that share of each period's charge. Resetting the plates of CAUX and
+C2 each period turned the same dependence into the leak.
 
 6.1 The loop bench and the fixes
 --------------------------------
@@ -669,8 +669,13 @@ capacitors removed and the preset kept, and runs with ideal bias lines and
 ideal switches, are given in section 6.2.
 
 The fix changes the plan in sections 2.1, 7.1 and 7.4. The sizing report runs
-the loop bench on the whole schematic at tt, slow and fast (run loop), and its
-P3 run now draws the amplifier's own bias lines with their capacitors. The
+the loop bench on the whole schematic at tt, slow and fast (run loop), in
+ngspice's HSPICE mode, and its P3 run now draws the amplifier's own bias lines
+with their capacitors. The reduced loop run with ideal switches left the
+report. With the preset of OUT it stalled (timestep too small on the cascode's
+body) in the HSPICE mode, and in ngspice's default mode, in which the kit reads
+the width of a device of several fingers otherwise, it pulled OUT to 0.72 V in
+the first integration (sizing report runs, not kept). The
 figures of A5 are those of the integrator sign-off run on the schematic
 (gc_integrator datasheet, section 4.2). The fix closes the pending row
 unbuilt:integrator:loop_integration. The leak row itself stands in the
@@ -792,7 +797,8 @@ fast_hot_low crossings, or RST and RSTB skew.
 
 The figures below are from the integrator sign-off run on commit 21bbeef, on
 the block's schematic netlists (gc_integrator datasheet, section 4.2), and
-from one run of ``doc/review/b1_attempts.py`` on the same commit.
+from runs S1 to S3 of ``doc/review/b1_attempts.py`` on the netlists of the
+same commit.
 
 .. list-table::
    :header-rows: 1

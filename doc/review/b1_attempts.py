@@ -18,9 +18,11 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from gamutcells.blocks.integrator.runs_transient import CORNERS as KIT_CORNERS
+from gamutcells.blocks.integrator.runs_transient import kit_models
+
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-CORNERS = {"tt": ("tt", 3.3, 27, "typ"), "slow": ("ss", 3.0, 85, "high"), "fast": ("ff", 3.6, -40, "low")}
+CORNERS = {name: KIT_CORNERS[name] for name in ("tt", "slow", "fast")}
 WORKERS = int(os.environ.get("WORKERS", "6"))
 
 
@@ -94,27 +96,6 @@ ONLY = os.environ.get("ONLY", "").split(",") if os.environ.get("ONLY") else list
 
 
 # ---------------------------------------------------------------- runs
-def section(path, name):
-    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)[1]
-    for line in body.split("\n"):
-        words = line.split()
-        if line.startswith(".include"):
-            yield f".include {path.parent / words[1].strip(chr(34))}"
-        elif line.startswith(".lib "):
-            yield from section(path.parent / words[1], words[2])
-        else:
-            yield line
-
-
-def models(corner):
-    process, _, _, passive = CORNERS[corner]
-    text = "\n".join(section(KIT / "sky130.lib.spice", process))
-    if passive != "typ":
-        text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
-        text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
-    return text
-
-
 def skewed(bench, lead):
     """The bench with both edges of RSTEB moved lead ns earlier."""
     old = "Vrsteb2 rsteb_held GND pulse(0 {-vdd} {lead + (clrs + 1) * period + 1n}"
@@ -131,7 +112,7 @@ def run(job):
         bench = skewed(bench, SKEWS[name])
     bench = bench.split("\n")
     with tempfile.TemporaryDirectory() as folder:
-        deck = [bench[0], models(corner), f".temp {temp}", f".param vdd={vdd}"]
+        deck = [bench[0], kit_models(corner), f".temp {temp}", f".param vdd={vdd}"]
         deck += [f".include {path}" for path in sorted(netlists.glob("*.spice"))] + bench[1:]
         Path(folder, "deck.sp").write_text("\n".join(deck))
         Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")

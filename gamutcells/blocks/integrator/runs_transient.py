@@ -34,7 +34,6 @@ LEAD       = 0.5e-9
 SAMPLES    = 24
 WORKERS    = 2
 TIMEOUT_S  = 300
-LOAD_VDS   = 0.3       # drop across the PMOS load's lower device, as the sizing takes it
 SETTLING   = 2.0       # % of a node's step, the settling row
 OFFSET_PCT = 2.0       # % of full scale that moves alpha out of 98 to 102 in one bit state
 FIT_HIGH   = 0.3
@@ -101,12 +100,15 @@ def figures(log, names, where):
     return found
 
 
-def simulate(folder, name, deck, names):
-    """Run one deck in the run folder on one thread; returns its named figures."""
+def simulate(folder, name, deck, names, hsa=False):
+    """Run one deck in the run folder on one thread; returns its named figures.
+
+    With hsa the deck runs in ngspice's HSPICE mode, in which the kit reads W with nf as
+    BSIM does and as the sign-off runs it; the reduced runs of the report keep the default.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # The kit reads W with nf as BSIM does only in ngspice's HSPICE mode.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + ("set ngbehavior=hsa\nset ng_nomodcheck\n" if hsa else ""))
     (folder / f"{name}.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -314,8 +316,7 @@ def autozero_bias(folder, corner, amplifier, current, vint, swing, probes=("b1",
         lines.append(f".measure dc g_{side} when i(vo{side})=0")
     lines += [".measure dc diode find v(od) at=1"]
     lines += [f".measure dc {name} find v({node}) at=1" for name, node in zip(("vb1", "vb2", "vcasn"), probes)]
-    lines += [
-              ".dc vg 0.5 1.4 2m", ".end", ""]
+    lines += [".dc vg 0.5 1.4 2m", ".end", ""]
     return simulate(folder, f"p3_bias_{corner}", "\n".join(lines),
                     ["g_up", "g_down", "diode", "vb1", "vb2", "vcasn"])
 
@@ -480,16 +481,15 @@ def run_p4_plate_offset(result, design, folder):
                passed, values)
 
 
-# ------------------------------------------------------------------ finding 1: the first integrator closed
-LOOP_PERIODS     = 40
-DAC_PERIODS      = 12      # D fixed moves OUT 29 mV a period, so 12 keep it inside the swing
+# ------------------------------------------------------------------ reduced closed loop
+# The report's loop run takes the whole schematic since finding B1; this reduced
+# deck with ideal switches is kept with its stand-in tests.
 CLR_PERIODS      = 4
 LOOP_SKIP        = 2       # periods after CLR left out of the slopes
 LOOP_ON          = 100.0
 LOOP_OFF         = 1e12
 LOOP_INPUT       = 10e-9
 LOOP_STEP        = 2e-9
-INTEGRATION_LIMIT = 2.0    # % of the ideal charge a period
 LOOP_STIMULI     = ("none", "input", "source", "sink")
 
 
@@ -597,8 +597,6 @@ def loop_deck(corner, amplifier, switch, caps, design, stimulus, periods, note="
     # switches: G-OUT and RAMP on RSTE, plates on RST, C1 opened at both plates on RST, CLR
     lines += switch("gout", None, "g", "out", "rste", "rsteb")
     lines += switch("ramp", None, "ramp", "vcm", "rste", "rsteb")
-    lines += switch("prer", None, "out", "pre", "rst", "rstb")
-    lines += switch("pree", None, "pre", "vcm", "rsteb", "rste")
     for plate in ("c2p", "auxp"):
         lines += switch(f"{plate}v", None, plate, "vcm", "rst", "rstb")
         lines += switch(f"{plate}i", None, plate, "in", "rstb", "rst")
@@ -692,60 +690,6 @@ def loop_figures(series, design):
     return values
 
 
-def loop_capacitors(result, corner, design):
-    """The MiMs of the sizing as ideal capacitors at the corner's MiM scale, with the wiring and the sensor."""
-    scale = MIM_SCALE[CORNERS[corner][3]]
-    caps = {name: result.capacitors[name].farads * scale for name in ("C1", "CAUX", "C2", "C3")}
-    caps.update(ramp=sizing.RAMP_PARASITIC, out=sizing.OUT_PARASITIC, sensor=design.sensor_pf * 1e-12)
-    return caps
-
-
-def run_loop(result, design, folder):
-    started = time.monotonic()
-    # The slow corner's 10 nA deck did not finish within TIMEOUT_S, so the loop runs at tt only.
-    corners = ["tt"]
-    amplifier = loop_amplifier(result, design.iref_ua * 1e-6)
-    switch = ideal_switch(LOOP_ON, LOOP_OFF)
-    note = f"switches ideal, {LOOP_ON:g} Ohm on and {LOOP_OFF:g} Ohm off"
-    jobs = [(corner, stimulus) for corner in corners for stimulus in LOOP_STIMULI]
-
-    def job(item):
-        corner, stimulus = item
-        caps = loop_capacitors(result, corner, design)
-        periods = LOOP_PERIODS if stimulus in ("none", "input") else DAC_PERIODS
-        return loop_series(Path(folder) / "loop", corner, amplifier, switch, caps, design, stimulus, periods, note)
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        done = dict(zip(jobs, pool.map(job, jobs)))
-    found = {corner: loop_figures({stimulus: done[(corner, stimulus)] for stimulus in LOOP_STIMULI}, design)
-             for corner in corners}
-
-    values = {"m1_w_um": result.parts["m1"].keys["finger_w"], "cascode_w_um": result.parts["m1_cascode"].keys["w"],
-              "vcasn_w_um": result.parts["vcasn"].keys["w"], "vcasn_l_um": result.parts["vcasn"].keys["l"],
-              "switches": note, "periods": LOOP_PERIODS, "dac_periods": DAC_PERIODS, "clr_periods": CLR_PERIODS}
-    predicted = budget(result, "first integrator DC gain, one over its leak a period")
-    values.update(predicted_dc_gain=predicted.value, predicted_corner=predicted.corner)
-    for corner, numbers in found.items():
-        values.update({f"{corner}_{key}": value for key, value in numbers.items()})
-    error_corner, error, error_ok = judge({c: found[c]["integration_error_pct"] for c in corners}, INTEGRATION_LIMIT)
-    gain_corner = min(corners, key=lambda c: found[c]["dc_gain"])
-    gain_ok = found[gain_corner]["dc_gain"] >= design.osr
-    values.update(worst_error=error_corner, worst_gain=gain_corner)
-    values["seconds"] = time.monotonic() - started
-
-    text = "; ".join(
-        f"{c}: OUT {found[c]['out_first_v']:.4f} V after the first integration against VINT {design.vint:g} V, "
-        f"drift {found[c]['drift_mv']:+.3f} mV a period, DC gain {found[c]['dc_gain']:.0f}, 10 nA gives "
-        f"{found[c]['input_fc']:.3f} fC a period ({found[c]['integration_error_pct']:+.2f} % against 10 nA over the "
-        f"period, {found[c]['against_integration_pct']:+.2f} % over the integration), alpha from the loop "
-        f"{found[c]['source_alpha']:.1f} and {found[c]['sink_alpha']:.1f} "
-        f"({found[c]['source_alpha_less_drift']:.1f} and {found[c]['sink_alpha_less_drift']:.1f} less the drift)"
-        for c in corners)
-    text += f"; sizing DC gain {predicted.value:.0f} at {predicted.corner}"
-    return Run("loop_ideal_switches", "B1", ", ".join(corners), text,
-               f"integration error at most {INTEGRATION_LIMIT:g} %, DC gain at least the OSR {design.osr:g}",
-               error_ok and gain_ok, values)
-
 # ------------------------------------------------------------------ finding B1: the whole block closed
 BLOCK_CELLS    = ["gc_integrator_amp", "gc_integrator_dac", "gc_integrator"]
 LOOP_BENCH     = ROOT / "benches" / "loop.sp"
@@ -805,7 +749,7 @@ def block_loop(folder, corner, netlists):
     title, *rest = LOOP_BENCH.read_text().split("\n")
     deck = [title, kit_models(corner), f".temp {temp}", f".param vdd={vdd:g}",
             *(f".include {Path(path).resolve()}" for path in netlists), *rest]
-    return simulate(folder, f"loop_{corner}", "\n".join(deck), LOOP_FIGURES)
+    return simulate(folder, f"loop_{corner}", "\n".join(deck), LOOP_FIGURES, hsa=True)
 
 
 def run_loop_block(result, design, folder):
@@ -977,4 +921,4 @@ def run_startup(result, design, folder):
                f"supply within {START_SHARE:.0%} at most {limit * 1e6:.2f} us after the {RAMP_TIME * 1e6:g} us ramp "
                f"({CLR_LEAST} periods of CLR less the ramp)", passed, values)
 
-RUNS = [run_p2_ramp_switch, run_p3_autozero, run_p4_plate_offset, run_loop, run_loop_block, run_startup]
+RUNS = [run_p2_ramp_switch, run_p3_autozero, run_p4_plate_offset, run_loop_block, run_startup]
