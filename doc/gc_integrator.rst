@@ -316,18 +316,20 @@ geometry, so their filter time constants are shorter than in the drawn DAC.
 4.1 Circuit
 -----------
 
-The block joins the amplifier and the DAC with C1, CAUX and the switches of
-the reset and the clear. C1 (1 pF, 4 units) and CAUX (0.5 pF, 2 units) stand
-in one MiM array, gc_mim_c1aux. C1 lies between its plates C1A and C1B, which
-RST opens from IN and from OUT. CAUX lies between G and its IN plate AUXP, and
-C2 of the DAC has its IN plate C2P. RST sets both plates on VCM, and outside
-RST they are on IN. RSTE shorts G to OUT and RAMP to VCM. In the two gaps
-between RST and RSTE, a transmission gate on RST in series with a PMOS whose
-gate is RSTE presets OUT to VCM. RSTB and RSTEB must lag RST and RSTE (plan,
-section 2.1). CLR joins IN to VCM and shorts C1, with RST and RSTE
-held on. The six switches on IN and on the plates that join it have their
-p-well and n-well on VCM, in deep n-well guards (gc_guard_in_*). Only the
-schematic is drawn. The layout is the next step.
+The block joins the amplifier and the DAC with C1, CAUX and the switches of the
+reset and the clear. C1 (1 pF, 4 units) and CAUX (0.5 pF, 2 units) stand in one
+MiM array, gc_mim_c1aux. C1 lies between its plates C1A and C1B, which RST
+opens from IN and from OUT. CAUX lies between G and its IN plate AUXP, and C2
+of the DAC has its IN plate C2P. RST sets both plates on VCM, and outside RST
+they are on IN. RSTE shorts G to OUT and RAMP to VCM. In the two gaps between
+RST and RSTE, a transmission gate on RST in series with a PMOS whose gate is
+RSTE presets OUT to VCM. RSTB and RSTEB must lag RST and RSTE (plan, section
+2.1). CLR joins IN to VCM and shorts C1, with RST and RSTE held on. The six
+switches on IN and on the plates that join it have their p-well and n-well on
+VCM in the schematic. Their deep n-well guards (gc_guard_in_c1_switch,
+gc_guard_in_clr_switch, gc_guard_in_c2_plate and gc_guard_in_caux_plate) are
+drawn and signed off as cells for the block's layout, which is the next step.
+Only the schematic of the block is drawn.
 
 The ports are listed below.
 
