@@ -12,14 +12,13 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gamutcells.blocks.integrator.runs_transient import CORNERS as KIT_CORNERS
-from gamutcells.blocks.integrator.runs_transient import kit_models
+from gamutcells.blocks.integrator.runs_transient import LOOP_FIGURES, RunError, block_deck, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {name: KIT_CORNERS[name] for name in ("tt", "slow", "fast")}
@@ -106,21 +105,15 @@ def skewed(bench, lead):
 
 def run(job):
     name, corner, netlists = job
-    _, vdd, temp, _ = CORNERS[corner]
     bench = (ROOT / "benches" / "loop.sp").read_text()
     if name in SKEWS:
         bench = skewed(bench, SKEWS[name])
-    bench = bench.split("\n")
+    deck = block_deck(corner, sorted(netlists.glob("*.spice")), bench)
     with tempfile.TemporaryDirectory() as folder:
-        deck = [bench[0], kit_models(corner), f".temp {temp}", f".param vdd={vdd}"]
-        deck += [f".include {path}" for path in sorted(netlists.glob("*.spice"))] + bench[1:]
-        Path(folder, "deck.sp").write_text("\n".join(deck))
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
-    found = dict(re.findall(r"(?m)^(dc_gain|loss_pct|in_step_mv|idd_ua) = (\S+)", log))
-    if "dc_gain" not in found:
-        return name, corner, None
-    return name, corner, {key: float(value) for key, value in found.items()}
+        try:
+            return name, corner, simulate(folder, "loop", deck, LOOP_FIGURES, hsa=True)
+        except RunError as error:
+            return name, corner, str(error).split(": ", 1)[-1]
 
 
 def main():
@@ -142,8 +135,8 @@ def main():
             results = list(pool.map(run, jobs))
     print(f"{'attempt':12} {'corner':6} {'dc_gain':>8} {'loss_pct':>9} {'in_step_mv':>11} {'idd_ua':>7}")
     for name, corner, found in results:
-        if found is None:
-            print(f"{name:12} {corner:6} no figure")
+        if isinstance(found, str):
+            print(f"{name:12} {corner:6} no figure ({found})")
             continue
         print(f"{name:12} {corner:6} {found['dc_gain']:8.0f} {found['loss_pct']:9.2f} {found['in_step_mv']:11.3f} "
               f"{found['idd_ua']:7.2f}")

@@ -741,15 +741,23 @@ def block_netlists(result, folder):
     return written
 
 
-def block_loop(folder, corner, netlists):
-    """The committed loop bench on the block's schematic netlists at one corner."""
+def block_deck(corner, netlists, bench=None):
+    """The loop bench (the committed one unless given as text) headed by the corner's models
+    and the netlists, as the sign-off heads a deck."""
     _, vdd, temp, _ = CORNERS[corner]
-    if not LOOP_BENCH.is_file():
-        raise RunError(f"no loop bench {LOOP_BENCH}")
-    title, *rest = LOOP_BENCH.read_text().split("\n")
+    if bench is None:
+        if not LOOP_BENCH.is_file():
+            raise RunError(f"no loop bench {LOOP_BENCH}")
+        bench = LOOP_BENCH.read_text()
+    title, *rest = bench.split("\n")
     deck = [title, kit_models(corner), f".temp {temp}", f".param vdd={vdd:g}",
             *(f".include {Path(path).resolve()}" for path in netlists), *rest]
-    return simulate(folder, f"loop_{corner}", "\n".join(deck), LOOP_FIGURES, hsa=True)
+    return "\n".join(deck)
+
+
+def block_loop(folder, corner, netlists):
+    """The committed loop bench on the block's schematic netlists at one corner."""
+    return simulate(folder, f"loop_{corner}", block_deck(corner, netlists), LOOP_FIGURES, hsa=True)
 
 
 def run_loop_block(result, design, folder):
