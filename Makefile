@@ -6,7 +6,7 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches integrator c3 views test rings characterise devices sizing signoff clean
+.PHONY: all cells netlists benches integrator c3 record views test rings characterise devices sizing signoff clean FORCE
 
 # ---------------------------------------------------------------- build
 all: cells netlists benches integrator
@@ -17,18 +17,15 @@ cells:
 netlists:
 	$(PYTHON) -m gamutcells.schematic $(CASES) $(BUILD)/netlist
 
-benches:
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mirror.sch $(BUILD)/benches/mirror.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_pair.sch $(BUILD)/benches/pair.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_switch.sch $(BUILD)/benches/switch.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_mim.sch $(BUILD)/benches/mim.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_openloop.sch $(BUILD)/benches/openloop.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_psrr.sch $(BUILD)/benches/psrr.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_powerup.sch $(BUILD)/benches/powerup.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_filter_rest.sch $(BUILD)/benches/filter_rest.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_scaling.sch $(BUILD)/benches/scaling.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_noise.sch $(BUILD)/benches/noise.sp --cases $(CASES)
-	$(PYTHON) -m gamutcells.schematic --bench xschem/tb_loop.sch $(BUILD)/benches/loop.sp --cases $(CASES)
+# Every testbench schematic xschem/tb_NAME.sch becomes the deck build/benches/NAME.sp.
+BENCHES := $(patsubst xschem/tb_%.sch,$(BUILD)/benches/%.sp,$(wildcard xschem/tb_*.sch))
+
+benches: $(BENCHES)
+
+$(BUILD)/benches/%.sp: xschem/tb_%.sch FORCE
+	$(PYTHON) -m gamutcells.schematic --bench $< $@ --cases $(CASES)
+
+FORCE:
 
 # The integrator's parts, amplifier and DAC, and the block's netlist, from the sizing code without its runs.
 integrator:
@@ -37,6 +34,10 @@ integrator:
 # Outside CI: C3's unit count against the Cp extracted from gc_integrator_dac, until it settles.
 c3:
 	$(PYTHON) -m gamutcells.blocks.integrator.build --out $(BUILD) --c3 gamutcells/blocks/integrator/c3_units.toml
+
+# The sign-off lists of cells, benches and views, from the block record and the case file.
+record:
+	$(PYTHON) -m gamutcells.blocks.catalog
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
 views: netlists benches integrator
@@ -50,7 +51,7 @@ test:
 
 rings: cells integrator
 	$(PYTHON) -m gamutcells.checks.ring --cases $(CASES) --gds-dir $(BUILD)/gds
-	$(PYTHON) -m gamutcells.checks.ring $(BUILD)/gds/gc_integrator_amp.gds G --cell gc_integrator_amp
+	$(PYTHON) -m gamutcells.checks.ring --blocks --gds-dir $(BUILD)/gds
 
 # Outside CI: the systematic ratio of every mirror and MiM case at tt, extracted.
 characterise: cells netlists

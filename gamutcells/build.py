@@ -10,10 +10,9 @@ from gamutcells import magic
 from gamutcells.primitives import KINDS
 
 
-def build(path, out, only=None):
-    """Draw the devices in Magic, then assemble each case; returns {cell: gds path}."""
+def draw(cases, out, only=None):
+    """Draw the devices in Magic, then assemble and write each case; returns {cell: (gds path, canvas)}."""
     out = Path(out)
-    cases = case_file.load(path)
     if only:
         unknown = set(only) - {case.cell for case in cases}
         if unknown:
@@ -22,15 +21,20 @@ def build(path, out, only=None):
     device_gds = magic.draw_devices(devices, out / "devices")
 
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    written = {}
+    drawn = {}
     for case in cases:
         if only and case.cell not in only:
             continue
         canvas = KINDS[case.kind].build(case, device_gds)
         gds = out / "gds" / f"{case.cell}.gds"
         canvas.write(gds)
-        written[case.cell] = gds
-    return written
+        drawn[case.cell] = (gds, canvas)
+    return drawn
+
+
+def build(path, out, only=None):
+    """Every cell of a case file, drawn into out/gds; returns {cell: gds path}."""
+    return {cell: gds for cell, (gds, _) in draw(case_file.load(path), out, only).items()}
 
 
 def main(argv=None):

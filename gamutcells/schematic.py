@@ -14,6 +14,8 @@ from gamutcells import cases as case_files
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM_DIR = ROOT / "xschem"
+# the writer named in the first line of every case netlist
+COMMAND = "python3 -m gamutcells.schematic tests/cases/primitives.toml build/netlist (make netlists)"
 
 # Only these instance attributes take sizing names, and each must end up a number
 # (cell ends up a cell name).
@@ -184,14 +186,13 @@ def run_xschem(sch, out_dir, lvs=True):
     return spice, text
 
 
-def netlist(sch, out_dir, template=None, description=None):
+def netlist(sch, out_dir, template=None, description=None, command=COMMAND):
     """Write the LVS netlist of a case schematic and return its path."""
     spice, text = run_xschem(sch, out_dir, lvs=True)
     if description:
         text = f"* drawn: {description}\n{text}"
     if template is not None:
-        text = (f"* generated from {_relative(template)} by python3 -m gamutcells.schematic "
-                f"tests/cases/primitives.toml build/netlist (make netlists), do not edit\n{text}")
+        text = f"* generated from {_relative(template)} by {command}, do not edit\n{text}"
     cell = Path(sch).stem
     if not re.search(rf"(?m)^\.subckt {re.escape(cell)}\s", text):
         raise SchematicError(f"xschem wrote no .subckt {cell} in {spice}")
@@ -245,8 +246,8 @@ def bench_deck(sch, deck, case_file):
 
 
 # ------------------------------------------------------------------ cases
-def write_netlists(cases, netlist_dir, copy_dir):
-    """Write netlist_dir/<cell>.spice for every case, from copies in copy_dir."""
+def write_netlists(cases, netlist_dir, copy_dir, command=COMMAND):
+    """Write netlist_dir/<cell>.spice for every case, from copies in copy_dir; command heads each."""
     by_cell = {case.cell: case for case in cases}
     written = []
     wrappers = [case for case in cases if _wraps(case)]
@@ -255,9 +256,9 @@ def write_netlists(cases, netlist_dir, copy_dir):
             continue
         template, values = case_template(case, by_cell)
         copy = write_case(template, values, Path(copy_dir) / f"{case.cell}.sch")
-        written.append(netlist(copy, netlist_dir, template, description_of(case)))
+        written.append(netlist(copy, netlist_dir, template, description_of(case), command))
     for case in wrappers:
-        written.append(write_wrapper(case, netlist_dir, copy_dir))
+        written.append(write_wrapper(case, netlist_dir, copy_dir, command))
     return written
 
 
@@ -296,7 +297,7 @@ def subckt_pins(spice, cell):
     return [(name, kinds.get(name, "B")) for name in names]
 
 
-def write_wrapper(case, netlist_dir, copy_dir):
+def write_wrapper(case, netlist_dir, copy_dir, command=COMMAND):
     """Netlist a case that wraps another cell, from the pins of that cell's netlist."""
     from gamutcells import primitives
 
@@ -306,7 +307,7 @@ def write_wrapper(case, netlist_dir, copy_dir):
         sch = module.wrapper(case, pins, copy_dir)
     except case_files.CaseError as error:
         raise SchematicError(str(error)) from error
-    return netlist(sch, netlist_dir, module.__file__, description_of(case))
+    return netlist(sch, netlist_dir, module.__file__, description_of(case), command)
 
 
 def build_netlists(cases, build_dir):

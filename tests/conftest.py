@@ -25,6 +25,16 @@ def built(tmp_path_factory):
     return builder.build(CASES, out)
 
 
+@pytest.fixture(scope="session")
+def integrator_built(tmp_path_factory):
+    """The integrator's parts and blocks, drawn and netlisted once: (out, {cell: gds}, netlists)."""
+    from gamutcells.blocks.integrator import build
+
+    out = tmp_path_factory.mktemp("integrator")
+    _, written, netlists, _ = build.build(out)
+    return out, written, netlists
+
+
 # ------------------------------------------------------------------ listed misses
 MISSES = {entry["test"]: entry["reason"]
           for entry in tomllib.loads((ROOT / "tests" / "misses.toml").read_text()).get("miss", [])}

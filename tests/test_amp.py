@@ -21,24 +21,22 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("integrator")
-    written, netlists, _ = integrator.build(out)
-    return out, written, netlists
+def built(integrator_built):
+    return integrator_built
 
 
 # ------------------------------------------------------------------ ring
 def test_ring_check_passes_on_g(built):
     out, written, _ = built
-    done = subprocess.run([sys.executable, "-m", "gamutcells.checks.ring", str(written[amp.CELL]), "G",
-                           "--cell", amp.CELL], capture_output=True, text=True, cwd=ROOT)
+    done = subprocess.run([sys.executable, "-m", "gamutcells.checks.ring", str(written[amp.BLOCK.cell]), "G",
+                           "--cell", amp.BLOCK.cell], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.startswith("PASS G:") and "gc_guard_ring_m1" in done.stdout
 
 
 def test_ring_check_finds_every_gate_finger_of_m1(built):
     out, written, _ = built
-    (result,) = ring.check(written[amp.CELL], ["G"], amp.CELL, ["gc_guard_ring_m1"])
+    (result,) = ring.check(written[amp.BLOCK.cell], ["G"], amp.BLOCK.cell, ["gc_guard_ring_m1"])
     assert result.passed and result.rings == ["gc_guard_ring_m1"]
     assert result.regions >= 10
 
@@ -47,17 +45,17 @@ def test_ring_check_finds_every_gate_finger_of_m1(built):
 def test_amp_ports_are_its_labels(built):
     out, written, _ = built
     layout = db.Layout()
-    layout.read(str(written[amp.CELL]))
-    top = layout.cell(amp.CELL)
+    layout.read(str(written[amp.BLOCK.cell]))
+    top = layout.cell(amp.BLOCK.cell)
     found = labels(layout, top)
-    assert sorted(text for text, _, _ in found) == sorted(amp.PORTS)
+    assert sorted(text for text, _, _ in found) == sorted(amp.BLOCK.ports)
 
 
 def test_amp_nets_join_the_part_ports(built):
     out, written, _ = built
     layout = db.Layout()
-    layout.read(str(written[amp.CELL]))
-    top = layout.cell(amp.CELL)
+    layout.read(str(written[amp.BLOCK.cell]))
+    top = layout.cell(amp.BLOCK.cell)
     probe = trace(layout, top)
 
     # each part's labels, placed
@@ -65,11 +63,11 @@ def test_amp_nets_join_the_part_ports(built):
     for instance in top.each_inst():
         cell = layout.cell(instance.cell_index)
         placed[cell.name] = labels(layout, cell, instance.trans)
-    parts = dict(amp.PARTS)
+    parts = dict(amp.BLOCK.parts)
     assert sorted(placed) == sorted(parts.values())
 
     nets = {}
-    for net, members in amp.NETS.items():
+    for net, members in amp.BLOCK.nets.items():
         found = set()
         for member in members:
             part, port = member.split(".")
@@ -88,10 +86,10 @@ def part_nets(built):
     """The traced net of every part port of the amplifier, keyed by "part.PORT"."""
     out, written, _ = built
     layout = db.Layout()
-    layout.read(str(written[amp.CELL]))
-    top = layout.cell(amp.CELL)
+    layout.read(str(written[amp.BLOCK.cell]))
+    top = layout.cell(amp.BLOCK.cell)
     probe = trace(layout, top)
-    parts = {cell: name for name, cell in amp.PARTS}
+    parts = {cell: name for name, cell in amp.BLOCK.parts}
     found = {}
     for instance in top.each_inst():
         cell = layout.cell(instance.cell_index)
@@ -127,14 +125,14 @@ def test_switch_dummies_are_held_off_on_vss(built):
 def test_amp_is_two_rows_of_parts_without_overlap(built):
     out, written, _ = built
     layout = db.Layout()
-    layout.read(str(written[amp.CELL]))
-    top = layout.cell(amp.CELL)
+    layout.read(str(written[amp.BLOCK.cell]))
+    top = layout.cell(amp.BLOCK.cell)
     boxes = [instance.bbox() for instance in top.each_inst()]
-    assert len(boxes) == len(amp.PARTS)
+    assert len(boxes) == len(amp.BLOCK.parts)
     for index, first in enumerate(boxes):
         for second in boxes[index + 1:]:
             assert not first.overlaps(second)
-    assert len({box.bottom for box in boxes}) == len(amp.ROWS)
+    assert len({box.bottom for box in boxes}) == len(amp.BLOCK.rows)
 
     # the tracks lie over the parts, so the block is little more than its parts
     parts = sum(box.area() for box in boxes)
@@ -144,7 +142,7 @@ def test_amp_is_two_rows_of_parts_without_overlap(built):
 def test_amp_has_no_cell_named_twice(built):
     out, written, _ = built
     layout = db.Layout()
-    layout.read(str(written[amp.CELL]))
+    layout.read(str(written[amp.BLOCK.cell]))
     names = [cell.name for cell in layout.each_cell()]
     assert len(names) == len(set(names))
     assert not [name for name in names if "$" in name]
@@ -153,8 +151,8 @@ def test_amp_has_no_cell_named_twice(built):
 # ------------------------------------------------------------------ netlists and case file
 def test_amp_netlist_ports_in_order(built):
     out, _, _ = built
-    text = (out / "netlist" / f"{amp.CELL}.spice").read_text()
-    assert text.startswith(f"* generated from xschem/{amp.CELL}.sch by python3 -m gamutcells.blocks.integrator.build")
+    text = (out / "netlist" / f"{amp.BLOCK.cell}.spice").read_text()
+    assert text.startswith(f"* generated from xschem/{amp.BLOCK.cell}.sch by python3 -m gamutcells.blocks.integrator.build")
     assert re.search(r"(?m)^\.subckt gc_integrator_amp IREF G OUT PDAC NDAC VDD VSS$", text)
     assert re.findall(r"(?m)^x\S+ .* (gc_\w+)$", text) == ["gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1",
                                                          "gc_switch_m1_cascode", "gc_switch_vcasn", "gc_mim_line_caps"]
@@ -162,7 +160,7 @@ def test_amp_netlist_ports_in_order(built):
 
 def test_amp_netlist_puts_the_cascode_between_m1_and_out(built):
     out, _, _ = built
-    text = (out / "netlist" / f"{amp.CELL}.spice").read_text()
+    text = (out / "netlist" / f"{amp.BLOCK.cell}.spice").read_text()
     lines = {line.split()[0]: line.split()[1:-1] for line in text.splitlines() if line.startswith("x")}
     assert lines["xm1"] == ["G", "VSS", "XD", "VSS", "VSS", "VSS"]
     assert lines["xcascode"] == ["OUT", "XD", "VCASN", "VSS", "VSS"]
@@ -197,10 +195,10 @@ def test_part_file_adds_the_guard_of_m1(built):
 def test_unknown_port_of_a_part_fails(built, monkeypatch):
     out, _, _ = built
     part_cases = cases.load(out / "integrator" / "parts.toml")
-    drawn = assembly.part_canvases(part_cases, out, [cell for _, cell in amp.PARTS])
-    monkeypatch.setitem(amp.NETS, "G", ["m1.GATE"])
+    drawn = assembly.part_canvases(part_cases, out, [cell for _, cell in amp.BLOCK.parts])
+    monkeypatch.setitem(amp.BLOCK.nets, "G", ["m1.GATE"])
     with pytest.raises(assembly.AssemblyError, match="has no port GATE"):
-        amp.build(drawn)
+        amp.BLOCK.draw(drawn)
 
 
 def test_missing_part_fails(built):
@@ -208,7 +206,7 @@ def test_missing_part_fails(built):
     part_cases = cases.load(out / "integrator" / "parts.toml")
     drawn = assembly.part_canvases(part_cases, out, ["gc_mirror_nbias", "gc_mirror_pbias"])
     with pytest.raises(assembly.AssemblyError, match="no drawn part"):
-        amp.build(drawn)
+        amp.BLOCK.draw(drawn)
 
 
 def test_sizing_fault_ends_the_build(tmp_path, monkeypatch, capsys):
@@ -220,8 +218,11 @@ def test_sizing_fault_ends_the_build(tmp_path, monkeypatch, capsys):
     assert "integrator: gain: no M1 keeps the gain" in capsys.readouterr().err
 
 
-def test_part_netlist_without_its_generated_line_fails(tmp_path):
-    spice = tmp_path / "gc_mirror_x.spice"
-    spice.write_text("** sch_path: build/schematic/gc_mirror_x.sch\n.subckt gc_mirror_x IN\n.ends\n")
-    with pytest.raises(integrator.BuildError, match="generated line"):
-        integrator.retitle(spice, "make integrator")
+def test_part_netlists_name_the_integrator_build(built):
+    out, _, netlists = built
+    parts = [spice for spice in netlists if spice.stem in {cell for _, cell in amp.BLOCK.parts}]
+    assert parts
+    for spice in parts:
+        first = spice.read_text().split("\n", 1)[0]
+        assert first.endswith(f"by python3 -m gamutcells.blocks.integrator.build --out {out.as_posix()} "
+                              f"(make integrator), do not edit"), first

@@ -6,19 +6,20 @@ from pathlib import Path
 
 import pytest
 
+from gamutcells.blocks import catalog
 from gamutcells.blocks.integrator import block, design, devices, sizing
 
 ROOT    = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "netlist" / f"{block.CELL}.spice"
-BLOCKS  = {"gc_integrator_amp", "gc_integrator_dac"}
+NETLIST = ROOT / "netlist" / f"{block.BLOCK.cell}.spice"
+BLOCKS  = {entry.cell for entry in catalog.INTEGRATOR.blocks} - {block.BLOCK.cell}
 
 
 @pytest.fixture(scope="module")
 def instances():
     """(name, nets, cell) of every instance of the committed block netlist."""
     text = NETLIST.read_text()
-    body = re.search(rf"(?ms)^\.subckt {block.CELL} .*?^\.ends", text)
-    assert body, f"{NETLIST} holds no .subckt {block.CELL}"
+    body = re.search(rf"(?ms)^\.subckt {block.BLOCK.cell} .*?^\.ends", text)
+    assert body, f"{NETLIST} holds no .subckt {block.BLOCK.cell}"
     found = []
     for line in body.group(0).splitlines():
         if line.lower().startswith("x"):
@@ -41,8 +42,8 @@ def switch_ports(nets):
 # ------------------------------------------------------------------ ports and parts
 def test_ports_in_order_with_their_directions():
     text = NETLIST.read_text()
-    assert text.startswith(f"* generated from xschem/{block.CELL}.sch by python3 -m gamutcells.blocks.integrator.build")
-    assert re.search(rf"(?m)^\.subckt {block.CELL} {' '.join(block.PORTS)}$", text)
+    assert text.startswith(f"* generated from xschem/{block.BLOCK.cell}.sch by python3 -m gamutcells.blocks.integrator.build")
+    assert re.search(rf"(?m)^\.subckt {block.BLOCK.cell} {' '.join(block.BLOCK.ports)}$", text)
     info = dict(item.split(":") for item in re.search(r"(?m)^\*\.PININFO (.*)$", text).group(1).split())
     assert [name for name, kind in info.items() if kind == "O"] == ["OUT", "RAMP"]
     assert {name for name, kind in info.items() if kind == "B"} == {"VDD", "VSS"}
@@ -90,7 +91,7 @@ def test_no_other_switch_has_a_diffusion_only_on_in_nets(instances):
 
 
 def test_each_guarded_switch_has_a_deep_nwell_guard_case():
-    guarded = {guard["enclose"]: guard for guard in block.GUARDS}
+    guarded = {guard["enclose"]: guard for guard in block.BLOCK.guards}
     for part in set(block.IN_SWITCHES.values()):
         guard = guarded.get(f"gc_switch_{part}")
         assert guard is not None, part

@@ -15,12 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("integrator")
-    written, netlists, _ = integrator.build(out)
+def built(integrator_built):
+    out, written, netlists = integrator_built
     layout = db.Layout()
-    layout.read(str(written[dac.CELL]))
-    return out, written, netlists, layout, layout.cell(dac.CELL)
+    layout.read(str(written[dac.BLOCK.cell]))
+    return out, written, netlists, layout, layout.cell(dac.BLOCK.cell)
 
 
 def part_nets(layout, top):
@@ -33,8 +32,8 @@ def part_nets(layout, top):
         by_cell.setdefault(cell.name, []).append((place, labels(layout, cell, instance.trans)))
 
     # parts of one cell are told apart by their place: rows bottom first, each left to right
-    rows = {name: (index, row.index(name)) for index, row in enumerate(dac.ROWS) for name in row}
-    cells = dict(dac.PARTS)
+    rows = {name: (index, row.index(name)) for index, row in enumerate(dac.BLOCK.rows) for name in row}
+    cells = dict(dac.BLOCK.parts)
     found = {}
     for cell, placed in by_cell.items():
         names = sorted((name for name in cells if cells[name] == cell), key=rows.get)
@@ -52,14 +51,14 @@ def part_nets(layout, top):
 # ------------------------------------------------------------------ ports and nets read back
 def test_dac_ports_are_its_labels(built):
     *_, layout, top = built
-    assert sorted(text for text, _, _ in labels(layout, top)) == sorted(dac.PORTS)
+    assert sorted(text for text, _, _ in labels(layout, top)) == sorted(dac.BLOCK.ports)
 
 
 def test_dac_nets_join_their_part_ports_and_no_others(built):
     *_, layout, top = built
     found, probe = part_nets(layout, top)
     nets = {}
-    for net, members in dac.NETS.items():
+    for net, members in dac.BLOCK.nets.items():
         ids = {found[member] for member in members}
         assert len(ids) == 1, f"{net} is split into {len(ids)} nets"
         nets[net] = ids.pop()
@@ -93,15 +92,15 @@ def test_sink_filter_switch_stands_in_deep_nwell(built):
 # ------------------------------------------------------------------ netlists
 def test_committed_dac_netlist_is_the_built_one(built):
     out, _, netlists, *_ = built
-    spice = next(path for path in netlists if path.name == f"{dac.CELL}.spice")
+    spice = next(path for path in netlists if path.name == f"{dac.BLOCK.cell}.spice")
     committed = (ROOT / "netlist" / spice.name).read_text()
     assert committed.replace("--out build ", "") == spice.read_text().replace(f"--out {out.as_posix()} ", "")
 
 
 def test_dac_netlist_ports_in_order(built):
     out, _, netlists, *_ = built
-    text = (out / "netlist" / f"{dac.CELL}.spice").read_text()
-    assert f".subckt {dac.CELL} {' '.join(dac.PORTS)}\n" in text
+    text = (out / "netlist" / f"{dac.BLOCK.cell}.spice").read_text()
+    assert f".subckt {dac.BLOCK.cell} {' '.join(dac.BLOCK.ports)}\n" in text
 
 
 # ------------------------------------------------------------------ C3 count

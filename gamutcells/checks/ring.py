@@ -335,6 +335,25 @@ def check_cases(case_file, gds_dir):
     return results
 
 
+def check_blocks(gds_dir, blocks=None):
+    """Every sensitive net of every drawn block of the record, inside the rings of the block's guards."""
+    from gamutcells import cases
+    from gamutcells.blocks import catalog
+    from gamutcells.primitives import guard
+
+    chosen = [block for block in (catalog.BLOCKS.values() if blocks is None else blocks)
+              if block.drawn and block.sensitive]
+    if not chosen:
+        raise RingError("no drawn block names a sensitive net")
+    results = []
+    for block in chosen:
+        rings = [cell for entry in block.guards for cell in cases.make(guard.Case, entry).ring_cells]
+        for result in check(Path(gds_dir) / f"{block.cell}.gds", list(block.sensitive), block.cell, rings):
+            result.net = f"{block.cell}/{result.net}"
+            results.append(result)
+    return results
+
+
 # ------------------------------------------------------------------ command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gamutcells.checks.ring",
@@ -343,14 +362,17 @@ def main(argv=None):
     parser.add_argument("nets", nargs="*", metavar="NET")
     parser.add_argument("--cell", help="top cell, when the GDS holds more than one")
     parser.add_argument("--cases", help="check every guard case of this case file instead")
-    parser.add_argument("--gds-dir", default="build/gds", help="where the guard cases' GDS lie, with --cases")
+    parser.add_argument("--blocks", action="store_true", help="check every sensitive net of the drawn blocks instead")
+    parser.add_argument("--gds-dir", default="build/gds", help="where the GDS lie, with --cases or --blocks")
     args = parser.parse_args(argv)
-    if not args.cases and (not args.gds or not args.nets):
-        parser.error("give a GDS and its nets, or --cases CASEFILE")
+    if not args.cases and not args.blocks and (not args.gds or not args.nets):
+        parser.error("give a GDS and its nets, --cases CASEFILE or --blocks")
     # A crash must read as a failure of the check, never as a quiet exit.
     try:
         if args.cases:
             results = check_cases(args.cases, args.gds_dir)
+        elif args.blocks:
+            results = check_blocks(args.gds_dir)
         else:
             results = check(args.gds, args.nets, args.cell)
     except RingError as error:

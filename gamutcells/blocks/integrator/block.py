@@ -1,18 +1,21 @@
 # ----------------------------------------------------------------------------
 # block.py : gc_integrator, the amplifier and DAC with C1, CAUX and switches
 # ----------------------------------------------------------------------------
-CELL  = "gc_integrator"
-PORTS = ["IN", "VCM", "IREF", "RST", "RSTB", "RSTE", "RSTEB", "CLR", "CLRB", "D", "DB", "VDUMP",
-         "OUT", "RAMP", "VDD", "VSS"]
+from gamutcells.blocks.record import Bench, Block
 
 # Junctions on IN leak pA at 85 C against the 600 fA tone unless their wells follow IN,
 # so each switch with a diffusion on IN, or on a plate that joins IN in integration,
 # stands in a deep n-well guard whose isolated p-well and n-well ring are on VCM.
-GUARDS = [
-    {"name": f"in_{part}", "enclose": f"gc_switch_{part}", "ring": "p", "deep_nwell": True, "spacing": 1.5,
-     "sensitive": ["A", "B"]}
-    for part in ("c1_switch", "clr_switch", "c2_plate", "caux_plate")
-]
+BLOCK = Block(
+    cell="gc_integrator",
+    guards=tuple(
+        {"name": f"in_{part}", "enclose": f"gc_switch_{part}", "ring": "p", "deep_nwell": True, "spacing": 1.5,
+         "sensitive": ["A", "B"]}
+        for part in ("c1_switch", "clr_switch", "c2_plate", "caux_plate")
+    ),
+    benches=(Bench("loop", "gc_integrator"),),
+    drawn=False,
+)
 
 # Instances of the schematic whose wells are IN's guard, as (instance, enclosed part)
 IN_SWITCHES = {

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import math
 import re
 import subprocess
 import sys
@@ -11,87 +10,55 @@ from pathlib import Path
 
 from gamutcells import build as builder
 from gamutcells import cases, characterise, schematic
-from gamutcells.blocks import assembly
-from gamutcells.blocks.integrator import amp, block, dac, design, devices, report, sizing
+from gamutcells.blocks import assembly, catalog, record
+from gamutcells.blocks.integrator import dac, design, devices, sizing
 
 COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
 C3_COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} --c3 {path} (make c3)"
-AMP_SCHEMATIC = schematic.XSCHEM_DIR / f"{amp.CELL}.sch"
-DAC_SCHEMATIC = schematic.XSCHEM_DIR / f"{dac.CELL}.sch"
-BLOCK_SCHEMATIC = schematic.XSCHEM_DIR / f"{block.CELL}.sch"
-
-# schematic.netlist heads every case netlist with the primitives' command line
-PRIMITIVES_COMMAND = "by python3 -m gamutcells.schematic tests/cases/primitives.toml build/netlist (make netlists)"
+DESIGN = catalog.INTEGRATOR
 
 
 class BuildError(RuntimeError):
     """A step of the integrator build that did not give what it must."""
 
 
-# ------------------------------------------------------------------ parts
-def table(kind, keys):
-    return ["", f"[[{kind}]]"] + [f"{key:10} = {json.dumps(value)}" for key, value in keys.items()]
-
-
-def part_file(result, path, command):
-    """The case file of every part of the block, with the guards of M1, of the sink filter switch and of IN."""
-    text = report.part_cases(result.parts)
-    head, rest = text.split("\n", 1)
-    if not head.startswith("# parts of gc_integrator"):
-        raise BuildError(f"report.part_cases began with {head!r}, not the parts comment")
-    extra = table("guard", amp.GUARD) + table("guard", dac.GUARD)
-    for guard in block.GUARDS:
-        extra += table("guard", guard)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"# parts of gc_integrator and the guards of M1, the sink filter switch and IN, "
-                    f"written by {command}\n" + rest + "\n".join(extra) + "\n")
-    return path
-
-
-# ------------------------------------------------------------------ netlists
-def retitle(path, command):
-    """Name this build, not the primitives', as the writer of a part netlist."""
-    text = path.read_text()
-    if PRIMITIVES_COMMAND not in text.split("\n", 1)[0]:
-        raise BuildError(f"{path} does not begin with the generated line that names its command")
-    path.write_text(text.replace(PRIMITIVES_COMMAND, f"by {command}", 1))
-    return path
-
-
-def block_netlist(sch, netlist_dir, command):
-    spice = schematic.netlist(sch, netlist_dir)
-    header = f"* generated from xschem/{sch.name} by {command}, do not edit\n"
+# ------------------------------------------------------------------ build
+def block_netlist(block, netlist_dir, command):
+    spice = schematic.netlist(block.schematic, netlist_dir)
+    header = f"* generated from xschem/{block.schematic.name} by {command}, do not edit\n"
     spice.write_text(header + spice.read_text())
     return spice
 
 
-# ------------------------------------------------------------------ build
 def build(out):
+    """Size the blocks once, draw each part once, then draw and netlist every block.
+
+    Returns the sized parts, {cell: gds path}, the netlists and the canvas of each drawn block.
+    """
     out = Path(out)
     command = COMMAND.format(out=out.as_posix())
-    result = sizing.size(design.load(), devices.load(), design.limits())
+    parts = DESIGN.check(DESIGN.parts())
 
-    path = part_file(result, out / "integrator" / "parts.toml", command)
+    path = out / "integrator" / "parts.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(DESIGN.case_text(parts, command))
     part_cases = cases.load(path)
-    written = builder.build(path, out)
+    drawn = builder.draw(part_cases, out)
+    written = {cell: gds for cell, (gds, _) in drawn.items()}
 
     netlist_dir = out / "netlist"
-    netlists = [retitle(spice, command)
-                for spice in schematic.write_netlists(part_cases, netlist_dir, out / "schematic")]
+    netlists = schematic.write_netlists(part_cases, netlist_dir, out / "schematic", command)
 
     canvases = {}
-    for module, sch in ((amp, AMP_SCHEMATIC), (dac, DAC_SCHEMATIC)):
-        cells = sorted({cell for _, cell in module.PARTS})
-        canvas = module.build(assembly.part_canvases(part_cases, out, cells))
-        gds = out / "gds" / f"{module.CELL}.gds"
-        canvas.write(gds)
-        written[module.CELL] = gds
-        netlists.append(block_netlist(sch, netlist_dir, command))
-        canvases[module.CELL] = canvas
-
-    # the whole block has its schematic only; its layout is the next step
-    netlists.append(block_netlist(BLOCK_SCHEMATIC, netlist_dir, command))
-    return written, netlists, canvases
+    for block in DESIGN.blocks:
+        if block.drawn:
+            canvas = block.draw({cell: canvas for cell, (_, canvas) in drawn.items()})
+            gds = out / "gds" / f"{block.cell}.gds"
+            canvas.write(gds)
+            written[block.cell] = gds
+            canvases[block.cell] = canvas
+        netlists.append(block_netlist(block, netlist_dir, command))
+    return parts, written, netlists, canvases
 
 
 # ------------------------------------------------------------------ C3 against the extracted Cp
@@ -104,7 +71,7 @@ MIM_DEVICE   = re.compile(r"(?mi)^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m
 def extract_config(out):
     """A sign-off configuration that extracts the DAC as this build drew it."""
     path = Path(out) / "integrator" / "c3.toml"
-    cells = dac.cells() + [dac.CELL]
+    cells = dac.BLOCK.part_cells() + [dac.BLOCK.cell]
     listed = ", ".join(json.dumps(cell) for cell in cells)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"# written by {C3_COMMAND.format(out=out, path='...')}\n"
@@ -137,8 +104,8 @@ def ramp_deck(extracted, ports, d_high, header):
     expected = set(levels) | {"PDAC", "NDAC", "RAMP"}
     if set(ports) != expected:
         raise BuildError(f"the extracted DAC has ports {ports}, not {sorted(expected)}")
-    lines = [f"* {dac.CELL}: capacitance on RAMP at tt, D {'high' if d_high else 'low'}", header,
-             f".include {Path(extracted).resolve()}", f"xdut {' '.join(ports)} {dac.CELL}"]
+    lines = [f"* {dac.BLOCK.cell}: capacitance on RAMP at tt, D {'high' if d_high else 'low'}", header,
+             f".include {Path(extracted).resolve()}", f"xdut {' '.join(ports)} {dac.BLOCK.cell}"]
     lines += [f"V{port.lower()} {port} 0 {volts}" for port, volts in levels.items()]
     # the amplifier's bias mirrors sink and source the DAC diodes' 3 uA
     lines += ["Ipdac PDAC 0 3u", "Indac VDD NDAC 3u", f"Vramp RAMP 0 dc {RAMP_VOLTS} ac 1",
@@ -164,7 +131,7 @@ def ramp_capacitances(extracted, folder):
     branch to RAMP through the integration phase.
     """
     text = Path(extracted).read_text()
-    ports = characterise.ports_of(text, dac.CELL)
+    ports = characterise.ports_of(text, dac.BLOCK.cell)
     devices = mim_devices(text)
     c3 = [(w, l) for plus, minus, w, l in devices if {plus, minus} == {"RAMP", "VSS"}]
     if not c3 or len(set(c3)) != 1:
@@ -212,15 +179,16 @@ def set_c3(out, path):
     out = Path(out)
     command = C3_COMMAND.format(out=out.as_posix(), path=Path(path).as_posix())
     alpha = design.load().alpha
+    cell = dac.BLOCK.cell
     rounds = []
     for index in range(C3_ROUNDS):
-        build(out)
-        drawn = sizing.size(design.load(), devices.load(), design.limits()).parts["c23"].keys["units"][1]
-        done = subprocess.run(["signoff", "extract", str(extract_config(out)), dac.CELL],
+        parts, _, _, _ = build(out)
+        drawn = parts["c23"].keys["units"][1]
+        done = subprocess.run(["signoff", "extract", "--to", str(out / "extracted"), str(extract_config(out)), cell],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if done.returncode != 0:
             raise BuildError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-1000:]}")
-        extracted = Path("build") / "extracted" / f"{dac.CELL}.spice"
+        extracted = out / "extracted" / f"{cell}.spice"
         if not extracted.is_file():
             raise BuildError(f"signoff extract wrote no {extracted}")
         found = ramp_capacitances(extracted, out / "c3" / f"round{index + 1}")
@@ -255,9 +223,10 @@ def main(argv=None):
                   f"D low {found['cp_d_low_ff']:.2f}), alpha {found['alpha']:.3f}, next count {found['next']}")
         return 0
     try:
-        written, netlists, canvases = build(args.out)
+        _, written, netlists, canvases = build(args.out)
     except (sizing.SizingError, cases.CaseError, design.LimitError, devices.DeviceTableError,
-            schematic.SchematicError, BuildError, ValueError, RuntimeError, OSError) as error:
+            schematic.SchematicError, record.RecordError, assembly.AssemblyError, BuildError, ValueError,
+            RuntimeError, OSError) as error:
         print(f"integrator: {error}", file=sys.stderr)
         return 1
     except Exception as error:

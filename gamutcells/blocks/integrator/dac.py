@@ -1,80 +1,68 @@
 # ----------------------------------------------------------------------------
-# dac.py : layout of gc_integrator_dac with C2 and C3
+# dac.py : gc_integrator_dac, the charge pump with C2 and C3
 # ----------------------------------------------------------------------------
-from gamutcells.blocks import assembly
+from gamutcells.blocks.record import Bench, Block
 
-CELL  = "gc_integrator_dac"
-PORTS = ["PDAC", "NDAC", "D", "DB", "CLR", "CLRB", "RSTE", "RSTEB", "RAMP", "VDUMP", "VCM", "C2P", "VDD", "VSS"]
-
-# The sink filter switch has its body on NDAC, so it stands in an isolated p-well.
-GUARD = {"name": "filter_sink", "enclose": "gc_switch_filter_sink", "ring": "p", "deep_nwell": True}
-
-# ------------------------------------------------------------------ parts
-PARTS = [
-    ("sink",          "gc_pair_dac_sink"),
-    ("source",        "gc_pair_dac_source"),
-    ("filter_sink",   "gc_guard_filter_sink"),
-    ("filter_source", "gc_switch_filter_source"),
-    ("filters",       "gc_mim_filters"),
-    ("source_ramp",   "gc_switch_steer_source"),
-    ("source_dump",   "gc_switch_steer_source"),
-    ("sink_ramp",     "gc_switch_steer_sink"),
-    ("sink_dump",     "gc_switch_steer_sink"),
-    ("ramp_reset",    "gc_switch_ramp_reset"),
-    ("c23",           "gc_mim_c23"),
-]
-
-# The deep n-well sits in the bottom row beside the NMOS pair. The filter
-# capacitors and the RAMP reset switch share the row below the C2/C3 array, and
-# every DAC net that reaches the array passes beside the filters.
-ROWS = [
-    ["sink", "filter_sink", "sink_ramp", "sink_dump"],
-    ["source_ramp", "source_dump", "filter_source", "source"],
-    ["ramp_reset", "filters"],
-    ["c23"],
-]
-
-# Wide gaps hold the long tracks, the one below each MiM row every track of a plate.
-ROW_GAPS = [6000, 6000, 10000]
-
-# ------------------------------------------------------------------ nets
 # Side B of each DAC pair is its diode. Each filter switch takes CLR and CLRB
 # straight: its main gate swings rail to rail, fully on during CLR and held off
 # at its rail outside it, and its half-size dummies swing the other way, so the
-# two cancel the channel charge left on the filter node when CLR falls.
-NETS = {
-    "PDAC":  ["source.INN", "source.OUTN", "filter_source.A", "filter_source.BODY"],
-    "NDAC":  ["sink.INN", "sink.OUTN", "filter_sink.A", "filter_sink.BODY"],
-    "D":     ["source_ramp.CLK", "source_dump.CLKB", "sink_ramp.CLKB", "sink_dump.CLK"],
-    "DB":    ["source_ramp.CLKB", "source_dump.CLK", "sink_ramp.CLK", "sink_dump.CLKB"],
-    "CLR":   ["filter_source.CLK", "filter_sink.CLK"],
-    "CLRB":  ["filter_source.CLKB", "filter_sink.CLKB"],
-    "RSTE":  ["ramp_reset.CLK"],
-    "RSTEB": ["ramp_reset.CLKB"],
-    "RAMP":  ["source_ramp.B", "sink_ramp.B", "ramp_reset.A", "c23.BOT1", "c23.TOP2"],
-    "VDUMP": ["source_dump.B", "sink_dump.B"],
-    "VCM":   ["ramp_reset.B"],
-    "C2P":   ["c23.TOP1"],
-    "VDD":   ["source.TAIL", "source.BODY", "filter_sink.NWRING", "filters.BOT2", "source_ramp.BODY",
-              "source_dump.BODY", "ramp_reset.VDD"],
-    "VSS":   ["sink.TAIL", "sink.BODY", "filter_sink.RING", "filters.BOT1", "filters.BODY", "sink_ramp.BODY",
-              "sink_dump.BODY", "ramp_reset.VSS", "c23.BOT2", "c23.BODY"],
-    "PFILT": ["source.INP", "filter_source.B", "filters.TOP2"],
-    "NFILT": ["sink.INP", "filter_sink.B", "filters.TOP1"],
-    "PSRC":  ["source.OUTP", "source_ramp.A", "source_dump.A"],
-    "NSNK":  ["sink.OUTP", "sink_ramp.A", "sink_dump.A"],
-}
-
-
-def cells():
-    """The part cells the DAC places, the guard's enclosed switch among them."""
-    return sorted({cell for _, cell in PARTS} | {GUARD["enclose"]})
-
-
-def build(canvases):
-    """Draw the DAC from the part canvases, keyed by cell name."""
-    missing = sorted({cell for _, cell in PARTS if cell not in canvases})
-    if missing:
-        raise assembly.AssemblyError(f"{CELL}: no drawn part {missing}")
-    parts = [(name, canvases[cell]) for name, cell in PARTS]
-    return assembly.assemble(CELL, parts, NETS, PORTS, rows=ROWS, row_gaps=ROW_GAPS)
+# two cancel the channel charge left on the filter node when CLR falls. The sink
+# filter switch has its body on NDAC, so it stands in an isolated p-well.
+BLOCK = Block(
+    cell="gc_integrator_dac",
+    parts=(
+        ("sink",          "gc_pair_dac_sink"),
+        ("source",        "gc_pair_dac_source"),
+        ("filter_sink",   "gc_guard_filter_sink"),
+        ("filter_source", "gc_switch_filter_source"),
+        ("filters",       "gc_mim_filters"),
+        ("source_ramp",   "gc_switch_steer_source"),
+        ("source_dump",   "gc_switch_steer_source"),
+        ("sink_ramp",     "gc_switch_steer_sink"),
+        ("sink_dump",     "gc_switch_steer_sink"),
+        ("ramp_reset",    "gc_switch_ramp_reset"),
+        ("c23",           "gc_mim_c23"),
+    ),
+    # The deep n-well sits in the bottom row beside the NMOS pair. The filter
+    # capacitors and the RAMP reset switch share the row below the C2/C3 array, and
+    # every DAC net that reaches the array passes beside the filters.
+    rows=(
+        ("sink", "filter_sink", "sink_ramp", "sink_dump"),
+        ("source_ramp", "source_dump", "filter_source", "source"),
+        ("ramp_reset", "filters"),
+        ("c23",),
+    ),
+    # wide gaps hold the long tracks, the one below each MiM row every track of a plate
+    row_gaps=(6000, 6000, 10000),
+    nets={
+        "PDAC":  ["source.INN", "source.OUTN", "filter_source.A", "filter_source.BODY"],
+        "NDAC":  ["sink.INN", "sink.OUTN", "filter_sink.A", "filter_sink.BODY"],
+        "D":     ["source_ramp.CLK", "source_dump.CLKB", "sink_ramp.CLKB", "sink_dump.CLK"],
+        "DB":    ["source_ramp.CLKB", "source_dump.CLK", "sink_ramp.CLK", "sink_dump.CLKB"],
+        "CLR":   ["filter_source.CLK", "filter_sink.CLK"],
+        "CLRB":  ["filter_source.CLKB", "filter_sink.CLKB"],
+        "RSTE":  ["ramp_reset.CLK"],
+        "RSTEB": ["ramp_reset.CLKB"],
+        "RAMP":  ["source_ramp.B", "sink_ramp.B", "ramp_reset.A", "c23.BOT1", "c23.TOP2"],
+        "VDUMP": ["source_dump.B", "sink_dump.B"],
+        "VCM":   ["ramp_reset.B"],
+        "C2P":   ["c23.TOP1"],
+        "VDD":   ["source.TAIL", "source.BODY", "filter_sink.NWRING", "filters.BOT2", "source_ramp.BODY",
+                  "source_dump.BODY", "ramp_reset.VDD"],
+        "VSS":   ["sink.TAIL", "sink.BODY", "filter_sink.RING", "filters.BOT1", "filters.BODY", "sink_ramp.BODY",
+                  "sink_dump.BODY", "ramp_reset.VSS", "c23.BOT2", "c23.BODY"],
+        "PFILT": ["source.INP", "filter_source.B", "filters.TOP2"],
+        "NFILT": ["sink.INP", "filter_sink.B", "filters.TOP1"],
+        "PSRC":  ["source.OUTP", "source_ramp.A", "source_dump.A"],
+        "NSNK":  ["sink.OUTP", "sink_ramp.A", "sink_dump.A"],
+    },
+    guards=(
+        {"name": "filter_sink", "enclose": "gc_switch_filter_sink", "ring": "p", "deep_nwell": True},
+    ),
+    benches=(
+        Bench("scaling", "gc_integrator_dac"),
+        Bench("noise", "gc_integrator_dac"),
+        Bench("powerup"),
+        Bench("filter_rest"),
+    ),
+)
