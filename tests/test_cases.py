@@ -254,8 +254,11 @@ def test_every_case_is_signed_off(case_list):
     import tomllib
     from pathlib import Path
 
-    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "primitives.toml").read_text())
-    assert sorted(config["library"]["cells"]) == sorted(case.cell for case in case_list)
+    root = Path(__file__).resolve().parent.parent
+    config = tomllib.loads((root / "signoff" / "primitives.toml").read_text())
+    assert "signoff/primitives.record.toml" in config["include"]
+    listed = tomllib.loads((root / "signoff" / "primitives.record.toml").read_text())
+    assert sorted(listed["library"]["cells"]) == sorted(case.cell for case in case_list)
 
 
 def test_mim_without_a_dummy_ring_loads_and_a_negative_count_fails(tmp_path):

@@ -24,7 +24,8 @@ named `gc_<primitive>_<case>`.
 
 The cells, their figures and their limits of use are described in `doc/primitives.rst`. The project's own
 guard-ring check, `python3 -m gamutcells.checks.ring`, passes a sensitive net only if every substrate
-region on it lies inside a closed ring drawn by `gc_guard` (`make rings` runs it on every guard case).
+region on it lies inside a closed ring drawn by `gc_guard` (`make rings` runs it on every guard case and on the
+sensitive nets of every drawn block).
 
 Release 2 adds the first integrator of the current ADC (`gc_integrator`), and release 3 a delta-VBE
 temperature sensor (`gc_tempsense`). The integrator is sized in code from its design values in
@@ -35,6 +36,16 @@ the netlist of the whole block `gc_integrator` from its schematic (its layout is
 sets the unit count of C3 against the capacitance extracted on RAMP and writes it to
 `gamutcells/blocks/integrator/c3_units.toml`, which the sizing code reads. What is not built or not met yet is
 listed in `signoff/pending`.
+
+Each block is declared once, as a record in its own module (`BLOCK` in `gamutcells/blocks/integrator/amp.py`,
+for example): its cell name, its parts and their rows, its nets, its guard cases, the nets that the ring check
+follows on its layout, and its testbenches. The ports are read from the block's xschem symbol. Each design
+(the integrator today) lists its blocks and the sizing that gives their parts in `gamutcells/blocks/catalog.py`.
+The build, the ring check (`make rings`) and the tests read the records, and `make record` writes the cells,
+benches and rebuilt views of each sign-off configuration into `signoff/NAME.record.toml`, which the
+configuration includes. Every testbench schematic `xschem/tb_NAME.sch` becomes the deck `benches/NAME.sp`.
+A new block of an existing design therefore needs, beside its own module, schematic, symbol and testbenches,
+two lines of the catalog (its import and its place in the design's blocks), then `make record views`.
 
 ## 2 Set-up
 
