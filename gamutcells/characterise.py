@@ -2,26 +2,24 @@
 # characterise.py : systematic ratio of every mirror and MiM case at tt
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from gamutcells import cases as case_files
+from gamutcells.spice import RunError, models, simulate
 
 VDD            = 3.3
 IIN_PER_UNIT   = 0.5e-6
 IBIAS          = 1e-6
 CASCODE_OFFSET = 0.3
 FREQUENCY      = 1e6
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
-FAULT  = re.compile(r"^Error|singular matrix|could not find", re.MULTILINE)
+TIMEOUT_S      = 300
 
 
 class CharacteriseError(RuntimeError):
-    """A case that could not be extracted, simulated or read back."""
+    """A case that could not be extracted or read back."""
 
 
 # ------------------------------------------------------------------ decks
@@ -30,16 +28,6 @@ def ports_of(netlist, cell):
     if match is None:
         raise CharacteriseError(f"the netlist holds no .subckt {cell}")
     return match.group(1).split()
-
-
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise CharacteriseError(f"no model library at {lib}")
-    return f".lib {lib} tt"
 
 
 def mirror_deck(case, ports, header):
@@ -97,32 +85,6 @@ def mim_deck(case, ports, header):
 
 
 # ------------------------------------------------------------------ runs
-def simulate(deck, folder):
-    """Run one deck in its own folder on one thread; returns every printed figure."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=300, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise CharacteriseError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CharacteriseError(f"ngspice did not finish in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    if done.returncode != 0 or FAULT.search(log):
-        raise CharacteriseError(f"ngspice failed in {folder} (exit {done.returncode})")
-    found = {}
-    for name, value in FIGURE.findall(log):
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise CharacteriseError(f"{folder}: {name} = {value} is not a number") from error
-    return found
-
-
 def errors_of(found, count):
     """The signed error of each branch, in order; a missing branch fails."""
     missing = [f"error{index + 1}" for index in range(count) if f"error{index + 1}" not in found]
@@ -147,7 +109,7 @@ def characterise(case_file, netlist_dir, out, config):
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise CharacteriseError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-1000:]}")
-    header = models()
+    header = models("tt")
     rows = []
     for case in chosen:
         extracted = Path(netlist_dir) / f"{case.cell}.spice"
@@ -163,7 +125,7 @@ def characterise(case_file, netlist_dir, out, config):
         else:
             deck = mim_deck(case, ports, include)
             drawn = f"{case.units[0]} : {case.units[1]}"
-        found = simulate(deck, Path(out) / case.cell)
+        found = simulate(deck, Path(out) / case.cell, timeout=TIMEOUT_S)
         errors = errors_of(found, len(case.output_units) if case.kind == "mirror" else 1)
         rows.append((case.cell, drawn, errors, worst(errors)))
     return rows
@@ -189,7 +151,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = characterise(args.cases, args.extracted, args.out, args.config)
-    except (CharacteriseError, case_files.CaseError) as error:
+    except (CharacteriseError, RunError, case_files.CaseError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

@@ -71,7 +71,7 @@ def test_ports_that_miss_a_branch_fail():
 def test_garbled_deck_fails(tmp_path):
     deck = characterise.mirror_deck(mirror_case(), ["IN", "OUT1", "OUT2", "VB", "RAIL", "BODY"],
                                     fake_mirror("gc_mirror_t", (1.0, 1.0)))
-    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
+    with pytest.raises(characterise.RunError, match="ngspice failed"):
         characterise.simulate(deck.replace("Vdd VDD 0", "Vdd VDD"), tmp_path)
 
 

@@ -11,6 +11,7 @@ import pytest
 from gamutcells import tech
 from gamutcells.blocks.integrator import devices
 from gamutcells.blocks.integrator.devices import DeviceTableError, Point, Table
+from gamutcells.spice import RunError
 
 POINTS = len(devices.vgs_grid())
 
@@ -394,5 +395,5 @@ def test_clean_log_passes():
 
 
 def test_ngspice_error_fails(tmp_path):
-    with pytest.raises(DeviceTableError, match=r"ngspice failed at corner tt \(exit 1\)"):
+    with pytest.raises(RunError, match=r"ngspice failed at corner tt \(exit 1\)"):
         devices.run_corner(devices.CORNERS[0], tmp_path, tmp_path / "missing.lib.spice")

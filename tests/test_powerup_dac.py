@@ -55,7 +55,7 @@ def cells(tops=TOPS, found=None):
 
 def bench_deck(bench, corner, netlists):
     """The committed bench after the corner's header, its vdd and the cells."""
-    _, vdd, _, _ = runs_transient.CORNERS[corner]
+    vdd = runs_transient.CORNERS[corner].vdd
     title, *rest = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     lines = runs_transient.header(f"{bench} bench on the DAC netlists", corner, options=".option reltol=1e-4")
     return "\n".join([title, *lines, f".param vdd={vdd:g}", netlists, *rest, ""])

@@ -5,6 +5,7 @@ import math
 
 import pytest
 
+from gamutcells import spice
 from gamutcells.blocks.integrator import design as design_file
 from gamutcells.blocks.integrator import runs_static as runs
 
@@ -17,22 +18,6 @@ def design():
 
 
 # ------------------------------------------------------------------ printed values
-def test_printed_values_are_read_by_section():
-    found = runs.parse("a = 1.5e-3\nsection one\nonoise_total = 2e-12\nsection two\nonoise_total = 3e-12\n")
-    assert found == {"a": 1.5e-3, "one:onoise_total": 2e-12, "two:onoise_total": 3e-12}
-
-
-@pytest.mark.parametrize("log, message", [
-    ("gain3 = 4.5.6\n", "not a number"),
-    ("gain3 = nan\n", "not finite"),
-    ("gain3 = inf\n", "not finite"),
-    ("gain3 = 1\ngain3 = 2\n", "printed twice"),
-])
-def test_garbled_printed_value_fails(log, message):
-    with pytest.raises(runs.RunError, match=message):
-        runs.parse(log)
-
-
 def test_missing_printed_value_fails():
     with pytest.raises(runs.RunError, match="printed no gain1"):
         runs.need({"gain0": 50.0}, "gain0", "gain1")
@@ -177,4 +162,4 @@ def test_mim_scale_follows_the_corner_and_an_unknown_one_fails():
     assert runs.mim_scale(runs.CORNERS["fast"]) == pytest.approx(1.78 / 2.0)
     assert runs.mim_scale(runs.CORNERS["slow"]) == pytest.approx(2.23 / 2.0)
     with pytest.raises(runs.RunError, match="no MiM scale"):
-        runs.mim_scale(runs.Corner("odd", "tt", 3.3, 27, "unknown"))
+        runs.mim_scale(spice.Corner("odd", "tt", 3.3, 27, "unknown"))

@@ -86,26 +86,6 @@ def test_charge_from_in_matches_the_plate_left_off_vcm(tmp_path, design):
 
 
 # ------------------------------------------------------------------ printed figures
-LOG = "Measurements for Transient Analysis\nend_up              =  1.653502e+00\nend_down = 1.646e+00\n"
-
-
-def test_printed_figures_are_read():
-    assert runs.figures(LOG, ["end_up", "end_down"], "deck") == {"end_up": 1.653502, "end_down": 1.646}
-
-
-@pytest.mark.parametrize("log, message", [
-    (LOG.replace("end_down = 1.646e+00\n", ""), "printed no end_down"),
-    (LOG.replace("1.646e+00", "1.6.46e+00"), "is not a number"),
-    (LOG.replace("1.646e+00", "nan"), "not finite"),
-    (LOG + " .measure tran vbad find v(nonode) at=1n failed!\n", "fault"),
-    (LOG + "Error: no such vector as v(nonode).\n", "fault"),
-    (LOG + "doAnalyses: TRAN:  Timestep too small; time = 2e-19\n", "fault"),
-])
-def test_missing_or_garbled_figure_fails(log, message):
-    with pytest.raises(runs.RunError, match=message):
-        runs.figures(log, ["end_up", "end_down"], "deck")
-
-
 def test_a_deck_that_ngspice_rejects_fails(tmp_path):
     with pytest.raises(runs.RunError):
         runs.simulate(tmp_path, "broken", "* broken deck\nr1 a 0\n.tran 1n 2n\n.end\n", ["x"])
@@ -276,11 +256,3 @@ def test_startup_of_a_stepped_stand_in_is_read_back(tmp_path):
     assert values["settle_us"] == pytest.approx(15.1, abs=0.05)
     assert values["after_ramp_us"] == pytest.approx(5.1, abs=0.05)
     assert values["stand-in ua"] == pytest.approx(30.0, rel=1e-3)
-
-
-def test_a_garbled_startup_sample_fails():
-    log = "idd0 = 3.1e-05\nidd1 = 3.1.0e-05\n"
-    with pytest.raises(runs.RunError, match="not a number"):
-        runs.figures(log, ["idd0", "idd1"], "deck")
-    with pytest.raises(runs.RunError, match="printed no idd2"):
-        runs.figures(log.replace("3.1.0", "3.1"), ["idd0", "idd1", "idd2"], "deck")

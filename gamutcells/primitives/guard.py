@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from gamutcells import cases, layout, tech
+from gamutcells import case_base, layout, tech
 
 RING_WIDTH      = 600
 NWRING_WIDTH    = 2000
@@ -35,7 +35,7 @@ PIN_PITCH       = 40
 
 # ------------------------------------------------------------------ case
 @dataclass
-class Case(cases.Case):
+class Case(case_base.Case):
     name: str
     enclose: str
     ring: str = "p"
@@ -75,9 +75,7 @@ class Case(cases.Case):
 
 def taps(case):
     """The enclosed cell's tap ports; a kind without taps() cannot be enclosed."""
-    from gamutcells import primitives
-
-    module = primitives.KINDS[case.enclosed.kind]
+    module = case.enclosed.module
     if not hasattr(module, "taps"):
         case.fail("enclose", f"a {case.enclosed.kind} cell names no tap ports, so {case.enclose} cannot be enclosed")
     return module.taps(case.enclosed)
@@ -116,9 +114,7 @@ def schematic(case, by_cell):
 
 
 def devices(case):
-    from gamutcells import primitives
-
-    return primitives.KINDS[case.enclosed.kind].devices(case.enclosed)
+    return case.enclosed.module.devices(case.enclosed)
 
 
 def describe(case):
@@ -277,10 +273,8 @@ def _check_well_gap(case, canvas, inner):
 
 def build(case, device_gds):
     """Wrap the enclosed case in its ring, and in deep n-well when asked."""
-    from gamutcells import primitives
-
     canvas = layout.Canvas(case.cell)
-    inner = primitives.KINDS[case.enclosed.kind].build(case.enclosed, device_gds)
+    inner = case.enclosed.module.build(case.enclosed, device_gds)
     cell = canvas.adopt(inner)
     canvas.place(cell, 0, 0)
     bbox = inner.bbox()

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from gamutcells import cases, layout, tech
+from gamutcells import case_base, layout, tech
 from gamutcells.magic import MimUnit
 
 TRACK_WIDTH  = 340
@@ -30,7 +30,7 @@ TEMPLATE = "gc_mim.sch"
 
 # ------------------------------------------------------------------ case
 @dataclass
-class Case(cases.Case):
+class Case(case_base.Case):
     name: str
     unit_w: float
     unit_l: float

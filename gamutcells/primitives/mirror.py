@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from gamutcells import cases, layout, tech
+from gamutcells import case_base, layout, tech
 from gamutcells.magic import Device
 
 TEMPLATES    = {"n": "gc_mirror_n.sch", "p": "gc_mirror_p.sch"}
@@ -16,7 +16,7 @@ REACH_MARGIN = 500
 
 # ------------------------------------------------------------------ case
 @dataclass
-class Case(cases.Case):
+class Case(case_base.Case):
     name: str
     type: str
     unit_w: float
@@ -48,10 +48,10 @@ class Case(cases.Case):
         if self.wide_swing and (self.bias_w <= 0 or self.bias_l <= 0):
             self.bias_w = self.unit_w
             self.bias_l = 4 * self.unit_l
-        cases.check_size(self, "unit_w", "unit_l")
-        cases.check_size(self, "cascode_w", "cascode_l")
+        case_base.check_size(self, "unit_w", "unit_l")
+        case_base.check_size(self, "cascode_w", "cascode_l")
         if self.wide_swing:
-            cases.check_size(self, "bias_w", "bias_l")
+            case_base.check_size(self, "bias_w", "bias_l")
         return self
 
     @property

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from gamutcells import cases, layout, tech
+from gamutcells import case_base, layout, tech
 from gamutcells.magic import Device
 
 SIDES = {"A": ("INP", "OUTP"), "B": ("INN", "OUTN")}
@@ -18,7 +18,7 @@ GRID_UM      = tech.GRID / 1000
 
 # ------------------------------------------------------------------ case
 @dataclass
-class Case(cases.Case):
+class Case(case_base.Case):
     name: str
     type: str
     finger_w: float
@@ -38,7 +38,7 @@ class Case(cases.Case):
             self.fail("first", f"the first side must be A or B, not {self.first!r}")
         if self.dummies < 1:
             self.fail("dummies", f"at least one dummy is needed at each end, not {self.dummies}")
-        cases.check_size(self, "finger_w", "l", None)
+        case_base.check_size(self, "finger_w", "l", None)
         if abs(self.finger_w / GRID_UM - round(self.finger_w / GRID_UM)) > 1e-6:
             self.fail("finger_w", f"{self.finger_w} um is off the {GRID_UM} um grid")
         try:

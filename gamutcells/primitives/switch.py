@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from gamutcells import cases, layout, tech
+from gamutcells import case_base, layout, tech
 from gamutcells.magic import Device
 
 TEMPLATES = {"n": "gc_switch_n.sch", "p": "gc_switch_p.sch", "tg": "gc_switch_tg.sch"}
@@ -19,7 +19,7 @@ MAX_FINGER_W = 10.0
 
 # ------------------------------------------------------------------ case
 @dataclass
-class Case(cases.Case):
+class Case(case_base.Case):
     name: str
     type: str
     w: float
@@ -34,7 +34,7 @@ class Case(cases.Case):
             self.fail("type", f"must be n, p or tg, not {self.type!r}")
         if self.dummy not in ("A", "B", "both"):
             self.fail("dummy", f"the dummy side must be A, B or both, not {self.dummy!r}")
-        cases.check_size(self, "w", "l")
+        case_base.check_size(self, "w", "l")
         fingers = fingers_of(self)
         dummy_fingers = fingers // 2 if fingers % 2 == 0 else fingers
         if self.w / 2 / dummy_fingers < tech.MIN_W - 1e-9:

@@ -13,6 +13,7 @@ from gamutcells import build as builder
 from gamutcells import cases, characterise, schematic
 from gamutcells.blocks import assembly
 from gamutcells.blocks.integrator import amp, block, dac, design, devices, report, sizing
+from gamutcells.spice import models, simulate
 
 COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
 C3_COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} --c3 {path} (make c3)"
@@ -169,15 +170,15 @@ def ramp_capacitances(extracted, folder):
     c3 = [(w, l) for plus, minus, w, l in devices if {plus, minus} == {"RAMP", "VSS"}]
     if not c3 or len(set(c3)) != 1:
         raise BuildError(f"C3 must be MiM units of one size from RAMP to VSS, not {sorted(set(c3))}")
-    header = characterise.models()
-    unit = characterise.simulate(unit_deck(*c3[0], header), Path(folder) / "unit")
+    header = models("tt")
+    unit = simulate(unit_deck(*c3[0], header), Path(folder) / "unit", timeout=characterise.TIMEOUT_S)
     if "unit_ff" not in unit:
         raise BuildError(f"the MiM unit run printed no unit_ff in {folder}/unit")
     c3_ff = len(c3) * unit["unit_ff"]
     runs = {}
     for d_high in (True, False):
-        found = characterise.simulate(ramp_deck(extracted, ports, d_high, header),
-                                      Path(folder) / ("d_high" if d_high else "d_low"))
+        found = simulate(ramp_deck(extracted, ports, d_high, header), Path(folder) / ("d_high" if d_high else "d_low"),
+                         timeout=characterise.TIMEOUT_S)
         if "ramp_ff" not in found or "c2p_ff" not in found:
             raise BuildError(f"the RAMP run printed no ramp_ff or c2p_ff in {folder}")
         runs[d_high] = found

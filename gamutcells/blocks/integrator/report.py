@@ -10,7 +10,8 @@ import klayout.db as db
 from gamutcells import build as builder
 from gamutcells import cases
 from gamutcells.blocks.integrator import design as design_file
-from gamutcells.blocks.integrator import devices, sizing
+from gamutcells.blocks.integrator import devices, runs_static, runs_transient, sizing
+from gamutcells.spice import RunError
 
 ROOT = design_file.ROOT
 REPORT = ROOT / "doc" / "gc_integrator_sizing.rst"
@@ -53,6 +54,12 @@ def area_budget(result, rows, folder):
                   f"the parts as drawn by the package, {cells:,.0f} um2, and {WIRING_ALLOWANCE:.0%} "
                   f"for wiring, guard rings and taps")
     return total
+
+
+# ------------------------------------------------------------------ runs
+def all_runs(result, design, folder):
+    """Every run of the transient and static sets, in order, each in its own folder."""
+    return [run(result, design, Path(folder) / run.__name__) for run in [*runs_transient.RUNS, *runs_static.RUNS]]
 
 
 # ------------------------------------------------------------------ writing
@@ -140,9 +147,7 @@ def make(out=REPORT, build="build/sizing", with_runs=True):
     area_budget(result, rows, Path(build) / "parts")
     runs = []
     if with_runs:
-        from gamutcells.blocks.integrator import runs as run_module
-
-        runs = run_module.all_runs(result, design, Path(build) / "runs")
+        runs = all_runs(result, design, Path(build) / "runs")
     text = render(design, result, runs)
     Path(out).write_text(text)
     return result, runs
@@ -157,7 +162,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result, runs = make(args.out, args.build, not args.no_runs)
-    except (sizing.SizingError, cases.CaseError, design_file.LimitError, devices.DeviceTableError) as error:
+    except (sizing.SizingError, cases.CaseError, design_file.LimitError, devices.DeviceTableError, RunError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     for budget in result.budgets:

@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------------
-# runs.py : the schematic runs behind the sizing report
+# runs.py : the record of one schematic run
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
-from pathlib import Path
 
 
 @dataclass
@@ -14,13 +13,3 @@ class Run:
     limit: str
     passed: bool
     values: dict = field(default_factory=dict)
-
-
-def all_runs(result, design, folder):
-    """Every run of the transient and static sets, in order, each in its own folder."""
-    from gamutcells.blocks.integrator import runs_static, runs_transient
-
-    found = []
-    for run in [*runs_transient.RUNS, *runs_static.RUNS]:
-        found.append(run(result, design, Path(folder) / run.__name__))
-    return found

@@ -2,21 +2,18 @@
 # runs_static.py : static, noise and mismatch runs of the integrator
 # ----------------------------------------------------------------------------
 import math
-import os
 import re
 import statistics
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
+from gamutcells import spice
 from gamutcells.blocks.integrator import sizing as sizing_rules
 from gamutcells.blocks.integrator.runs import Run
+from gamutcells.spice import CORNERS, RunError, each, need
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
-WORKERS     = 2
 TIMEOUT     = 600
 GMIN        = 1e-21
 ABSTOL      = 1e-18        # A; the filter node and IN carry femtoamperes
@@ -30,37 +27,8 @@ MC_SAMPLES  = 40
 MC_SEED     = 7
 GM_AGREEMENT = 0.10
 
-FIGURE = re.compile(r"^([A-Za-z_][\w.()\[\]@#-]*)\s*=\s*(\S+)\s*$")
-SECTION = re.compile(r"^section\s+(\w+)\s*$")
-FAULT = re.compile(r"^\s*Error|singular matrix|could not find|Timestep too small|no such vector"
-                   r"|not available|no convergence|unknown subckt", re.MULTILINE | re.IGNORECASE)
-
-
-class RunError(RuntimeError):
-    """A run that could not be simulated or read back; never a pass."""
-
 
 # ------------------------------------------------------------------ corners
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    celsius: float
-    capacitors: str = "nominal"
-
-
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt",        "tt", 3.3,  27),
-    Corner("slow",      "ss", 3.0,  85, "high"),
-    Corner("fast",      "ff", 3.6, -40, "low"),
-    Corner("slow_cold", "ss", 3.0, -40, "high"),
-    Corner("fast_hot",  "ff", 3.0,  85, "low"),
-    Corner("sf",        "sf", 3.3,  27),
-    Corner("fs",        "fs", 3.3,  27),
-)}
-
-
 def mim_scale(corner):
     """Area capacitance of the corner over nominal, for a MiM drawn as an ideal capacitor."""
     if corner.capacitors == "nominal":
@@ -72,16 +40,8 @@ def mim_scale(corner):
     raise RunError(f"no MiM scale for capacitors {corner.capacitors} at corner {corner.name}")
 
 
-def library(process):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise RunError(f"no model library at {path}")
-    return f".lib {path} {process}"
-
-
 def header(title, corner, process=None):
-    return [f"* {title}, corner {corner.name}", library(process or corner.process), f".temp {corner.celsius:g}"]
+    return [f"* {title}, corner {corner.name}", spice.models(process or corner.process), f".temp {corner.celsius:g}"]
 
 
 def fet(name, drain, gate, source, body, kind, w, l, m=1):
@@ -99,64 +59,9 @@ def mos(name, kind):
 
 
 # ------------------------------------------------------------------ ngspice
-def parse(log):
-    """Every printed name = value, keyed by the section echoed before it; a garbled value fails."""
-    found, section = {}, ""
-    for line in log.splitlines():
-        marker = SECTION.match(line.strip())
-        if marker:
-            section = marker.group(1)
-            continue
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        key = f"{section}:{name}" if section else name
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise RunError(f"{key} = {text} is not a number") from error
-        if not math.isfinite(value):
-            raise RunError(f"{key} = {text} is not finite")
-        if key in found:
-            raise RunError(f"{key} is printed twice")
-        found[key] = value
-    return found
-
-
 def simulate(deck, folder, timeout=TIMEOUT):
-    """Run one deck in its own folder on one thread; every printed figure by name."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError as error:
-        raise RunError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise RunError(f"ngspice did not finish in {timeout} s in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    fault = FAULT.search(log)
-    if done.returncode != 0 or fault:
-        what = fault.group(0).strip() if fault else f"exit {done.returncode}"
-        raise RunError(f"ngspice failed in {folder}: {what}")
-    return parse(log)
-
-
-def need(found, *names):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError(f"the run printed no {', '.join(missing)}")
-    return [found[name] for name in names]
-
-
-def each(job, items):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(job, items))
+    """Every printed figure of one deck, run in the kit's HSPICE mode."""
+    return spice.simulate(deck, folder, hsa=True, timeout=timeout)
 
 
 # ------------------------------------------------------------------ picks
