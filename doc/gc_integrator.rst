@@ -222,9 +222,15 @@ dummies and no ring of dummies. The array is 200.38 µm by 65.55 µm (13,135
 µm²), as wide as the DAC, and holds 10.14 pF of extracted MiM capacitance,
 0.772 fF/µm². It misses the aim of 13,000 µm² by 1 %. The automatic shape of
 the same units is 15 rows of 14, which would stand far taller than the device
-rows are wide, so it was not drawn. The count of C3 is set by ``make c3``
+rows are wide, so it was not drawn. The sizing takes the fewest columns that
+the array generator accepts for at most 7 rows, and refuses a design that needs
+more than 60. The count of C3 is set by ``make c3``
 against the capacitance extracted on RAMP, rounded to an even count so the
-units stay in side-by-side pairs. From the extracted DAC at tt, C2 is 116.10
+units stay in side-by-side pairs. The count file also holds the design values
+that set the count (alpha, C2, the unit and C3, and the values that size the
+DAC pairs, their filters and the RAMP switch), and the sizing refuses a count
+file whose values differ from the design's. With no count file, C3 is c3_pf
+less C2 in whole units, and (C2 + C3) / C2 must lie in the alpha row. From the extracted DAC at tt, C2 is 116.10
 fF (the two units and their wiring between C2P and RAMP), C3 is 10,037.5 fF
 and every other capacitance on RAMP is 1,484.28 fF, so alpha computed by hand
 is 100.24 (``make c3``). The scaling bench on the same extracted DAC gives
