@@ -11,7 +11,8 @@ from gamutcells import cases, layout, tech
 RING_WIDTH      = 600
 NWRING_WIDTH    = 2000
 NWRING_OUTSIDE  = tech.NWELL_OVER_DNWELL_OUT
-HV_NWELL_SPACE  = 2000
+NWRING_TAP_IN   = (NWRING_WIDTH - RING_WIDTH) // 2
+LEAST_SPACING   = 500
 RINGS           = {False: ["RING"], True: ["NWRING", "RING"]}
 PIN_SYMBOLS     = {"I": "ipin.sym", "O": "opin.sym", "B": "iopin.sym"}
 PIN_PITCH       = 40
@@ -40,7 +41,7 @@ class Case(cases.Case):
     enclose: str
     ring: str = "p"
     deep_nwell: bool = False
-    spacing: float = 1.0
+    spacing: float = None
     sensitive: list[str] = field(default_factory=list)
     enclosed: object = field(default=None, init=False, repr=False, compare=False)
 
@@ -51,6 +52,11 @@ class Case(cases.Case):
         return f"gc_guard_ring_{self.name}"
 
     @property
+    def drawn_spacing(self):
+        """The case's own spacing in um, or else the least that the enclosed cell allows."""
+        return self.spacing if self.spacing is not None else least_spacing(self) / 1000
+
+    @property
     def ring_cells(self):
         """Every ring cell the guard places, outermost last."""
         return ([f"{self.ring_cell}_nwell"] if self.deep_nwell else []) + [self.ring_cell]
@@ -58,8 +64,8 @@ class Case(cases.Case):
     def check(self):
         if self.ring not in ("p", "n"):
             self.fail("ring", f"must be p (p+ tap) or n (n+ tap in n-well), not {self.ring!r}")
-        if self.spacing < 0.5:
-            self.fail("spacing", f"{self.spacing} um is below the 0.5 um least")
+        if self.spacing is not None and self.spacing < LEAST_SPACING / 1000:
+            self.fail("spacing", f"{self.spacing:g} um is below the {LEAST_SPACING / 1000:g} um least")
         if self.deep_nwell and self.ring != "p":
             self.fail("ring", "a deep n-well enclosure takes a p+ outer ring")
         return self
@@ -125,9 +131,9 @@ def describe(case):
     """One sentence on the rings around the enclosed cell."""
     if case.deep_nwell:
         return (f"{case.enclose} sits in an isolated p-well in deep n-well with an n-well ring (NWRING), "
-                f"inside a p+ ring (RING) {case.spacing:g} um from it.")
+                f"inside a p+ ring (RING) {case.drawn_spacing:g} um from it.")
     kind = "p+ substrate" if case.ring == "p" else "n+ n-well"
-    return f"{case.enclose} is enclosed by a {kind} ring (RING) {case.spacing:g} um from it."
+    return f"{case.enclose} is enclosed by a {kind} ring (RING) {case.drawn_spacing:g} um from it."
 
 
 # ------------------------------------------------------------------ wrapper schematic
@@ -252,27 +258,115 @@ def ring(canvas, kind, hole, width=RING_WIDTH):
     return outer
 
 
-def _check_well_gap(case, canvas, inner):
-    """Refuse an enclosed n-well nearer a ring's n-well than the high-voltage n-well spacing.
+# ------------------------------------------------------------------ spacing rules
+# The kit's rules between a shape of the enclosed cell and a shape of a ring,
+# in nm. A rule of 0 only forbids overlap.
+RULES = [
+    # enclosed  ring     nm     rule
+    ("nwell",   "nwell", 2000, "nwell.8"),
+    ("ndiff",   "nwell", 340,  "diff/tap.9"),
+    ("ptap",    "nwell", 130,  "diff/tap.11"),
+    ("nwell",   "ptap",  130,  "diff/tap.11"),
+    ("pdiff",   "ptap",  760,  "diff/tap.20"),
+    ("ntap",    "ptap",  760,  "diff/tap.20"),
+    ("ptap",    "ntap",  760,  "diff/tap.20"),
+    ("ndiff",   "ptap",  370,  "diff/tap.15b"),
+    ("ndiff",   "ntap",  270,  "diff/tap.3"),
+    ("pdiff",   "ntap",  270,  "diff/tap.3"),
+    ("ptap",    "ptap",  270,  "diff/tap.3"),
+    ("ntap",    "ntap",  270,  "diff/tap.3"),
+    ("poly",    "ptap",  55,   "poly.5"),
+    ("poly",    "ntap",  55,   "poly.5"),
+    ("li",      "li",    170,  "li.3"),
+    ("met1",    "met1",  140,  "met1.2"),
+    ("nsdm",    "psdm",  0,    "nsdm over psdm"),
+    ("psdm",    "nsdm",  0,    "nsdm over psdm"),
+]
 
-    A narrower gap fails nwell.8, and a touching one would join the enclosed
-    well to the ring's net.
+SHAPES = {"nwell": "n-well", "ndiff": "n+ diffusion", "pdiff": "p+ diffusion", "ptap": "p+ tap",
+          "ntap": "n+ tap", "poly": "poly", "li": "li1", "met1": "met1", "nsdm": "n+ implant",
+          "psdm": "p+ implant"}
+
+# Where each layer of the innermost ring starts, in nm outward from the hole that
+# the spacing leaves around the enclosed cell
+RING_EDGES = {
+    "p":    {"ptap": 0, "psdm": -tech.IMPLANT_ENC, "li": 40, "met1": 40},
+    "n":    {"ntap": 0, "nwell": -tech.NWELL_ENC_PDIFF, "nsdm": -tech.IMPLANT_ENC, "li": 40, "met1": 40},
+    "deep": {"nwell": 0, "ntap": NWRING_TAP_IN, "nsdm": NWRING_TAP_IN - tech.IMPLANT_ENC,
+             "li": NWRING_TAP_IN + 40, "met1": NWRING_TAP_IN + 40},
+}
+
+
+def cell_edges(case):
+    """Least distance in nm from the enclosed cell's edge to each of its layers.
+
+    layout.wells draws the high-voltage marker, which is the cell's edge, 0.53 um
+    outside every device and tap, and a p cell's n-well a further HVI_ENC inside
+    the marker. A MiM array has no layer of the rules.
     """
-    enclosed = db.Region(inner.top.begin_shapes_rec(inner.layer(tech.NWELL)))
-    rings = db.Region()
-    for name in case.ring_cells:
-        rings += db.Region(canvas.layout.cell(name).begin_shapes_rec(canvas.layer(tech.NWELL)))
-    if enclosed.is_empty() or rings.is_empty():
-        return
-    if enclosed.interacting(rings).is_empty():
-        pairs = list(enclosed.separation_check(rings, HV_NWELL_SPACE).each())
-        if not pairs:
-            return
-        gap = f"{min(pair.distance() for pair in pairs) / 1000:.2f} um"
-    else:
-        gap = "no gap"
-    case.fail("spacing", f"{case.spacing:g} um leaves {gap} between the n-well of {case.enclose} and the "
-              f"ring's n-well, under the {HV_NWELL_SPACE / 1000:g} um high-voltage n-well spacing (nwell.8)")
+    found = taps(case)
+    if found["substrate"] is None and found["well"] is None:
+        return {}
+    well = found["well"] is not None
+    inner = tech.NWELL_ENC_PDIFF + 200 + (tech.HVI_ENC if well else 0)
+    edges = {layer: inner for layer in ("ndiff", "pdiff", "ptap", "ntap", "poly", "li", "met1")}
+    edges.update(nsdm=inner - tech.IMPLANT_ENC, psdm=inner - tech.IMPLANT_ENC)
+    if well:
+        edges["nwell"] = tech.HVI_ENC
+    return edges
+
+
+def least_spacing(case):
+    """The least spacing in nm that keeps every rule between the innermost ring and the enclosed cell."""
+    ring_edges = RING_EDGES["deep" if case.deep_nwell else case.ring]
+    edges = cell_edges(case)
+    least = LEAST_SPACING
+    for enclosed, ring_layer, distance, _ in RULES:
+        if enclosed in edges and ring_layer in ring_edges:
+            least = max(least, distance - edges[enclosed] - ring_edges[ring_layer])
+    return -(-least // tech.GRID) * tech.GRID
+
+
+def _shapes(layout_, cells):
+    """The rule layers of cells, their diffusion and taps split by n-well."""
+    def drawn(spec):
+        region = db.Region()
+        for cell in cells:
+            region += db.Region(cell.begin_shapes_rec(layout_.layer(*spec)))
+        return region
+
+    nwell, diff, tap = drawn(tech.NWELL), drawn(tech.DIFF), drawn(tech.TAP)
+    return {"nwell": nwell, "ndiff": diff - nwell, "pdiff": diff & nwell, "ptap": tap - nwell,
+            "ntap": tap & nwell, "poly": drawn(tech.POLY), "li": drawn(tech.LI1), "met1": drawn(tech.MET1),
+            "nsdm": drawn(tech.NSDM), "psdm": drawn(tech.PSDM)}
+
+
+def _check_rules(case, canvas, inner):
+    """Refuse a spacing that brings a ring nearer the enclosed cell than a rule allows.
+
+    An n-well that touches the ring's n-well would also join the enclosed well
+    to the ring's net, so touching is refused for every rule above 0.
+    """
+    enclosed = _shapes(inner.layout, [inner.top])
+    rings = _shapes(canvas.layout, [canvas.layout.cell(name) for name in case.ring_cells])
+    for enclosed_layer, ring_layer, distance, rule in RULES:
+        near, far = enclosed[enclosed_layer], rings[ring_layer]
+        if near.is_empty() or far.is_empty():
+            continue
+        if distance == 0:
+            if (near & far).is_empty():
+                continue
+            gap = "an overlap"
+        elif near.interacting(far).is_empty():
+            pairs = list(near.separation_check(far, distance).each())
+            if not pairs:
+                continue
+            gap = f"{min(pair.distance() for pair in pairs) / 1000:g} um"
+        else:
+            gap = "no gap"
+        case.fail("spacing", f"{case.drawn_spacing:g} um leaves {gap} between the {SHAPES[enclosed_layer]} of "
+                  f"{case.enclose} and the ring's {SHAPES[ring_layer]}, under the {distance / 1000:g} um "
+                  f"of {rule}")
 
 
 def build(case, device_gds):
@@ -284,7 +378,7 @@ def build(case, device_gds):
     cell = canvas.adopt(inner)
     canvas.place(cell, 0, 0)
     bbox = inner.bbox()
-    spacing = layout.snap(case.spacing * 1000)
+    spacing = layout.snap(case.drawn_spacing * 1000)
 
     edge = bbox.enlarged(spacing, spacing)
     if case.deep_nwell:
@@ -293,7 +387,7 @@ def build(case, device_gds):
         canvas.box(tech.DNWELL, dnwell.left, dnwell.bottom, dnwell.right, dnwell.top)
         nwell_outer = dnwell.enlarged(NWRING_OUTSIDE, NWRING_OUTSIDE)
         well.top.shapes(well.layer(tech.NWELL)).insert(db.Region(nwell_outer) - db.Region(edge))
-        tap_hole = edge.enlarged((NWRING_WIDTH - RING_WIDTH) // 2, (NWRING_WIDTH - RING_WIDTH) // 2)
+        tap_hole = edge.enlarged(NWRING_TAP_IN, NWRING_TAP_IN)
         ring(well, "n", tap_hole)
         canvas.place(well.top, 0, 0)
         edge = nwell_outer.enlarged(spacing, spacing)
@@ -304,7 +398,7 @@ def build(case, device_gds):
         well = db.Region(outer.enlarged(tech.NWELL_ENC_PDIFF, tech.NWELL_ENC_PDIFF)) - db.Region(edge.enlarged(-tech.NWELL_ENC_PDIFF, -tech.NWELL_ENC_PDIFF))
         outer_ring.top.shapes(outer_ring.layer(tech.NWELL)).insert(well)
     canvas.place(outer_ring.top, 0, 0)
-    _check_well_gap(case, canvas, inner)
+    _check_rules(case, canvas, inner)
 
     margin = tech.HVI_ENC + tech.NWELL_ENC_PDIFF
     hvi = outer.enlarged(margin, margin)
