@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # Makefile : build every cell, netlist and bench of gamutcells
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense

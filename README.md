@@ -38,16 +38,20 @@ listed in `signoff/pending`.
 
 ## 2 Set-up
 
-The machine needs Magic, netgen, KLayout with its Python module, xschem, ngspice 45, the sky130A PDK
-under `$PDK_ROOT`, and the machine's sign-off command `signoff`. The two commands below set up a fresh
-clone. The first builds every cell, netlist and bench, and the second runs the tests.
+The machine needs Magic, netgen, KLayout, xschem, ngspice 45, the sky130A PDK under `$PDK_ROOT`, the
+machine's sign-off command `signoff`, and Python 3.11 or later with its venv module (Debian's
+`python3-venv`). The package and its KLayout Python module are installed into `.venv` in the clone, so
+a system Python that is an externally managed environment (PEP 668) is never written to. The two
+commands below set up a fresh clone. The first builds every cell, netlist and bench, and the second runs
+the tests.
 
-    python3 -m pip install -e '.[test]' && make
-    python3 -m pytest -q tests
+    python3 -m venv .venv && .venv/bin/python -m pip install -e '.[test]' && make
+    .venv/bin/python -m pytest -q tests
 
-`make views` copies the built LVS netlists and bench decks over the committed ones after a change.
-`make characterise` (outside CI) extracts every mirror and MiM case and prints its systematic ratio
-error at tt.
+`make` takes the Python of `.venv` once it exists. The sign-off's fault checks call `python3`, so
+`.venv/bin` must come first on `PATH` when `signoff` is run by hand. `make views` copies the built LVS
+netlists and bench decks over the committed ones after a change. `make characterise` (outside CI)
+extracts every mirror and MiM case and prints its systematic ratio error at tt.
 
 ## 3 Sign-off
 
