@@ -113,18 +113,18 @@ def test_description_states_the_spacing_drawn(tmp_path):
 
 
 # ------------------------------------------------------------------ rules on drawn shapes
-def drawn_guard(boxes):
-    """A guard case and canvases: an enclosed cell of n-well boxes, and a deep n-well ring 2 um out."""
+def drawn_guard(boxes, enclosed=tech.NWELL, ring=tech.NWELL):
+    """A guard case and canvases: an enclosed cell of boxes, and a deep n-well ring's layer 2 um out."""
     case = guard.Case(name="t", enclose="gc_inner", deep_nwell=True, spacing=1.4)
     canvas = layout.Canvas(case.cell)
     inner = layout.Canvas("gc_inner")
     for box in boxes:
-        inner.box(tech.NWELL, *box)
+        inner.box(enclosed, *box)
     for name in case.ring_cells:
         canvas.child(name)
-    ring = canvas.layout.cell(f"{case.ring_cell}_nwell")
+    ring_cell = canvas.layout.cell(f"{case.ring_cell}_nwell")
     hole = db.Box(-2000, -2000, 12000, 12000)
-    ring.shapes(canvas.layer(tech.NWELL)).insert(db.Region(hole.enlarged(2000, 2000)) - db.Region(hole))
+    ring_cell.shapes(canvas.layer(ring)).insert(db.Region(hole.enlarged(2000, 2000)) - db.Region(hole))
     return case, canvas, inner
 
 
@@ -145,6 +145,44 @@ def test_rule_check_refuses_touching_wells():
     case, canvas, inner = drawn_guard([(-2000, 0, 10000, 10000)])
     with pytest.raises(cases.CaseError, match="leaves no gap between the n-well"):
         guard._check_rules(case, canvas, inner)
+
+
+@pytest.mark.parametrize("left, passed", [(-2005, False), (-2000, True)])
+def test_rule_check_refuses_implants_that_overlap(left, passed):
+    case, canvas, inner = drawn_guard([(left, 0, 10000, 10000)], enclosed=tech.PSDM, ring=tech.NSDM)
+    if passed:
+        guard._check_rules(case, canvas, inner)
+    else:
+        with pytest.raises(cases.CaseError, match="lays the ring's n\\+ implant over the p\\+ implant of gc_inner"):
+            guard._check_rules(case, canvas, inner)
+
+
+def edge_distances(path, cell):
+    """Least distance in nm from the drawn cell's edge to each rule layer it has."""
+    layout_ = db.Layout()
+    layout_.read(str(path))
+    top = layout_.cell(cell)
+    edge = top.bbox()
+    found = {}
+    for name, region in guard._shapes(layout_, [top]).items():
+        if not region.is_empty():
+            box = region.bbox()
+            found[name] = min(box.left - edge.left, edge.right - box.right, box.bottom - edge.bottom,
+                              edge.top - box.top)
+    return found
+
+
+def test_cell_edges_hold_for_every_enclosed_cell(built, case_list):
+    for case in case_list:
+        if case.kind != "guard":
+            continue
+        drawn = edge_distances(built[case.enclose], case.enclose)
+        assumed = guard.cell_edges(case)
+        assert set(drawn) <= set(assumed), case.enclose
+        for name, distance in drawn.items():
+            assert distance >= assumed[name], (case.enclose, name)
+        if "nwell" in drawn:
+            assert drawn["nwell"] == assumed["nwell"], case.enclose
 
 
 # ------------------------------------------------------------------ sign-off

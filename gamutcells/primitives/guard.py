@@ -279,8 +279,8 @@ RULES = [
     ("poly",    "ntap",  55,   "poly.5"),
     ("li",      "li",    170,  "li.3"),
     ("met1",    "met1",  140,  "met1.2"),
-    ("nsdm",    "psdm",  0,    "nsdm over psdm"),
-    ("psdm",    "nsdm",  0,    "nsdm over psdm"),
+    ("nsdm",    "psdm",  0,    "nsdm_psdm_overlap"),
+    ("psdm",    "nsdm",  0,    "nsdm_psdm_overlap"),
 ]
 
 SHAPES = {"nwell": "n-well", "ndiff": "n+ diffusion", "pdiff": "p+ diffusion", "ptap": "p+ tap",
@@ -356,8 +356,9 @@ def _check_rules(case, canvas, inner):
         if distance == 0:
             if (near & far).is_empty():
                 continue
-            gap = "an overlap"
-        elif near.interacting(far).is_empty():
+            case.fail("spacing", f"{case.drawn_spacing:g} um lays the ring's {SHAPES[ring_layer]} over the "
+                      f"{SHAPES[enclosed_layer]} of {case.enclose} ({rule})")
+        if near.interacting(far).is_empty():
             pairs = list(near.separation_check(far, distance).each())
             if not pairs:
                 continue
