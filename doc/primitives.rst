@@ -176,8 +176,13 @@ n-well, and the guard joins them as the table below gives.
      - joined to NWRING
      - NWRING, and RING outside it
 
-An enclosed n-well must stay 2 µm from the n-well of a ring, so a guard whose
-``spacing`` is too small for that is refused when it is built.
+A guard that sets no ``spacing`` takes the least that the kit's rules between
+its innermost ring and the enclosed cell allow, and at least 0.5 µm. An enclosed
+n-well must stay 2 µm from the n-well of a ring (nwell.8), so the least is
+1.4 µm for a p cell in deep n-well and 1.73 µm for one in an n+ ring. It is
+0.5 µm for every other cell of release 1. A ``spacing`` set in the case that
+brings a ring nearer the enclosed cell than a rule allows is refused when it is
+built, with the rule named.
 
 3 Guard-ring check
 ==================
