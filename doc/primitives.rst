@@ -182,13 +182,16 @@ n-well must stay 2 µm from the n-well of a ring (nwell.8), so the least is
 1.4 µm for a p cell in deep n-well and 1.73 µm for one in an n+ ring. It is
 0.5 µm for every other cell of release 1. A ``spacing`` set in the case that
 brings a ring nearer the enclosed cell than a rule allows is refused when it is
-built, with the rule named.
+built, with the rule named. The guard cases of release 1 that were signed off
+at 1 µm keep that spacing in the case file, and the cases ``d_pair_p4`` and
+``p_pair_p4_least`` give none, so they are drawn at 1.4 µm and 0.5 µm.
 
 3 Guard-ring check
 ==================
 
 ``python3 -m gamutcells.checks.ring GDS NET ...`` (or ``--cases`` with a case
-file, or ``make rings``) traces each sensitive net from its label through the
+file, ``--blocks`` for the sensitive nets of every drawn block record, or
+``make rings``) traces each sensitive net from its label through the
 layer stack. A net passes only if every source and drain region on it, every
 channel under a gate on it and every tap on it lies in the hole of a closed
 ring drawn by gc_guard, recognised by the cell name. A net's regions may lie

@@ -131,11 +131,12 @@ class Design:
     def benches(self):
         return [bench for block in self.blocks for bench in block.benches]
 
-    def case_text(self, parts, writer):
-        """A case file that draws every sized part once and every guard of the blocks."""
-        lines = [f"# parts and guards of the {self.name} blocks, written by {writer}", f'kit = "{tech.KIT}"']
+    def case_text(self, parts, writer, guards=True):
+        """A case file that draws every sized part once and, with guards, every guard of the blocks."""
+        what = "parts and guards" if guards else "parts"
+        lines = [f"# {what} of the {self.name} blocks, written by {writer}", f'kit = "{tech.KIT}"']
         tables = [(part.kind, {"name": part.name, **part.keys}) for part in parts.values()]
-        tables += [("guard", guard) for guard in self.guards()]
+        tables += [("guard", guard) for guard in self.guards()] if guards else []
         for kind, keys in tables:
             lines += ["", f"[[{kind}]]"] + [f"{key} = {json.dumps(value)}" for key, value in keys.items()]
         return "\n".join(lines) + "\n"

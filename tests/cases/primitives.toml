@@ -357,6 +357,7 @@ columns      = 7
 name       = "pnb"
 enclose    = "gc_mirror_nb"
 ring       = "p"
+spacing    = 1.0
 sensitive  = ["IN"]
 
 [[guard]]
@@ -364,18 +365,21 @@ name       = "dnb"
 enclose    = "gc_mirror_nb"
 ring       = "p"
 deep_nwell = true
+spacing    = 1.0
 sensitive  = ["IN"]
 
 [[guard]]
 name       = "p_pair_nb"
 enclose    = "gc_pair_nb"
 ring       = "p"
+spacing    = 1.0
 sensitive  = ["INP", "INN"]
 
 [[guard]]
 name       = "p_pair_p4"
 enclose    = "gc_pair_p4"
 ring       = "p"
+spacing    = 1.0
 sensitive  = ["INP", "INN"]
 
 [[guard]]
@@ -390,24 +394,28 @@ name       = "d_pair_nb"
 enclose    = "gc_pair_nb"
 ring       = "p"
 deep_nwell = true
+spacing    = 1.0
 sensitive  = ["INP", "INN"]
 
 [[guard]]
 name       = "p_switch_nb"
 enclose    = "gc_switch_nb"
 ring       = "p"
+spacing    = 1.0
 sensitive  = ["A", "B"]
 
 [[guard]]
 name       = "n_switch_nb"
 enclose    = "gc_switch_nb"
 ring       = "n"
+spacing    = 1.0
 sensitive  = ["A", "B"]
 
 [[guard]]
 name       = "p_switch_tg"
 enclose    = "gc_switch_tg"
 ring       = "p"
+spacing    = 1.0
 sensitive  = ["A", "B"]
 
 [[guard]]
@@ -422,6 +430,7 @@ sensitive  = ["A", "B"]
 name       = "p_mim_1x8"
 enclose    = "gc_mim_1x8"
 ring       = "p"
+spacing    = 1.0
 sensitive  = ["TOP1", "BOT1"]
 
 [[guard]]
@@ -430,3 +439,17 @@ enclose    = "gc_mirror_p4"
 ring       = "n"
 spacing    = 2.0
 sensitive  = ["IN"]
+
+# No spacing given: each guard below takes the least that is legal for its cell.
+[[guard]]
+name       = "d_pair_p4"
+enclose    = "gc_pair_p4"
+ring       = "p"
+deep_nwell = true
+sensitive  = ["INP", "INN"]
+
+[[guard]]
+name       = "p_pair_p4_least"
+enclose    = "gc_pair_p4"
+ring       = "p"
+sensitive  = ["INP", "INN"]

@@ -6,7 +6,8 @@ from gamutcells.blocks.record import Bench, Block
 # The cascode gate of nbias is tied to its input, and side B of M1 is held off
 # with every terminal on VSS, so LVS drops it as a shorted dummy. The dummies of
 # both switch cells have their gate CLKB on VSS. M1 stands inside its own p+ ring,
-# so G reaches no junction outside it.
+# so G reaches no junction outside it. The ring keeps the 1 um it was signed off with,
+# above the 0.5 um least that a guard takes by default.
 BLOCK = Block(
     cell="gc_integrator_amp",
     parts=(
@@ -39,7 +40,7 @@ BLOCK = Block(
         "VCASN": ["pbias.OUT3", "cascode.CLK", "vcasn.A", "vcasn.CLK", "lines.TOP1"],
     },
     guards=(
-        {"name": "m1", "enclose": "gc_pair_m1", "ring": "p", "sensitive": ["INP"]},
+        {"name": "m1", "enclose": "gc_pair_m1", "ring": "p", "spacing": 1.0, "sensitive": ["INP"]},
     ),
     sensitive=("G",),
     benches=(

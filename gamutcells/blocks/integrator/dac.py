@@ -7,7 +7,8 @@ from gamutcells.blocks.record import Bench, Block
 # straight: its main gate swings rail to rail, fully on during CLR and held off
 # at its rail outside it, and its half-size dummies swing the other way, so the
 # two cancel the channel charge left on the filter node when CLR falls. The sink
-# filter switch has its body on NDAC, so it stands in an isolated p-well.
+# filter switch has its body on NDAC, so it stands in an isolated p-well, its ring
+# at the 1 um it was signed off with rather than the 0.5 um least.
 BLOCK = Block(
     cell="gc_integrator_dac",
     parts=(
@@ -57,7 +58,7 @@ BLOCK = Block(
         "NSNK":  ["sink.OUTP", "sink_ramp.A", "sink_dump.A"],
     },
     guards=(
-        {"name": "filter_sink", "enclose": "gc_switch_filter_sink", "ring": "p", "deep_nwell": True},
+        {"name": "filter_sink", "enclose": "gc_switch_filter_sink", "ring": "p", "deep_nwell": True, "spacing": 1.0},
     ),
     benches=(
         Bench("scaling", "gc_integrator_dac"),

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from gamutcells import build as builder
 from gamutcells import cases
+from gamutcells.blocks import catalog
 from gamutcells.blocks.integrator import design as design_file
 from gamutcells.blocks.integrator import devices, runs_static, runs_transient, sizing
 from gamutcells.spice import RunError
@@ -25,7 +26,7 @@ WIRING_ALLOWANCE = 0.30
 # ------------------------------------------------------------------ area
 def part_cases(parts):
     """A case file that draws every part of the block once."""
-    return sizing.case_text(parts, COMMAND)
+    return catalog.INTEGRATOR.case_text(parts, COMMAND, guards=False)
 
 
 def areas(result, folder):

@@ -6,15 +6,14 @@ import time
 from pathlib import Path
 
 from gamutcells import cases, primitives, schematic, spice, tech
+from gamutcells.blocks import catalog
 from gamutcells.blocks.integrator import sizing
 from gamutcells.blocks.integrator.design import ROOT
 from gamutcells.blocks.integrator.runs import Run
 from gamutcells.spice import CORNERS, RunError, kit_models
 
 # ------------------------------------------------------------------ corners
-# cap_mim_m3_1 area capacitance at cap low is 1.78 fF/um2 against 2.0 nominal
-MIM_LOW   = 1.78 / 2.0
-MIM_SCALE = {"nominal": 1.0, "high": sizing.MIM_HIGH, "low": MIM_LOW}
+MIM_SCALE = {"nominal": 1.0, "high": sizing.MIM_HIGH, "low": sizing.MIM_LOW}
 
 # ------------------------------------------------------------------ run settings
 EDGE       = 100e-12
@@ -621,7 +620,6 @@ def loop_figures(series, design):
 
 
 # ------------------------------------------------------------------ finding B1: the whole block closed
-BLOCK_CELLS    = ["gc_integrator_amp", "gc_integrator_dac", "gc_integrator"]
 LOOP_BENCH     = ROOT / "benches" / "loop.sp"
 LOOP_CORNERS   = ["tt", "slow", "fast"]
 LOOP_FIGURES   = ["dc_gain", "loss_pct", "in_step_mv", "idd_ua"]
@@ -630,15 +628,15 @@ DC_GAIN_AIM    = 2000      # against the leak row's 128, the aim of finding B1
 
 
 def block_netlists(result, folder):
-    """The schematic netlists of the sizing's parts and of the amplifier, the DAC and the block."""
+    """The schematic netlists of the sizing's parts and of every block of the integrator."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "parts.toml"
-    path.write_text(sizing.case_text(result.parts, "the loop run of the sizing report"))
+    path.write_text(catalog.INTEGRATOR.case_text(result.parts, "the loop run of the sizing report", guards=False))
     netlist_dir = folder / "netlist"
     written = schematic.write_netlists(cases.load(path), netlist_dir, folder / "schematic")
-    for cell in BLOCK_CELLS:
-        written.append(schematic.netlist(schematic.XSCHEM_DIR / f"{cell}.sch", netlist_dir))
+    for block in catalog.INTEGRATOR.blocks:
+        written.append(schematic.netlist(block.schematic, netlist_dir))
     return written
 
 

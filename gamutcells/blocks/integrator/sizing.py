@@ -6,10 +6,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gamutcells import tech
+from gamutcells import spice, tech
 from gamutcells.blocks.integrator.design import row
 from gamutcells.blocks.integrator.devices import DeviceTableError
 from gamutcells.primitives import mim
+
+CORNER_TEMPS = {name: corner.celsius for name, corner in spice.CORNERS.items()}
 
 K = 1.380649e-23
 Q = 1.602177e-19
@@ -163,10 +165,6 @@ def worst(values, sense):
     return corner, values[corner]
 
 
-def fingers_for(w, max_finger=10.0):
-    return max(1, math.ceil(w / max_finger - 1e-9))
-
-
 def snap_um(w):
     return round(round(w / 0.005) * 0.005, 3)
 
@@ -257,15 +255,6 @@ def _toml(value):
     if isinstance(value, list):
         return "[" + ", ".join(_toml(item) for item in value) + "]"
     return repr(value)
-
-
-def case_text(parts, writer):
-    """A case file that draws every part once, headed by what wrote it."""
-    lines = [f"# parts of gc_integrator, written by {writer}", 'kit = "sky130A"']
-    for part in parts.values():
-        lines += ["", f"[[{part.kind}]]", f'name = "{part.name}"']
-        lines += [f"{key} = {_toml(value)}" for key, value in part.keys.items()]
-    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------ noise
@@ -805,6 +794,3 @@ def out_step_budget(sizing, design):
                   f"inside VINT +- {design.swing * 1e3:.0f}", "every", step < design.swing,
                   "full-scale charge IDAC/alpha over the integration phase on C1")
     sizing.notes["out_step"] = step
-
-
-CORNER_TEMPS = {"tt": 27, "slow": 85, "fast": -40, "slow_cold": -40, "fast_hot": 85, "sf": 27, "fs": 27}
