@@ -228,9 +228,13 @@ more than 60. The count of C3 is set by ``make c3``
 against the capacitance extracted on RAMP, rounded to an even count so the
 units stay in side-by-side pairs. The count file also holds the design values
 that set the count (alpha, C2, the unit and C3, and the values that size the
-DAC pairs, their filters and the RAMP switch), and the sizing refuses a count
-file whose values differ from the design's. With no count file, C3 is c3_pf
-less C2 in whole units, and (C2 + C3) / C2 must lie in the alpha row. From the extracted DAC at tt, C2 is 116.10
+DAC pairs, their filters and the RAMP switch), the extracted C2, C3 unit and
+Cp, and a digest of the DAC's parts, guards and placement with C3's count left
+out. The sizing refuses a count file whose design values or digest differ from
+the design's, or whose extracted figures put alpha outside its row. ``make c3``
+starts from the nominal count where the file is refused. With no count file,
+C3 is c3_pf less C2 in whole units, and (C2 + C3) / C2 must lie in the alpha
+row. From the extracted DAC at tt, C2 is 116.10
 fF (the two units and their wiring between C2P and RAMP), C3 is 10,037.5 fF
 and every other capacitance on RAMP is 1,484.28 fF, so alpha computed by hand
 is 100.24 (``make c3``). The scaling bench on the same extracted DAC gives

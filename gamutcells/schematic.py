@@ -11,6 +11,7 @@ import tempfile
 from pathlib import Path
 
 from gamutcells import cases as case_files
+from gamutcells import tech
 
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM_DIR = ROOT / "xschem"
@@ -132,7 +133,10 @@ def _drop_branches(text, values, problems):
 
 # ------------------------------------------------------------------ xschem
 def _xschemrc():
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/xschem/xschemrc")
+    try:
+        rcfile = tech.xschemrc()
+    except RuntimeError as error:
+        raise SchematicError(str(error)) from error
     if not rcfile.is_file():
         raise SchematicError(f"the PDK's xschemrc is not at {rcfile}; set PDK_ROOT")
     return rcfile

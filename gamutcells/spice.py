@@ -22,7 +22,7 @@ HSPICE_MODE = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 FIGURE  = re.compile(r"^([A-Za-z_][\w.()\[\]@#-]*)\s*=\s*(\S+)(?:\s+\w+=\s*\S+)*\s*$")
 SECTION = re.compile(r"^section\s+(\w+)\s*$")
 # A line that begins with error is a fault unless it is a figure such as error1.
-FAULT   = re.compile(r"^\s*error(?!\w*\s*=)|error:|failed|singular|too small|could not|no such|not available"
+FAULT   = re.compile(r"^[ \t]*error(?!\w*\s*=)|error:|failed|singular|too small|could not|no such|not available"
                      r"|no convergence|unknown subckt", re.MULTILINE | re.IGNORECASE)
 
 

@@ -6,12 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from gamutcells.blocks import catalog
 from gamutcells.blocks.integrator import block, design, devices, sizing
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / f"{block.BLOCK.cell}.spice"
-BLOCKS  = {entry.cell for entry in catalog.INTEGRATOR.blocks} - {block.BLOCK.cell}
+BLOCKS  = set(block.BLOCK.blocks)
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from gamutcells import magic
+from gamutcells import magic, tech
 
 
 def test_script_holds_generator_call_and_sizes():
@@ -50,12 +50,11 @@ def test_draw_writes_gds(tmp_path):
 
 def test_mim_unit_capacitance_against_ngspice(tmp_path):
     """The unit's hand capacitance (area and perimeter) against the kit's model in an AC run."""
-    import os
     import re
     import subprocess
 
     unit = magic.MimUnit(4.81, 4.81)
-    library = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice"
+    library = tech.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     deck = tmp_path / "unit.sp"
     deck.write_text(f"""* one MiM unit at 1 MHz
 .lib {library} tt

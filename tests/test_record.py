@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_record.py : every block record against its symbol, views and lists
 # ----------------------------------------------------------------------------
+import dataclasses
 import re
 import subprocess
 import tomllib
@@ -32,6 +33,13 @@ def test_symbol_pins_are_the_netlist_pins_in_order(block):
     pins, directions = subckt(block.cell)
     assert pins == block.ports
     assert directions == dict(block.pins)
+
+
+@pytest.mark.parametrize("block", BLOCKS, ids=NAMES)
+def test_the_schematic_places_exactly_the_blocks_the_record_names(block):
+    text = (ROOT / "netlist" / f"{block.cell}.spice").read_text()
+    placed = {line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")}
+    assert placed & set(catalog.BLOCKS) == set(block.blocks)
 
 
 @pytest.mark.parametrize("block", BLOCKS, ids=NAMES)
@@ -145,6 +153,13 @@ def test_a_block_declared_twice_fails():
         doubled.check(design.parts())
 
 
+def test_a_block_placing_a_block_of_no_design_fails():
+    design = catalog.INTEGRATOR
+    top = record.Block("gc_top", blocks=("gc_integrator_amp", "gc_elsewhere"))
+    with pytest.raises(record.RecordError, match=r"gc_top places the blocks \['gc_elsewhere'\]"):
+        record.Design("integrator", (*design.blocks, top), design.parts).check(design.parts())
+
+
 def test_an_undrawn_block_has_no_layout():
     undrawn = [block for block in BLOCKS if not block.drawn]
     assert undrawn
@@ -163,7 +178,7 @@ def test_ring_check_of_the_blocks_passes_on_g(integrator_built):
 def test_ring_check_of_a_block_fails_on_a_net_outside_its_rings(integrator_built):
     out, _, _ = integrator_built
     amp = catalog.BLOCKS["gc_integrator_amp"]
-    widened = record.Block(amp.cell, amp.parts, amp.nets, amp.rows, amp.row_gaps, amp.guards, ("G", "OUT"))
+    widened = dataclasses.replace(amp, sensitive=("G", "OUT"))
     results = {result.net: result.passed for result in ring.check_blocks(out / "gds", [widened])}
     assert results == {"gc_integrator_amp/G": True, "gc_integrator_amp/OUT": False}
 

@@ -622,3 +622,9 @@ def test_copy_holds_no_sizing_name(case_list, tmp_path):
         text = copy.read_text()
         for name in schematic.NAMES:
             assert not re.search(rf"=\s*{name}\b", text), (case.cell, name)
+
+
+def test_xschemrc_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(schematic.SchematicError, match="PDK_ROOT is not set"):
+        schematic._xschemrc()

@@ -124,19 +124,28 @@ def command_of(path):
     return found.group(1)
 
 
+def committed_count():
+    return sizing.read_count(sizing.C3_FILE)
+
+
 def test_committed_count_file_is_what_the_writer_gives():
     design = design_file.load()
-    assert sizing.C3_FILE.read_text() == sizing.count_text(204, 1484.3, design, command_of(sizing.C3_FILE))
+    count = committed_count()
+    assert (count.units, count.cp_ff) == (204, 1484.3)
+    assert sizing.C3_FILE.read_text() == sizing.count_text(count, design, command_of(sizing.C3_FILE))
     assert sizing.c3_count(design) == (204, 1484.3)
 
 
-def test_count_file_round_trip_through_write_c3(tmp_path):
-    path = integrator.write_c3(tmp_path / "c3.toml", 193, 1234.56, "test")
+def test_count_file_round_trip_through_write_c3(tmp_path, inputs):
+    parts = sizing.size(design_file.load(), *inputs).parts
+    found = {"cp_ff": 1234.56, "c2_ff": 116.104, "unit_ff": 49.2031}
+    path = integrator.write_c3(tmp_path / "c3.toml", 193, found, parts, "test")
     assert command_of(path) == "test"
-    units, cp_ff, values = sizing.read_count(path)
-    assert (units, cp_ff) == (193, 1234.6)
+    count = sizing.read_count(path)
+    assert (count.units, count.cp_ff, count.c2_ff, count.unit_ff) == (193, 1234.6, 116.10, 49.203)
+    assert count.dac == sizing.dac_digest(parts)
     design = design_file.load()
-    assert values == {key: getattr(design, key) for key in sizing.COUNT_KEYS}
+    assert count.design == {key: getattr(design, key) for key in sizing.COUNT_KEYS}
 
 
 OTHER_VALUES = {"alpha": 101.0, "c2_units": 3, "unit_ff": 40.0, "c3_pf": 12.0, "idac_ua": 4.0, "band_hz": 5000.0,
@@ -181,10 +190,17 @@ def test_missing_count_file_gives_the_nominal_count(tmp_path):
     assert sizing.c3_count(design_file.load(), tmp_path / "none.toml") == (198, None)
 
 
+def count_file(path, units=204, cp_ff=1484.3, c2_ff=116.10, unit_ff=49.203, dac=None):
+    """A count file of today's design whose extracted figures and digest are given."""
+    count = dataclasses.replace(committed_count(), units=units, cp_ff=cp_ff, c2_ff=c2_ff, unit_ff=unit_ff,
+                                dac=dac or committed_count().dac)
+    path.write_text(sizing.count_text(count, design_file.load(), "test"))
+    return path
+
+
 def test_odd_count_in_the_file_sizes_with_an_odd_column_count(tmp_path, inputs):
     design = design_file.load()
-    path = tmp_path / "c3.toml"
-    path.write_text(sizing.count_text(203, 1500.0, design, "test"))
+    path = count_file(tmp_path / "c3.toml", units=203, cp_ff=1500.0)
     result = sizing.size(design, *inputs, count_file=path)
     assert result.parts["c23"].keys["units"] == [2, 203]
     assert result.parts["c23"].keys["columns"] == 31
@@ -193,21 +209,66 @@ def test_odd_count_in_the_file_sizes_with_an_odd_column_count(tmp_path, inputs):
     assert "203 units, set against the extracted Cp of 1500.0 fF" in result.capacitors["C3"].reason
 
 
+def test_count_file_of_another_dac_is_refused(tmp_path, inputs, monkeypatch):
+    design = design_file.load()
+    monkeypatch.setattr(sizing, "STEER_W", 2 * sizing.STEER_W)
+    with pytest.raises(sizing.SizingError, match="was set for the DAC drawn as .*, not for this design's DAC") as caught:
+        sizing.size(design, *inputs)
+    assert caught.value.row == "alpha" and str(sizing.C3_FILE) in str(caught.value)
+
+
+def test_dac_digest_follows_the_dac_and_not_c3s_count(inputs):
+    parts = sizing.size(design_file.load(), *inputs).parts
+    digest = sizing.dac_digest(parts)
+    moved = dict(parts)
+    moved["c23"] = dataclasses.replace(parts["c23"], keys={**parts["c23"].keys, "units": [2, 210], "columns": 31})
+    assert sizing.dac_digest(moved) == digest
+    moved["ramp_reset"] = dataclasses.replace(parts["ramp_reset"], keys={**parts["ramp_reset"].keys, "w": 50.0})
+    assert sizing.dac_digest(moved) != digest
+    others = dict(parts)
+    others["m1"] = dataclasses.replace(parts["m1"], keys={**parts["m1"].keys, "finger_w": 1.0})
+    assert sizing.dac_digest(others) == digest
+
+
+# (C2 + C3 + Cp) / C2 from the file's extracted figures against the alpha row of 98 to 102
+@pytest.mark.parametrize("units, passed", [(208, True), (209, False), (199, True), (198, False)])
+def test_count_file_alpha_just_inside_and_past_the_row(tmp_path, inputs, units, passed):
+    path = count_file(tmp_path / "c3.toml", units=units, cp_ff=1484.3, c2_ff=116.10, unit_ff=49.203)
+    alpha = (116.10 + units * 49.203 + 1484.3) / 116.10
+    assert (98 <= alpha <= 102) == passed
+    if passed:
+        result = sizing.size(design_file.load(), *inputs, count_file=path)
+        assert result.notes["count_alpha"] == pytest.approx(alpha)
+    else:
+        with pytest.raises(sizing.SizingError, match=f"give alpha {alpha:.4g}, outside the row's 98 to 102"):
+            sizing.size(design_file.load(), *inputs, count_file=path)
+
+
+def test_count_far_off_alpha_is_refused(tmp_path, inputs):
+    path = count_file(tmp_path / "c3.toml", units=5)
+    with pytest.raises(sizing.SizingError, match="alpha"):
+        sizing.size(design_file.load(), *inputs, count_file=path)
+
+
 def good_text():
-    return sizing.count_text(204, 1484.3, design_file.load(), "test")
+    return sizing.count_text(committed_count(), design_file.load(), "test")
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("units = 204", "units = ", "no TOML file"),
-    ("units = 204\n", "", "exactly units, cp_ff and \\[design\\]"),
-    ("cp_ff = 1484.3\n", "cp_ff = 1484.3\nextra = 1\n", "exactly units, cp_ff and \\[design\\]"),
-    ("[design]", "[stale]", "exactly units, cp_ff and \\[design\\]"),
+    ("units = 204\n", "", "exactly units, cp_ff, \\[extracted\\] and \\[design\\]"),
+    ("cp_ff = 1484.3\n", "cp_ff = 1484.3\nextra = 1\n", "exactly units, cp_ff, \\[extracted\\] and \\[design\\]"),
+    ("[design]", "[stale]", "exactly units, cp_ff, \\[extracted\\] and \\[design\\]"),
     ("units = 204", "units = 204.0", "whole count"),
     ("units = 204", "units = 0", "whole count"),
     ("units = 204", "units = true", "whole count"),
     ("cp_ff = 1484.3", "cp_ff = -1.0", "capacitance in fF"),
     ("cp_ff = 1484.3", 'cp_ff = "1484.3"', "capacitance in fF"),
     ("cp_ff = 1484.3", "cp_ff = inf", "capacitance in fF"),
+    ("c2_ff   = 116.10\n", "", "\\[extracted\\] must hold exactly"),
+    ("c2_ff   = 116.10", "c2_ff   = 0.0", "c2_ff in \\[extracted\\] must be a capacitance"),
+    ("unit_ff = 49.203", 'unit_ff = "49.203"', "unit_ff in \\[extracted\\] must be a capacitance"),
+    ('dac     = "', "dac     = 3 #", "dac in \\[extracted\\] must be the DAC's digest"),
     ("vcm            = 1.65\n", "", "\\[design\\] must hold exactly"),
     ("vcm            = 1.65\n", "vcm            = 1.65\ntone_hz = 2000.0\n", "\\[design\\] must hold exactly"),
     ("alpha          = 100.0", 'alpha          = "100.0"', "alpha in \\[design\\] must be a number"),
@@ -226,7 +287,8 @@ def test_garbled_or_incomplete_count_file_fails(tmp_path, old, new, message):
 
 def test_count_file_whose_design_is_no_table_fails(tmp_path):
     path = tmp_path / "c3.toml"
-    path.write_text(good_text().split("[design]")[0] + "design = 3\n")
+    head = good_text().split("[design]")[0]
+    path.write_text(head.replace("[extracted]", "design = 3\n\n[extracted]"))
     with pytest.raises(sizing.SizingError, match="\\[design\\] must hold exactly .*, not 3"):
         sizing.c3_count(design_file.load(), path)
 

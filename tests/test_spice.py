@@ -51,6 +51,20 @@ def test_device_table_and_sizing_take_the_same_corners():
     assert sizing.CORNER_TEMPS == {name: corner.celsius for name, corner in spice.CORNERS.items()}
 
 
+@pytest.mark.parametrize("limits", ["integrator", "primitives"])
+def test_corners_of_the_locked_limits_are_the_runners(limits):
+    import tomllib
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "signoff" / f"{limits}.limits.toml"
+    levels = {None: "nominal", "high": "high", "low": "low"}
+    for entry in tomllib.loads(path.read_text())["corner"]:
+        corner = spice.CORNERS[entry["name"]]
+        assert entry.get("res") == entry.get("cap")
+        assert (corner.process, corner.vdd, corner.celsius, corner.capacitors) == \
+               (entry["process"], entry["vdd"], entry["temp"], levels[entry.get("cap")])
+
+
 # ------------------------------------------------------------------ models
 def test_library_without_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
@@ -257,3 +271,10 @@ def test_each_runs_on_the_fixed_count_of_workers():
 def test_no_worker_fails():
     with pytest.raises(spice.RunError, match="0 workers"):
         spice.each(len, ["a"], workers=0)
+
+
+@pytest.mark.parametrize("log", ["Circuit: * t\n\nError: circuit not parsed.\n",
+                                 "Circuit: * t\n\n  \nError: circuit not parsed.\n"])
+def test_judge_names_the_fault_line_after_a_blank_one(log):
+    with pytest.raises(spice.RunError, match="Error: circuit not parsed"):
+        spice.judge(log)

@@ -64,9 +64,13 @@ class Bench:
 
 @dataclass(frozen=True)
 class Block:
-    """A cell built from the parts of its design: placement, nets, guards and benches."""
+    """A cell built from the parts of its design: placement, nets, guards and benches.
+
+    blocks names the other blocks that its schematic places whole.
+    """
     cell: str
     parts: tuple = ()
+    blocks: tuple = ()
     nets: dict = field(default_factory=dict)
     rows: tuple = ()
     row_gaps: tuple = ()
@@ -149,6 +153,11 @@ class Design:
             missing = sorted(set(block.part_cells()) - cells)
             if missing:
                 raise RecordError(f"{block.cell} places {missing}, which the sizing of {self.name} does not give")
+        cells = {block.cell for block in self.blocks}
+        for block in self.blocks:
+            strange = sorted(set(block.blocks) - cells)
+            if strange:
+                raise RecordError(f"{block.cell} places the blocks {strange}, which design {self.name} does not hold")
         names = [block.cell for block in self.blocks] + [bench.name for bench in self.benches()]
         twice = sorted({name for name in names if names.count(name) > 1})
         if twice:

@@ -8,6 +8,7 @@ from gamutcells.blocks.record import Bench, Block
 # stands in a deep n-well guard whose isolated p-well and n-well ring are on VCM.
 BLOCK = Block(
     cell="gc_integrator",
+    blocks=("gc_integrator_amp", "gc_integrator_dac"),
     guards=tuple(
         {"name": f"in_{part}", "enclose": f"gc_switch_{part}", "ring": "p", "deep_nwell": True, "spacing": 1.5,
          "sensitive": ["A", "B"]}

@@ -31,14 +31,14 @@ def block_netlist(block, netlist_dir, command):
     return spice
 
 
-def build(out):
-    """Size the blocks once, draw each part once, then draw and netlist every block.
+def build(out, parts=None):
+    """Size the blocks once (unless given their parts), draw each part once, then draw and netlist every block.
 
     Returns the sized parts, {cell: gds path}, the netlists and the canvas of each drawn block.
     """
     out = Path(out)
     command = COMMAND.format(out=out.as_posix())
-    parts = DESIGN.check(DESIGN.parts())
+    parts = DESIGN.check(DESIGN.parts() if parts is None else parts)
 
     path = out / "integrator" / "parts.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -167,10 +167,24 @@ def c3_units(found, alpha):
     return units
 
 
-def write_c3(path, units, cp_ff, command):
+def write_c3(path, units, found, parts, command):
+    """The count file of this design: C3's units, the extracted figures they were set against and the DAC's digest."""
     path = Path(path)
-    path.write_text(sizing.count_text(units, cp_ff, design.load(), command))
+    count = sizing.Count(units, found["cp_ff"], found["c2_ff"], found["unit_ff"], sizing.dac_digest(parts), {})
+    path.write_text(sizing.count_text(count, design.load(), command))
     return path
+
+
+def first_parts(path):
+    """The parts sized on the count file at path, or on the nominal count where it is not this design's."""
+    inputs = design.load(), devices.load(), design.limits()
+    try:
+        return sizing.size(*inputs, count_file=path).parts
+    except sizing.SizingError as error:
+        if error.row != "alpha":
+            raise
+        print(f"integrator: {error}; counting from the nominal C3", file=sys.stderr)
+        return sizing.size(*inputs, count_file=None).parts
 
 
 def set_c3(out, path):
@@ -180,8 +194,9 @@ def set_c3(out, path):
     alpha = design.load().alpha
     cell = dac.BLOCK.cell
     rounds = []
+    parts = first_parts(path)
     for index in range(C3_ROUNDS):
-        parts, _, _, _ = build(out)
+        parts, _, _, _ = build(out, parts)
         drawn = parts["c23"].keys["units"][1]
         done = subprocess.run(["signoff", "extract", "--to", str(out / "extracted"), str(extract_config(out)), cell],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -197,9 +212,10 @@ def set_c3(out, path):
         found["alpha"] = (found["c2_ff"] + found["c3_ff"] + found["cp_ff"]) / found["c2_ff"]
         found["next"] = units
         rounds.append(found)
-        write_c3(path, units, found["cp_ff"], command)
+        write_c3(path, units, found, parts, command)
         if units == drawn:
             return rounds
+        parts = sizing.size(design.load(), devices.load(), design.limits(), count_file=path).parts
     raise BuildError(f"C3's count did not settle in {C3_ROUNDS} rounds: {[found['next'] for found in rounds]}")
 
 

@@ -38,14 +38,15 @@ sets the unit count of C3 against the capacitance extracted on RAMP and writes i
 listed in `signoff/pending`.
 
 Each block is declared once, as a record in its own module (`BLOCK` in `gamutcells/blocks/integrator/amp.py`,
-for example): its cell name, its parts and their rows, its nets, its guard cases, the nets that the ring check
-follows on its layout, and its testbenches. The ports are read from the block's xschem symbol. Each design
+for example): its cell name, its parts and their rows, the blocks its schematic places whole, its nets, its guard
+cases, the nets that the ring check follows on its layout, and its testbenches. The ports are read from the block's xschem symbol. Each design
 (the integrator today) lists its blocks and the sizing that gives their parts in `gamutcells/blocks/catalog.py`.
 The build, the ring check (`make rings`) and the tests read the records, and `make record` writes the cells,
 benches and rebuilt views of each sign-off configuration into `signoff/NAME.record.toml`, which the
 configuration includes. Every testbench schematic `xschem/tb_NAME.sch` becomes the deck `benches/NAME.sp`.
 A new block of an existing design therefore needs, beside its own module, schematic, symbol and testbenches,
-two lines of the catalog (its import and its place in the design's blocks), then `make record views`.
+two lines of the catalog (its import and its place in the design's blocks), then `make record views`. A block
+that another block places also takes its instance in that block's schematic and its name in that block's record.
 
 ## 2 Set-up
 
