@@ -826,3 +826,73 @@ same commit.
    * - L4
      - The bench's input is 15 nA, which moves the held state 78 mV less.
      - settled
+
+8 Review of the block record and the runner
+===========================================
+
+The repair that declares each block once as a record, runs ngspice through
+one runner, ties C3's count file to its design and sets up in a virtual
+environment was given to a reviewer who had no part in it, with the repair's
+requirements, the README's description of the record and the record, runner,
+count-file and guard code. It wrote its failing cases as tests and scripts on
+a branch of its own, ran 18 broken decks through ngspice 45, swept the C2/C3
+column rule over C2 of 1 to 4 and C3 of 1 to 299 units, drew seven C2/C3
+arrays and 18 guards at sizes that no case file holds through the sign-off's
+DRC (and the arrays through its LVS), and set up a fresh clone on the system
+Python. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 42
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+   * - V1
+     - A copy of the amplifier's record added as a new block of the
+       integrator with only the two lines of the catalog made the block's
+       schematic test fail, because that test took every block of the design
+       as an instance of gc_integrator. A block of a new design needs a
+       design entry in the catalog, its own build and a make target.
+     - medium
+     - Each record names the blocks that its schematic places whole
+       (``blocks``), the schematic test reads that list, and a record test
+       holds each block's netlist to it. The README says what a new block
+       needs, and a new design's edit count is stated with the repair.
+   * - V2
+     - With the steering switches doubled the committed count file was still
+       taken, and a count file of 5 units with this design's values sized
+       without complaint.
+     - medium
+     - The count file holds the extracted C2, C3 unit and Cp and a digest of
+       the DAC's parts, guards and placement with C3's count left out. The
+       sizing refuses a file whose digest differs and one whose figures put
+       alpha outside its row. ``make c3`` was run again and settled at 204
+       units on the same Cp of 1,484.3 fF.
+   * - V3
+     - With PDK_ROOT unset the xschem netlister still fell back to a fixed
+       kit path.
+     - medium
+     - The netlister takes the kit's xschemrc through the kit lookup, which
+       has no default, and a test removes PDK_ROOT.
+   * - V4
+     - No code compared the runner's corner table with the corners of the
+       locked limits. The two agree today.
+     - low
+     - A test holds the runner's corners to those of both locked limits.
+   * - V5
+     - A log with a blank line before ``Error: circuit not parsed.`` was
+       refused with an empty line quoted, because the pattern matched from
+       the blank line.
+     - low
+     - The pattern matches only spaces and tabs before the word, and a test
+       holds the quoted line.
+
+What held: every broken deck that exited 0 was refused by the judge, and the
+only log it passed was a misspelt subcircuit parameter that ngspice ignores
+without a word, which no log judge can catch. Every column count that the
+sizing picks is accepted by the array generator, fits 7 rows and was clean in
+DRC and LVS where drawn. Every guard drawn at its default spacing was clean in
+DRC. The fresh clone set up on Debian's Python 3.13 and built netlists and
+decks equal to the committed ones.
