@@ -188,3 +188,16 @@ def test_ring_check_of_no_block_or_no_gds_fails(tmp_path):
         ring.check_blocks(tmp_path, [block for block in BLOCKS if not block.sensitive])
     with pytest.raises(ring.RingError):
         ring.check_blocks(tmp_path)
+
+
+def test_a_block_without_rows_is_drawn_in_one_row(integrator_built):
+    from gamutcells import cases
+    from gamutcells.blocks import assembly
+
+    out, _, _ = integrator_built
+    amp = catalog.BLOCKS["gc_integrator_amp"]
+    part_cases = cases.load(out / "integrator" / "parts.toml")
+    canvases = assembly.part_canvases(part_cases, out, amp.part_cells())
+    canvas = dataclasses.replace(amp, rows=()).draw(canvases)
+    top = canvas.layout.top_cell()
+    assert len({instance.bbox().bottom for instance in top.each_inst()}) == 1

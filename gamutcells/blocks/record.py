@@ -107,7 +107,7 @@ class Block:
         if missing:
             raise assembly.AssemblyError(f"{self.cell}: no drawn part {missing}")
         parts = [(name, canvases[cell]) for name, cell in self.parts]
-        return assembly.assemble(self.cell, parts, self.nets, self.ports, rows=[list(row) for row in self.rows],
+        return assembly.assemble(self.cell, parts, self.nets, self.ports, rows=[list(row) for row in self.rows] or None,
                                  row_gaps=list(self.row_gaps) or None)
 
 
