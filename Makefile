@@ -6,10 +6,10 @@ CASES   := tests/cases/primitives.toml
 BUILD   := build
 DESIGNS := primitives integrator tempsense
 
-.PHONY: all cells netlists benches integrator c3 record views test rings characterise devices sizing signoff clean FORCE
+.PHONY: all cells netlists benches blocks c3 record views test rings characterise devices sizing signoff clean FORCE
 
 # ---------------------------------------------------------------- build
-all: cells netlists benches integrator
+all: cells netlists benches blocks
 
 cells:
 	$(PYTHON) -m gamutcells.build $(CASES) --out $(BUILD)
@@ -27,9 +27,9 @@ $(BUILD)/benches/%.sp: xschem/tb_%.sch FORCE
 
 FORCE:
 
-# The integrator's parts, amplifier and DAC, and the block's netlist, from the sizing code without its runs.
-integrator:
-	$(PYTHON) -m gamutcells.blocks.integrator.build --out $(BUILD)
+# The parts, layouts and netlists of every block design of the catalog, from its sizing code without its runs.
+blocks:
+	$(PYTHON) -m gamutcells.blocks.build --out $(BUILD)
 
 # Outside CI: C3's unit count against the Cp extracted from gc_integrator_dac, until it settles.
 c3:
@@ -40,7 +40,7 @@ record:
 	$(PYTHON) -m gamutcells.blocks.catalog
 
 # Committed views are the built ones; signoff's rebuilt check holds them equal.
-views: netlists benches integrator
+views: netlists benches blocks
 	mkdir -p netlist
 	cp $(BUILD)/netlist/*.spice netlist/
 	cp $(BUILD)/benches/*.sp benches/
@@ -49,7 +49,7 @@ views: netlists benches integrator
 test:
 	$(PYTHON) -m pytest -q tests
 
-rings: cells integrator
+rings: cells blocks
 	$(PYTHON) -m gamutcells.checks.ring --cases $(CASES) --gds-dir $(BUILD)/gds
 	$(PYTHON) -m gamutcells.checks.ring --blocks --gds-dir $(BUILD)/gds
 

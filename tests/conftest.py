@@ -28,10 +28,10 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="session")
 def integrator_built(tmp_path_factory):
     """The integrator's parts and blocks, drawn and netlisted once: (out, {cell: gds}, netlists)."""
-    from gamutcells.blocks.integrator import build
+    from gamutcells.blocks import build, catalog
 
     out = tmp_path_factory.mktemp("integrator")
-    _, written, netlists, _ = build.build(out)
+    _, written, netlists, _ = build.build(catalog.INTEGRATOR, out)
     return out, written, netlists
 
 

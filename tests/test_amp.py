@@ -12,7 +12,7 @@ import pytest
 from gamutcells import cases
 from gamutcells.blocks import assembly
 from gamutcells.blocks.integrator import amp, sizing
-from gamutcells.blocks.integrator import build as integrator
+from gamutcells.blocks import build as blocks
 from gamutcells.checks import ring
 from layout_trace import labels, trace
 
@@ -152,7 +152,7 @@ def test_amp_has_no_cell_named_twice(built):
 def test_amp_netlist_ports_in_order(built):
     out, _, _ = built
     text = (out / "netlist" / f"{amp.BLOCK.cell}.spice").read_text()
-    assert text.startswith(f"* generated from xschem/{amp.BLOCK.cell}.sch by python3 -m gamutcells.blocks.integrator.build")
+    assert text.startswith(f"* generated from xschem/{amp.BLOCK.cell}.sch by python3 -m gamutcells.blocks.build")
     assert re.search(r"(?m)^\.subckt gc_integrator_amp IREF G OUT PDAC NDAC VDD VSS$", text)
     assert re.findall(r"(?m)^x\S+ .* (gc_\w+)$", text) == ["gc_mirror_nbias", "gc_mirror_pbias", "gc_pair_m1",
                                                          "gc_switch_m1_cascode", "gc_switch_vcasn", "gc_mim_line_caps"]
@@ -214,15 +214,20 @@ def test_sizing_fault_ends_the_build(tmp_path, monkeypatch, capsys):
         raise sizing.SizingError("gain", "no M1 keeps the gain")
 
     monkeypatch.setattr(sizing, "size", refuse)
-    assert integrator.main(["--out", str(tmp_path)]) == 1
+    assert blocks.main(["integrator", "--out", str(tmp_path)]) == 1
     assert "integrator: gain: no M1 keeps the gain" in capsys.readouterr().err
 
 
-def test_part_netlists_name_the_integrator_build(built):
+def test_unknown_design_ends_the_build(tmp_path, capsys):
+    assert blocks.main(["nodesign", "--out", str(tmp_path)]) == 1
+    assert "no design ['nodesign']" in capsys.readouterr().err
+
+
+def test_part_netlists_name_the_block_build(built):
     out, _, netlists = built
     parts = [spice for spice in netlists if spice.stem in {cell for _, cell in amp.BLOCK.parts}]
     assert parts
     for spice in parts:
         first = spice.read_text().split("\n", 1)[0]
-        assert first.endswith(f"by python3 -m gamutcells.blocks.integrator.build --out {out.as_posix()} "
-                              f"(make integrator), do not edit"), first
+        assert first.endswith(f"by python3 -m gamutcells.blocks.build --out {out.as_posix()} "
+                              f"(make blocks), do not edit"), first

@@ -41,7 +41,7 @@ def switch_ports(nets):
 # ------------------------------------------------------------------ ports and parts
 def test_ports_in_order_with_their_directions():
     text = NETLIST.read_text()
-    assert text.startswith(f"* generated from xschem/{block.BLOCK.cell}.sch by python3 -m gamutcells.blocks.integrator.build")
+    assert text.startswith(f"* generated from xschem/{block.BLOCK.cell}.sch by python3 -m gamutcells.blocks.build")
     assert re.search(rf"(?m)^\.subckt {block.BLOCK.cell} {' '.join(block.BLOCK.ports)}$", text)
     info = dict(item.split(":") for item in re.search(r"(?m)^\*\.PININFO (.*)$", text).group(1).split())
     assert [name for name, kind in info.items() if kind == "O"] == ["OUT", "RAMP"]

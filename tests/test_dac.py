@@ -180,7 +180,7 @@ def test_block_met4_keeps_its_spacing_within_a_net_too(cell):
     from gamutcells import tech
 
     path = ROOT / "build" / "gds" / f"{cell}.gds"
-    assert path.is_file(), f"{path} is not built; run make integrator"
+    assert path.is_file(), f"{path} is not built; run make blocks"
     drawn = db.Layout()
     drawn.read(str(path))
     top = drawn.cell(cell)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# build.py : parts, netlists, amplifier, DAC and block of gc_integrator
+# build.py : C3's unit count against the extracted DAC (make c3)
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -8,58 +8,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gamutcells import build as builder
-from gamutcells import cases, characterise, schematic
-from gamutcells.blocks import assembly, catalog, record
+from gamutcells import characterise
+from gamutcells.blocks import build as blocks
+from gamutcells.blocks import catalog
 from gamutcells.blocks.integrator import dac, design, devices, sizing
 from gamutcells.spice import models, simulate
 
-COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} (make integrator)"
 C3_COMMAND = "python3 -m gamutcells.blocks.integrator.build --out {out} --c3 {path} (make c3)"
 DESIGN = catalog.INTEGRATOR
 
 
 class BuildError(RuntimeError):
     """A step of the integrator build that did not give what it must."""
-
-
-# ------------------------------------------------------------------ build
-def block_netlist(block, netlist_dir, command):
-    spice = schematic.netlist(block.schematic, netlist_dir)
-    header = f"* generated from xschem/{block.schematic.name} by {command}, do not edit\n"
-    spice.write_text(header + spice.read_text())
-    return spice
-
-
-def build(out, parts=None):
-    """Size the blocks once (unless given their parts), draw each part once, then draw and netlist every block.
-
-    Returns the sized parts, {cell: gds path}, the netlists and the canvas of each drawn block.
-    """
-    out = Path(out)
-    command = COMMAND.format(out=out.as_posix())
-    parts = DESIGN.check(DESIGN.parts() if parts is None else parts)
-
-    path = out / "integrator" / "parts.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(DESIGN.case_text(parts, command))
-    part_cases = cases.load(path)
-    drawn = builder.draw(part_cases, out)
-    written = {cell: gds for cell, (gds, _) in drawn.items()}
-
-    netlist_dir = out / "netlist"
-    netlists = schematic.write_netlists(part_cases, netlist_dir, out / "schematic", command)
-
-    canvases = {}
-    for block in DESIGN.blocks:
-        if block.drawn:
-            canvas = block.draw({cell: canvas for cell, (_, canvas) in drawn.items()})
-            gds = out / "gds" / f"{block.cell}.gds"
-            canvas.write(gds)
-            written[block.cell] = gds
-            canvases[block.cell] = canvas
-        netlists.append(block_netlist(block, netlist_dir, command))
-    return parts, written, netlists, canvases
 
 
 # ------------------------------------------------------------------ C3 against the extracted Cp
@@ -196,7 +156,7 @@ def set_c3(out, path):
     rounds = []
     parts = first_parts(path)
     for index in range(C3_ROUNDS):
-        parts, _, _, _ = build(out, parts)
+        parts, _, _, _ = blocks.build(DESIGN, out, parts)
         drawn = parts["c23"].keys["units"][1]
         done = subprocess.run(["signoff", "extract", "--to", str(out / "extracted"), str(extract_config(out)), cell],
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -221,40 +181,20 @@ def set_c3(out, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gamutcells.blocks.integrator.build",
-                                     description="draw and netlist every part of gc_integrator, its amplifier and its DAC")
+                                     description="set C3's unit count against the Cp extracted from the drawn DAC")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--c3", metavar="TOML", help="set C3's unit count against the extracted Cp, and write it here")
+    parser.add_argument("--c3", metavar="TOML", required=True, help="the count file to write")
     args = parser.parse_args(argv)
-    if args.c3:
-        try:
-            rounds = set_c3(args.out, args.c3)
-        except Exception as error:
-            # a crash must read as a failed count, never as a traceback alone
-            print(f"integrator: {type(error).__name__}: {error}", file=sys.stderr)
-            return 1
-        for index, found in enumerate(rounds):
-            print(f"round {index + 1}: C2 {found['c2_ff']:.2f} fF, C3 {found['c3_units']} units "
-                  f"{found['c3_ff']:.1f} fF, Cp {found['cp_ff']:.2f} fF (D high {found['cp_d_high_ff']:.2f}, "
-                  f"D low {found['cp_d_low_ff']:.2f}), alpha {found['alpha']:.3f}, next count {found['next']}")
-        return 0
     try:
-        _, written, netlists, canvases = build(args.out)
-    except (sizing.SizingError, cases.CaseError, design.LimitError, devices.DeviceTableError,
-            schematic.SchematicError, record.RecordError, assembly.AssemblyError, BuildError, ValueError,
-            RuntimeError, OSError) as error:
-        print(f"integrator: {error}", file=sys.stderr)
-        return 1
+        rounds = set_c3(args.out, args.c3)
     except Exception as error:
-        # a crash must read as a failed build, never as a traceback alone
+        # a crash must read as a failed count, never as a traceback alone
         print(f"integrator: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for cell, gds in written.items():
-        print(f"{cell}: {gds}")
-    for spice in netlists:
-        print(spice)
-    for cell, canvas in canvases.items():
-        box = canvas.bbox()
-        print(f"{cell}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    for index, found in enumerate(rounds):
+        print(f"round {index + 1}: C2 {found['c2_ff']:.2f} fF, C3 {found['c3_units']} units "
+              f"{found['c3_ff']:.1f} fF, Cp {found['cp_ff']:.2f} fF (D high {found['cp_d_high_ff']:.2f}, "
+              f"D low {found['cp_d_low_ff']:.2f}), alpha {found['alpha']:.3f}, next count {found['next']}")
     return 0
 
 

@@ -30,7 +30,7 @@ sensitive nets of every drawn block).
 Release 2 adds the first integrator of the current ADC (`gc_integrator`), and release 3 a delta-VBE
 temperature sensor (`gc_tempsense`). The integrator is sized in code from its design values in
 `tests/cases/integrator.toml` and a device table of the kit (`make devices`). `make sizing` writes the
-sizing report `doc/gc_integrator_sizing.rst` with its schematic runs, and `make integrator` (part of
+sizing report `doc/gc_integrator_sizing.rst` with its schematic runs, and `make blocks` (part of
 `make`) draws its parts, its amplifier `gc_integrator_amp` and its DAC `gc_integrator_dac`, and writes
 the netlist of the whole block `gc_integrator` from its schematic (its layout is not drawn yet). `make c3`
 sets the unit count of C3 against the capacitance extracted on RAMP and writes it to
@@ -41,12 +41,14 @@ Each block is declared once, as a record in its own module (`BLOCK` in `gamutcel
 for example): its cell name, its parts and their rows, the blocks its schematic places whole, its nets, its guard
 cases, the nets that the ring check follows on its layout, and its testbenches. The ports are read from the block's xschem symbol. Each design
 (the integrator today) lists its blocks and the sizing that gives their parts in `gamutcells/blocks/catalog.py`.
-The build, the ring check (`make rings`) and the tests read the records, and `make record` writes the cells,
+The build (`make blocks`), the ring check (`make rings`) and the tests read the records, and `make record` writes the cells,
 benches and rebuilt views of each sign-off configuration into `signoff/NAME.record.toml`, which the
 configuration includes. Every testbench schematic `xschem/tb_NAME.sch` becomes the deck `benches/NAME.sp`.
 A new block of an existing design therefore needs, beside its own module, schematic, symbol and testbenches,
 two lines of the catalog (its import and its place in the design's blocks), then `make record views`. A block
 that another block places also takes its instance in that block's schematic and its name in that block's record.
+A new design takes its entry in the catalog (its blocks and the function that sizes its parts) and the include of
+its generated list in its sign-off configuration, and `make blocks` builds it with the others.
 
 ## 2 Set-up
 
