@@ -6,58 +6,74 @@ CI budget
 ================
 
 CI must end within 60 minutes on a machine with 2 cores. The times below were
-measured from two runs of ``.ci/run`` on fresh clones of main at commit
-2bf5217, each with an empty HOME, one on all 8 cores of this machine and one
-held to 2 cores with ``taskset -c 0,1``. Each time is read from the step marks
-that ``.ci/run`` prints.
+read from the step marks that ``.ci/run`` prints, in a run on a fresh clone of
+main at commit 9052e59 with an empty HOME, held to 2 cores with
+``taskset -c 0,1`` on this 8-core machine while nothing else ran. The install
+step builds the virtual environment ``.venv`` and installs the package and
+pytest into it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15
+   :widths: 50 15 15
 
    * - step
-     - 8 cores (s)
      - 2 cores (s)
      - budget (s)
-   * - install (pip, editable package and pytest)
-     - 11
-     - 10
+   * - install (``.venv``, editable package, KLayout module and pytest)
+     - 21
      - 480 with make and pytest
-   * - ``make`` (Magic devices, 51 primitive cells, the integrator's parts,
-       amplifier and DAC, LVS netlists of the parts and the block, bench
+   * - ``make`` (Magic devices, 56 primitive cells, the integrator's parts,
+       amplifier and DAC, LVS netlists of the parts and the blocks, 11 bench
        decks)
-     - 40
-     - 36
+     - 42
      -
-   * - pytest (915 tests, three of them listed misses)
-     - 471
-     - 424
+   * - pytest (1,090 tests, three of them listed misses)
+     - 512
      -
-   * - primitives sign-off (54 cells, 4 benches, 2 faults)
-     - 59
-     - 100
+   * - primitives sign-off (56 cells, 4 benches, 2 faults)
+     - 99
      - 720
    * - integrator sign-off (31 cells, 5 benches, the loop bench on the
        block's schematic, 2 faults)
-     - 140
-     - 269
+     - 299
      - 1800
    * - temperature sensor sign-off (no cell drawn yet)
      - 1
-     - 2
      - 300
    * - whole run
-     - 722
-     - 841
+     - 974
      - 3600
 
 2 Notes
 =======
 
-pytest exceeds its share of the first budget line on its own: the transient
-run tests of the integrator, the power-up tests of the DAC netlists and the
-layout tests take most of it. The 8-core run shared the machine with other
-simulations, so its pytest time is longer than the 2-core one. The whole run
-on 2 cores stays within the 60 minutes with a wide margin. The temperature
-sensor has no layout or bench yet, so its time says nothing about the budget
-its benches will need.
+The whole run on 2 cores takes 16 minutes of its 60. pytest alone exceeds the
+480 s that the plan gives install, make and pytest together. Its longest
+tests, read from ``--durations`` of a run on all 8 cores at commit cd6aa7d,
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15 25
+
+   * - test
+     - time (s)
+     - what sets its length
+   * - power-up of the DAC netlists at the seven corners (module fixture of
+       ``test_powerup_dac.py``)
+     - 53
+     - 10 µs supply ramp, the 32-period clear and 20 µs after it
+   * - the seven clear-edge cases of ``test_powerup_dac.py``
+     - 91 together
+     - the same power-up, once for each edge pair
+   * - the two stand-in loop runs of ``test_runs_transient.py`` (listed
+       misses)
+     - 40 each
+     - the closed-loop periods whose drift and leak they fit
+   * - ``test_layout.py``, tap reach of every diffusion
+     - 22
+     - geometry of every case, no simulation
+
+No test was shortened in this repair. The power-up runs take their length
+from the clear that they check (32 periods) and the settling after it, and the
+two stand-in runs are listed misses whose figures a shorter run would change.
