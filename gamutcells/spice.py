@@ -54,6 +54,16 @@ CORNERS = {corner.name: corner for corner in (
 )}
 PASSIVES = {"nominal": "typ", "high": "high", "low": "low"}
 
+# cap_mim_m3_1 area capacitance at cap high and low against 2.0 fF/um2 nominal
+MIM_SCALES = {"nominal": 1.0, "high": 2.23 / 2.0, "low": 1.78 / 2.0}
+
+
+def mim_scale(corner):
+    """Area capacitance of the corner over nominal, for a MiM drawn as an ideal capacitor."""
+    if corner.capacitors not in MIM_SCALES:
+        raise RunError(f"no MiM scale for capacitors {corner.capacitors} at corner {corner.name}")
+    return MIM_SCALES[corner.capacitors]
+
 
 # ------------------------------------------------------------------ models
 def library():

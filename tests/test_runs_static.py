@@ -159,7 +159,8 @@ def test_missing_sample_fails(design):
 
 
 def test_mim_scale_follows_the_corner_and_an_unknown_one_fails():
-    assert runs.mim_scale(runs.CORNERS["fast"]) == pytest.approx(1.78 / 2.0)
-    assert runs.mim_scale(runs.CORNERS["slow"]) == pytest.approx(2.23 / 2.0)
-    with pytest.raises(runs.RunError, match="no MiM scale"):
-        runs.mim_scale(spice.Corner("odd", "tt", 3.3, 27, "unknown"))
+    assert spice.mim_scale(runs.CORNERS["fast"]) == pytest.approx(1.78 / 2.0)
+    assert spice.mim_scale(runs.CORNERS["slow"]) == pytest.approx(2.23 / 2.0)
+    assert spice.mim_scale(runs.CORNERS["tt"]) == 1.0
+    with pytest.raises(spice.RunError, match="no MiM scale"):
+        spice.mim_scale(spice.Corner("odd", "tt", 3.3, 27, "unknown"))

@@ -28,18 +28,6 @@ MC_SEED     = 7
 GM_AGREEMENT = 0.10
 
 
-# ------------------------------------------------------------------ corners
-def mim_scale(corner):
-    """Area capacitance of the corner over nominal, for a MiM drawn as an ideal capacitor."""
-    if corner.capacitors == "nominal":
-        return 1.0
-    if corner.capacitors == "high":
-        return sizing_rules.MIM_HIGH
-    if corner.capacitors == "low":
-        return sizing_rules.MIM_LOW
-    raise RunError(f"no MiM scale for capacitors {corner.capacitors} at corner {corner.name}")
-
-
 def header(title, corner, process=None):
     return [f"* {title}, corner {corner.name}", spice.models(process or corner.process), f".temp {corner.celsius:g}"]
 
@@ -112,7 +100,7 @@ def noise_deck(result, design, corner, conductance=None, choke=False):
     The output drain is held at VCM through its sense source, as the reference is, or with choke set
     goes to a RAMP node of C3 and C2 held at VCM only in DC through RAMP_CHOKE.
     """
-    scale = mim_scale(corner)
+    scale = spice.mim_scale(corner)
     lines = header("DAC gate filter noise", corner)
     lines += [f".option gmin={GMIN:g} abstol={ABSTOL:g}",
               f"* filter capacitors are ideal, {scale:.4f} times nominal for the corner's MiM",

@@ -12,9 +12,6 @@ from gamutcells.blocks.integrator.design import ROOT
 from gamutcells.blocks.integrator.runs import Run
 from gamutcells.spice import CORNERS, RunError, kit_models
 
-# ------------------------------------------------------------------ corners
-MIM_SCALE = {"nominal": 1.0, "high": sizing.MIM_HIGH, "low": sizing.MIM_LOW}
-
 # ------------------------------------------------------------------ run settings
 EDGE       = 100e-12
 LEAD       = 0.5e-9
@@ -155,7 +152,7 @@ def budget(result, name):
 # ------------------------------------------------------------------ P2: RAMP reset switch
 def ramp_capacitance(result, corner):
     caps = result.capacitors
-    return (caps["C3"].farads + caps["C2"].farads) * MIM_SCALE[CORNERS[corner].capacitors] + sizing.RAMP_PARASITIC
+    return (caps["C3"].farads + caps["C2"].farads) * spice.mim_scale(CORNERS[corner]) + sizing.RAMP_PARASITIC
 
 
 def ramp_step(result, design):
@@ -311,7 +308,7 @@ def run_p3_autozero(result, design, folder):
         where = Path(folder) / "p3_autozero"
         bias = autozero_bias(where, corner, amplifier, current, design.vint, design.swing,
                              probes=("pind", "pvbd", "vcasnd"))
-        caux = result.capacitors["CAUX"].farads * MIM_SCALE[CORNERS[corner].capacitors]
+        caux = result.capacitors["CAUX"].farads * spice.mim_scale(CORNERS[corner])
         numbers = autozero_settling(where, corner, amplifier, kit_switch, part, caux, sizing.OUT_PARASITIC,
                                     bias, design.vint, design.swing, design.vcm, design.rste, hold=False)
         numbers.update({key: bias[key] for key in ("g_up", "g_down", "vb1", "vb2", "vcasn")})
@@ -389,7 +386,7 @@ def run_p4_plate_offset(result, design, folder):
     caps = result.capacitors
 
     def job(corner):
-        scale = MIM_SCALE[CORNERS[corner].capacitors]
+        scale = spice.mim_scale(CORNERS[corner])
         return plate_period(Path(folder) / "p4_plate_offset", corner, kit_switch, result.parts["ramp_reset"],
                             kit_switch, result.parts["c2_plate"], caps["C3"].farads * scale,
                             caps["C2"].farads * scale, sizing.RAMP_PARASITIC, sizing.OUT_PARASITIC,
