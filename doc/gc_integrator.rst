@@ -1,6 +1,6 @@
-======================
+=======================
 gc_integrator datasheet
-======================
+=======================
 
 1 Design
 ========
@@ -133,7 +133,7 @@ to 2.15 V (VINT ± 0.5 V), and it was least at OUT = 1.15 V at every corner.
      - none
 
 The sizing code's estimate of the least gain, from the device table at
-|VDS| of 1.2 V for M1 and 0.3 V or 0.6 V for the cascodes, is 69.0 dB at tt,
+\|VDS\| of 1.2 V for M1 and 0.3 V or 0.6 V for the cascodes, is 69.0 dB at tt,
 65.8 dB at slow and 72.2 dB at fast (sizing report, section 5). It reads 5 to
 11 dB below the extracted figures because the table's cascode gds is taken at
 a lower drain voltage than the cell sees.
@@ -217,6 +217,11 @@ The ports are listed below.
    * - VDD, VSS
      - supply
      - 3.3 V supply and ground
+
+The DAC's benches drive VCM and VDUMP from an ideal 1.65 V source, hold C2P on
+VCM and drive RSTE and CLR from ideal sources with edges of 0.1 ns (CLR falls
+in 10 ns in the power-up bench), and the DAC's figures are not known for other
+sources, loads or edges.
 
 3.2 C2, C3 and alpha
 --------------------
@@ -358,10 +363,11 @@ The ports are listed below.
      - function
    * - IN
      - input
-     - sensor current input, held at VCM by the loop
+     - sensor current input, which the loop holds below VCM by the reset
+       error of the extracted block (section 5.5)
    * - OUT
      - output
-     - integrator output, at VCM after the clear
+     - integrator output
    * - VCM, VDUMP
      - input
      - 1.65 V reference and the DAC's dump node
@@ -384,6 +390,11 @@ The ports are listed below.
    * - VDD, VSS
      - supply
      - 3.3 V supply and ground
+
+The block's benches drive VCM and VDUMP from an ideal 1.65 V source, leave OUT
+with no load of its own and drive the phases from ideal sources with edges of
+0.1 to 0.2 ns, and the block's figures are not known for other sources, loads
+or edges.
 
 4.2 Leak of the closed integrator
 ---------------------------------
@@ -620,7 +631,13 @@ table gives the integrator sign-off run on commit 8f1d523.
      - no bench
      - no bench
      - at most 2
-     - not measured
+     - failing, bench not written
+
+The settling row fails on the extracted block although its bench is not
+written yet, because RAMP is not restored to VCM within RSTE at slow. The
+stretch row of offset fails there too. With no mismatch the loop holds IN below
+VCM by the block's reset error (section 5.5), and the offset bench is not
+written yet either.
 
 The loop bench runs on the extracted block but prints no DC gain at any
 corner, because OUT leaves VINT ± 0.5 V. Its other figures are given below,
@@ -674,7 +691,7 @@ changes little. A reset window four times longer gives 1,970 with the extracted
 amplifier. The amplifier therefore does not restore OUT within the reset window
 once OUT carries its drawn capacitance, which the sizing's schematic
 time constants leave out, and the block's wiring adds to it (a DC gain near 130
-on the whole extracted block, with the same reset window). The settling row,
-whose bench is not written yet, is the row that bounds this. Note that the
-figures of this section are single runs at tt that were not repeated with
-tighter solver tolerances.
+on the whole extracted block, with the same reset window). The settling row
+(section 5.4) is the row that bounds this. Note that the figures of this
+section are single runs at tt that were not repeated with tighter solver
+tolerances.
