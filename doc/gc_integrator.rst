@@ -572,7 +572,8 @@ violation on the block's 241 transistors.
 
 The rows of the amplifier and the DAC are judged on the extracted cells
 (sections 2.3 and 3.3), and the block's own rows on the extracted block. The
-table gives the integrator sign-off run on commit 8f1d523.
+table gives the integrator sign-off run on commit 8f1d523, but for the result
+of the settling row, which no bench of the project has measured (below).
 
 .. list-table::
    :header-rows: 1
